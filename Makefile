@@ -1,0 +1,34 @@
+PYTHON ?= python3
+BUILD ?= build
+
+all: build
+
+build:
+	$(PYTHON) -m lervik_sizer build --build $(BUILD)
+
+netlist layout lef spec:
+	$(PYTHON) -m lervik_sizer $@ --build $(BUILD)
+
+test:
+	$(PYTHON) -m pytest -q
+
+# The committed views are copies of the built ones, which signoff compares in [[rebuilt]].
+views: build
+	mkdir -p views/lef views/netlist
+	cp $(BUILD)/lef/*.lef views/lef/
+	cp $(BUILD)/netlist/*.spice views/netlist/
+
+# single-device bias points behind the first-cut sizes
+first-cut:
+	mkdir -p $(BUILD)/first_cut
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > $(BUILD)/first_cut/models.spice
+	cd $(BUILD)/first_cut && ngspice -b $(CURDIR)/benches/first_cut.sp > first_cut.out 2>&1
+	grep -E '^(pair|sink|plan)_' $(BUILD)/first_cut/first_cut.out
+
+signoff: build
+	signoff run signoff/first_integrator.toml
+
+clean:
+	rm -rf $(BUILD)
+
+.PHONY: all build netlist layout lef spec test views first-cut signoff clean
