@@ -6,7 +6,7 @@ all: build
 build:
 	$(PYTHON) -m lervik_sizer build --build $(BUILD)
 
-netlist layout lef spec:
+tables netlist layout lef spec:
 	$(PYTHON) -m lervik_sizer $@ --build $(BUILD)
 
 test:
@@ -31,4 +31,4 @@ signoff: build
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all build netlist layout lef spec test views first-cut signoff clean
+.PHONY: all build tables netlist layout lef spec test views first-cut signoff clean

@@ -79,6 +79,65 @@ Both cells are drawn by ``lervik_sizer/layout/cells.py`` from the same primitive
 The sizes are those of the LEF that ``make`` writes. The netlist writer renders each unit and each dummy as a kit
 device with its W, L and nf, repeated as instances, and never with a multiplier.
 
+Device and switch tables
+------------------------
+
+``make tables`` sweeps both kit transistors in ngspice with the kit's ``sky130.lib.spice`` at the five process
+corners and at -40, 27 and 125 C, one ngspice process and run folder for each corner and temperature, and writes
+``build/tables`` and the plots in ``build/plots``. A table that is already current is not swept again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Values
+   * - VGS (VSG for the pfet)
+     - 0 to 1.8 V in 10 mV steps
+   * - L
+     - 0.15, 0.25, 0.5, 1, 2, 4 and 8 um, each a 5 um wide single finger
+   * - VDS
+     - 0.1, 0.2, 0.3, 0.4, 0.6 and 0.9 V
+   * - VSB
+     - 0, 0.2 and 0.4 V
+
+Each point holds ID/W, gm/ID, gds/ID, cgg/W, cdd/W, the threshold, and the gate-referred noise density at 100 kHz
+times W L, in V\ :sup:`2` um\ :sup:`2`/Hz. All are magnitudes. The noise comes from one noise analysis at each VGS
+and VDS, in which every device's drain current is turned into the output at 1 V/A, so that each device's share of
+the output noise is its own drain-current noise. The switch tables hold the on-conductance per um of width of a
+0.15 um nfet, a 0.15 um pfet and their transmission gate against node voltage, at gate drives of 1.62 and 1.98 V.
+
+``lervik_sizer.tables.lookup.Tables.lookup`` returns the quantities of a point at a given gm/ID. Along gm/ID it
+interpolates each curve with a monotonic cubic (PCHIP) on the branch from the top of the VGS sweep down to the
+gm/ID peak. Between grid points it interpolates linearly in log L, VDS, VSB and temperature. A query outside a swept
+range raises an error that names its axis. Where a curve folds back, so that one gm/ID is reached at two
+inversion levels, a query inside the fold raises an error that names gm_id. ``Tables.worst`` returns the corner and
+temperature at which a quantity is worst, least for ID/W and greatest for the others unless told.
+
+``python3 -m lervik_sizer.tables.report`` prints the figures below from the built tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device at tt
+     - VGS at gm/ID 12, L = 1 um, VDS = 0.4 V, VSB = 0, at -40, 27 and 125 C
+   * - nfet_01v8
+     - 0.788, 0.731 and 0.654 V
+   * - pfet_01v8
+     - 1.257, 1.125 and 0.910 V
+
+The tables show four things that the sizer must take into account.
+
+* The kit's ``sf`` section gives the slowest pfet and ``fs`` the slowest nfet. At gm/ID 15, L = 0.5 um and -40 C
+  the pfet's VSG is 1.234 V at sf against 1.197 V at ss, and the nfet's VGS is 0.809 V at fs against 0.795 V at ss.
+  The worst point of a headroom budget is therefore found by ``Tables.worst`` over all five corners, not taken to be
+  ss.
+* The pfet's gm/ID against ID/W has a shoulder near gm/ID 17 at 27 C for L of 2 um and more, and at L = 0.15 um the
+  curve folds back between gm/ID 14.2 and 15.6 (tt, 27 C, VDS = 0.4 V, VSB = 0), where the lookup refuses.
+* The tables are per um of a 5 um finger. At L = 4 um, VDS = 0.25 V and gm/ID 13 a sink of 10 um fingers needs
+  74.2 um (``make first-cut``) where the lookup gives 77.8 um, so a width for another finger width carries an error
+  of about 5 %.
+* The weakest transmission gate at 1.62 V is 0.83 uS/um, at a node of 0.92 V at ss and -40 C, as the plan expects.
+
 Rules for the parts not built yet
 ---------------------------------
 

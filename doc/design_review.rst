@@ -3,7 +3,8 @@ Design review of the first integrator
 
 This table holds the findings against the plan of the first integrator and the test or run that covers each one.
 Findings 1 to 10 come from the review of the plan made before any design work. Cases B1 to B5 come from the second
-review of the plan, which read the plan and the specification without simulating. A row whose test does not exist
+review of the plan, which read the plan and the specification without simulating. Cases T1 to T3 were found by the
+device tables of this release. A row whose test does not exist
 yet says so and names the step of the plan that adds it. Step numbers are those of the plan's order of work.
 
 .. list-table::
@@ -147,3 +148,24 @@ yet says so and names the step of the plan that adds it. Step numbers are those 
        Settling and balance run from steady state at Cx of 0.8 and 1.2 pF.
      - Not built yet. The shifted OTA benches come with step 3, and the steady-state step and balance cases with
        steps 6 and 8.
+   * - T1
+     - The plan takes ss as the worst process corner of the tail headroom and of the hot output stage. In the kit's
+       tables the pfet is slowest at sf and the nfet at fs: at gm/ID 15, L = 0.5 um and -40 C the pair's VSG is
+       1.234 V at sf against 1.197 V at ss.
+     - major
+     - The sizer takes the worst corner of each budget from the tables over all five corners. The signed-off rows
+       already run at all five corners.
+     - The worst-corner helper and its tests in tests/test_tables.py. The sizing that uses it comes in step 3.
+   * - T2
+     - The pfet's gm/ID curve has a shoulder near gm/ID 17 at L of 2 um and more, and folds back at L = 0.15 um, so a
+       gm/ID there names two inversion levels.
+     - minor
+     - The lookup walks each curve from strong inversion and refuses a gm/ID inside a fold, naming the gm_id axis.
+     - tests/test_tables.py, with a drawn fold in a copy of the slice.
+   * - T3
+     - The tables are swept with 5 um fingers, and the kit's binned models give a 10 um finger about 5 % more current
+       per um at L = 4 um, so widths sized for other finger widths are off by that much.
+     - minor
+     - None in this release. The sizer will either sweep the finger width it draws or size from a table of that
+       width, and the predict rows check the result.
+     - Not built yet. The predict bench comes with the OTA benches in step 3.

@@ -8,6 +8,8 @@ from .layout import cells
 from .layout.primitives import LayoutError
 from .sizes import MissingGroup, SizeError, check_choice
 from .sizing.first_cut import FIRST_CUT
+from .tables import plots, runner, sweep
+from .tables.lookup import TableError
 
 CELLS = ("input_pair", "sink_mirror")
 
@@ -18,12 +20,12 @@ def _sizes():
     return FIRST_CUT
 
 
-def _netlists(build):
+def _netlists(build, jobs):
     for cell in CELLS:
         print(netlist.write(cell, _sizes(), build / "netlist"))
 
 
-def _layouts(build):
+def _layouts(build, jobs):
     for cell in CELLS:
         path = build / "gds" / f"{cell}.gds"
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -32,17 +34,25 @@ def _layouts(build):
         print(path)
 
 
-def _abstracts(build):
+def _abstracts(build, jobs):
     for cell in CELLS:
         print(lef.write(build / "gds" / f"{cell}.gds", cell, build / "lef"))
 
 
+def _tables(build, jobs):
+    every = sweep.sweeps()
+    runner.build(every, build / "tables", jobs)
+    made = plots.plot_all(every, build / "tables", build / "plots")
+    print(f"plots: {len(made)} made in {build / 'plots'}")
+
+
 STEPS = {
     "spec": ("read and check the specification", []),
+    "tables": ("sweep the gm/ID and switch tables and plot them", [_tables]),
     "netlist": ("write the SPICE subcircuits", [_netlists]),
     "layout": ("write the GDS of each cell", [_layouts]),
     "lef": ("write the LEF of each cell from its GDS", [_abstracts]),
-    "build": ("write every netlist, GDS and LEF", [_netlists, _layouts, _abstracts]),
+    "build": ("build the tables and write every netlist, GDS and LEF", [_tables, _netlists, _layouts, _abstracts]),
 }
 
 
@@ -50,6 +60,7 @@ def main(argv=None):
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--spec", type=Path, default=Path("specs/first_integrator.toml"), help="the specification (TOML)")
     common.add_argument("--build", type=Path, default=Path("build"), help="the folder that the views are written to")
+    common.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the number of cores)")
     parser = argparse.ArgumentParser(prog="python -m lervik_sizer")
     commands = parser.add_subparsers(dest="step", required=True)
     for name, (text, _) in STEPS.items():
@@ -62,11 +73,11 @@ def main(argv=None):
         if arguments.step == "spec":
             print(f"{arguments.spec}: {specification.block}, {len(specification.rows)} rows")
         for step in STEPS[arguments.step][1]:
-            step(arguments.build)
+            step(arguments.build, arguments.jobs)
     except spec.SpecificationError as error:
         print(f"{arguments.spec}: {error}", file=sys.stderr)
         return 2
-    except (SizeError, MissingGroup, LayoutError, lef.AbstractError) as error:
+    except (SizeError, MissingGroup, LayoutError, lef.AbstractError, sweep.SweepError, TableError) as error:
         print(f"lervik_sizer: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,75 @@
+import concurrent.futures
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .sweep import SweepError, parse, save
+
+FINISHED = "sweep finished"
+# A sweep runs for seconds; this bound only stops a hung ngspice, and its expiry fails the build.
+HUNG_SECONDS = 1800
+
+
+def table_path(folder, sweep):
+    return Path(folder) / f"{sweep.name}.npz"
+
+
+def is_current(folder, sweep):
+    path = table_path(folder, sweep)
+    if not path.exists():
+        return False
+    try:
+        with np.load(path) as stored:
+            return str(stored["digest"]) == sweep.digest()
+    except (OSError, ValueError, KeyError):
+        return False
+
+
+def run(sweep, folder):
+    """Runs one sweep in its own folder and stores its table. Raises SweepError naming the deck."""
+    work = Path(folder) / "runs" / sweep.name
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    deck = work / f"{sweep.name}.sp"
+    deck.write_text(sweep.deck())
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True, timeout=HUNG_SECONDS)
+    except FileNotFoundError:
+        raise SweepError(f"{deck}: ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SweepError(f"{deck}: ngspice did not finish") from None
+    (work / "ngspice.out").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or FINISHED not in done.stdout:
+        raise SweepError(f"{deck}: ngspice stopped early (exit {done.returncode}); see {work / 'ngspice.out'}")
+    try:
+        table = parse(sweep, work)
+    except SweepError as error:
+        raise SweepError(f"{deck}: {error}") from None
+    save(sweep, table, table_path(folder, sweep))
+    return sweep
+
+
+def build(sweeps, folder, workers=None, out=sys.stdout):
+    """Runs every sweep whose table is missing or stale, in parallel, and stops at the first that fails."""
+    folder = Path(folder)
+    todo = [sweep for sweep in sweeps if not is_current(folder, sweep)]
+    total, done = len(sweeps), len(sweeps) - len(todo)
+    print(f"tables: {done}/{total} current", file=out, flush=True)
+    if not todo:
+        return
+    workers = workers or os.cpu_count() or 1
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        running = [pool.submit(run, sweep, folder) for sweep in todo]
+        try:
+            for future in concurrent.futures.as_completed(running):
+                finished = future.result()
+                done += 1
+                print(f"tables: {done}/{total} done ({finished.name})", file=out, flush=True)
+        except BaseException:
+            for future in running:
+                future.cancel()
+            raise

@@ -2,19 +2,20 @@
 
 lervik-sizer sizes, draws and characterises switched-capacitor sensor front ends on SkyWater SKY130 (sky130A). Its first block is the first integrator of a capacitive-to-digital delta-sigma converter: a fully differential folded-cascode OTA with a PMOS input pair and a switched-capacitor CMFB, with the sensor capacitor Cx sampled against an on-chip Cref on two-phase clocks. It uses only the kit's `nfet_01v8`, `pfet_01v8` and `cap_mim_m3_1`, and works from 1.62 to 1.98 V and from -40 to 125 C.
 
-The specification is read from `specs/first_integrator.toml` into a frozen `Specification`. The sizes of every device group are held in one frozen `Sizes` instance, from which independent writers produce the SPICE subcircuits (jinja2 templates of kit devices) and the GDS (drawn with klayout.db from the project's own MOSFET, dummy and tap-ring primitives). The LEF is written from the GDS. This release draws the OTA's two matched cells, `input_pair` and `sink_mirror`, from first-cut sizes; the sizer comes later.
+The specification is read from `specs/first_integrator.toml` into a frozen `Specification`. The sizes of every device group are held in one frozen `Sizes` instance, from which independent writers produce the SPICE subcircuits (jinja2 templates of kit devices) and the GDS (drawn with klayout.db from the project's own MOSFET, dummy and tap-ring primitives). The LEF is written from the GDS. The sizer starts from ngspice tables of both kit transistors at every corner and temperature, with a lookup by gm/ID. This release draws the OTA's two matched cells, `input_pair` and `sink_mirror`, from first-cut sizes, and the sizer itself comes later.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | builds every netlist, GDS and LEF from the default specification into `build/` |
+| `make` | builds the gm/ID and switch tables and every netlist, GDS and LEF from the default specification into `build/` |
+| `make tables` | builds only the tables in `build/tables` and their plots in `build/plots` |
 | `make test` | runs the tests (pytest) |
 | `make views` | copies the built LEF and netlists into `views/`, which sign-off compares with each new build |
 | `make signoff` | builds, then runs the sign-off |
 | `bash .ci/run` | the CI: installs, builds, tests, signs off and prints `signoff/pending` |
 
-The command line behind `make` is `python3 -m lervik_sizer STEP [--spec FILE] [--build FOLDER]`, with the steps `spec`, `netlist`, `layout`, `lef` and `build`. A specification that can't be read, or that has an unknown or missing key, a value in the wrong unit or one outside its physical range, stops it with a message that names the key and a non-zero exit, before anything is written.
+The command line behind `make` is `python3 -m lervik_sizer STEP [--spec FILE] [--build FOLDER]`, with the steps `spec`, `tables`, `netlist`, `layout`, `lef` and `build`, and `--jobs N` for the number of ngspice runs at once (the default is the number of cores). A specification that can't be read, or that has an unknown or missing key, a value in the wrong unit or one outside its physical range, stops it with a message that names the key and a non-zero exit, before anything is written.
 
 ## Tools
 
@@ -39,4 +40,4 @@ After `make`, open a cell with the kit's layer colours:
 
 ## Documents
 
-`doc/design.rst` describes the built cells, their first-cut sizes and the rules that bind the parts not built yet. `doc/design_review.rst` holds the project's table of the findings against the plan, with the test or run that covers each one. `make first-cut` reruns the sweep behind the first-cut sizes.
+`doc/design.rst` describes the built cells, their first-cut sizes and the rules that bind the parts not built yet. `doc/design_review.rst` holds the project's table of the findings against the plan, with the test or run that covers each one. `make first-cut` reruns the sweep behind the first-cut sizes, and `python3 -m lervik_sizer.tables.report` prints the headroom, worst-corner and switch figures of the built tables.
