@@ -103,7 +103,8 @@ corners and at -40, 27 and 125 C, one ngspice process and run folder for each co
 Each point holds ID/W, gm/ID, gds/ID, cgg/W, cdd/W, the threshold, and the gate-referred noise density at 100 kHz
 times W L, in V\ :sup:`2` um\ :sup:`2`/Hz. All are magnitudes. The noise comes from one noise analysis at each VGS
 and VDS, in which every device's drain current is turned into the output at 1 V/A, so that each device's share of
-the output noise is its own drain-current noise. The switch tables hold the on-conductance per um of width of a
+the output noise is its own drain-current noise. The swept devices have no drain or source area, so cdd/W holds
+no junction capacitance. The switch tables hold the on-conductance per um of width of a
 0.15 um nfet, a 0.15 um pfet and their transmission gate against node voltage, at gate drives of 1.62 and 1.98 V.
 
 ``lervik_sizer.tables.lookup.Tables.lookup`` returns the quantities of a point at a given gm/ID. Along gm/ID it

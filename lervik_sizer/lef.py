@@ -2,6 +2,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .layout.gds import read_cell
 from .layout.layers import LAYERS, METALS
 
 # direction and use of each port; a port not named is an INOUT signal
@@ -15,17 +16,6 @@ class AbstractError(ValueError):
     pass
 
 
-def _read(gds, name):
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise AbstractError(f"{gds} is not a readable layout: {error}") from None
-    if not layout.has_cell(name):
-        raise AbstractError(f"{gds} holds no cell {name}")
-    return layout, layout.cell(name)
-
-
 def _region(layout, cell, layer):
     index = layout.find_layer(*layer)
     return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
@@ -37,7 +27,7 @@ def _boxes(region):
 
 def abstract(gds, name):
     """The LEF of one cell: its boundary, a PIN for each port label on the metal under it, and OBS over the rest."""
-    layout, cell = _read(gds, name)
+    layout, cell = read_cell(gds, name, AbstractError)
     boundary = _region(layout, cell, LAYERS["boundary"])
     if boundary.is_empty():
         raise AbstractError(f"{name} has no boundary shape on {LAYERS['boundary']}")

@@ -35,24 +35,42 @@ def direct(deck, folder):
 
 def test_lookup_agrees_with_a_direct_operating_point(swept, tmp_path):
     point = Tables(swept).lookup("pfet_01v8", "tt", 27, 0.5, 0.4, 0.0, gm_id=15)
-    values = direct(f"""direct operating point of one pfet
+    device = "@m.x1.msky130_fd_pr__pfet_01v8"
+    values = direct(f"""direct operating point and gate noise of one pfet
 .lib {library()} tt
 .temp 27
 X1 d g 0 0 sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1
 Vd d 0 -0.4
-Vg g 0 {-point.vgs:.6f}
+Vg g 0 {-point.vgs:.6f} ac 1
+H1 out 0 Vd 1
 .control
 set num_threads=1
 op
-let idw = abs(i(Vd)) / 5
-let gmid = @m.x1.msky130_fd_pr__pfet_01v8[gm] / abs(i(Vd))
+let current = abs(i(Vd))
+let idw = current / 5
+let gmid = {device}[gm] / current
+let gdsid = {device}[gds] / current
+let cggw = {device}[cgg] / 5
+let cddw = {device}[cdd] / 5
+let vth = abs({device}[vth])
 echo idw = $&idw
 echo gmid = $&gmid
+echo gdsid = $&gdsid
+echo cggw = $&cggw
+echo cddw = $&cddw
+echo vth = $&vth
+noise v(out) Vg lin 1 100k 100k
+setplot noise1
+let area = inoise_spectrum * inoise_spectrum * 5 * 0.5
+echo area = $&area
 .endc
 .end
 """, tmp_path)
     assert values["idw"] == pytest.approx(point.id_w, rel=0.02)
     assert values["gmid"] == pytest.approx(15.0, rel=0.02)
+    for name, figure in (("gdsid", point.gds_id), ("cggw", point.cgg_w), ("cddw", point.cdd_w), ("vth", point.vth),
+                         ("area", point.noise_area)):
+        assert values[name] == pytest.approx(figure, rel=0.03), name
 
 
 def test_switch_table_agrees_with_a_finite_difference(tmp_path):

@@ -2,6 +2,7 @@ import dataclasses
 
 import klayout.db as db
 
+from .gds import read_cell
 from .layers import LAYERS, METALS
 
 
@@ -24,14 +25,7 @@ _STACK = [("poly", "licon"), ("li", "mcon"), ("met1", "via1"), ("met2", "via2"),
 
 def gates(gds, name):
     """Every gate of a cell, as poly over diffusion: its net by the port labels, W and L in um, and its centre."""
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise MeasureError(f"{gds} is not a readable layout: {error}") from None
-    if not layout.has_cell(name):
-        raise MeasureError(f"{gds} holds no cell {name}")
-    cell = layout.cell(name)
+    layout, cell = read_cell(gds, name, MeasureError)
     tracer = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
 
     def layer(key):

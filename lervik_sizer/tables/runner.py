@@ -14,6 +14,14 @@ FINISHED = "sweep finished"
 HUNG_SECONDS = 1800
 
 
+def available_cores():
+    """The cores this process may run on, which is fewer than the machine's under a CPU affinity mask."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def table_path(folder, sweep):
     return Path(folder) / f"{sweep.name}.npz"
 
@@ -61,7 +69,7 @@ def build(sweeps, folder, workers=None, out=sys.stdout):
     print(f"tables: {done}/{total} current", file=out, flush=True)
     if not todo:
         return
-    workers = workers or os.cpu_count() or 1
+    workers = workers or available_cores()
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         running = [pool.submit(run, sweep, folder) for sweep in todo]
         try:
