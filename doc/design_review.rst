@@ -169,3 +169,14 @@ yet says so and names the step of the plan that adds it. Step numbers are those 
      - None in this release. The sizer will either sweep the finger width it draws or size from a table of that
        width, and the predict rows check the result.
      - Not built yet. The predict bench comes with the OTA benches in step 3.
+   * - T4
+     - The plan budgets 0.2 V of tail headroom at ss, -40 C and 1.62 V with Cx = 1.2 pF, from a pair VSG of 1.16 V. The
+       tables give the pair (gm/ID 15, L = 0.5 um, VSB = 0) a VSG of 1.197 V at ss and 1.234 V at sf, -40 C, which
+       leaves 1.62 - 0.15 - 0.11 - 1.234 = 0.126 V. A tail at gm/ID 10 to 12 needs about 0.18 V plus the plan's
+       50 mV of margin. Lowering vcmi to 0.1 V, the plan's answer to this risk, gains only 50 mV.
+     - serious
+     - Open. The input common-mode feedback of case B2 would remove the 0.11 V common-mode shift and leave 0.236 V at
+       sf. Without it the pair needs a lower VSG or the tail a higher gm/ID, which the sizer must weigh against the
+       width fault and the UGF row.
+     - Not built yet. The headroom check of the sizer at its worst point comes in step 3, and the OTA benches at vcmi
+       plus the shift (case B5) with it.
