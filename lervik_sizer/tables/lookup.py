@@ -121,31 +121,33 @@ class Tables:
             self._curves[key] = (x[0], x[-1], folds, interpolators)
         return self._curves[key]
 
-    def gm_id_range(self, device, corner, temperature, length, vds, vsb):
-        """The lowest and highest gm/ID that a lookup at these conditions takes."""
-        temperatures = _bracket(TEMPERATURES, temperature, "temperature")
-        first = self.table(device, corner, TEMPERATURES[temperatures[0][0]])
-        stencil = [_bracket(first["length"], length, "length", "log"), _bracket(first["vds"], vds, "vds"),
-                   _bracket(first["vsb"], vsb, "vsb")]
-        ends = [self._curve(device, corner, TEMPERATURES[hot], tuple(part[0] for part in parts))[:2]
-                for (hot, _), *parts in itertools.product(temperatures, *stencil)]
-        return max(low for low, _ in ends), min(high for _, high in ends)
-
-    def lookup(self, device, corner, temperature, length, vds, vsb, gm_id):
-        """ID/W, gds/ID, cgg/W, cdd/W, VTH, VGS and the gate noise per unit area at gm/ID, all as magnitudes."""
+    def _stencil(self, device, corner, temperature, length, vds, vsb):
+        """The lengths of the table, and (temperature, weight, curve indices) of the grid points around a query."""
         if device not in DEVICES:
             raise RangeError("device", f"{device} is not one of {', '.join(DEVICES)}")
         if corner not in CORNERS:
             raise RangeError("corner", f"{corner} is not one of {', '.join(CORNERS)}")
         temperatures = _bracket(TEMPERATURES, temperature, "temperature")
         first = self.table(device, corner, TEMPERATURES[temperatures[0][0]])
-        stencil = [_bracket(first["length"], length, "length", "log"), _bracket(first["vds"], vds, "vds"),
-                   _bracket(first["vsb"], vsb, "vsb")]
+        axes = [_bracket(first["length"], length, "length", "log"), _bracket(first["vds"], vds, "vds"),
+                _bracket(first["vsb"], vsb, "vsb")]
+        points = [(TEMPERATURES[hot], share * math.prod(part[1] for part in parts), tuple(part[0] for part in parts))
+                  for (hot, share), *parts in itertools.product(temperatures, *axes)]
+        return first["length"], points
+
+    def gm_id_range(self, device, corner, temperature, length, vds, vsb):
+        """The lowest and highest gm/ID that a lookup at these conditions takes."""
+        _, points = self._stencil(device, corner, temperature, length, vds, vsb)
+        ends = [self._curve(device, corner, hot, indices)[:2] for hot, _, indices in points]
+        return max(low for low, _ in ends), min(high for _, high in ends)
+
+    def lookup(self, device, corner, temperature, length, vds, vsb, gm_id):
+        """ID/W, gds/ID, cgg/W, cdd/W, VTH, VGS and the gate noise per unit area at gm/ID, all as magnitudes."""
+        lengths, points = self._stencil(device, corner, temperature, length, vds, vsb)
         totals = dict.fromkeys([name for name in QUANTITIES if name != "gm_id"] + ["vgs"], 0.0)
-        for (hot, share), *parts in itertools.product(temperatures, *stencil):
-            weight = share * math.prod(part[1] for part in parts)
-            low, high, folds, interpolators = self._curve(device, corner, TEMPERATURES[hot], tuple(part[0] for part in parts))
-            where = f"{device} at {corner}, {TEMPERATURES[hot]:g} C, L = {first['length'][parts[0][0]]:g} um"
+        for hot, weight, indices in points:
+            low, high, folds, interpolators = self._curve(device, corner, hot, indices)
+            where = f"{device} at {corner}, {hot:g} C, L = {lengths[indices[0]]:g} um"
             if not low <= gm_id <= high:
                 raise RangeError("gm_id", f"{gm_id:g} lies outside {low:.3g} to {high:.3g} for {where}")
             for below, above in folds:
@@ -153,8 +155,7 @@ class Tables:
                     raise RangeError("gm_id", f"{gm_id:g} lies where the curve of {where} folds back, "
                                               f"between {below:.3g} and {above:.3g}")
             for name, function in interpolators.items():
-                value = float(function(gm_id))
-                totals[name] += weight * value
+                totals[name] += weight * float(function(gm_id))
         values = {name: math.exp(total) if name in LOGARITHMIC else total for name, total in totals.items()}
         return Point(gm_id=gm_id, **values)
 
