@@ -226,3 +226,13 @@ def test_query_where_a_curve_folds_back(tmp_path):
         tables.lookup("nfet_01v8", "tt", 27, 0.5, 0.2, 0.0, float(curve[start] + 0.4))
     assert error.value.axis == "gm_id"
     tables.lookup("nfet_01v8", "tt", 27, 0.5, 0.2, 0.0, float(curve[start] + 2.0))
+
+
+def test_a_table_of_another_deck_is_stale(tmp_path):
+    sweep = Sweep("nfet_01v8", "tt", 27.0)
+    with np.load(SLICE / "nfet_01v8_tt_27.npz") as stored:
+        data = {key: stored[key] for key in stored.files if key != "digest"}
+    np.savez(runner.table_path(tmp_path, sweep), digest=sweep.digest(), **data)
+    assert runner.is_current(tmp_path, sweep)
+    np.savez(runner.table_path(tmp_path, sweep), digest="0" * 64, **data)
+    assert not runner.is_current(tmp_path, sweep)

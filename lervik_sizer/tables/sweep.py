@@ -94,7 +94,9 @@ class Sweep:
             noise_vectors=[f"onoise.{inner.format(name)}" for name, _, _ in devices])
 
     def digest(self):
-        return hashlib.sha256(self.deck().encode()).hexdigest()
+        """A hash of the deck and of this module, which parses and scales the table, so that a change to either
+        makes the stored table stale."""
+        return hashlib.sha256(self.deck().encode() + Path(__file__).read_bytes()).hexdigest()
 
 
 def sweeps(devices=DEVICES, corners=CORNERS, temperatures=TEMPERATURES):
