@@ -5,14 +5,20 @@ KIT = "sky130_fd_pr__"
 
 @dataclasses.dataclass(frozen=True)
 class Choice:
+    """The device of a group, with the gm/ID at 27 C and the length in um that it may take; a switch has no gm/ID."""
+
     group: str
     device: str
-    gm_id: tuple[float, float]
+    gm_id: tuple[float, float] | None
     length: tuple[float, float]
 
     @property
     def model(self):
         return KIT + self.device
+
+    @property
+    def is_switch(self):
+        return self.gm_id is None
 
 
 @dataclasses.dataclass(frozen=True)
@@ -25,8 +31,12 @@ class DeviceChoice:
                 return choice
         raise KeyError(f"no device is chosen for the group {group}")
 
+    def __contains__(self, group):
+        return any(choice.group == group for choice in self.choices)
 
-# gm/ID at 27 C and length in um, from the OTA table of the architecture.
+
+# From the OTA table of the architecture. Each bias device takes the length range of the devices that it biases,
+# widened to 8 um, because a diode at 10 uA needs a long channel to be drawn with fingers of 7 um or more.
 OTA = DeviceChoice((
     Choice("tail", "pfet_01v8", (10.0, 12.0), (1.0, 2.0)),
     Choice("input_pair", "pfet_01v8", (14.0, 16.0), (0.5, 1.0)),
@@ -35,6 +45,17 @@ OTA = DeviceChoice((
     Choice("nmos_cascode", "nfet_01v8", (15.0, 17.0), (0.5, 1.0)),
     Choice("pmos_cascode", "pfet_01v8", (15.0, 17.0), (0.5, 1.0)),
     Choice("top_source", "pfet_01v8", (12.0, 14.0), (4.0, 8.0)),
-    Choice("nmos_bias", "nfet_01v8", (8.0, 12.0), (0.5, 8.0)),
-    Choice("pmos_bias", "pfet_01v8", (8.0, 12.0), (0.5, 8.0)),
+    Choice("bias_reference", "nfet_01v8", (12.0, 14.0), (4.0, 8.0)),
+    Choice("bias_sink_top", "nfet_01v8", (12.0, 14.0), (4.0, 8.0)),
+    Choice("bias_sink_tail", "nfet_01v8", (12.0, 14.0), (4.0, 8.0)),
+    Choice("bias_sink_cascode", "nfet_01v8", (12.0, 14.0), (4.0, 8.0)),
+    Choice("bias_top", "pfet_01v8", (12.0, 14.0), (4.0, 8.0)),
+    Choice("bias_source", "pfet_01v8", (12.0, 14.0), (4.0, 8.0)),
+    Choice("bias_tail", "pfet_01v8", (10.0, 12.0), (1.0, 2.0)),
+    Choice("bias_pmos_cascode", "pfet_01v8", (3.0, 17.0), (0.5, 8.0)),
+    Choice("bias_nmos_cascode", "nfet_01v8", (3.0, 17.0), (0.5, 8.0)),
+    Choice("chopper_input", "nfet_01v8", None, (0.15, 0.15)),
+    Choice("chopper_output", "nfet_01v8", None, (0.15, 0.15)),
+    Choice("cmfb_switch_n", "nfet_01v8", None, (0.15, 0.15)),
+    Choice("cmfb_switch_p", "pfet_01v8", None, (0.15, 0.15)),
 ))

@@ -67,12 +67,29 @@ class Transistor:
 
 
 @dataclasses.dataclass(frozen=True)
-class Sizes:
-    transistors: tuple[Transistor, ...]
-    capacitors: tuple[tuple[str, int], ...] = ()
+class Capacitor:
+    """A capacitor of a group, drawn as units repeated MiM units of one size; width and length in um."""
+
+    group: str
+    units: int
+    width: float
+    length: float
 
     def __post_init__(self):
-        names = [one.group for one in self.transistors]
+        if not isinstance(self.units, int) or self.units < 1:
+            raise SizeError(f"{self.group}: a capacitor is a whole number of at least 1 unit")
+        for side in (self.width, self.length):
+            if not side > 0 or not _on_grid(side):
+                raise SizeError(f"{self.group}: a MiM unit side of {side:g} um is not on the {GRID_NM} nm grid")
+
+
+@dataclasses.dataclass(frozen=True)
+class Sizes:
+    transistors: tuple[Transistor, ...]
+    capacitors: tuple[Capacitor, ...] = ()
+
+    def __post_init__(self):
+        names = [one.group for one in self.transistors + self.capacitors]
         if len(set(names)) != len(names):
             raise SizeError(f"a group is given twice in {', '.join(names)}")
         for one in self.transistors:
@@ -85,10 +102,14 @@ class Sizes:
         for one in self.transistors:
             if one.group == group:
                 return one
+        for one in self.capacitors:
+            if one.group == group:
+                return one
         raise MissingGroup(group)
 
     def without(self, group):
-        return dataclasses.replace(self, transistors=tuple(one for one in self.transistors if one.group != group))
+        return dataclasses.replace(self, transistors=tuple(one for one in self.transistors if one.group != group),
+                                   capacitors=tuple(one for one in self.capacitors if one.group != group))
 
     def replaced(self, group, **changes):
         return dataclasses.replace(self, transistors=tuple(dataclasses.replace(one, **changes) if one.group == group else one
@@ -99,6 +120,9 @@ def check_choice(sizes, choice):
     """Lines on each group whose device or length lies outside the device choice."""
     lines = []
     for one in sizes.transistors:
+        if one.group not in choice and one.dummy_for is None:
+            lines.append(f"{one.group} has no device choice")
+            continue
         wanted = choice[one.dummy_for or one.group]
         if one.device != wanted.device:
             lines.append(f"{one.group} is a {one.device}, and the choice is {wanted.device}")
