@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import lef, netlist, spec
+from . import lef, limits, netlist, spec
 from .devices import OTA
 from .layout import cells
 from .layout.primitives import LayoutError
@@ -71,7 +71,7 @@ def main(argv=None):
         # Sizes are checked before any file is written, so that a bad instance leaves build/ as it was.
         _sizes()
         if arguments.step == "spec":
-            print(f"{arguments.spec}: {specification.block}, {len(specification.rows)} rows")
+            print(f"{arguments.spec}: {specification.block}, {len(limits.load())} rows")
         for step in STEPS[arguments.step][1]:
             step(arguments.build, arguments.jobs)
     except spec.SpecificationError as error:

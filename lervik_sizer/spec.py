@@ -12,17 +12,6 @@ class SpecificationError(ValueError):
 
 
 @dataclasses.dataclass(frozen=True)
-class Row:
-    name: str
-    figure: str
-    unit: str
-    minimum: float | None = None
-    maximum: float | None = None
-    stretch: bool = False
-    samples: int = 0
-
-
-@dataclasses.dataclass(frozen=True)
 class Specification:
     block: str
     vdd: tuple[float, float]
@@ -46,10 +35,31 @@ class Specification:
     snr_db: float
     quantization_margin_db: float
     current_limit: float
-    rows: tuple[Row, ...]
-
-    def row(self, name):
-        return next(row for row in self.rows if row.name == name)
+    icmfb_residual: float
+    bench_shift: float
+    stray: tuple[float, float]
+    capacitor_unit: float
+    feedback_units: int
+    dac_units: int
+    icmfb_units: int
+    input_parasitic: float
+    cmfb_unit: float
+    cmfb_cc: float
+    cmfb_cr: float
+    cmfb_time_constants: int
+    chopper_drop: float
+    chopper_pole_ratio: int
+    settling_accuracy: float
+    slewing: float
+    switching: float
+    ugf_margin: float
+    fault_margin: float
+    gain_margin: float
+    headroom_margin: float
+    icmfb_current: float
+    drive_current: float
+    clock_current: float
+    bias_branch: float
 
 
 # (section, key): (field, unit, lowest, highest, count); count 2 is a [low, high] pair, and unit None an integer.
@@ -64,6 +74,8 @@ FIELDS = {
     ("levels", "vcm_fraction"): ("vcm_fraction", "%", 0.0, 100.0, 1),
     ("levels", "vcmi"): ("vcmi", "V", 0.0, 5.0, 1),
     ("levels", "ibias"): ("ibias", "A", 1e-9, 1e-3, 1),
+    ("levels", "icmfb_residual"): ("icmfb_residual", "V", 0.0, 1.0, 1),
+    ("levels", "bench_shift"): ("bench_shift", "V", 0.0, 1.0, 1),
     ("clock", "frequency"): ("clock", "Hz", 1.0, 1e9, 1),
     ("clock", "phase"): ("phase", "s", 1e-12, 1.0, 1),
     ("clock", "non_overlap"): ("non_overlap", "s", 1e-12, 1.0, 1),
@@ -72,25 +84,35 @@ FIELDS = {
     ("sensor", "cx_range"): ("cx_range", "F", 1e-15, 1e-9, 2),
     ("sensor", "feedback_use"): ("feedback_use", "%", 1.0, 100.0, 1),
     ("sensor", "oversampling"): ("oversampling", None, 2, 1 << 20, 1),
+    ("sensor", "stray"): ("stray", "F", 0.0, 1e-9, 2),
+    ("capacitors", "unit"): ("capacitor_unit", "F", 1e-15, 1e-9, 1),
+    ("capacitors", "feedback"): ("feedback_units", None, 1, 1000, 1),
+    ("capacitors", "dac"): ("dac_units", None, 1, 1000, 1),
+    ("capacitors", "icmfb"): ("icmfb_units", None, 1, 1000, 1),
+    ("capacitors", "input_parasitic"): ("input_parasitic", "F", 0.0, 1e-9, 1),
+    ("cmfb", "unit"): ("cmfb_unit", "F", 1e-15, 1e-9, 1),
+    ("cmfb", "cc"): ("cmfb_cc", "F", 1e-15, 1e-9, 1),
+    ("cmfb", "cr"): ("cmfb_cr", "F", 1e-15, 1e-9, 1),
+    ("cmfb", "time_constants"): ("cmfb_time_constants", None, 1, 100, 1),
+    ("chopper", "drop"): ("chopper_drop", "V", 0.0, 1.0, 1),
+    ("chopper", "input_pole"): ("chopper_pole_ratio", None, 1, 1000, 1),
+    ("settling", "accuracy"): ("settling_accuracy", "%", 1e-6, 100.0, 1),
+    ("settling", "slewing"): ("slewing", "s", 0.0, 1.0, 1),
+    ("settling", "switching"): ("switching", "s", 0.0, 1.0, 1),
+    ("margins", "ugf"): ("ugf_margin", "%", 0.0, 100.0, 1),
+    ("margins", "fault_ugf"): ("fault_margin", "%", 0.0, 100.0, 1),
+    ("margins", "gain"): ("gain_margin", "dB", 0.0, 100.0, 1),
+    ("margins", "headroom"): ("headroom_margin", "V", 0.0, 1.0, 1),
     ("noise", "snr"): ("snr_db", "dB", 0.0, 200.0, 1),
     ("noise", "quantization_margin"): ("quantization_margin_db", "dB", 0.0, 100.0, 1),
     ("current", "sizing_limit"): ("current_limit", "A", 1e-9, 1.0, 1),
+    ("current", "icmfb"): ("icmfb_current", "A", 0.0, 1.0, 1),
+    ("current", "drive"): ("drive_current", "A", 0.0, 1.0, 1),
+    ("current", "clock"): ("clock_current", "A", 0.0, 1.0, 1),
+    ("current", "bias_branch"): ("bias_branch", "A", 1e-9, 1e-3, 1),
 }
-
-# The figure's suffix fixes the unit of a row's bounds, and the range in which a bound is physical.
-ROW_UNITS = {
-    "_db": ("dB", -300.0, 300.0),
-    "_mhz": ("Hz", 0.0, 1e12),
-    "_deg": ("deg", -360.0, 360.0),
-    "_ns": ("s", 0.0, 1.0),
-    "_vpp": ("Vpp", 0.0, 10.0),
-    "_ua": ("A", 0.0, 1.0),
-    "_nv": ("nV/rtHz", 0.0, 1e6),
-    "_mv": ("V", -10.0, 10.0),
-    "_pct": ("%", 0.0, 1000.0),
-    "_um2": ("um2", 0.0, 1e9),
-}
-ROW_KEYS = {"figure", "min", "max", "stretch", "samples"}
+# written in % and held as fractions
+PERCENT = ("vcm_fraction", "feedback_use", "settling_accuracy", "ugf_margin", "fault_margin")
 
 
 def load(path):
@@ -110,7 +132,7 @@ def from_document(document):
     values = {"block": _block(document)}
     sections = {section for section, _ in FIELDS}
     for name in document:
-        if name not in sections | {"block", "rows"}:
+        if name not in sections | {"block"}:
             raise SpecificationError(name, "is not a key of the specification")
     for name in sections:
         section = document.get(name)
@@ -126,9 +148,8 @@ def from_document(document):
         if key not in document[name]:
             raise SpecificationError(f"{name}.{key}", "is missing")
         values[field] = _quantity(f"{name}.{key}", document[name][key], unit, lowest, highest, count)
-    values["vcm_fraction"] /= 100.0
-    values["feedback_use"] /= 100.0
-    values["rows"] = _rows(document.get("rows"))
+    for field in PERCENT:
+        values[field] /= 100.0
     specification = Specification(**values)
     _consistent(specification)
     return specification
@@ -165,41 +186,6 @@ def _quantity(key, value, unit, lowest, highest, count):
     return number
 
 
-def _rows(table):
-    if table is None:
-        raise SpecificationError("rows", "is missing")
-    if not isinstance(table, dict) or not table:
-        raise SpecificationError("rows", "must be a table of rows")
-    rows = []
-    for name, entry in table.items():
-        key = f"rows.{name}"
-        if not isinstance(entry, dict):
-            raise SpecificationError(key, "must be a table")
-        for part in entry:
-            if part not in ROW_KEYS:
-                raise SpecificationError(f"{key}.{part}", "is not a key of a row")
-        figure = entry.get("figure")
-        if not isinstance(figure, str) or "." not in figure:
-            raise SpecificationError(f"{key}.figure", f"must name BENCH.FIGURE, got {figure!r}")
-        suffix = next((end for end in ROW_UNITS if figure.endswith(end)), None)
-        if suffix is None:
-            raise SpecificationError(f"{key}.figure", f"{figure!r} ends in no known unit ({', '.join(ROW_UNITS)})")
-        unit, lowest, highest = ROW_UNITS[suffix]
-        bounds = {part: _quantity(f"{key}.{part}", entry[part], unit, lowest, highest, 1) for part in ("min", "max") if part in entry}
-        if not bounds:
-            raise SpecificationError(key, "has neither min nor max")
-        if len(bounds) == 2 and bounds["min"] >= bounds["max"]:
-            raise SpecificationError(key, "its min is not below its max")
-        stretch = entry.get("stretch", False)
-        if not isinstance(stretch, bool):
-            raise SpecificationError(f"{key}.stretch", f"must be true or false, got {stretch!r}")
-        samples = entry.get("samples", 0)
-        if isinstance(samples, bool) or not isinstance(samples, int) or not 0 <= samples <= 10000:
-            raise SpecificationError(f"{key}.samples", f"must be a count from 0 to 10000, got {samples!r}")
-        rows.append(Row(name, figure, unit, bounds.get("min"), bounds.get("max"), stretch, samples))
-    return tuple(rows)
-
-
 def _consistent(specification):
     low, high = specification.vdd
     if not low <= specification.vdd_nominal <= high:
@@ -218,3 +204,9 @@ def _consistent(specification):
         raise SpecificationError("clock.early_edge", "is longer than a phase")
     if specification.vcmi >= low:
         raise SpecificationError("levels.vcmi", "is not below the lowest supply")
+    for key, field, unit, unit_key in (("cmfb.cc", "cmfb_cc", "cmfb_unit", "cmfb.unit"),
+                                       ("cmfb.cr", "cmfb_cr", "cmfb_unit", "cmfb.unit"),
+                                       ("sensor.cx_nominal", "cx_nominal", "capacitor_unit", "capacitors.unit")):
+        value, step = getattr(specification, field), getattr(specification, unit)
+        if abs(value - round(value / step) * step) > 1e-6 * value:
+            raise SpecificationError(key, f"is not a whole number of {unit_key}")

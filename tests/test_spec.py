@@ -10,7 +10,6 @@ from lervik_sizer.units import UnitError, parse
 from conftest import ROOT
 
 SPEC = ROOT / "specs" / "first_integrator.toml"
-LIMITS = ROOT / "signoff" / "first_integrator.limits.toml"
 
 
 def document():
@@ -35,25 +34,22 @@ def test_default_values_are_those_of_the_architecture():
     assert loaded.phase == pytest.approx(480e-9)
     assert loaded.cx_range == pytest.approx((0.8e-12, 1.2e-12))
     assert loaded.oversampling == 256
-    assert loaded.row("ugf").minimum == pytest.approx(20e6)
-    assert loaded.row("settling").maximum == pytest.approx(250e-9)
-
-
-def test_rows_equal_the_locked_limits():
-    scale = {"MHz": 1e6, "ns": 1e-9, "uA": 1e-6, "mV": 1e-3}
-    limits = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
-    rows = {row.name: row for row in spec.load(SPEC).rows}
-    assert set(rows) == set(limits)
-    for name, limit in limits.items():
-        row, factor = rows[name], scale.get(limit["unit"], 1.0)
-        assert row.figure == limit["figure"], name
-        for bound, ours in (("min", row.minimum), ("max", row.maximum)):
-            if bound in limit:
-                assert ours == pytest.approx(limit[bound] * factor), (name, bound)
-            else:
-                assert ours is None, (name, bound)
-        assert row.stretch == limit.get("stretch", False), name
-        assert row.samples == limit.get("samples", 0), name
+    assert loaded.stray == pytest.approx((0.0, 1e-12))
+    assert loaded.capacitor_unit == pytest.approx(0.25e-12)
+    assert (loaded.feedback_units, loaded.dac_units, loaded.icmfb_units) == (20, 1, 2)
+    assert loaded.cmfb_cc == pytest.approx(0.2e-12)
+    assert loaded.cmfb_time_constants == 10
+    assert loaded.chopper_pole_ratio == 10
+    assert loaded.settling_accuracy == pytest.approx(0.001)
+    assert loaded.slewing == pytest.approx(20e-9)
+    assert loaded.ugf_margin == pytest.approx(0.1)
+    assert loaded.fault_margin == pytest.approx(0.125)
+    assert loaded.gain_margin == pytest.approx(2.0)
+    assert loaded.headroom_margin == pytest.approx(0.05)
+    assert loaded.icmfb_residual == pytest.approx(0.02)
+    assert loaded.bench_shift == pytest.approx(0.05)
+    assert loaded.drive_current == pytest.approx(9e-6)
+    assert loaded.bias_branch == pytest.approx(10e-6)
 
 
 def test_missing_file():
@@ -76,8 +72,8 @@ def test_unknown_keys():
     changed["power"] = {}
     refused(changed, "power")
     changed = document()
-    changed["rows"]["ugf"]["minimum"] = "20 MHz"
-    refused(changed, "rows.ugf.minimum")
+    changed["rows"] = {"ugf": {"figure": "ac.ugf_mhz", "min": "20 MHz"}}
+    refused(changed, "rows")
 
 
 def test_missing_keys():
@@ -87,12 +83,6 @@ def test_missing_keys():
     changed = document()
     del changed["clock"]
     refused(changed, "clock")
-    changed = document()
-    del changed["rows"]["dc_gain"]["figure"]
-    refused(changed, "rows.dc_gain.figure")
-    changed = document()
-    del changed["rows"]["settling"]["max"]
-    refused(changed, "rows.settling")
 
 
 def test_wrong_units():
@@ -102,9 +92,6 @@ def test_wrong_units():
     changed = document()
     changed["supply"]["vdd"] = ["1.62 V", "1.98 A"]
     refused(changed, "supply.vdd")
-    changed = document()
-    changed["rows"]["ugf"]["min"] = "20 dB"
-    refused(changed, "rows.ugf.min")
     changed = document()
     changed["temperature"]["nominal"] = 27
     refused(changed, "temperature.nominal")
@@ -127,8 +114,14 @@ def test_just_past_physical_ranges():
     changed["load"]["cload"] = "-2 pF"
     refused(changed, "load.cload")
     changed = document()
-    changed["rows"]["phase_margin"]["min"] = "361 deg"
-    refused(changed, "rows.phase_margin.min")
+    changed["sensor"]["stray"] = ["-0.001 pF", "1 pF"]
+    refused(changed, "sensor.stray")
+    changed["sensor"]["stray"] = ["0 pF", "1 pF"]
+    changed["capacitors"]["feedback"] = 0
+    refused(changed, "capacitors.feedback")
+    changed = document()
+    changed["margins"]["ugf"] = "100.1 %"
+    refused(changed, "margins.ugf")
 
 
 def test_inconsistent_values():
@@ -141,6 +134,75 @@ def test_inconsistent_values():
     changed = document()
     changed["clock"]["phase"] = "500 ns"
     refused(changed, "clock.phase")
+    changed = document()
+    changed["sensor"]["stray"] = ["1 pF", "0 pF"]
+    refused(changed, "sensor.stray")
+
+
+@pytest.mark.parametrize("key, value", [
+    ("cmfb.cc", "0.25 pF"),
+    ("cmfb.cr", "0.15 pF"),
+    ("sensor.cx_nominal", "1.1 pF"),
+])
+def test_capacitors_are_whole_units(key, value):
+    changed = document()
+    section, name = key.split(".")
+    changed[section][name] = value
+    assert "whole number" in refused(changed, key)
+
+
+def test_whole_units_allow_rounding():
+    changed = document()
+    changed["cmfb"]["unit"] = "0.1 pF"
+    changed["cmfb"]["cc"] = "0.2000001 pF"
+    assert spec.from_document(changed).cmfb_cc == pytest.approx(0.2e-12)
+    changed["cmfb"]["cc"] = "0.200001 pF"
+    refused(changed, "cmfb.cc")
+
+
+DESIGN_INPUTS = {
+    "levels.icmfb_residual": "20 mA",
+    "levels.bench_shift": "50 mA",
+    "sensor.stray": ["0 pF", "1 pV"],
+    "capacitors.unit": "0.25 pV",
+    "capacitors.feedback": "20",
+    "capacitors.dac": 1.0,
+    "capacitors.icmfb": "2 units",
+    "capacitors.input_parasitic": "0.2 pH",
+    "cmfb.unit": "0.1 F/m",
+    "cmfb.cc": "0.2 pA",
+    "cmfb.cr": 0.1,
+    "cmfb.time_constants": "10",
+    "chopper.drop": "10 mA",
+    "chopper.input_pole": 10.5,
+    "settling.accuracy": "0.1",
+    "settling.slewing": "20 nV",
+    "settling.switching": "15 Hz",
+    "margins.ugf": "10 dB",
+    "margins.fault_ugf": "0.125",
+    "margins.gain": "2 %",
+    "margins.headroom": "50 mA",
+    "current.icmfb": "10 uV",
+    "current.drive": "9 uF",
+    "current.clock": "5 us",
+    "current.bias_branch": "10 u",
+}
+
+
+@pytest.mark.parametrize("key", DESIGN_INPUTS)
+def test_design_input_missing(key):
+    changed = document()
+    section, name = key.split(".")
+    del changed[section][name]
+    assert "is missing" in refused(changed, key)
+
+
+@pytest.mark.parametrize("key, value", DESIGN_INPUTS.items())
+def test_design_input_wrong_unit(key, value):
+    changed = document()
+    section, name = key.split(".")
+    changed[section][name] = value
+    refused(changed, key)
 
 
 def test_units_parse_prefixes():
