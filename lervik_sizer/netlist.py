@@ -2,13 +2,19 @@ from pathlib import Path
 
 import jinja2
 
+from . import mim
 from .devices import KIT
-from .sizes import MissingGroup
+from .sizes import Capacitor, MissingGroup
 
 # template names of each cell and the groups that it draws
 CELLS = {
     "input_pair": {"pair": "input_pair", "dummy": "input_pair_dummy"},
     "sink_mirror": {"fixed": "sink_fixed", "cmfb": "sink_cmfb", "dummy": "sink_dummy"},
+    "source_mirror": {"top": "top_source", "tail": "tail"},
+    "ota": {name: name for name in ("chopper_input", "chopper_output", "nmos_cascode", "pmos_cascode",
+                                    "bias_reference", "bias_sink_top", "bias_sink_tail", "bias_sink_cascode",
+                                    "bias_top", "bias_tail", "bias_pmos_cascode", "bias_source", "bias_nmos_cascode")},
+    "cmfb": {"cc": "cmfb_cc", "cr": "cmfb_cr", "switch_n": "cmfb_switch_n", "switch_p": "cmfb_switch_p"},
 }
 
 _ENVIRONMENT = jinja2.Environment(loader=jinja2.PackageLoader("lervik_sizer", "templates"), undefined=jinja2.StrictUndefined,
@@ -16,11 +22,15 @@ _ENVIRONMENT = jinja2.Environment(loader=jinja2.PackageLoader("lervik_sizer", "t
 _ENVIRONMENT.filters["um"] = lambda value: f"{value:g}"
 
 
+def _model(one):
+    return KIT + (mim.DEVICE if isinstance(one, Capacitor) else one.device)
+
+
 def render(cell, sizes):
     if cell not in CELLS:
         raise KeyError(f"no netlist template for the cell {cell}")
     groups = {name: sizes[group] for name, group in CELLS[cell].items()}
-    return _ENVIRONMENT.get_template(f"{cell}.spice.j2").render(model=lambda one: KIT + one.device, **groups)
+    return _ENVIRONMENT.get_template(f"{cell}.spice.j2").render(model=_model, **groups)
 
 
 def write(cell, sizes, folder):

@@ -1,12 +1,29 @@
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from lervik_sizer import lef, netlist
 from lervik_sizer.layout import cells
+from lervik_sizer.sizes import Capacitor, Sizes, Transistor
 from lervik_sizer.sizing.first_cut import FIRST_CUT
 
 ROOT = Path(__file__).resolve().parent.parent
+TROUBLE = re.compile(r"\b(error|warning|singular|abort\w*|failed)\b|converge", re.I)
+
+
+def simulate(deck, folder, name="deck.sp"):
+    """Run one ngspice deck in batch and return the figures that it echoes as name = number.
+
+    ngspice returns 0 even when an operating point fails, and says so only in warnings, so any warning fails."""
+    path = Path(folder) / name
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=120)
+    output = done.stdout + done.stderr
+    trouble = [line for line in output.splitlines() if TROUBLE.search(line)]
+    assert done.returncode == 0 and not trouble, "\n".join(trouble) or output[-2000:]
+    return {key: float(value) for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)$", done.stdout, re.M)}
 
 
 @pytest.fixture(scope="session")
@@ -20,3 +37,33 @@ def built(tmp_path_factory):
         netlist.write(name, FIRST_CUT, folder / "netlist")
         lef.write(gds, name, folder / "lef")
     return folder
+
+
+@pytest.fixture(scope="session")
+def ota_sizes():
+    """Every group of the OTA and its CMFB, written by hand. The mirror ratios set the tail to 55 uA, the top
+    sources to 20 uA and each folding sink to 48 uA. Each bias branch carries 10 uA except the one into the NMOS
+    cascode diode, which carries 20 uA so that a diode of 7 by 8 um holds the folding nodes near 0.28 V."""
+    return Sizes((
+        *FIRST_CUT.transistors,
+        Transistor("top_source", "pfet_01v8", width=40.0, length=4.0, fingers=4, units=2, current=20e-6),
+        Transistor("tail", "pfet_01v8", width=44.0, length=1.0, fingers=4, units=2, current=55e-6),
+        Transistor("nmos_cascode", "nfet_01v8", width=28.0, length=0.5, fingers=4, units=2, current=20e-6),
+        Transistor("pmos_cascode", "pfet_01v8", width=80.0, length=0.5, fingers=8, units=4, current=20e-6),
+        Transistor("chopper_input", "nfet_01v8", width=4.0, length=0.15, fingers=1, units=1),
+        Transistor("chopper_output", "nfet_01v8", width=4.0, length=0.15, fingers=1, units=1),
+        Transistor("bias_reference", "nfet_01v8", width=15.0, length=4.0, fingers=2, units=1, current=10e-6),
+        Transistor("bias_sink_top", "nfet_01v8", width=15.0, length=4.0, fingers=2, units=1, current=10e-6),
+        Transistor("bias_sink_tail", "nfet_01v8", width=15.0, length=4.0, fingers=2, units=1, current=10e-6),
+        Transistor("bias_sink_cascode", "nfet_01v8", width=15.0, length=4.0, fingers=2, units=1, current=10e-6),
+        Transistor("bias_top", "pfet_01v8", width=20.0, length=4.0, fingers=2, units=1, current=10e-6),
+        Transistor("bias_tail", "pfet_01v8", width=8.0, length=1.0, fingers=1, units=1, current=10e-6),
+        Transistor("bias_pmos_cascode", "pfet_01v8", width=7.0, length=2.0, fingers=1, units=1, current=10e-6),
+        Transistor("bias_source", "pfet_01v8", width=40.0, length=4.0, fingers=4, units=2, current=20e-6),
+        Transistor("bias_nmos_cascode", "nfet_01v8", width=7.0, length=8.0, fingers=1, units=1, current=10e-6),
+        Transistor("cmfb_switch_n", "nfet_01v8", width=1.0, length=0.15, fingers=1, units=1),
+        Transistor("cmfb_switch_p", "pfet_01v8", width=1.0, length=0.15, fingers=1, units=1),
+    ), (
+        Capacitor("cmfb_cc", units=2, width=6.905, length=6.905),
+        Capacitor("cmfb_cr", units=1, width=6.905, length=6.905),
+    ))

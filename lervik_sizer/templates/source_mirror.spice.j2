@@ -1,0 +1,12 @@
+* source_mirror, written by lervik_sizer from a Sizes instance
+.subckt source_mirror top_p top_n tail vbp vbt vdd
+{%- for index in range(top.units) %}
+Xtop_p{{ index }} top_p vbp vdd vdd {{ model(top) }} w={{ top.unit_width | um }} l={{ top.length | um }} nf={{ top.unit_fingers }}
+{%- endfor %}
+{%- for index in range(top.units) %}
+Xtop_n{{ index }} top_n vbp vdd vdd {{ model(top) }} w={{ top.unit_width | um }} l={{ top.length | um }} nf={{ top.unit_fingers }}
+{%- endfor %}
+{%- for index in range(tail.units) %}
+Xtail{{ index }} tail vbt vdd vdd {{ model(tail) }} w={{ tail.unit_width | um }} l={{ tail.length | um }} nf={{ tail.unit_fingers }}
+{%- endfor %}
+.ends source_mirror
