@@ -6,7 +6,7 @@ all: build
 build:
 	$(PYTHON) -m lervik_sizer build --build $(BUILD)
 
-tables netlist layout lef spec:
+tables size netlist layout lef spec:
 	$(PYTHON) -m lervik_sizer $@ --build $(BUILD)
 
 test:
@@ -17,6 +17,10 @@ views: build
 	mkdir -p views/lef views/netlist
 	cp $(BUILD)/lef/*.lef views/lef/
 	cp $(BUILD)/netlist/*.spice views/netlist/
+
+# the sizing step alone on one core, from built tables, several runs and their median
+bench-size:
+	taskset -c 0 $(PYTHON) -m lervik_sizer.sizing.bench $(BUILD)/tables
 
 # single-device bias points behind the first-cut sizes
 first-cut:
@@ -31,4 +35,4 @@ signoff: build
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all build tables netlist layout lef spec test views first-cut signoff clean
+.PHONY: all build tables size netlist layout lef spec test views bench-size first-cut signoff clean

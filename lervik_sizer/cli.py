@@ -3,62 +3,84 @@ import sys
 from pathlib import Path
 
 from . import lef, limits, netlist, spec
-from .devices import OTA
 from .layout import cells
 from .layout.primitives import LayoutError
-from .sizes import MissingGroup, SizeError, check_choice
-from .sizing.first_cut import FIRST_CUT
+from .sizes import MissingGroup, SizeError
+from .sizing import report
+from .sizing.operating import OperatingError
+from .sizing.ota import Sizer, SizingError
 from .tables import plots, runner, sweep
-from .tables.lookup import TableError
+from .tables.lookup import TableError, Tables
 
-CELLS = ("input_pair", "sink_mirror")
-
-
-def _sizes():
-    if problems := check_choice(FIRST_CUT, OTA):
-        raise SizeError("; ".join(problems))
-    return FIRST_CUT
+# cells whose netlist the sizer writes, and those of them that are drawn
+NETLISTS = ("input_pair", "sink_mirror", "source_mirror", "ota", "cmfb")
+DRAWN = ("input_pair", "sink_mirror")
+_SIZED = {}
 
 
-def _netlists(build, jobs):
-    for cell in CELLS:
-        print(netlist.write(cell, _sizes(), build / "netlist"))
+def _sizing(context):
+    """The sized OTA, sized once for each run of the tool."""
+    if "sizing" not in _SIZED:
+        sizer = Sizer(context.specification, limits.load(context.limits), Tables(context.build / "tables"))
+        _SIZED["sizing"] = sizer.size()
+    return _SIZED["sizing"]
 
 
-def _layouts(build, jobs):
-    for cell in CELLS:
-        path = build / "gds" / f"{cell}.gds"
+def _size(context):
+    sizing = _sizing(context)
+    folder = context.build / "sizing"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = report.markdown(sizing, context.specification.temperature[1])
+    (folder / "report.md").write_text(text)
+    print(text)
+    print(report.write_predictions(sizing, context.build / "predictions.csv"))
+
+
+def _netlists(context):
+    for cell in NETLISTS:
+        print(netlist.write(cell, _sizing(context).sizes, context.build / "netlist"))
+
+
+def _layouts(context):
+    for cell in DRAWN:
+        path = context.build / "gds" / f"{cell}.gds"
         path.parent.mkdir(parents=True, exist_ok=True)
-        drawing = cells.draw(cells.ARRAYS[cell], _sizes())
+        drawing = cells.draw(cells.ARRAYS[cell], _sizing(context).sizes)
         drawing.write(path)
         print(path)
 
 
-def _abstracts(build, jobs):
-    for cell in CELLS:
-        print(lef.write(build / "gds" / f"{cell}.gds", cell, build / "lef"))
+def _abstracts(context):
+    for cell in DRAWN:
+        print(lef.write(context.build / "gds" / f"{cell}.gds", cell, context.build / "lef"))
 
 
-def _tables(build, jobs):
+def _tables(context):
     every = sweep.sweeps()
-    runner.build(every, build / "tables", jobs)
-    made = plots.plot_all(every, build / "tables", build / "plots")
-    print(f"plots: {len(made)} made in {build / 'plots'}")
+    runner.build(every, context.build / "tables", context.jobs)
+    made = plots.plot_all(every, context.build / "tables", context.build / "plots")
+    print(f"plots: {len(made)} made in {context.build / 'plots'}")
 
 
 STEPS = {
-    "spec": ("read and check the specification", []),
+    "spec": ("read and check the specification and the limits", []),
     "tables": ("sweep the gm/ID and switch tables and plot them", [_tables]),
-    "netlist": ("write the SPICE subcircuits", [_netlists]),
-    "layout": ("write the GDS of each cell", [_layouts]),
-    "lef": ("write the LEF of each cell from its GDS", [_abstracts]),
-    "build": ("build the tables and write every netlist, GDS and LEF", [_tables, _netlists, _layouts, _abstracts]),
+    "size": ("size the OTA from the tables, and write its report and predictions", [_size]),
+    "netlist": ("write the SPICE subcircuits of the sized OTA", [_netlists]),
+    "layout": ("write the GDS of each drawn cell", [_layouts]),
+    "lef": ("write the LEF of each drawn cell from its GDS", [_abstracts]),
+    "build": ("build the tables, size the OTA and write every netlist, GDS and LEF",
+              [_tables, _size, _netlists, _layouts, _abstracts]),
 }
+# what a refused sizing removes, so that no later step or bench reads a stale one
+SIZED_OUTPUTS = ("sizing/report.md", "predictions.csv")
 
 
 def main(argv=None):
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--spec", type=Path, default=Path("specs/first_integrator.toml"), help="the specification (TOML)")
+    common.add_argument("--limits", type=Path, default=Path("signoff/first_integrator.limits.toml"),
+                        help="the limits of the specification's rows (TOML)")
     common.add_argument("--build", type=Path, default=Path("build"), help="the folder that the views are written to")
     common.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the number of cores)")
     parser = argparse.ArgumentParser(prog="python -m lervik_sizer")
@@ -66,18 +88,28 @@ def main(argv=None):
     for name, (text, _) in STEPS.items():
         commands.add_parser(name, help=text, parents=[common])
     arguments = parser.parse_args(argv)
+    _SIZED.clear()
     try:
         specification = spec.load(arguments.spec)
-        # Sizes are checked before any file is written, so that a bad instance leaves build/ as it was.
-        _sizes()
+        rows = limits.load(arguments.limits)
         if arguments.step == "spec":
-            print(f"{arguments.spec}: {specification.block}, {len(limits.load())} rows")
+            print(f"{arguments.spec}: {specification.block}; {arguments.limits}: {len(rows)} rows")
+        context = argparse.Namespace(specification=specification, limits=arguments.limits, build=arguments.build,
+                                     jobs=arguments.jobs)
         for step in STEPS[arguments.step][1]:
-            step(arguments.build, arguments.jobs)
+            step(context)
     except spec.SpecificationError as error:
         print(f"{arguments.spec}: {error}", file=sys.stderr)
         return 2
-    except (SizeError, MissingGroup, LayoutError, lef.AbstractError, sweep.SweepError, TableError) as error:
+    except limits.LimitsError as error:
+        print(f"{arguments.limits}: {error}", file=sys.stderr)
+        return 2
+    except SizingError as error:
+        for name in SIZED_OUTPUTS:
+            (arguments.build / name).unlink(missing_ok=True)
+        print(f"lervik_sizer: {error}", file=sys.stderr)
+        return 1
+    except (SizeError, MissingGroup, LayoutError, lef.AbstractError, sweep.SweepError, TableError, OperatingError) as error:
         print(f"lervik_sizer: {error}", file=sys.stderr)
         return 1
     return 0

@@ -35,11 +35,11 @@ class DeviceChoice:
         return any(choice.group == group for choice in self.choices)
 
 
-# From the OTA table of the architecture. Each bias device takes the length range of the devices that it biases,
-# widened to 8 um, because a diode at 10 uA needs a long channel to be drawn with fingers of 7 um or more.
+# From the OTA table of the architecture. Each bias device takes the length of the devices that it biases. The
+# lower device of each wide-swing cascode bias works in triode, so it has no gm/ID, and it may take a long channel.
 OTA = DeviceChoice((
     Choice("tail", "pfet_01v8", (10.0, 12.0), (1.0, 2.0)),
-    Choice("input_pair", "pfet_01v8", (14.0, 16.0), (0.5, 1.0)),
+    Choice("input_pair", "pfet_01v8", (12.0, 16.0), (0.5, 1.0)),
     Choice("sink_fixed", "nfet_01v8", (12.0, 14.0), (4.0, 8.0)),
     Choice("sink_cmfb", "nfet_01v8", (12.0, 14.0), (4.0, 8.0)),
     Choice("nmos_cascode", "nfet_01v8", (15.0, 17.0), (0.5, 1.0)),
@@ -52,8 +52,13 @@ OTA = DeviceChoice((
     Choice("bias_top", "pfet_01v8", (12.0, 14.0), (4.0, 8.0)),
     Choice("bias_source", "pfet_01v8", (12.0, 14.0), (4.0, 8.0)),
     Choice("bias_tail", "pfet_01v8", (10.0, 12.0), (1.0, 2.0)),
-    Choice("bias_pmos_cascode", "pfet_01v8", (3.0, 17.0), (0.5, 8.0)),
-    Choice("bias_nmos_cascode", "nfet_01v8", (3.0, 17.0), (0.5, 8.0)),
+    Choice("bias_pmos_cascode", "pfet_01v8", (12.0, 20.0), (0.5, 1.0)),
+    Choice("bias_nmos_cascode", "nfet_01v8", (12.0, 20.0), (0.5, 1.0)),
+    Choice("bias_pmos_triode", "pfet_01v8", None, (0.5, 8.0)),
+    Choice("bias_nmos_triode", "nfet_01v8", None, (0.5, 8.0)),
+    Choice("bias_vbn", "nfet_01v8", (12.0, 14.0), (4.0, 8.0)),
+    Choice("bias_vbn_source", "pfet_01v8", (12.0, 14.0), (4.0, 8.0)),
+    Choice("bias_vbn_cascode", "nfet_01v8", (12.0, 20.0), (0.5, 1.0)),
     Choice("chopper_input", "nfet_01v8", None, (0.15, 0.15)),
     Choice("chopper_output", "nfet_01v8", None, (0.15, 0.15)),
     Choice("cmfb_switch_n", "nfet_01v8", None, (0.15, 0.15)),

@@ -13,7 +13,9 @@ CELLS = {
     "source_mirror": {"top": "top_source", "tail": "tail"},
     "ota": {name: name for name in ("chopper_input", "chopper_output", "nmos_cascode", "pmos_cascode",
                                     "bias_reference", "bias_sink_top", "bias_sink_tail", "bias_sink_cascode",
-                                    "bias_top", "bias_tail", "bias_pmos_cascode", "bias_source", "bias_nmos_cascode")},
+                                    "bias_top", "bias_tail", "bias_pmos_cascode", "bias_source", "bias_nmos_cascode",
+                                    "bias_vbn_source", "bias_vbn", "bias_vbn_cascode", "bias_pmos_triode",
+                                    "bias_nmos_triode")},
     "cmfb": {"cc": "cmfb_cc", "cr": "cmfb_cr", "switch_n": "cmfb_switch_n", "switch_p": "cmfb_switch_p"},
 }
 

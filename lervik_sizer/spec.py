@@ -60,6 +60,9 @@ class Specification:
     drive_current: float
     clock_current: float
     bias_branch: float
+    bias_voltage_branch: float
+    cascode_current: float
+    pair_current: tuple[float, float]
 
 
 # (section, key): (field, unit, lowest, highest, count); count 2 is a [low, high] pair, and unit None an integer.
@@ -110,6 +113,9 @@ FIELDS = {
     ("current", "drive"): ("drive_current", "A", 0.0, 1.0, 1),
     ("current", "clock"): ("clock_current", "A", 0.0, 1.0, 1),
     ("current", "bias_branch"): ("bias_branch", "A", 1e-9, 1e-3, 1),
+    ("current", "bias_voltage_branch"): ("bias_voltage_branch", "A", 1e-9, 1e-3, 1),
+    ("current", "cascode"): ("cascode_current", "A", 1e-9, 1e-3, 1),
+    ("current", "pair"): ("pair_current", "A", 1e-9, 1e-3, 2),
 }
 # written in % and held as fractions
 PERCENT = ("vcm_fraction", "feedback_use", "settling_accuracy", "ugf_margin", "fault_margin")

@@ -10,6 +10,14 @@ from lervik_sizer.sizes import Capacitor, Sizes, Transistor
 from lervik_sizer.sizing.first_cut import FIRST_CUT
 
 ROOT = Path(__file__).resolve().parent.parent
+BUILT_TABLES = ROOT / "build" / "tables"
+
+
+def built_tables():
+    """The tables that make builds; a test that needs them fails when they are missing, never skips."""
+    missing = [name for name in ("nfet_01v8_tt_27.npz", "pfet_01v8_tt_27.npz") if not (BUILT_TABLES / name).exists()]
+    assert not missing, f"{BUILT_TABLES} has no {', '.join(missing)}; run make first"
+    return BUILT_TABLES
 TROUBLE = re.compile(r"\b(error|warning|singular|abort\w*|failed)\b|converge", re.I)
 
 
@@ -41,29 +49,30 @@ def built(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def ota_sizes():
-    """Every group of the OTA and its CMFB, written by hand. The mirror ratios set the tail to 55 uA, the top
-    sources to 20 uA and each folding sink to 48 uA. Each bias branch carries 10 uA except the one into the NMOS
-    cascode diode, which carries 20 uA so that a diode of 7 by 8 um holds the folding nodes near 0.28 V."""
+    """Every group of the OTA and its CMFB, written by hand near the sizes that the sizer gives. The mirror ratios
+    set the tail to 55 uA, the top sources to 20 uA and each folding sink to 47.5 uA."""
     return Sizes((
         *FIRST_CUT.transistors,
-        Transistor("top_source", "pfet_01v8", width=40.0, length=4.0, fingers=4, units=2, current=20e-6),
-        Transistor("tail", "pfet_01v8", width=44.0, length=1.0, fingers=4, units=2, current=55e-6),
-        Transistor("nmos_cascode", "nfet_01v8", width=28.0, length=0.5, fingers=4, units=2, current=20e-6),
-        Transistor("pmos_cascode", "pfet_01v8", width=80.0, length=0.5, fingers=8, units=4, current=20e-6),
-        Transistor("chopper_input", "nfet_01v8", width=4.0, length=0.15, fingers=1, units=1),
-        Transistor("chopper_output", "nfet_01v8", width=4.0, length=0.15, fingers=1, units=1),
-        Transistor("bias_reference", "nfet_01v8", width=15.0, length=4.0, fingers=2, units=1, current=10e-6),
-        Transistor("bias_sink_top", "nfet_01v8", width=15.0, length=4.0, fingers=2, units=1, current=10e-6),
-        Transistor("bias_sink_tail", "nfet_01v8", width=15.0, length=4.0, fingers=2, units=1, current=10e-6),
-        Transistor("bias_sink_cascode", "nfet_01v8", width=15.0, length=4.0, fingers=2, units=1, current=10e-6),
-        Transistor("bias_top", "pfet_01v8", width=20.0, length=4.0, fingers=2, units=1, current=10e-6),
-        Transistor("bias_tail", "pfet_01v8", width=8.0, length=1.0, fingers=1, units=1, current=10e-6),
-        Transistor("bias_pmos_cascode", "pfet_01v8", width=7.0, length=2.0, fingers=1, units=1, current=10e-6),
-        Transistor("bias_source", "pfet_01v8", width=40.0, length=4.0, fingers=4, units=2, current=20e-6),
-        Transistor("bias_nmos_cascode", "nfet_01v8", width=7.0, length=8.0, fingers=1, units=1, current=10e-6),
-        Transistor("cmfb_switch_n", "nfet_01v8", width=1.0, length=0.15, fingers=1, units=1),
-        Transistor("cmfb_switch_p", "pfet_01v8", width=1.0, length=0.15, fingers=1, units=1),
-    ), (
-        Capacitor("cmfb_cc", units=2, width=6.905, length=6.905),
-        Capacitor("cmfb_cr", units=1, width=6.905, length=6.905),
-    ))
+        Transistor("top_source", "pfet_01v8", width=156.24, length=4.0, fingers=16, units=1, current=20e-6),
+        Transistor("tail", "pfet_01v8", width=88.0, length=1.0, fingers=10, units=1, current=55e-6),
+        Transistor("nmos_cascode", "nfet_01v8", width=7.86, length=0.5, fingers=1, units=1, current=20e-6),
+        Transistor("pmos_cascode", "pfet_01v8", width=51.6, length=0.5, fingers=6, units=1, current=20e-6),
+        Transistor("chopper_input", "nfet_01v8", width=0.42, length=0.15, fingers=1, units=1),
+        Transistor("chopper_output", "nfet_01v8", width=3.0, length=0.15, fingers=1, units=1),
+        Transistor("bias_reference", "nfet_01v8", width=15.62, length=4.0, fingers=2, units=1, current=10e-6),
+        Transistor("bias_sink_top", "nfet_01v8", width=15.62, length=4.0, fingers=2, units=1, current=10e-6),
+        Transistor("bias_sink_tail", "nfet_01v8", width=15.62, length=4.0, fingers=2, units=1, current=10e-6),
+        Transistor("bias_sink_cascode", "nfet_01v8", width=15.62, length=4.0, fingers=2, units=1, current=10e-6),
+        Transistor("bias_top", "pfet_01v8", width=78.12, length=4.0, fingers=8, units=1, current=10e-6),
+        Transistor("bias_tail", "pfet_01v8", width=16.0, length=1.0, fingers=2, units=1, current=10e-6),
+        Transistor("bias_source", "pfet_01v8", width=78.12, length=4.0, fingers=8, units=1, current=10e-6),
+        Transistor("bias_pmos_cascode", "pfet_01v8", width=25.8, length=0.5, fingers=3, units=1, current=10e-6),
+        Transistor("bias_pmos_triode", "pfet_01v8", width=2.5, length=0.805, fingers=1, units=1, current=10e-6),
+        Transistor("bias_nmos_cascode", "nfet_01v8", width=5.0, length=0.5, fingers=2, units=2, current=10e-6),
+        Transistor("bias_nmos_triode", "nfet_01v8", width=2.5, length=4.425, fingers=1, units=1, current=10e-6),
+        Transistor("bias_vbn_source", "pfet_01v8", width=39.06, length=4.0, fingers=4, units=1, current=5e-6),
+        Transistor("bias_vbn", "nfet_01v8", width=7.81, length=4.0, fingers=1, units=1, current=5e-6),
+        Transistor("bias_vbn_cascode", "nfet_01v8", width=2.5, length=0.5, fingers=1, units=1, current=5e-6),
+        Transistor("cmfb_switch_n", "nfet_01v8", width=1.415, length=0.15, fingers=1, units=1),
+        Transistor("cmfb_switch_p", "pfet_01v8", width=1.415, length=0.15, fingers=1, units=1),
+    ), (Capacitor("cmfb_cc", 2, 6.92, 6.92), Capacitor("cmfb_cr", 1, 6.92, 6.92)))

@@ -79,9 +79,11 @@ def expected_devices(cell, sizes):
                 "cap_mim_m3_1": 2 * units["cmfb_cc"] + 2 * units["cmfb_cr"]}
     nfet = (4 * units["chopper_input"] + 4 * units["chopper_output"] + 2 * units["nmos_cascode"]
             + sum(units[group] for group in ("bias_reference", "bias_sink_top", "bias_sink_tail", "bias_sink_cascode",
-                                             "bias_nmos_cascode")))
+                                             "bias_nmos_cascode", "bias_nmos_triode", "bias_vbn",
+                                             "bias_vbn_cascode")))
     pfet = 2 * units["pmos_cascode"] + sum(units[group] for group in ("bias_top", "bias_tail", "bias_pmos_cascode",
-                                                                      "bias_source"))
+                                                                      "bias_pmos_triode", "bias_source",
+                                                                      "bias_vbn_source"))
     return {"nfet_01v8": nfet, "pfet_01v8": pfet, "input_pair": 1, "sink_mirror": 1, "source_mirror": 1}
 
 
@@ -155,10 +157,10 @@ def ota_deck(sizes, folder):
         "ota operating point with forced outputs",
         f".lib {library()} tt",
         *(f".include {cell}.spice" for cell in ("input_pair", "sink_mirror", "source_mirror", "ota")),
-        "Vdd vdd 0 1.8", "Vss vss 0 0", "Ibias vdd vbn 10u",
+        "Vdd vdd 0 1.8", "Vss vss 0 0", "Ibias vdd ibias 10u",
         "Vinp inp 0 0.15", "Vinn inn 0 0.15", "Voutp outp 0 0.9", "Voutn outn 0 0.9",
         "Vcmfb cmfb vbn 0", "Vchop chop 0 1.8", "Vchop_b chop_b 0 0",
-        "Xota inp inn outp outn cmfb vbn vbn chop chop_b vdd vss ota",
+        "Xota inp inn outp outn cmfb vbn ibias chop chop_b vdd vss ota",
         ".control", "set num_threads=1", "op", *figures, *steps, ".endc", ".end", ""])
 
 

@@ -45,15 +45,16 @@ INPUT_PAIR = Array(
     columns=("drain_p", "inp", "tail", "inn", "drain_n"),
 )
 
-# Each row interdigitates the two sides, and the middle rows mirror the outer ones, so that every part has its
-# centroid at the centre of the array.
+# Each row interdigitates the two sides and is symmetric about its middle, and the second row mirrors the first, so
+# that every part has its centroid at the centre of the array. Two rows keep every diffusion within the latch-up
+# distance of the tap ring.
 SINK_MIRROR = Array(
     name="sink_mirror",
     ring="ptap",
     dummies="sink_dummy",
     devices={"A": Device("sink_fixed", "vbn", "drain_p"), "B": Device("sink_fixed", "vbn", "drain_n"),
              "C": Device("sink_cmfb", "cmfb", "drain_p"), "D": Device("sink_cmfb", "cmfb", "drain_n")},
-    rows=("ABCD", "DCBA", "DCBA", "ABCD"),
+    rows=("ABCDDCBA", "DCBAABCD"),
     source="vss",
     diffusion_nets=("vss", "drain_p", "drain_n"),
     gate_nets=("vbn", "cmfb"),

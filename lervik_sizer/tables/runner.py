@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .sweep import SweepError, parse, save
+from .sweep import KINDS, SweepError, parse, save
 
 FINISHED = "sweep finished"
 # A sweep runs for seconds; this bound only stops a hung ngspice, and its expiry fails the build.
@@ -22,19 +22,23 @@ def available_cores():
         return os.cpu_count() or 1
 
 
-def table_path(folder, sweep):
-    return Path(folder) / f"{sweep.name}.npz"
+def table_path(folder, sweep, kind):
+    return Path(folder) / f"{sweep.table_name(kind)}.npz"
 
 
 def is_current(folder, sweep):
-    path = table_path(folder, sweep)
-    if not path.exists():
-        return False
-    try:
-        with np.load(path) as stored:
-            return str(stored["digest"]) == sweep.digest()
-    except (OSError, ValueError, KeyError):
-        return False
+    digest = sweep.digest()
+    for kind in KINDS:
+        path = table_path(folder, sweep, kind)
+        if not path.exists():
+            return False
+        try:
+            with np.load(path) as stored:
+                if str(stored["digest"]) != digest:
+                    return False
+        except (OSError, ValueError, KeyError):
+            return False
+    return True
 
 
 def run(sweep, folder):
@@ -54,10 +58,10 @@ def run(sweep, folder):
     if done.returncode != 0 or FINISHED not in done.stdout:
         raise SweepError(f"{deck}: ngspice stopped early (exit {done.returncode}); see {work / 'ngspice.out'}")
     try:
-        table = parse(sweep, work)
+        tables = parse(sweep, work)
     except SweepError as error:
         raise SweepError(f"{deck}: {error}") from None
-    save(sweep, table, table_path(folder, sweep))
+    save(sweep, tables, folder)
     return sweep
 
 

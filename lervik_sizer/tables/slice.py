@@ -3,32 +3,29 @@ from pathlib import Path
 
 import numpy as np
 
-from .sweep import QUANTITIES, Sweep
+from .lookup import AXES, Tables
+from .sweep import QUANTITIES, table_name
 
 CORNERS = ("tt", "ss")
 TEMPERATURES = (27.0, 125.0)
-LENGTHS = (0.5, 1.0)
-VDS = (0.2, 0.4)
-VSB = (0.0, 0.2)
+PICKED = {"finger": (7.05, 14.1), "length": (0.5, 1.0), "vds": (0.2, 0.4, 0.9), "vsb": (0.0, 0.2)}
 
 
 def cut(source, target):
     source, target = Path(source), Path(target)
     target.mkdir(parents=True, exist_ok=True)
-    written = []
+    written, tables = [], Tables(source)
     for kind in ("nfet_01v8", "pfet_01v8", "switch"):
         for corner in CORNERS:
             for temperature in TEMPERATURES:
-                name = Sweep(kind, corner, temperature).name
-                with np.load(source / f"{name}.npz") as stored:
-                    data = {key: stored[key] for key in stored.files}
+                name = table_name(kind, corner, temperature)
+                data = {key: np.asarray(value) for key, value in tables.table(kind, corner, temperature).items()}
                 if kind != "switch":
-                    picks = [np.flatnonzero(np.isin(np.round(data[axis], 6), values)) for axis, values in
-                             (("length", LENGTHS), ("vds", VDS), ("vsb", VSB))]
-                    for axis, pick in zip(("length", "vds", "vsb"), picks):
+                    picks = [np.flatnonzero(np.isin(np.round(data[axis], 6), PICKED[axis])) for axis in AXES[:-1]]
+                    for axis, pick in zip(AXES, picks):
                         data[axis] = data[axis][pick]
                     for quantity in QUANTITIES:
-                        data[quantity] = data[quantity][np.ix_(*picks, np.arange(data["vgs"].size))].astype(np.float32)
+                        data[quantity] = data[quantity][np.ix_(*picks, np.arange(data["vgs"].size))]
                 path = target / f"{name}.npz"
                 np.savez_compressed(path, **data)
                 written.append(path)

@@ -5,25 +5,38 @@ from pathlib import Path
 
 import jinja2
 import numpy as np
+import pandas
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40.0, 27.0, 125.0)
 DEVICES = ("nfet_01v8", "pfet_01v8")
-LENGTHS = (0.15, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)
-VDS = (0.1, 0.2, 0.3, 0.4, 0.6, 0.9)
+# The lengths hold the kit's bin edges in L with points between them. The finger widths are one narrow width for
+# bias devices, drawn at that width only, and the two ends of a span inside the kit's widest bin in W, within which
+# the model's parameters move smoothly with 1/W. The span starts just above the 7 um bin edge, because at 7 um
+# and L = 8 um the kit's pfet falls into the bin below, whose ff section gives a negative Pclm under body bias
+# and stops the run. It ends at twice its start, so that any width from its start up is drawn in fingers inside it.
+FINGERS = (2.5, 7.05, 14.1)
+FINGER_SPANS = ((2.5, 2.5), (7.05, 14.1))
+LENGTHS = (0.15, 0.18, 0.21, 0.25, 0.3, 0.35, 0.42, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0)
+VDS = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.75, 0.9, 1.2, 1.5, 1.8)
 VSB = (0.0, 0.2, 0.4)
 VGS_STEP = 0.01
 VGS_STOP = 1.8
 NOISE_FREQUENCY = 100e3
-WIDTH = 5.0
+# The gate noise hardly moves with VDS in saturation, so it is swept at one VDS and a coarser VGS step, which
+# keeps the noise analyses to a small part of the build.
+NOISE_VDS = 0.3
+NOISE_VGS_START = 0.2
+NOISE_VGS_STEP = 0.08
 
 SWITCH_DRIVES = (1.62, 1.98)
 SWITCH_STEP = 0.01
 SWITCH_WIDTH = 10.0
 SWITCH_LENGTH = 0.15
 
-# quantities of a device table, each of shape (length, vds, vsb, vgs)
-QUANTITIES = ("id_w", "gm_id", "gds_id", "cgg_w", "cdd_w", "vth", "noise_area")
+# quantities of a device table, each of shape (finger, length, vds, vsb, vgs)
+QUANTITIES = ("id_w", "gm_id", "gds_id", "gmb_id", "cgg_w", "cdd_w", "vth", "noise_area")
+DC_PARTS = ("gm", "gds", "gmbs", "cgg", "cdd", "vth")
 
 _ENVIRONMENT = jinja2.Environment(loader=jinja2.PackageLoader("lervik_sizer", "templates"), undefined=jinja2.StrictUndefined,
                                   keep_trailing_newline=True)
@@ -47,61 +60,71 @@ def temperature_name(temperature):
     return f"{'m' if temperature < 0 else ''}{abs(temperature):g}"
 
 
+KINDS = (*DEVICES, "switch")
+
+
+def table_name(kind, corner, temperature):
+    return f"{kind}_{corner}_{temperature_name(temperature)}"
+
+
 @dataclasses.dataclass(frozen=True)
 class Sweep:
-    """One ngspice run: a device table or a switch table at one corner and temperature."""
+    """One ngspice run at one corner and temperature, which sweeps both devices and the switches."""
 
-    kind: str
     corner: str
     temperature: float
+    fingers: tuple = FINGERS
     lengths: tuple = LENGTHS
     vds: tuple = VDS
     vsb: tuple = VSB
 
     @property
     def name(self):
-        return f"{self.kind}_{self.corner}_{temperature_name(self.temperature)}"
+        return f"{self.corner}_{temperature_name(self.temperature)}"
 
-    @property
-    def is_switch(self):
-        return self.kind == "switch"
+    def table_name(self, kind):
+        return table_name(kind, self.corner, self.temperature)
 
     @property
     def vgs(self):
         return np.round(np.arange(0.0, VGS_STOP + VGS_STEP / 2, VGS_STEP), 6)
 
-    def sign(self):
-        return -1.0 if self.kind == "pfet_01v8" else 1.0
+    @property
+    def noise_vgs(self):
+        return np.round(np.arange(NOISE_VGS_START, VGS_STOP + NOISE_VGS_STEP / 2, NOISE_VGS_STEP), 6)
 
     def devices(self):
-        return [(f"{index}_{bulk}", length, bulk) for index, length in enumerate(self.lengths) for bulk in range(len(self.vsb))]
+        """(name, finger width, length, bulk index) of every device of one kind, in the order of the table's axes."""
+        return [(f"{finger_index}_{length_index}_{bulk}", finger, length, bulk)
+                for finger_index, finger in enumerate(self.fingers) for length_index, length in enumerate(self.lengths)
+                for bulk in range(len(self.vsb))]
+
+    def vectors(self, kind):
+        inner = f"m.x{kind[0]}{{}}.msky130_fd_pr__{kind}"
+        names = [name for name, *_ in self.devices()]
+        dc = [f"i(vm{kind[0]}{name})" for name in names]
+        dc += [f"@{inner.format(name)}[{part}]" for part in DC_PARTS for name in names]
+        return dc, [f"onoise.{inner.format(name)}" for name in names]
 
     def deck(self):
-        if self.is_switch:
-            return _ENVIRONMENT.get_template("switch_sweep.sp.j2").render(
-                library=library(), corner=self.corner, temperature=f"{self.temperature:g}", drives=SWITCH_DRIVES,
-                step=SWITCH_STEP, width=SWITCH_WIDTH, length=SWITCH_LENGTH)
-        sign = self.sign()
-        devices = self.devices()
-        inner = f"m.x{{}}.msky130_fd_pr__{self.kind}"
-        dc_vectors = [f"i(Vm{name})" for name, _, _ in devices]
-        dc_vectors += [f"@{inner.format(name)}[{part}]" for part in ("gm", "gds", "cgg", "cdd", "vth") for name, _, _ in devices]
+        vectors = {kind: self.vectors(kind) for kind in DEVICES}
         return _ENVIRONMENT.get_template("device_sweep.sp.j2").render(
-            device=self.kind, corner=self.corner, temperature=f"{self.temperature:g}", library=library(),
-            volts=lambda value: f"{sign * value:.4g}", vds=self.vds, vsb=self.vsb, vgs=self.vgs, vgs_stop=VGS_STOP,
-            vgs_step=VGS_STEP, devices=devices, width=f"{WIDTH:g}", frequency=f"{NOISE_FREQUENCY:g}",
-            output_sum=" + ".join(f"v(o{name})" for name, _, _ in devices), dc_vectors=dc_vectors,
-            noise_vectors=[f"onoise.{inner.format(name)}" for name, _, _ in devices])
+            corner=self.corner, temperature=f"{self.temperature:g}", library=library(),
+            volts=lambda value: f"{value:.4g}", vds=self.vds, vsb=self.vsb, noise_vds=NOISE_VDS,
+            noise_vgs=self.noise_vgs, vgs_stop=VGS_STOP, vgs_step=VGS_STEP, devices=self.devices(),
+            frequency=f"{NOISE_FREQUENCY:g}", dc_vectors=vectors["nfet_01v8"][0] + vectors["pfet_01v8"][0],
+            noise_vectors=vectors["nfet_01v8"][1] + vectors["pfet_01v8"][1],
+            output_sum=" + ".join(f"v(o{kind[0]}{name})" for kind in DEVICES for name, *_ in self.devices()),
+            drives=SWITCH_DRIVES, switch_step=SWITCH_STEP, switch_width=SWITCH_WIDTH, switch_length=SWITCH_LENGTH)
 
     def digest(self):
-        """A hash of the deck and of this module, which parses and scales the table, so that a change to either
-        makes the stored table stale."""
+        """A hash of the deck and of this module, which parses and scales the tables, so that a change to either
+        makes the stored tables stale."""
         return hashlib.sha256(self.deck().encode() + Path(__file__).read_bytes()).hexdigest()
 
 
-def sweeps(devices=DEVICES, corners=CORNERS, temperatures=TEMPERATURES):
-    found = [Sweep(device, corner, temperature) for device in devices for corner in corners for temperature in temperatures]
-    return found + [Sweep("switch", corner, temperature) for corner in corners for temperature in temperatures]
+def sweeps(corners=CORNERS, temperatures=TEMPERATURES):
+    return [Sweep(corner, temperature) for corner in corners for temperature in temperatures]
 
 
 def _columns(path, rows, columns):
@@ -110,8 +133,8 @@ def _columns(path, rows, columns):
     if not path.read_text().strip():
         raise SweepError(f"{path.name} is empty")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
+        data = pandas.read_csv(path, sep=r"\s+", header=None, dtype=np.float64, engine="c").to_numpy()
+    except (ValueError, pandas.errors.ParserError) as error:
         raise SweepError(f"{path.name} is garbled ({error})") from None
     if data.shape != (rows, columns):
         raise SweepError(f"{path.name} holds {data.shape[0]} rows of {data.shape[1]} columns, not {rows} of {columns}")
@@ -120,48 +143,101 @@ def _columns(path, rows, columns):
     return data
 
 
+def _raw(path, names, points, plots):
+    """The named vectors of each plot of an ngspice binary raw file, as an array (plots, points, names)."""
+    if not path.exists():
+        raise SweepError(f"ngspice wrote no {path.name}")
+    data, start, blocks = path.read_bytes(), 0, []
+    if not data:
+        raise SweepError(f"{path.name} is empty")
+    wanted = [name.lower() for name in names]
+    try:
+        while start < len(data):
+            marker = data.index(b"Binary:\n", start)
+            header = data[start:marker].decode()
+            fields = dict(line.split(":", 1) for line in header.splitlines() if ":" in line and not line.startswith("\t"))
+            count, rows = int(fields["No. Variables"]), int(fields["No. Points"])
+            listed = [line.split("\t")[2].lower() for line in header.split("Variables:\n", 1)[1].splitlines()]
+            # ngspice writes a device quantity in volts inside v( )
+            listed = [name[2:-1] if name.startswith("v(@") else name for name in listed]
+            end = marker + 8 + 8 * count * rows
+            block = np.frombuffer(data[marker + 8:end], dtype="<f8").reshape(rows, count)
+            positions = {name: index for index, name in enumerate(listed)}
+            blocks.append(block[:, [positions[name] for name in wanted]])
+            start = end
+    except (ValueError, KeyError, IndexError, UnicodeDecodeError) as error:
+        raise SweepError(f"{path.name} is garbled ({error!r})") from None
+    if len(blocks) != plots or any(block.shape != (points, len(wanted)) for block in blocks):
+        raise SweepError(f"{path.name} holds {len(blocks)} sweeps, not {plots} of {points} points")
+    result = np.stack(blocks)
+    if not np.all(np.isfinite(result)):
+        raise SweepError(f"{path.name} holds a value that is not a number")
+    return result
+
+
 def parse(sweep, folder):
-    """The table of a finished run, from the files that its deck wrote."""
+    """The tables of a finished run, one for each kind, from the files that its deck wrote."""
     folder = Path(folder)
-    if sweep.is_switch:
-        points = [int(round(drive / SWITCH_STEP)) + 1 for drive in SWITCH_DRIVES]
-        data = _columns(folder / "switch.txt", sum(points), 3)
-        tables, start = {}, 0
-        for drive, count in zip(SWITCH_DRIVES, points):
-            part = data[start:start + count]
-            start += count
-            tables[f"node_{drive:g}"] = part[:, 0]
-            tables[f"nfet_{drive:g}"] = np.abs(part[:, 1]) / SWITCH_WIDTH
-            tables[f"pfet_{drive:g}"] = np.abs(part[:, 2]) / SWITCH_WIDTH
-        return tables
-    devices, vgs = sweep.devices(), sweep.vgs
-    count, shape = len(devices), (len(sweep.lengths), len(sweep.vsb))
-    dc = _columns(folder / "dc.txt", len(sweep.vds) * len(vgs), 1 + 6 * count)
-    noise = _columns(folder / "noise.txt", len(sweep.vds) * len(vgs), 1 + count)
+    points = [int(round(drive / SWITCH_STEP)) + 1 for drive in SWITCH_DRIVES]
+    data = _columns(folder / "switch.txt", sum(points), 3)
+    switch, start = {}, 0
+    for drive, count in zip(SWITCH_DRIVES, points):
+        part = data[start:start + count]
+        start += count
+        switch[f"node_{drive:g}"] = part[:, 0]
+        switch[f"nfet_{drive:g}"] = np.abs(part[:, 1]) / SWITCH_WIDTH
+        switch[f"pfet_{drive:g}"] = np.abs(part[:, 2]) / SWITCH_WIDTH
+    tables = {"switch": switch}
+    devices, vgs, noise_vgs = sweep.devices(), sweep.vgs, sweep.noise_vgs
+    count, shape = len(devices), (len(sweep.fingers), len(sweep.lengths), len(sweep.vsb))
+    every = [sweep.vectors(kind) for kind in DEVICES]
+    dc = _raw(folder / "dc.raw", [name for vectors, _ in every for name in vectors], len(vgs), len(sweep.vds))
+    noise = _columns(folder / "noise.txt", len(noise_vgs), 1 + 2 * count)
 
     def arranged(block):
-        # rows run over vds, then vgs; columns over length, then vsb
-        return np.abs(block).reshape(len(sweep.vds), len(vgs), *shape).transpose(2, 0, 3, 1)
+        # axes of block: vds, vgs, then devices over finger, length and vsb
+        return np.abs(block).reshape(block.shape[0], block.shape[1], *shape).transpose(2, 3, 0, 4, 1)
 
-    current, gm, gds, cgg, cdd, vth = (arranged(dc[:, 1 + part * count:1 + (part + 1) * count]) for part in range(6))
-    drain_noise = arranged(noise[:, 1:])
-    lengths = np.array(sweep.lengths)[:, None, None, None]
-    with np.errstate(divide="ignore", invalid="ignore"):
-        table = {
-            "id_w": current / WIDTH,
-            "gm_id": gm / current,
-            "gds_id": gds / current,
-            "cgg_w": cgg / WIDTH,
-            "cdd_w": cdd / WIDTH,
-            "vth": vth,
-            "noise_area": (drain_noise / gm) ** 2 * WIDTH * lengths,
-        }
-    return table
+    fingers = np.array(sweep.fingers)[:, None, None, None, None]
+    lengths = np.array(sweep.lengths)[None, :, None, None, None]
+    vds_index = int(np.argmin(np.abs(np.array(sweep.vds) - NOISE_VDS)))
+    for offset, kind in enumerate(DEVICES):
+        columns = dc[:, :, offset * (1 + len(DC_PARTS)) * count:(offset + 1) * (1 + len(DC_PARTS)) * count]
+        current, gm, gds, gmb, cgg, cdd, vth = (arranged(columns[:, :, part * count:(part + 1) * count])
+                                                for part in range(1 + len(DC_PARTS)))
+        with np.errstate(divide="ignore", invalid="ignore"):
+            # gate noise at the noise points, on the VGS grid of the DC sweeps by log interpolation, held along VDS
+            drain_noise = arranged(noise[None, :, 1 + offset * count:1 + (offset + 1) * count])
+            gm_noise = np.apply_along_axis(lambda row: np.interp(noise_vgs, vgs, row), -1, gm[:, :, vds_index:vds_index + 1])
+            coarse = np.log((drain_noise / gm_noise) ** 2 * fingers * lengths)
+            fine = np.apply_along_axis(lambda row: np.interp(vgs, noise_vgs, row), -1, coarse)
+            table = {
+                "id_w": current / fingers,
+                "gm_id": gm / current,
+                "gds_id": gds / current,
+                "gmb_id": gmb / current,
+                "cgg_w": cgg / fingers,
+                "cdd_w": cdd / fingers,
+                "vth": vth,
+                "noise_area": np.broadcast_to(np.exp(fine), current.shape),
+            }
+        tables[kind] = {name: np.ascontiguousarray(values, dtype=np.float32) for name, values in table.items()}
+    return tables
 
 
-def save(sweep, table, path):
-    axes = {} if sweep.is_switch else {"length": np.array(sweep.lengths), "vds": np.array(sweep.vds),
-                                       "vsb": np.array(sweep.vsb), "vgs": sweep.vgs}
-    path.parent.mkdir(parents=True, exist_ok=True)
-    np.savez(path, kind=sweep.kind, corner=sweep.corner, temperature=sweep.temperature, digest=sweep.digest(),
-             **axes, **table)
+def save(sweep, tables, folder):
+    axes = {"finger": np.array(sweep.fingers), "length": np.array(sweep.lengths), "vds": np.array(sweep.vds),
+            "vsb": np.array(sweep.vsb), "vgs": sweep.vgs}
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    digest = sweep.digest()
+    for kind, table in tables.items():
+        name = sweep.table_name(kind)
+        if kind == "switch":
+            np.savez(folder / f"{name}.npz", kind=kind, corner=sweep.corner, temperature=sweep.temperature,
+                     digest=digest, **table)
+            continue
+        # The quantities go into one array beside the axes, which the lookup maps into memory and reads in part.
+        np.save(folder / f"{name}.npy", np.stack([table[quantity] for quantity in QUANTITIES]))
+        np.savez(folder / f"{name}.npz", kind=kind, corner=sweep.corner, temperature=sweep.temperature, digest=digest,
+                 quantities=np.array(QUANTITIES), **axes)

@@ -1,39 +1,65 @@
-{{ device }} at {{ corner }} and {{ temperature }} C, swept by lervik_sizer
+both devices and the switches at {{ corner }} and {{ temperature }} C, swept by lervik_sizer
 .lib {{ library }} {{ corner }}
 .temp {{ temperature }}
-* Every device has its drain current turned into a voltage of 1 V/A, and their sum is the noise output, so that
-* each device's share of the output noise is its own drain-current noise.
+* The pfet's gate and drain follow the nfet's with the opposite sign, so that one sweep serves both. Every device
+* has its drain current turned into a voltage of 1 V/A, and their sum is the noise output, so that each device's
+* share of the output noise is its own drain-current noise.
 Vg g 0 0 ac 1
+Egp gp 0 g 0 -1
 Vd d 0 {{ volts(vds[0]) }}
+Edp dp 0 d 0 -1
 {%- for bulk in vsb %}
-Vb{{ loop.index0 }} b{{ loop.index0 }} 0 {{ volts(-bulk) }}
+Vbn{{ loop.index0 }} bn{{ loop.index0 }} 0 {{ volts(-bulk) }}
+Vbp{{ loop.index0 }} bp{{ loop.index0 }} 0 {{ volts(bulk) }}
 {%- endfor %}
-{%- for device_name, length, bulk in devices %}
-X{{ device_name }} dd{{ device_name }} g 0 b{{ bulk }} sky130_fd_pr__{{ device }} w={{ width }} l={{ length }} nf=1
-Vm{{ device_name }} d dd{{ device_name }} 0
-H{{ device_name }} o{{ device_name }} 0 Vm{{ device_name }} 1
+{%- for kind, gate, drain in (("nfet_01v8", "g", "d"), ("pfet_01v8", "gp", "dp")) %}
+{%- set letter = kind[0] %}
+{%- for device_name, width, length, bulk in devices %}
+X{{ letter }}{{ device_name }} dd{{ letter }}{{ device_name }} {{ gate }} 0 b{{ letter }}{{ bulk }} sky130_fd_pr__{{ kind }} w={{ width }} l={{ length }} nf=1
+Vm{{ letter }}{{ device_name }} {{ drain }} dd{{ letter }}{{ device_name }} 0
+H{{ letter }}{{ device_name }} o{{ letter }}{{ device_name }} 0 Vm{{ letter }}{{ device_name }} 1
+{%- endfor %}
 {%- endfor %}
 Esum out 0 vol='{{ output_sum }}'
+* Each switch has drain and source on one node, so its gds is its on-conductance at that node voltage.
+Vx x 0 0
+Vgate gate 0 {{ drives[0] }}
+Vbulk bulk 0 {{ drives[0] }}
+Xsn x gate x 0 sky130_fd_pr__nfet_01v8 w={{ switch_width }} l={{ switch_length }} nf=1
+Xsp x 0 x bulk sky130_fd_pr__pfet_01v8 w={{ switch_width }} l={{ switch_length }} nf=1
 .control
 set num_threads=1
+set filetype=binary
 set wr_singlescale
 set appendwrite
-save {{ dc_vectors | join(" ") }}
+{%- for part in dc_vectors | batch(100) %}
+save {{ part | join(" ") }}
+{%- endfor %}
 {%- for drain in vds %}
 alter Vd dc={{ volts(drain) }}
 dc Vg 0 {{ volts(vgs_stop) }} {{ volts(vgs_step) }}
-wrdata dc.txt {{ dc_vectors | join(" ") }}
+write dc.raw
 destroy all
 {%- endfor %}
 delete all
-{%- for drain in vds %}
-alter Vd dc={{ volts(drain) }}
-{%- for gate in vgs %}
+alter Vd dc={{ volts(vds[0]) }}
+save @m.xsn.msky130_fd_pr__nfet_01v8[gds] @m.xsp.msky130_fd_pr__pfet_01v8[gds]
+{%- for drive in drives %}
+alter Vgate dc={{ drive }}
+alter Vbulk dc={{ drive }}
+dc Vx 0 {{ drive }} {{ switch_step }}
+wrdata switch.txt @m.xsn.msky130_fd_pr__nfet_01v8[gds] @m.xsp.msky130_fd_pr__pfet_01v8[gds]
+destroy all
+{%- endfor %}
+delete all
+alter Vgate dc=0
+alter Vbulk dc=0
+alter Vd dc={{ volts(noise_vds) }}
+{%- for gate in noise_vgs %}
 alter Vg dc={{ volts(gate) }}
 noise v(out) Vg lin 1 {{ frequency }} {{ frequency }} 1
 wrdata noise.txt {{ noise_vectors | join(" ") }}
 destroy all
-{%- endfor %}
 {%- endfor %}
 echo sweep finished
 .endc

@@ -21,15 +21,21 @@ Xsinks fold_p fold_n vbn cmfb vss sink_mirror
 {{- devices("pcas_p", pmos_cascode, "outp", "vcp", "top_p", "vdd") }}
 {{- devices("pcas_n", pmos_cascode, "outn", "vcp", "top_n", "vdd") }}
 Xsources top_p top_n tail vbp vbt vdd source_mirror
-* The reference diode takes ibias on its drain and gate, and the mirrors are biased from vbn. A subcircuit can't
-* join two of its ports without a device, so whoever instances ota ties vbn to ibias.
+* The mirrors take their gate from the diode on ibias. The sinks and the CMFB take vbn from a replica of the sinks
+* at their current density, under a replica of the NMOS cascode, so that it sits at the folding node's voltage.
 {{- devices("reference", bias_reference, "ibias", "ibias", "vss", "vss") }}
-{{- devices("sink_top", bias_sink_top, "vbp", "vbn", "vss", "vss") }}
-{{- devices("sink_tail", bias_sink_tail, "vbt", "vbn", "vss", "vss") }}
-{{- devices("sink_cascode", bias_sink_cascode, "vcp", "vbn", "vss", "vss") }}
+{{- devices("sink_top", bias_sink_top, "vbp", "ibias", "vss", "vss") }}
+{{- devices("sink_tail", bias_sink_tail, "vbt", "ibias", "vss", "vss") }}
+{{- devices("sink_cascode", bias_sink_cascode, "vcp", "ibias", "vss", "vss") }}
 {{- devices("diode_top", bias_top, "vbp", "vbp", "vdd", "vdd") }}
 {{- devices("diode_tail", bias_tail, "vbt", "vbt", "vdd", "vdd") }}
-{{- devices("diode_pmos_cascode", bias_pmos_cascode, "vcp", "vcp", "vdd", "vdd") }}
+* Each cascode bias is a replica diode of its cascode on a device in triode that shares its gate.
+{{- devices("triode_pmos_cascode", bias_pmos_triode, "middle_p", "vcp", "vdd", "vdd") }}
+{{- devices("diode_pmos_cascode", bias_pmos_cascode, "vcp", "vcp", "middle_p", "vdd") }}
 {{- devices("source", bias_source, "vcn", "vbp", "vdd", "vdd") }}
-{{- devices("diode_nmos_cascode", bias_nmos_cascode, "vcn", "vcn", "vss", "vss") }}
+{{- devices("diode_nmos_cascode", bias_nmos_cascode, "vcn", "vcn", "middle_n", "vss") }}
+{{- devices("triode_nmos_cascode", bias_nmos_triode, "middle_n", "vcn", "vss", "vss") }}
+{{- devices("source_vbn", bias_vbn_source, "vbn", "vbp", "vdd", "vdd") }}
+{{- devices("cascode_vbn", bias_vbn_cascode, "vbn", "vcn", "middle_vbn", "vss") }}
+{{- devices("replica_vbn", bias_vbn, "middle_vbn", "vbn", "vss", "vss") }}
 .ends ota

@@ -1,0 +1,654 @@
+import dataclasses
+import math
+
+import numpy as np
+
+from .. import mim
+from ..devices import OTA
+from ..sizes import Capacitor, SizeError, Sizes, Transistor, check_choice
+from ..tables.lookup import TableError, pick_worst
+from ..tables.sweep import CORNERS, FINGER_SPANS, LENGTHS, SWITCH_DRIVES
+from .operating import Condition, Model, OperatingError
+
+GRID = 0.005
+NARROW = FINGER_SPANS[0][0]
+WIDE = FINGER_SPANS[1]
+SWITCH_LENGTH = 0.15
+SMALLEST_SWITCH = 0.42
+# the bench's load on each side, without the wiring that extraction adds
+TWO_PI = 2 * math.pi
+
+# Design points of each group at tt and 27 C: gm/ID, length and the drain-source voltage that the width is taken
+# at. The gm/ID lie in the OTA table of the architecture, the tail at the top of its range for the cold headroom.
+DESIGN = {
+    "tail": (12.0, 1.0, 0.2),
+    "sink": (13.0, 4.0, 0.25),
+    "top_source": (13.0, 4.0, 0.25),
+    "nmos_cascode": (16.0, None, 0.5),
+    "pmos_cascode": (16.0, None, 0.5),
+}
+PAIR_LENGTH = 0.5
+# the folding node and the top sources' VSD that the first guess of the cascode bias aims at
+DESIGN_FOLD = 0.3
+DESIGN_TOP = 0.3
+PAIR_VSD = 1.0
+CASCODE_LENGTHS = (0.5, 0.7, 1.0)
+PAIR_UNITS = 4
+SINK_UNITS = 4
+SINK_UNIT_FINGERS = 2
+PAIR_CURRENT_STEP = 1.25e-6
+PAIR_FINGER_STEP = 0.25
+BISECTIONS = 24
+SAMPLES = 9
+SEARCH_STEPS = 8
+INTERPOLATION_STEPS = 20
+
+
+class SizingError(ValueError):
+    def __init__(self, failures, constraints=()):
+        self.failures = tuple(failures)
+        self.constraints = tuple(constraints)
+        super().__init__("the sizing is refused:\n" + "\n".join(f"  {line}" for line in self.failures))
+
+
+@dataclasses.dataclass(frozen=True)
+class Constraint:
+    name: str
+    about: str
+    figure: float
+    limit: float
+    sense: str
+    unit: str
+    where: str
+    binding: bool = True
+
+    @property
+    def margin(self):
+        return self.figure - self.limit if self.sense == "min" else self.limit - self.figure
+
+    @property
+    def met(self):
+        return self.margin >= 0
+
+    def message(self):
+        bound = "at least" if self.sense == "min" else "at most"
+        return (f"{self.name}: {show(self.figure, self.unit)} at {self.where}, against {bound} "
+                f"{show(self.limit, self.unit)}, margin {show(self.margin, self.unit)}")
+
+
+@dataclasses.dataclass(frozen=True)
+class Prediction:
+    condition: Condition
+    transconductance: float
+    gbw: float
+    supply: float
+    quartered_gbw: float | None
+
+
+@dataclasses.dataclass(frozen=True)
+class Sizing:
+    sizes: Sizes
+    constraints: tuple[Constraint, ...]
+    predictions: tuple[Prediction, ...]
+    window: tuple[float, float, str, str]
+    nominal_gm_id: dict
+
+
+SCALES = {"V": (1.0, "V", 3), "A": (1e6, "uA", 1), "Hz": (1e-6, "MHz", 2), "s": (1e9, "ns", 1), "dB": (1.0, "dB", 1),
+          "%": (100.0, "%", 1), "F": (1e12, "pF", 3)}
+
+
+def show(value, unit):
+    scale, name, digits = SCALES[unit]
+    return f"{value * scale:.{digits}f} {name}"
+
+
+def _snap(value):
+    return round(value / GRID) * GRID
+
+
+def drawn(group, device, width, length, units=1, current=0.0, smallest=WIDE[0], largest=WIDE[1], narrow=False):
+    """A group of width um drawn as units repeated instances, each of fingers between smallest and largest um, or
+    with narrow, of fingers of the narrow width of the tables."""
+    if narrow:
+        # The kit's narrow devices differ with nf, so each narrow finger is an instance of its own, as swept.
+        fingers = max(1, round(width / NARROW))
+        return Transistor(group, device, width=round(NARROW * fingers, 3), length=length, fingers=fingers,
+                          units=fingers, current=current)
+    # Widths between n fingers of the largest and n + 1 of the smallest can't be drawn, and take the nearer end.
+    per_unit = width / units
+    if per_unit < smallest - 1e-9:
+        raise SizeError(f"{group}: {width:.3g} um in {units} units is under one finger of the {smallest:g} um that "
+                        f"its table holds")
+    fingers = min(range(1, math.ceil(per_unit / smallest) + 1),
+                  key=lambda count: abs(min(max(per_unit / count, smallest), largest) - per_unit / count))
+    finger = _snap(min(max(per_unit / fingers, smallest), largest))
+    return Transistor(group, device, width=round(finger * fingers * units, 3), length=length, fingers=fingers * units,
+                      units=units, current=current)
+
+
+def conditions(specification, corners=CORNERS):
+    """The 20 ends of the rows and the nominal point of each corner."""
+    cold, hot = specification.temperature
+    low, high = specification.vdd
+    ends = [Condition(corner, temperature, vdd) for corner in corners for temperature in (cold, hot) for vdd in (low, high)]
+    return ends + [Condition(corner, specification.temperature_nominal, specification.vdd_nominal) for corner in corners]
+
+
+class Sizer:
+    def __init__(self, specification, limits, tables, choice=OTA, corners=CORNERS):
+        self.specification = specification
+        self.limits = limits
+        self.tables = tables
+        self.choice = choice
+        self.corners = corners
+        self.conditions = conditions(specification, corners)
+        self.hot = [one for one in self.conditions if one.temperature == specification.temperature[1]]
+        self.design = Condition("tt", specification.temperature_nominal, specification.vdd_nominal)
+        ugf = limits["ugf"]
+        self.ugf_target = ugf.si(ugf.minimum) * (1 + specification.fault_margin * 0 + specification.ugf_margin)
+        self.ugf_fault = ugf.si(ugf.minimum) * (1 - specification.fault_margin)
+        settling = limits["settling"]
+        self.settling_limit = settling.si(settling.maximum)
+        self.gain_limit = limits["dc_gain"].minimum + specification.gain_margin
+        self.swing_gain_limit = limits["swing_gain"].minimum + specification.gain_margin
+        self.swing = limits["swing"].minimum
+        self.cm_error = limits["cm_error"].si(limits["cm_error"].maximum)
+        self.current_limit = specification.current_limit
+        self.memo = {}
+        unit_side = mim.square_side(specification.cmfb_unit)
+        self.cmfb_unit = (unit_side, mim.capacitance(unit_side, unit_side))
+
+    # design point lookups
+
+    def _density(self, device, length, vds, vsb, gm_id, finger=WIDE[0]):
+        return self.tables.lookup(device, "tt", self.design.temperature, length, vds, vsb, gm_id, finger).id_w
+
+    def _group(self, group, current, gm_id, length, vds, vsb=0.0, units=1):
+        device = self.choice[group].device
+        width = current / self._density(device, length, vds, vsb, gm_id)
+        return drawn(group, device, width, length, units, current)
+
+    def _weakest_switch(self, node, device="nfet"):
+        """The least on-conductance per um over every corner and temperature, at the lowest drive."""
+        drive = SWITCH_DRIVES[0]
+        return min(self.tables.switch(corner, temperature, drive, min(node, drive))[device]
+                   for corner in self.corners for temperature in self.specification.temperature)
+
+    def _switch(self, group, device, conductance):
+        width = max(_snap(conductance), SMALLEST_SWITCH)
+        return drawn(group, device, width, SWITCH_LENGTH, smallest=SMALLEST_SWITCH)
+
+    # sizing
+
+    def size(self):
+        specification = self.specification
+        cascode_current = specification.cascode_current
+        failures = None
+        for cascode_length in CASCODE_LENGTHS:
+            try:
+                sizing = self._size(cascode_length, cascode_current)
+            except SizingError as error:
+                failures = failures or error
+                continue
+            return sizing
+        raise failures
+
+    def _size(self, cascode_length, cascode_current):
+        specification = self.specification
+        pair_current = sum(specification.pair_current) / 2
+        pair = self._group("input_pair", pair_current, 15.0, PAIR_LENGTH, PAIR_VSD, units=PAIR_UNITS)
+        sizes = None
+        try:
+            for passes in (2, 1):
+                sizes = self._cascode_bias(self._others(pair, pair_current, cascode_length, cascode_current, sizes),
+                                           passes=passes)
+                pair, pair_current = self._pair(sizes)
+            sizes = self._cascode_bias(self._others(pair, pair_current, cascode_length, cascode_current, sizes),
+                                       passes=2)
+        except OperatingError as error:
+            raise SizingError([f"L = {cascode_length:g} um cascodes: {error}"]) from None
+        return self.evaluate(sizes)
+
+    def _others(self, pair, pair_current, cascode_length, cascode_current, previous):
+        specification = self.specification
+        tail_gm_id, tail_length, tail_vds = DESIGN["tail"]
+        sink_gm_id, sink_length, sink_vds = DESIGN["sink"]
+        top_gm_id, top_length, top_vds = DESIGN["top_source"]
+        sink_current = pair_current + cascode_current
+        fixed = self._sink(sink_current / 2, sink_gm_id, sink_vds)
+        cmfb = dataclasses.replace(fixed, group="sink_cmfb")
+        # one dummy finger at each end of each row of the two matched arrays
+        sink_dummy = Transistor("sink_dummy", fixed.device, width=round(fixed.finger_width * 4, 3),
+                                length=fixed.length, fingers=4, units=4, dummy_for="sink_fixed")
+        pair_dummy = Transistor("input_pair_dummy", pair.device, width=round(pair.finger_width * 4, 3),
+                                length=pair.length, fingers=4, units=4, dummy_for="input_pair")
+        tail = self._group("tail", 2 * pair_current, tail_gm_id, tail_length, tail_vds)
+        top = self._group("top_source", cascode_current, top_gm_id, top_length, top_vds)
+        nmos = self._group("nmos_cascode", cascode_current, DESIGN["nmos_cascode"][0], cascode_length,
+                           DESIGN["nmos_cascode"][2], vsb=0.3)
+        pmos = self._group("pmos_cascode", cascode_current, DESIGN["pmos_cascode"][0], cascode_length,
+                           DESIGN["pmos_cascode"][2], vsb=0.25)
+        branch = specification.bias_branch
+
+        def scaled(one, group, current):
+            return drawn(group, one.device, one.width * current / one.current, one.length, 1, current)
+
+        # Each mirror's reference runs at the current density of the devices that it biases.
+        bias = [scaled(fixed, "bias_reference", specification.ibias)]
+        bias += [scaled(fixed, name, branch) for name in ("bias_sink_top", "bias_sink_tail", "bias_sink_cascode")]
+        # The vbn replica only sets a voltage, and runs at a lower current.
+        voltage = specification.bias_voltage_branch
+        bias += [scaled(top, "bias_top", branch), scaled(top, "bias_source", branch), scaled(tail, "bias_tail", branch),
+                 scaled(top, "bias_vbn_source", voltage), scaled(fixed, "bias_vbn", voltage)]
+        # each cascode replica runs at its cascode's current density, drawn narrow where it is small
+        for group, cascode, current in (("bias_nmos_cascode", nmos, branch), ("bias_pmos_cascode", pmos, branch),
+                                        ("bias_vbn_cascode", nmos, voltage)):
+            width = cascode.width * current / cascode_current
+            bias.append(drawn(group, cascode.device, width, cascode.length, 1, current, narrow=width < WIDE[0]))
+        if previous is None:
+            # first guesses at tt and 27 C, which the cascode bias search replaces
+            replicas = {one.group: one for one in bias}
+            bias += [self._triode_guess("bias_pmos_triode", DESIGN_TOP, replicas["bias_pmos_cascode"]),
+                     self._triode_guess("bias_nmos_triode", DESIGN_FOLD + specification.chopper_drop,
+                                        replicas["bias_nmos_cascode"])]
+        else:
+            bias += [previous["bias_pmos_triode"], previous["bias_nmos_triode"]]
+        # choppers: the output chopper for its drop, the input chopper for its pole with the pair's gate
+        fold = specification.headroom_margin + 0.25
+        chopper_output = self._switch("chopper_output", "nfet_01v8",
+                                      cascode_current / specification.chopper_drop / self._weakest_switch(fold))
+        pair_point = self.tables.lookup("pfet_01v8", "tt", self.design.temperature, pair.length, PAIR_VSD, 0.0,
+                                        self._pair_gm_id(pair, pair_current), pair.finger_width)
+        resistance = 1 / (TWO_PI * specification.chopper_pole_ratio * self.ugf_target * pair_point.cgg_w * pair.width)
+        chopper_input = self._switch("chopper_input", "nfet_01v8",
+                                     1 / resistance / self._weakest_switch(specification.vcmi))
+        # CMFB switches: each refresh capacitor settles through two transmission gates in a phase
+        vcm_low = specification.vcm_fraction * specification.vdd[0]
+        weakest = min(self._weakest_switch(node, "nfet") + self._weakest_switch(node, "pfet")
+                      for node in (0.5, vcm_low - self.swing / 4, vcm_low, vcm_low + self.swing / 4))
+        charged = specification.cmfb_cc + specification.cmfb_cr
+        gate = 2 * specification.cmfb_time_constants * charged / specification.phase / weakest
+        cmfb_n = self._switch("cmfb_switch_n", "nfet_01v8", gate)
+        cmfb_p = self._switch("cmfb_switch_p", "pfet_01v8", gate)
+        side, _ = self.cmfb_unit
+        capacitors = (Capacitor("cmfb_cc", round(specification.cmfb_cc / specification.cmfb_unit), side, side),
+                      Capacitor("cmfb_cr", round(specification.cmfb_cr / specification.cmfb_unit), side, side))
+        return Sizes((tail, pair, pair_dummy, fixed, cmfb, sink_dummy, nmos, pmos, top, *bias, chopper_input,
+                      chopper_output, cmfb_n, cmfb_p), capacitors)
+
+    def _triode_guess(self, group, vds, upper):
+        """The triode device of a cascode bias that carries the branch current at vds under its replica diode upper,
+        at tt and 27 C, with the replica's length."""
+        choice = self.choice[group]
+        branch = self.specification.bias_branch
+        temperature = self.design.temperature
+        diode = self.tables.curve(upper.device, "tt", temperature, upper.length, 0.9, vds, upper.finger_width)
+        gate = vds + diode.at_density(branch / upper.width).vgs
+        curve = self.tables.curve(choice.device, "tt", temperature, upper.length, vds, 0.0, WIDE[0])
+        width = branch / curve.at_vgs(gate).id_w
+        return drawn(group, choice.device, max(width, NARROW), upper.length, 1, branch, narrow=width < WIDE[0])
+
+    def _sink(self, current, gm_id, vds):
+        """One part of a folding sink. The matched array shares a source between neighbouring units, so each unit
+        has an even number of fingers. The part takes the shortest length of its choice at which the width that
+        fills them leaves its gm/ID at tt and 27 C inside the choice, and the longest length otherwise."""
+        choice = self.choice["sink_fixed"]
+        lengths = [one for one in LENGTHS if choice.length[0] <= one <= choice.length[1]]
+        for length in lengths:
+            width = current / self._density(choice.device, length, vds, 0.0, gm_id)
+            fingers = SINK_UNIT_FINGERS * max(1, round(width / (SINK_UNITS * SINK_UNIT_FINGERS * WIDE[1])))
+            finger = _snap(min(max(width / (SINK_UNITS * fingers), WIDE[0]), WIDE[1]))
+            drawn_width = round(finger * fingers * SINK_UNITS, 3)
+            curve = self.tables.curve(choice.device, "tt", self.design.temperature, length, vds, 0.0, finger)
+            if choice.gm_id[0] <= curve.at_density(current / drawn_width).gm_id <= choice.gm_id[1]:
+                break
+        return Transistor("sink_fixed", choice.device, width=drawn_width, length=length, fingers=fingers * SINK_UNITS,
+                          units=SINK_UNITS, current=current)
+
+    def _pair_gm_id(self, pair, current):
+        curve = self.tables.curve("pfet_01v8", "tt", self.design.temperature, pair.length, PAIR_VSD, 0.0, pair.finger_width)
+        return curve.at_density(current / pair.width).gm_id
+
+    def model(self, sizes, wiring=None):
+        cmfb_load = sum(one.units for one in sizes.capacitors) * self.cmfb_unit[1]
+        return Model(self.tables, self.specification, sizes, cmfb_load, self.swing,
+                     self.specification.wiring if wiring is None else wiring, self.memo)
+
+    def _settling(self, model, operating, transconductance=None):
+        """The settling time of the plan's budget with Cx and the stray at the top of their ranges."""
+        specification = self.specification
+        unit = specification.capacitor_unit
+        feedback = specification.feedback_units * unit
+        inputs = (specification.cx_range[1] + specification.stray[1] + specification.cx_nominal
+                  + (specification.dac_units + specification.icmfb_units) * unit + specification.input_parasitic
+                  + operating.pair_cgg)
+        factor = feedback / (feedback + inputs)
+        load = model.load(operating) + feedback * inputs / (feedback + inputs)
+        constant = load / (factor * (transconductance or operating.transconductance))
+        return constant * math.log(1 / specification.settling_accuracy) + specification.slewing + specification.switching
+
+    def _pair(self, sizes):
+        """The pair's current and width with the best least margin of the unity-gain target, the quartered-width
+        check and the settling need over every hot point."""
+        specification = self.specification
+        model = self.model(sizes)
+        reference = {condition: model.operate(condition) for condition in self.hot}
+        low, high = specification.pair_current
+        currents = [low + index * PAIR_CURRENT_STEP for index in range(int(round((high - low) / PAIR_CURRENT_STEP)) + 1)]
+        fingers = [WIDE[0] + index * PAIR_FINGER_STEP for index in range(int((WIDE[1] - WIDE[0]) / PAIR_FINGER_STEP) + 1)]
+        gm_range = self.choice["input_pair"].gm_id
+        best = None
+        for current in currents:
+            for unit_fingers in (1, 2, 3, 4):
+                for finger in fingers:
+                    width = PAIR_UNITS * unit_fingers * finger
+                    nominal = self.tables.curve("pfet_01v8", "tt", self.design.temperature, PAIR_LENGTH, PAIR_VSD, 0.0,
+                                                finger)
+                    try:
+                        gm_id = nominal.at_density(current / width).gm_id
+                    except TableError:
+                        continue
+                    if not gm_range[0] <= gm_id <= gm_range[1]:
+                        continue
+                    margins = []
+                    for condition, operating in reference.items():
+                        curve = model.device("input_pair", condition, operating.pair_vsd, 0.0)
+                        curve = self.tables.curve("pfet_01v8", condition.corner, condition.temperature, PAIR_LENGTH,
+                                                  round(operating.pair_vsd, 3), 0.0, finger)
+                        try:
+                            whole, quarter = (curve.at_density(current / share).gm_id * current
+                                              for share in (width, width / 4))
+                        except TableError:
+                            margins = None
+                            break
+                        ratio = operating.transconductance / operating.pair_gm
+                        ugf = whole * ratio / TWO_PI / model.load(operating)
+                        faulted = quarter * ratio / TWO_PI / model.load(operating, wiring=False)
+                        settling = self._settling(model, operating, whole * ratio)
+                        margins += [ugf / self.ugf_target - 1, 1 - faulted / self.ugf_fault,
+                                    1 - settling / self.settling_limit]
+                    if margins is None or min(margins) < 0:
+                        continue
+                    found = (min(margins), current, unit_fingers, finger)
+                    best = max(best or found, found)
+        if best is None:
+            raise SizingError(["input pair: no current from the specification's range and no width meet the "
+                               "unity-gain target, the quartered-width check and the settling need together"])
+        _, current, unit_fingers, finger = best
+        width = PAIR_UNITS * unit_fingers * finger
+        pair = Transistor("input_pair", "pfet_01v8", width=round(width, 3), length=PAIR_LENGTH,
+                          fingers=PAIR_UNITS * unit_fingers, units=PAIR_UNITS, current=current)
+        return pair, current
+
+    def _cascode_bias(self, sizes, passes=1):
+        """The two cascode bias diodes, each set where the budgets that its voltage trades have equal margins.
+
+        Each search holds the rest of the operating point of every end condition fixed and moves only the diode's
+        voltage; the operating point is then taken again, and the search repeated once, since the cascodes' body
+        effect follows the diode.
+        """
+        specification = self.specification
+        margin = specification.headroom_margin
+        residual = specification.icmfb_residual
+        # The headroom budgets are tightest at the low supply, where the outputs swing nearest the rails.
+        ends = [one for one in self.conditions
+                if one.temperature != specification.temperature_nominal and one.vdd == specification.vdd[0]]
+        for _ in range(passes):
+            model = self.model(sizes)
+            operatings = [model.operate(condition) for condition in ends]
+            # pmos: the top source's VSD is the diode's VSG less the PMOS cascode's VSG
+            offsets = [one.vcp - one.nominal.top_vsd for one in operatings]
+            lows = [one.nominal.top_vdsat + margin for one in operatings]
+            highs = [one.condition.vdd - one.outputs["high"].vout - one.outputs["high"].pmos_vdsat - margin
+                     for one in operatings]
+            currents = [one.branches["pmos_cascode"] for one in operatings]
+            sizes = self._diode(sizes, "bias_pmos_triode", ends, currents, offsets, lows, highs)
+            # nmos: the cascode source is vcn less the NMOS cascode's VGS, and the folding node lies a drop below
+            offsets = [one.vcn - one.nominal.cascode_source for one in operatings]
+            drops = [one.nominal.cascode_source - one.nominal.fold for one in operatings]
+            lows = [one.sink_vdsat + margin + drop for one, drop in zip(operatings, drops)]
+            highs = [min(specification.vcmi - residual + one.pair_vth - margin + drop,
+                         one.outputs["low"].vout - one.outputs["low"].nmos_vdsat - margin)
+                     for one, drop in zip(operatings, drops)]
+            currents = [one.branches["nmos_cascode"] for one in operatings]
+            sizes = self._diode(sizes, "bias_nmos_triode", ends, currents, offsets, lows, highs)
+        return sizes
+
+    def _diode(self, sizes, group, conditions, currents, offsets, lows, highs):
+        """The triode device of a cascode bias whose gate voltage v gives each condition a node at v - offset that
+        lies between low and high with the largest least margin.
+
+        A narrow device of one finger takes any length of its choice, found by bisection, and a wide device any
+        width at each swept length. For each condition the gate voltage of the stack is found once on a grid of the
+        triode device's VDS, and any device is judged by interpolation on that grid.
+        """
+        choice = self.choice[group]
+        device = choice.device
+        upper = group.replace("triode", "cascode")
+        model = self.model(sizes)
+        middles = [0.05 + 0.05 * index for index in range(8)]
+        gates = [[middle + model.diode(upper, condition, current, vsb=middle).vgs for middle in middles]
+                 for condition, current in zip(conditions, currents)]
+
+        def judge(length, width, narrow, nodes_too=False):
+            finger = NARROW if narrow else min(max(width / math.ceil(width / WIDE[1] - 1e-9), WIDE[0]), WIDE[1])
+            nodes = []
+            for condition, current, offset, row in zip(conditions, currents, offsets, gates):
+                carried = [self.tables.curve(device, condition.corner, condition.temperature, length, middle, 0.0,
+                                             finger).at_vgs(gate).id_w * width for middle, gate in zip(middles, row)]
+                if not carried[0] <= current <= carried[-1]:
+                    raise OperatingError(f"{group}: W = {width:.3g} um, L = {length:g} um carries the branch current "
+                                         f"at no VDS from {middles[0]:g} to {middles[-1]:g} V at {condition}")
+                nodes.append(np.interp(current, carried, row) - offset)
+            above = min(node - low for node, low in zip(nodes, lows))
+            below = min(high - node for node, high in zip(nodes, highs))
+            one = drawn(group, device, width, _snap(length), 1, self.specification.bias_branch, narrow=narrow)
+            return (min(above, below), above - below, one) + ((nodes,) if nodes_too else ())
+
+        def attempt(*arguments):
+            try:
+                return judge(*arguments)
+            except (TableError, OperatingError, SizeError):
+                return None
+
+        def search(settings, judge_at):
+            """Judges each setting, then bisects between the first two neighbours whose balances change sign."""
+            results = [(setting, judge_at(setting)) for setting in settings]
+            found = [result for _, result in results if result]
+            valid = [(setting, result) for setting, result in results if result]
+            for (low, low_result), (high, high_result) in zip(valid, valid[1:]):
+                if (low_result[1] > 0) == (high_result[1] > 0):
+                    continue
+                rising = high_result[1] > 0
+                for _ in range(SEARCH_STEPS):
+                    middle = math.sqrt(low * high)
+                    result = judge_at(middle)
+                    if result is None:
+                        break
+                    found.append(result)
+                    if (result[1] > 0) == rising:
+                        high = middle
+                    else:
+                        low = middle
+                    if high / low < 1.01:
+                        break
+                break
+            return found
+
+        shortest, longest = choice.length
+        swept = [one for one in LENGTHS if shortest <= one <= longest]
+        widths = [WIDE[0] * 16 ** (index / (SAMPLES - 1)) for index in range(SAMPLES)]
+        # One narrow finger at any length: judged at the swept lengths, and between two of them by interpolating
+        # each condition's node in log L, which the next operating point then checks.
+        options, judged = [], []
+        for length in swept:
+            result = attempt(length, NARROW, True, True)
+            if result:
+                options.append(result[:3])
+                judged.append((length, result[3]))
+        for (short, short_nodes), (long, long_nodes) in zip(judged, judged[1:]):
+            for step in range(1, INTERPOLATION_STEPS):
+                share = step / INTERPOLATION_STEPS
+                nodes = [one + share * (other - one) for one, other in zip(short_nodes, long_nodes)]
+                length = _snap(short * (long / short) ** share)
+                above = min(node - low for node, low in zip(nodes, lows))
+                below = min(high - node for node, high in zip(nodes, highs))
+                one = drawn(group, device, NARROW, length, 1, self.specification.bias_branch, narrow=True)
+                options.append((min(above, below), above - below, one))
+        # Wide fingers, at any width and each swept length, give lower voltages still, and are tried only when the
+        # narrow finger's voltage is too high even at its shortest length.
+        if not any(one[0] >= 0 for one in options) and all(one[1] > 0 for one in options):
+            for length in swept:
+                options += search(widths, lambda width: attempt(length, width, False))
+        if not options:
+            raise SizingError([f"{group}: no device of its choice carries the branch current"])
+        one = max(options, key=lambda option: option[0])[2]
+        return sizes.replaced(group, width=one.width, fingers=one.fingers, units=one.units, length=one.length)
+
+    # checks
+
+    def evaluate(self, sizes):
+        """Every constraint at its worst point, and the predictions. Raises SizingError when one is missed."""
+        specification = self.specification
+        if problems := check_choice(sizes, self.choice):
+            raise SizingError(problems)
+        model = self.model(sizes)
+        try:
+            operatings = {condition: model.operate(condition) for condition in self.conditions}
+        except (TableError, OperatingError) as error:
+            raise SizingError([f"operating point: {error}"]) from None
+        margin = specification.headroom_margin
+        residual = specification.icmfb_residual
+        vcmi = specification.vcmi
+        constraints = []
+
+        def worst(*arguments, **options):
+            constraints.append(judge(*arguments, **options))
+
+        every = operatings.items()
+        worst("tail headroom", "tail VSD with the input common mode at vcmi plus the ICMFB residual, against its "
+              "saturation voltage and the margin",
+              {c: (c.vdd - vcmi - residual - o.pair_vsg, o.tail_vdsat + margin) for c, o in every}, "min", "V")
+        worst("folding node", "folding node after the chopper drop, against the sink's saturation voltage and the "
+              "margin", {c: (o.nominal.fold, o.sink_vdsat + margin) for c, o in every}, "min", "V")
+        worst("pair drain", "folding node, against vcmi minus the ICMFB residual plus the pair's threshold, less "
+              "the margin", {c: (o.nominal.fold, vcmi - residual + o.pair_vth - margin) for c, o in every}, "max", "V")
+        worst("top source headroom", "top source VSD against its saturation voltage and the margin",
+              {c: (o.nominal.top_vsd, o.nominal.top_vdsat + margin) for c, o in every}, "min", "V")
+        worst("output high", "output at vcm plus a quarter of the swing row, against the PMOS cascode source less "
+              "its saturation voltage and the margin",
+              {c: (o.outputs["high"].vout, o.outputs["high"].vout + o.outputs["high"].pmos_vsd
+                   - o.outputs["high"].pmos_vdsat - margin) for c, o in every}, "max", "V")
+        worst("output low", "output at vcm less a quarter of the swing row, against the NMOS cascode source plus "
+              "its saturation voltage and the margin",
+              {c: (o.outputs["low"].vout, o.outputs["low"].vout - o.outputs["low"].nmos_vds
+                   + o.outputs["low"].nmos_vdsat + margin) for c, o in every}, "min", "V")
+        lows = {c: o.nominal.fold + margin + residual - o.pair_vth for c, o in every}
+        highs = {c: c.vdd - o.pair_vsg - o.tail_vdsat - margin - residual for c, o in every}
+        low_at, low = pick_worst(lows, "max")
+        high_at, high = pick_worst(highs, "min")
+        window = (low, high, str(low_at), str(high_at))
+        worst("vcmi window", f"vcmi against the window that the budgets allow, {low:.3f} to {high:.3f} V",
+              {c: (vcmi, low if vcmi - low < high - vcmi else high) for c in operatings},
+              "min" if vcmi - low < high - vcmi else "max", "V")
+        worst("bench common mode", f"vcmi plus and minus the bench shift of case B5 against the window",
+              {c: ((vcmi - specification.bench_shift, low) if vcmi - low < high - vcmi
+                   else (vcmi + specification.bench_shift, high)) for c in operatings},
+              "min" if vcmi - low < high - vcmi else "max", "V", binding=False)
+        allowances = specification.icmfb_current + specification.drive_current + specification.clock_current
+        worst("supply current", "OTA, bias and ibias, with the ICMFB, drive plate and clock allowances",
+              {c: (o.supply + allowances, self.current_limit) for c, o in every}, "max", "A")
+        hot = [c for c in operatings if c in self.hot]
+        worst("unity-gain frequency", "at the bench load with the wiring allowance, at every 125 C point",
+              {c: (operatings[c].transconductance / TWO_PI / model.load(operatings[c]), self.ugf_target) for c in hot},
+              "min", "Hz")
+        worst("quartered-width UGF", "with a quarter of the pair's width, at the bench load, at every 125 C point",
+              {c: (quartered_ugf(self.tables, c, sizes["input_pair"], operatings[c].pair_current,
+                                 operatings[c].pair_vsd, model.load(operatings[c], wiring=False),
+                                 operatings[c].transconductance / operatings[c].pair_gm), self.ugf_fault)
+               for c in hot}, "max", "Hz")
+        worst("settling", "the plan's budget with Cx and the stray at the top of their ranges",
+              {c: (self._settling(model, o), self.settling_limit) for c, o in every}, "max", "s")
+        worst("DC gain", "with the gain margin over the row", {c: (o.gain_db, self.gain_limit) for c, o in every},
+              "min", "dB")
+        worst("gain at the swing ends", "with the gain margin over the row",
+              {c: (o.swing_gain_db, self.swing_gain_limit) for c, o in every}, "min", "dB")
+        worst("CMFB fixed part", "the fixed part's share of the current that the pair and top source deliver",
+              {c: (o.fixed_share, 1.0) for c, o in every}, "max", "%")
+        worst("output common-mode offset", "the CMFB gate's distance from vbn, which the switched-capacitor CMFB "
+              "turns into an output common-mode error (stretch row)",
+              {c: (abs(o.cmfb_offset), self.cm_error) for c, o in every}, "max", "V", binding=False)
+        predictions = tuple(self._predict(model, operatings[c]) for c in self.conditions)
+        nominal_gm_id = self._nominal_gm_id(sizes, operatings[self.design] if self.design in operatings else None)
+        refuse(constraints)
+        return Sizing(sizes, tuple(constraints), predictions, window, nominal_gm_id)
+
+    def _predict(self, model, operating):
+        condition = operating.condition
+        load = model.load(operating, wiring=False)
+        quartered = None
+        if condition.temperature == self.specification.temperature[1]:
+            quartered = quartered_ugf(self.tables, condition, model.sizes["input_pair"], operating.pair_current,
+                                      operating.pair_vsd, load, operating.transconductance / operating.pair_gm)
+        return Prediction(condition, operating.transconductance, operating.transconductance / TWO_PI / load,
+                          operating.supply, quartered)
+
+    def _nominal_gm_id(self, sizes, operating):
+        """gm/ID of each analog group at tt, 27 C and the nominal supply, from its operating point."""
+        found = {}
+        if operating is None:
+            return found
+        model = self.model(sizes)
+        condition = operating.condition
+        nominal = operating.nominal
+        points = {
+            "tail": model.device("tail", condition, operating.tail_vsd, 0.0).at_vgs(operating.vbt),
+            "input_pair": model.at_current("input_pair", condition, operating.pair_vsd, 0.0, operating.pair_current),
+            "sink_fixed": model.device("sink_fixed", condition, nominal.fold, 0.0).at_vgs(operating.vbn),
+            "top_source": model.device("top_source", condition, nominal.top_vsd, 0.0).at_vgs(operating.vbp),
+            "nmos_cascode": model.at_current("nmos_cascode", condition, nominal.nmos_vds, nominal.cascode_source,
+                                             nominal.top_current),
+            "pmos_cascode": model.at_current("pmos_cascode", condition, nominal.pmos_vsd, nominal.top_vsd,
+                                             nominal.top_current),
+            "bias_reference": model.diode("bias_reference", condition, self.specification.ibias),
+            "bias_top": model.diode("bias_top", condition, operating.branches["top"]),
+            "bias_tail": model.diode("bias_tail", condition, operating.branches["tail"]),
+            "bias_pmos_cascode": model.diode("bias_pmos_cascode", condition, operating.branches["pmos_cascode"]),
+            "bias_nmos_cascode": model.diode("bias_nmos_cascode", condition, operating.branches["nmos_cascode"]),
+        }
+        for group, point in points.items():
+            found[group] = point.gm_id
+        found["sink_cmfb"] = found["sink_fixed"]
+        return found
+
+
+def judge(name, about, values, sense, unit, binding=True):
+    """The constraint at its worst point. values maps each point to (figure, limit), and the worst point is the one
+    of least margin, where the margin is figure less limit for a least bound (sense min) and the reverse for a
+    greatest one (sense max)."""
+    if sense not in ("min", "max"):
+        raise ValueError(f"{name}: the sense of a bound is min or max, not {sense}")
+    margins = {point: (figure - limit if sense == "min" else limit - figure) for point, (figure, limit) in values.items()}
+    point, _ = pick_worst(margins, "min")
+    figure, limit = values[point]
+    return Constraint(name, about, figure, limit, sense, unit, str(point), binding)
+
+
+def refuse(constraints):
+    """Raises SizingError naming every binding constraint that is missed."""
+    failures = [one.message() for one in constraints if one.binding and not one.met]
+    if failures:
+        raise SizingError(failures, constraints)
+
+
+def quartered_ugf(tables, condition, pair, current, vsd, load, factor):
+    """The unity-gain frequency with a quarter of the pair's width at the same current: the pair's gm there, times
+    the share of the pair's current that reaches the output, over 2 pi times the load."""
+    curve = tables.curve(pair.device, condition.corner, condition.temperature, pair.length, round(vsd, 2), 0.0,
+                         pair.finger_width)
+    return curve.at_density(current / (pair.width / 4)).gm_id * current * factor / TWO_PI / load
+
+
+def size(specification, limits, tables, choice=OTA, corners=CORNERS):
+    return Sizer(specification, limits, tables, choice, corners).size()

@@ -1,0 +1,66 @@
+import csv
+from pathlib import Path
+
+from .ota import show
+
+PREDICTION_COLUMNS = ("process", "vdd", "temp", "gm_us", "gbw_mhz", "supply_ua", "quartered_gbw_mhz")
+
+
+def groups(sizing):
+    lines = ["| Group | Device | W (um) | L (um) | Fingers | Units | Current (uA) | gm/ID at tt, 27 C |",
+             "|---|---|---|---|---|---|---|---|"]
+    for one in sizing.sizes.transistors:
+        gm_id = sizing.nominal_gm_id.get(one.group)
+        current = f"{one.current * 1e6:.2f}" if one.current else ""
+        lines.append(f"| {one.group} | {one.device} | {one.width:g} | {one.length:g} | {one.fingers} | {one.units} | "
+                     f"{current} | {'' if gm_id is None else f'{gm_id:.1f}'} |")
+    for one in sizing.sizes.capacitors:
+        lines.append(f"| {one.group} | cap_mim_m3_1 | {one.width:g} | {one.length:g} | | {one.units} | | |")
+    return lines
+
+
+def constraints(sizing):
+    lines = ["| Constraint | Figure | Limit | Worst point | Margin | Refuses |", "|---|---|---|---|---|---|"]
+    for one in sizing.constraints:
+        bound = ">=" if one.sense == "min" else "<="
+        lines.append(f"| {one.name} | {show(one.figure, one.unit)} | {bound} {show(one.limit, one.unit)} | {one.where} | "
+                     f"{show(one.margin, one.unit)} | {'yes' if one.binding else 'no'} |")
+    return lines
+
+
+def predictions(sizing, temperature=None):
+    lines = ["| Corner | VDD (V) | Temperature (C) | Gm (uS) | GBW (MHz) | Supply (uA) | Quartered GBW (MHz) |",
+             "|---|---|---|---|---|---|---|"]
+    for one in sizing.predictions:
+        if temperature is not None and one.condition.temperature != temperature:
+            continue
+        quartered = "" if one.quartered_gbw is None else f"{one.quartered_gbw * 1e-6:.2f}"
+        lines.append(f"| {one.condition.corner} | {one.condition.vdd:g} | {one.condition.temperature:g} | "
+                     f"{one.transconductance * 1e6:.1f} | {one.gbw * 1e-6:.2f} | {one.supply * 1e6:.1f} | {quartered} |")
+    return lines
+
+
+def markdown(sizing, hot):
+    low, high, low_at, high_at = sizing.window
+    parts = ["# OTA sizing", "", "Written by `python3 -m lervik_sizer size` from the specification, the limits and the "
+             "tables.", "", "## Groups", "", *groups(sizing), "", "## Constraints", "",
+             "Each constraint is taken at its worst point over the five corners, both supply ends and the three "
+             "temperatures.", "", *constraints(sizing), "",
+             f"The budgets allow vcmi from {low:.3f} V (bound at {low_at}) to {high:.3f} V (bound at {high_at}).", "",
+             "## Predictions at 125 C", "", *predictions(sizing, hot), ""]
+    return "\n".join(parts)
+
+
+def write_predictions(sizing, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(PREDICTION_COLUMNS)
+        for one in sizing.predictions:
+            condition = one.condition
+            quartered = "" if one.quartered_gbw is None else f"{one.quartered_gbw * 1e-6:.4f}"
+            writer.writerow((condition.corner, f"{condition.vdd:g}", f"{condition.temperature:g}",
+                             f"{one.transconductance * 1e6:.4f}", f"{one.gbw * 1e-6:.4f}", f"{one.supply * 1e6:.4f}",
+                             quartered))
+    return path

@@ -1,0 +1,257 @@
+import dataclasses
+import math
+
+import pytest
+
+from lervik_sizer import cli, limits, mim, spec
+from lervik_sizer.sizes import Transistor
+from lervik_sizer.sizing.operating import Condition
+from lervik_sizer.sizing.ota import (Constraint, Sizer, SizingError, TWO_PI, judge, quartered_ugf, refuse)
+from lervik_sizer.tables.lookup import TableError, Tables
+
+from conftest import ROOT, built_tables
+from direct import operating_points
+
+SLICE = ROOT / "tests" / "cases" / "tables"
+SPECIFICATION = ROOT / "specs" / "first_integrator.toml"
+LIMITS = ROOT / "signoff" / "first_integrator.limits.toml"
+# The bench load on each side and the share of the pair's current that reaches the output are those of the sized
+# OTA's operating points at 125 C (2.30 pF, 0.966 to 0.970); the slice holds VSD = 0.9 V near the pair's 0.67 to
+# 0.78 V there.
+FAULT_LOAD = 2.3e-12
+FAULT_SHARE = 0.969
+FAULT_LIMIT = 17.5e6
+
+
+def fault_check(width, current=25e-6, length=1.0):
+    """The quartered-width check of finding 4 on the committed slice, at its two corners at 125 C."""
+    tables = Tables(SLICE)
+    pair = Transistor("input_pair", "pfet_01v8", width=width, length=length, fingers=int(width / 10), units=1)
+    values = {Condition(corner, 125.0, 1.62): (quartered_ugf(tables, Condition(corner, 125.0, 1.62), pair, current, 0.9,
+                                                             FAULT_LOAD, FAULT_SHARE), FAULT_LIMIT)
+              for corner in ("tt", "ss")}
+    return judge("quartered-width UGF", "finding 4", values, "max", "Hz")
+
+
+def test_pair_of_160_um_passes_the_quartered_width_check():
+    constraint = fault_check(160.0)
+    refuse([constraint])
+    assert constraint.figure < FAULT_LIMIT
+
+
+def test_pair_of_320_um_is_refused_by_the_quartered_width_check():
+    with pytest.raises(SizingError, match="quartered-width UGF"):
+        refuse([fault_check(320.0)])
+
+
+@pytest.mark.parametrize("sense, values, worst", [
+    ("min", {"a": (3.0, 1.0), "b": (1.5, 1.0), "c": (2.0, 1.0)}, "b"),
+    ("max", {"a": (3.0, 4.0), "b": (1.5, 4.0), "c": (3.5, 4.0)}, "c"),
+    ("min", {"a": (1.2, 1.0), "b": (1.5, 1.4), "c": (2.0, 1.0)}, "b"),
+])
+def test_worst_point_in_both_orders(sense, values, worst):
+    for order in (values, dict(reversed(list(values.items())))):
+        constraint = judge("test", "", order, sense, "V")
+        assert constraint.where == worst
+        assert constraint.figure == values[worst][0]
+
+
+@pytest.mark.parametrize("sense, figure, limit, met", [
+    ("max", 180.1e-6, 180e-6, False), ("max", 179.9e-6, 180e-6, True),
+    ("min", 21.99e6, 22e6, False), ("min", 22.01e6, 22e6, True),
+])
+def test_a_bound_just_past_and_just_inside(sense, figure, limit, met):
+    constraint = judge("bound", "", {"only": (figure, limit)}, sense, "A")
+    assert constraint.met is met
+    if met:
+        refuse([constraint])
+    else:
+        with pytest.raises(SizingError, match="bound"):
+            refuse([constraint])
+
+
+def test_a_missed_constraint_that_refuses_nothing_is_only_reported():
+    refuse([Constraint("stretch", "", 0.03, 0.02, "max", "V", "tt", binding=False)])
+
+
+def test_an_unknown_sense_is_an_error():
+    with pytest.raises(ValueError):
+        judge("bound", "", {"only": (1.0, 1.0)}, "mean", "V")
+
+
+@pytest.fixture(scope="module")
+def specification():
+    return spec.load(SPECIFICATION)
+
+
+@pytest.fixture(scope="module")
+def rows():
+    return limits.load(LIMITS)
+
+
+@pytest.fixture(scope="module")
+def sized(specification, rows):
+    return Sizer(specification, rows, Tables(built_tables())).size()
+
+
+def evaluate(specification, rows, sizing, **changes):
+    return Sizer(dataclasses.replace(specification, **changes), rows, Tables(built_tables())).evaluate(sizing.sizes)
+
+
+def constraint(sizing, name):
+    return next(one for one in sizing.constraints if one.name == name)
+
+
+def refused_names(call):
+    with pytest.raises(SizingError) as error:
+        call()
+    return {one.name for one in error.value.constraints if one.binding and not one.met}
+
+
+def test_the_sizing_meets_every_constraint_that_refuses(sized):
+    assert all(one.met for one in sized.constraints if one.binding)
+
+
+@pytest.mark.parametrize("name", ["tail headroom", "folding node", "top source headroom", "output high", "output low"])
+def test_headroom_budget_just_past_and_just_inside(specification, rows, sized, name):
+    margin = constraint(sized, name).margin
+    past = specification.headroom_margin + margin + 1e-4
+    assert name in refused_names(lambda: evaluate(specification, rows, sized, headroom_margin=past))
+    inside = specification.headroom_margin + margin - 1e-4
+    try:
+        evaluate(specification, rows, sized, headroom_margin=inside)
+    except SizingError as error:
+        assert name not in {one.name for one in error.constraints if not one.met}
+
+
+def test_supply_current_just_past_and_just_inside(specification, rows, sized):
+    figure = constraint(sized, "supply current").figure
+    assert "supply current" in refused_names(lambda: evaluate(specification, rows, sized,
+                                                              current_limit=figure - 0.1e-6))
+    evaluate(specification, rows, sized, current_limit=figure + 0.1e-6)
+
+
+def test_unity_gain_target_just_past_and_just_inside(specification, rows, sized):
+    figure, row = constraint(sized, "unity-gain frequency").figure, rows["ugf"].si(rows["ugf"].minimum)
+    past = (figure + 1e3) / row - 1
+    assert "unity-gain frequency" in refused_names(lambda: evaluate(specification, rows, sized, ugf_margin=past))
+    evaluate(specification, rows, sized, ugf_margin=(figure - 1e3) / row - 1)
+
+
+def test_quartered_width_just_past_and_just_inside(specification, rows, sized):
+    figure, row = constraint(sized, "quartered-width UGF").figure, rows["ugf"].si(rows["ugf"].minimum)
+    past = 1 - (figure - 1e3) / row
+    assert "quartered-width UGF" in refused_names(lambda: evaluate(specification, rows, sized, fault_margin=past))
+    evaluate(specification, rows, sized, fault_margin=1 - (figure + 1e3) / row)
+
+
+@pytest.mark.parametrize("name, row", [("DC gain", "dc_gain"), ("gain at the swing ends", "swing_gain")])
+def test_gain_just_past_and_just_inside(specification, rows, sized, name, row):
+    figure = constraint(sized, name).figure
+    past = figure - rows[row].minimum + 0.01
+    assert name in refused_names(lambda: evaluate(specification, rows, sized, gain_margin=past))
+    try:
+        evaluate(specification, rows, sized, gain_margin=past - 0.02)
+    except SizingError as error:
+        assert name not in {one.name for one in error.constraints if not one.met}
+
+
+def test_settling_just_past_and_just_inside(specification, rows, sized):
+    figure = constraint(sized, "settling").figure
+    for change, refused in ((-0.1, True), (0.1, False)):
+        changed = dataclasses.replace(rows, rows=tuple(
+            dataclasses.replace(one, maximum=figure * 1e9 + change) if one.name == "settling" else one
+            for one in rows.rows))
+        call = lambda: Sizer(specification, changed, Tables(built_tables())).evaluate(sized.sizes)
+        if refused:
+            assert "settling" in refused_names(call)
+        else:
+            call()
+
+
+def test_vcmi_outside_the_window_is_refused_with_the_window_named(specification, rows, sized):
+    low, high, _, _ = sized.window
+    with pytest.raises(SizingError, match="vcmi window"):
+        evaluate(specification, rows, sized, vcmi=high + 0.001)
+    evaluate(specification, rows, sized, vcmi=high - 0.001)
+
+
+def linked_tables(folder, left_out=None, garbled=None):
+    """A folder of links to the built tables, less one table or with one garbled."""
+    folder.mkdir()
+    for path in built_tables().iterdir():
+        if path.is_file() and path.stem != left_out:
+            (folder / path.name).symlink_to(path)
+    if garbled:
+        (folder / f"{garbled}.npz").write_bytes(b"PK\x03\x04 not a table")
+    return folder
+
+
+def test_a_table_missing_for_one_corner_and_temperature_stops_the_sizer(specification, rows, tmp_path):
+    folder = linked_tables(tmp_path / "tables", left_out="pfet_01v8_sf_m40")
+    with pytest.raises(TableError, match="pfet_01v8_sf_m40.npz: the table is missing"):
+        Sizer(specification, rows, Tables(folder)).size()
+
+
+def test_a_garbled_table_stops_the_sizer(specification, rows, tmp_path):
+    folder = linked_tables(tmp_path / "tables", left_out="nfet_01v8_fs_125", garbled="nfet_01v8_fs_125")
+    with pytest.raises(TableError, match="nfet_01v8_fs_125.npz: the table is garbled"):
+        Sizer(specification, rows, Tables(folder)).size()
+
+
+def test_a_refused_sizing_writes_nothing_and_exits_non_zero(tmp_path, capsys):
+    build = tmp_path / "build"
+    build.mkdir()
+    (build / "tables").symlink_to(built_tables())
+    text = SPECIFICATION.read_text().replace('vcmi = "0.15 V"', 'vcmi = "0.4 V"')
+    assert text != SPECIFICATION.read_text()
+    changed = tmp_path / "specification.toml"
+    changed.write_text(text)
+    status = cli.main(["size", "--spec", str(changed), "--limits", str(LIMITS), "--build", str(build)])
+    assert status == 1
+    assert "vcmi window" in capsys.readouterr().err
+    assert not (build / "sizing" / "report.md").exists() and not (build / "predictions.csv").exists()
+
+
+def test_predicted_gbw_against_gm_over_two_pi_c_worked_by_hand(sized, specification, rows):
+    """At tt, 27 C and 1.8 V, from the node voltages of the operating point: the pair's gm from its table, less what
+    the folding node's own conductance keeps from the cascode path, over 2 pi times the bench capacitor, the CMFB
+    units and the two cascode drains."""
+    tables = Tables(built_tables())
+    condition = Condition("tt", 27.0, 1.8)
+    operating = Sizer(specification, rows, tables).model(sized.sizes).operate(condition)
+    sizes, nominal = sized.sizes, operating.nominal
+
+    def point(group, vds, vsb, **at):
+        one = sizes[group]
+        curve = tables.curve(one.device, "tt", 27.0, one.length, round(vds, 2), round(vsb, 2), one.finger_width)
+        return curve.at_vgs(at["vgs"]) if "vgs" in at else curve.at_density(at["current"] / one.width)
+
+    pair = point("input_pair", operating.pair_vsd, 0.0, current=operating.pair_current)
+    cascode = point("nmos_cascode", nominal.nmos_vds, nominal.cascode_source, current=nominal.top_current)
+    pmos = point("pmos_cascode", nominal.pmos_vsd, nominal.top_vsd, current=nominal.top_current)
+    fixed = point("sink_fixed", nominal.fold, 0.0, vgs=operating.vbn)
+    fixed_current = fixed.id_w * sizes["sink_fixed"].width
+    rest = operating.pair_current + nominal.top_current - fixed_current
+    controlled = point("sink_cmfb", nominal.fold, 0.0, current=rest)
+    path = 1 / (nominal.chopper_resistance
+                + 1 / ((cascode.gm_id + cascode.gmb_id + cascode.gds_id) * nominal.top_current))
+    folding = fixed.gds_id * fixed_current + controlled.gds_id * rest + pair.gds_id * operating.pair_current
+    gm = pair.gm_id * operating.pair_current * path / (path + folding)
+    capacitance = (specification.cload
+                   + sum(one.units * mim.capacitance(one.width, one.length) for one in sizes.capacitors)
+                   + cascode.cdd_w * sizes["nmos_cascode"].width + pmos.cdd_w * sizes["pmos_cascode"].width)
+    prediction = next(one for one in sized.predictions if one.condition == condition)
+    assert prediction.gbw == pytest.approx(gm / TWO_PI / capacitance, rel=0.01)
+    assert prediction.transconductance == pytest.approx(gm, rel=0.01)
+
+
+def test_predicted_pair_gm_against_a_direct_operating_point(sized, specification, rows, tmp_path):
+    sizer = Sizer(specification, rows, Tables(built_tables()))
+    operating = sizer.model(sized.sizes).operate(Condition("tt", 27.0, 1.8))
+    pair = sized.sizes["input_pair"]
+    direct, = operating_points([dict(device="pfet_01v8", width=pair.width, length=pair.length, fingers=pair.fingers,
+                                     vds=operating.pair_vsd, vsb=0.0, current=operating.pair_current)], "tt", 27.0,
+                               tmp_path)
+    assert direct["gm_id"] * operating.pair_current == pytest.approx(operating.pair_gm, rel=0.03)
+    assert math.isclose(direct["vgs"], operating.pair_vsg, abs_tol=0.005)
