@@ -3,13 +3,14 @@ import math
 
 import pytest
 
-from lervik_sizer import cli, limits, mim, spec
+from lervik_sizer import cli, limits, mim, netlist, spec
 from lervik_sizer.sizes import Transistor
 from lervik_sizer.sizing.operating import Condition
 from lervik_sizer.sizing.ota import (Constraint, Sizer, SizingError, TWO_PI, judge, quartered_ugf, refuse)
 from lervik_sizer.tables.lookup import TableError, Tables
+from lervik_sizer.tables.sweep import library
 
-from conftest import ROOT, built_tables
+from conftest import ROOT, built_tables, simulate
 from direct import operating_points
 
 SLICE = ROOT / "tests" / "cases" / "tables"
@@ -255,3 +256,26 @@ def test_predicted_pair_gm_against_a_direct_operating_point(sized, specification
                                tmp_path)
     assert direct["gm_id"] * operating.pair_current == pytest.approx(operating.pair_gm, rel=0.03)
     assert math.isclose(direct["vgs"], operating.pair_vsg, abs_tol=0.005)
+
+
+def test_predictions_against_the_sized_ota_in_ngspice(sized, tmp_path):
+    """A second simulation of the sized OTA at tt, 27 C and 1.8 V: the CMFB gate is swept to the voltage at which
+    the outputs, held at vcm, carry no current, and the short-circuit transconductance is the AC current of one
+    output for a differential input of 2 V (1 V on each side), so that it compares with one side's gm."""
+    for cell in ("input_pair", "sink_mirror", "source_mirror", "ota"):
+        netlist.write(cell, sized.sizes, tmp_path)
+    deck = "\n".join([
+        "sized ota at tt, 27 C and 1.8 V", f".lib {library()} tt", ".temp 27",
+        *(f".include {cell}.spice" for cell in ("input_pair", "sink_mirror", "source_mirror", "ota")),
+        "Vdd vdd 0 1.8", "Vss vss 0 0", "Ibias vdd ibias 10u",
+        "Vinp inp 0 dc 0.15 ac 1", "Vinn inn 0 dc 0.15 ac -1", "Voutp outp 0 0.9", "Voutn outn 0 0.9",
+        "Vcmfb cmfb 0 0.6", "Vchop chop 0 1.8", "Vchop_b chop_b 0 0",
+        "Xota inp inn outp outn cmfb vbn ibias chop chop_b vdd vss ota",
+        ".control", "set num_threads=1", "dc Vcmfb 0.4 1.0 0.001", "let out = i(Voutp)",
+        "meas dc balanced find v(cmfb) when out=0", "alter Vcmfb dc=$&balanced", "op",
+        "let supply = abs(i(Vdd))", "echo supply = $&supply", "ac lin 1 1k 1k", "let gm = abs(i(Voutp))",
+        "echo gm = $&gm", ".endc", ".end", ""])
+    values = simulate(deck, tmp_path)
+    prediction = next(one for one in sized.predictions if one.condition == Condition("tt", 27.0, 1.8))
+    assert values["supply"] == pytest.approx(prediction.supply, rel=0.03)
+    assert values["gm"] == pytest.approx(prediction.transconductance, rel=0.03)

@@ -56,6 +56,7 @@ class Operating:
 
     condition: object
     vcm: float
+    reference: float
     vbn: float
     vbp: float
     vbt: float
@@ -199,7 +200,8 @@ class Model:
         return values[0] * (1 - share) + values[1] * share
 
     def bias(self, condition):
-        """vbn, the diode voltages vbp, vbt and vcp as source-gate voltages, vcn, and the branch currents."""
+        """vbn, the diode voltages vbp, vbt and vcp as source-gate voltages, vcn, the branch currents and the
+        reference diode's voltage on ibias."""
         key = ("bias", condition, *(self.sizes[group] for group in BIAS_GROUPS))
         if key not in self.memo:
             self.memo[key] = self._bias(condition)
@@ -222,7 +224,7 @@ class Model:
             vcn = self.stack("bias_nmos_cascode", "bias_nmos_triode", condition, branches["nmos_cascode"])
             branches["vbn"] = self.current_at("bias_vbn_source", condition, vdd - vbn, 0.0, vbp)
             vbn = self.replica(condition, branches["vbn"], vcn)
-        return vbn, vbp, vbt, vcp, vcn, branches
+        return vbn, vbp, vbt, vcp, vcn, branches, reference
 
     def output(self, condition, vout, vbp, vcp, vcn):
         key = ("output", condition, vout, vbp, vcp, vcn, *(self.sizes[group] for group in OUTPUT_GROUPS))
@@ -274,7 +276,7 @@ class Model:
         vdd = condition.vdd
         vcm = specification.vcm_fraction * vdd
         swing = self.swing_peak
-        vbn, vbp, vbt, vcp, vcn, branches = self.bias(condition)
+        vbn, vbp, vbt, vcp, vcn, branches, reference = self.bias(condition)
         sides = {name: self.output(condition, vcm + offset, vbp, vcp, vcn)
                  for name, offset in zip(SIDES, (0.0, swing, -swing))}
         fold = sides["nominal"][0].fold
@@ -315,7 +317,7 @@ class Model:
         transconductance = pair.gm_id * pair_current * path / (path + folding_conductance)
         supply = tail_current + 2 * nominal.top_current + sum(branches.values())
         return Operating(
-            condition=condition, vcm=vcm, vbn=vbn, vbp=vbp, vbt=vbt, vcp=vcp, vcn=vcn, branches=branches,
+            condition=condition, vcm=vcm, reference=reference, vbn=vbn, vbp=vbp, vbt=vbt, vcp=vcp, vcn=vcn, branches=branches,
             tail_current=tail_current, tail_vsd=vdd - tail_node, tail_vdsat=tail.vdsat, tail_node=tail_node,
             pair_current=pair_current, pair_vsg=pair.vgs, pair_vth=pair.vth, pair_gm=pair.gm_id * pair_current,
             pair_cgg=pair.cgg_w * self.sizes["input_pair"].width, pair_density=pair.id_w,

@@ -15,14 +15,13 @@ NARROW = FINGER_SPANS[0][0]
 WIDE = FINGER_SPANS[1]
 SWITCH_LENGTH = 0.15
 SMALLEST_SWITCH = 0.42
-# the bench's load on each side, without the wiring that extraction adds
 TWO_PI = 2 * math.pi
 
 # Design points of each group at tt and 27 C: gm/ID, length and the drain-source voltage that the width is taken
 # at. The gm/ID lie in the OTA table of the architecture, the tail at the top of its range for the cold headroom.
 DESIGN = {
     "tail": (12.0, 1.0, 0.2),
-    "sink": (13.0, 4.0, 0.25),
+    "sink": (13.0, None, 0.25),
     "top_source": (13.0, 4.0, 0.25),
     "nmos_cascode": (16.0, None, 0.5),
     "pmos_cascode": (16.0, None, 0.5),
@@ -34,11 +33,11 @@ DESIGN_TOP = 0.3
 PAIR_VSD = 1.0
 CASCODE_LENGTHS = (0.5, 0.7, 1.0)
 PAIR_UNITS = 4
+PAIR_UNIT_FINGERS = (2, 4)
 SINK_UNITS = 4
 SINK_UNIT_FINGERS = 2
 PAIR_CURRENT_STEP = 1.25e-6
 PAIR_FINGER_STEP = 0.25
-BISECTIONS = 24
 SAMPLES = 9
 SEARCH_STEPS = 8
 INTERPOLATION_STEPS = 20
@@ -146,7 +145,7 @@ class Sizer:
         self.hot = [one for one in self.conditions if one.temperature == specification.temperature[1]]
         self.design = Condition("tt", specification.temperature_nominal, specification.vdd_nominal)
         ugf = limits["ugf"]
-        self.ugf_target = ugf.si(ugf.minimum) * (1 + specification.fault_margin * 0 + specification.ugf_margin)
+        self.ugf_target = ugf.si(ugf.minimum) * (1 + specification.ugf_margin)
         self.ugf_fault = ugf.si(ugf.minimum) * (1 - specification.fault_margin)
         settling = limits["settling"]
         self.settling_limit = settling.si(settling.maximum)
@@ -200,12 +199,17 @@ class Sizer:
         pair = self._group("input_pair", pair_current, 15.0, PAIR_LENGTH, PAIR_VSD, units=PAIR_UNITS)
         sizes = None
         try:
-            for passes in (2, 1):
+            # the pair and the rest depend on each other, and settle in a few rounds
+            for passes in (2, 1, 1, 1):
                 sizes = self._cascode_bias(self._others(pair, pair_current, cascode_length, cascode_current, sizes),
                                            passes=passes)
-                pair, pair_current = self._pair(sizes)
-            sizes = self._cascode_bias(self._others(pair, pair_current, cascode_length, cascode_current, sizes),
-                                       passes=2)
+                chosen = self._pair(sizes)
+                if chosen == (pair, pair_current) and sizes["input_pair"] == pair:
+                    break
+                pair, pair_current = chosen
+            else:
+                sizes = self._cascode_bias(self._others(pair, pair_current, cascode_length, cascode_current, sizes),
+                                           passes=2)
         except OperatingError as error:
             raise SizingError([f"L = {cascode_length:g} um cascodes: {error}"]) from None
         return self.evaluate(sizes)
@@ -340,7 +344,8 @@ class Sizer:
         gm_range = self.choice["input_pair"].gm_id
         best = None
         for current in currents:
-            for unit_fingers in (1, 2, 3, 4):
+            # the matched array shares a source between neighbouring units, so each unit has an even finger count
+            for unit_fingers in PAIR_UNIT_FINGERS:
                 for finger in fingers:
                     width = PAIR_UNITS * unit_fingers * finger
                     nominal = self.tables.curve("pfet_01v8", "tt", self.design.temperature, PAIR_LENGTH, PAIR_VSD, 0.0,
@@ -364,7 +369,7 @@ class Sizer:
                             break
                         ratio = operating.transconductance / operating.pair_gm
                         ugf = whole * ratio / TWO_PI / model.load(operating)
-                        faulted = quarter * ratio / TWO_PI / model.load(operating, wiring=False)
+                        faulted = quarter * ratio / TWO_PI / model.load(operating)
                         settling = self._settling(model, operating, whole * ratio)
                         margins += [ugf / self.ugf_target - 1, 1 - faulted / self.ugf_fault,
                                     1 - settling / self.settling_limit]
@@ -403,7 +408,7 @@ class Sizer:
             highs = [one.condition.vdd - one.outputs["high"].vout - one.outputs["high"].pmos_vdsat - margin
                      for one in operatings]
             currents = [one.branches["pmos_cascode"] for one in operatings]
-            sizes = self._diode(sizes, "bias_pmos_triode", ends, currents, offsets, lows, highs)
+            sizes = self._triode(sizes, "bias_pmos_triode", ends, currents, offsets, lows, highs)
             # nmos: the cascode source is vcn less the NMOS cascode's VGS, and the folding node lies a drop below
             offsets = [one.vcn - one.nominal.cascode_source for one in operatings]
             drops = [one.nominal.cascode_source - one.nominal.fold for one in operatings]
@@ -412,10 +417,10 @@ class Sizer:
                          one.outputs["low"].vout - one.outputs["low"].nmos_vdsat - margin)
                      for one, drop in zip(operatings, drops)]
             currents = [one.branches["nmos_cascode"] for one in operatings]
-            sizes = self._diode(sizes, "bias_nmos_triode", ends, currents, offsets, lows, highs)
+            sizes = self._triode(sizes, "bias_nmos_triode", ends, currents, offsets, lows, highs)
         return sizes
 
-    def _diode(self, sizes, group, conditions, currents, offsets, lows, highs):
+    def _triode(self, sizes, group, conditions, currents, offsets, lows, highs):
         """The triode device of a cascode bias whose gate voltage v gives each condition a node at v - offset that
         lies between low and high with the largest least margin.
 
@@ -563,9 +568,9 @@ class Sizer:
         worst("unity-gain frequency", "at the bench load with the wiring allowance, at every 125 C point",
               {c: (operatings[c].transconductance / TWO_PI / model.load(operatings[c]), self.ugf_target) for c in hot},
               "min", "Hz")
-        worst("quartered-width UGF", "with a quarter of the pair's width, at the bench load, at every 125 C point",
-              {c: (quartered_ugf(self.tables, c, sizes["input_pair"], operatings[c].pair_current,
-                                 operatings[c].pair_vsd, model.load(operatings[c], wiring=False),
+        worst("quartered-width UGF", "with a quarter of the pair's width, at the bench load with the wiring allowance, "
+              "at every 125 C point", {c: (quartered_ugf(self.tables, c, sizes["input_pair"], operatings[c].pair_current,
+                                 operatings[c].pair_vsd, model.load(operatings[c]),
                                  operatings[c].transconductance / operatings[c].pair_gm), self.ugf_fault)
                for c in hot}, "max", "Hz")
         worst("settling", "the plan's budget with Cx and the stray at the top of their ranges",
@@ -616,6 +621,16 @@ class Sizer:
             "bias_tail": model.diode("bias_tail", condition, operating.branches["tail"]),
             "bias_pmos_cascode": model.diode("bias_pmos_cascode", condition, operating.branches["pmos_cascode"]),
             "bias_nmos_cascode": model.diode("bias_nmos_cascode", condition, operating.branches["nmos_cascode"]),
+            "bias_sink_top": model.device("bias_sink_top", condition, condition.vdd - operating.vbp, 0.0)
+            .at_vgs(operating.reference),
+            "bias_sink_tail": model.device("bias_sink_tail", condition, condition.vdd - operating.vbt, 0.0)
+            .at_vgs(operating.reference),
+            "bias_sink_cascode": model.device("bias_sink_cascode", condition, condition.vdd - operating.vcp, 0.0)
+            .at_vgs(operating.reference),
+            "bias_source": model.device("bias_source", condition, condition.vdd - operating.vcn, 0.0)
+            .at_vgs(operating.vbp),
+            "bias_vbn_source": model.device("bias_vbn_source", condition, condition.vdd - operating.vbn, 0.0)
+            .at_vgs(operating.vbp),
         }
         for group, point in points.items():
             found[group] = point.gm_id

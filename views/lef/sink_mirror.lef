@@ -6,14 +6,14 @@ MACRO sink_mirror
   CLASS BLOCK ;
   FOREIGN sink_mirror 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 47.24 BY 29.27 ;
+  SIZE 111.4 BY 20.97 ;
   SYMMETRY X Y ;
   PIN cmfb
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 32.340 0.000 32.740 29.270 ;
+        RECT 77.255 0.000 77.655 20.970 ;
     END
   END cmfb
   PIN drain_n
@@ -21,7 +21,7 @@ MACRO sink_mirror
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 41.265 0.000 41.665 29.270 ;
+        RECT 99.010 0.000 99.410 20.970 ;
     END
   END drain_n
   PIN drain_p
@@ -29,7 +29,7 @@ MACRO sink_mirror
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 5.570 0.000 5.970 29.270 ;
+        RECT 11.985 0.000 12.385 20.970 ;
     END
   END drain_p
   PIN vbn
@@ -37,7 +37,7 @@ MACRO sink_mirror
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 14.495 0.000 14.895 29.270 ;
+        RECT 33.740 0.000 34.140 20.970 ;
     END
   END vbn
   PIN vss
@@ -45,195 +45,165 @@ MACRO sink_mirror
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 23.420 0.000 23.820 29.270 ;
+        RECT 55.500 0.000 55.900 20.970 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      RECT 1.435 1.505 1.605 5.915 ;
-      RECT 5.855 1.505 6.025 5.915 ;
-      RECT 10.275 1.505 10.445 5.915 ;
-      RECT 14.695 1.505 14.865 5.915 ;
-      RECT 19.115 1.505 19.285 5.915 ;
-      RECT 23.535 1.505 23.705 5.915 ;
-      RECT 27.955 1.505 28.125 5.915 ;
-      RECT 32.375 1.505 32.545 5.915 ;
-      RECT 36.795 1.505 36.965 5.915 ;
-      RECT 41.215 1.505 41.385 5.915 ;
-      RECT 45.635 1.505 45.805 5.915 ;
-      RECT 3.565 6.180 3.895 6.510 ;
-      RECT 7.985 6.180 12.735 6.510 ;
-      RECT 16.825 6.180 21.575 6.510 ;
-      RECT 25.665 6.180 30.415 6.510 ;
-      RECT 34.505 6.180 39.255 6.510 ;
-      RECT 43.345 6.180 43.675 6.510 ;
-      RECT 1.435 8.205 1.605 12.615 ;
-      RECT 5.855 8.205 6.025 12.615 ;
-      RECT 10.275 8.205 10.445 12.615 ;
-      RECT 14.695 8.205 14.865 12.615 ;
-      RECT 19.115 8.205 19.285 12.615 ;
-      RECT 23.535 8.205 23.705 12.615 ;
-      RECT 27.955 8.205 28.125 12.615 ;
-      RECT 32.375 8.205 32.545 12.615 ;
-      RECT 36.795 8.205 36.965 12.615 ;
-      RECT 41.215 8.205 41.385 12.615 ;
-      RECT 45.635 8.205 45.805 12.615 ;
-      RECT 3.565 12.880 3.895 13.210 ;
-      RECT 7.985 12.880 12.735 13.210 ;
-      RECT 16.825 12.880 21.575 13.210 ;
-      RECT 25.665 12.880 30.415 13.210 ;
-      RECT 34.505 12.880 39.255 13.210 ;
-      RECT 43.345 12.880 43.675 13.210 ;
-      RECT 1.435 14.905 1.605 19.315 ;
-      RECT 5.855 14.905 6.025 19.315 ;
-      RECT 10.275 14.905 10.445 19.315 ;
-      RECT 14.695 14.905 14.865 19.315 ;
-      RECT 19.115 14.905 19.285 19.315 ;
-      RECT 23.535 14.905 23.705 19.315 ;
-      RECT 27.955 14.905 28.125 19.315 ;
-      RECT 32.375 14.905 32.545 19.315 ;
-      RECT 36.795 14.905 36.965 19.315 ;
-      RECT 41.215 14.905 41.385 19.315 ;
-      RECT 45.635 14.905 45.805 19.315 ;
-      RECT 3.565 19.580 3.895 19.910 ;
-      RECT 7.985 19.580 12.735 19.910 ;
-      RECT 16.825 19.580 21.575 19.910 ;
-      RECT 25.665 19.580 30.415 19.910 ;
-      RECT 34.505 19.580 39.255 19.910 ;
-      RECT 43.345 19.580 43.675 19.910 ;
-      RECT 1.435 21.605 1.605 26.015 ;
-      RECT 5.855 21.605 6.025 26.015 ;
-      RECT 10.275 21.605 10.445 26.015 ;
-      RECT 14.695 21.605 14.865 26.015 ;
-      RECT 19.115 21.605 19.285 26.015 ;
-      RECT 23.535 21.605 23.705 26.015 ;
-      RECT 27.955 21.605 28.125 26.015 ;
-      RECT 32.375 21.605 32.545 26.015 ;
-      RECT 36.795 21.605 36.965 26.015 ;
-      RECT 41.215 21.605 41.385 26.015 ;
-      RECT 45.635 21.605 45.805 26.015 ;
-      RECT 3.565 26.280 3.895 26.610 ;
-      RECT 7.985 26.280 12.735 26.610 ;
-      RECT 16.825 26.280 21.575 26.610 ;
-      RECT 25.665 26.280 30.415 26.610 ;
-      RECT 34.505 26.280 39.255 26.610 ;
-      RECT 43.345 26.280 43.675 26.610 ;
-      RECT 0.400 0.400 46.840 0.810 ;
-      RECT 0.400 0.810 0.810 28.460 ;
-      RECT 46.430 0.810 46.840 28.460 ;
-      RECT 0.400 28.460 46.840 28.870 ;
+      RECT 1.435 1.590 1.605 8.380 ;
+      RECT 7.455 1.590 7.625 8.380 ;
+      RECT 13.475 1.590 13.645 8.380 ;
+      RECT 19.495 1.590 19.665 8.380 ;
+      RECT 25.515 1.590 25.685 8.380 ;
+      RECT 31.535 1.590 31.705 8.380 ;
+      RECT 37.555 1.590 37.725 8.380 ;
+      RECT 43.575 1.590 43.745 8.380 ;
+      RECT 49.595 1.590 49.765 8.380 ;
+      RECT 55.615 1.590 55.785 8.380 ;
+      RECT 61.635 1.590 61.805 8.380 ;
+      RECT 67.655 1.590 67.825 8.380 ;
+      RECT 73.675 1.590 73.845 8.380 ;
+      RECT 79.695 1.590 79.865 8.380 ;
+      RECT 85.715 1.590 85.885 8.380 ;
+      RECT 91.735 1.590 91.905 8.380 ;
+      RECT 97.755 1.590 97.925 8.380 ;
+      RECT 103.775 1.590 103.945 8.380 ;
+      RECT 109.795 1.590 109.965 8.380 ;
+      RECT 4.365 8.730 4.695 9.060 ;
+      RECT 10.385 8.730 16.735 9.060 ;
+      RECT 22.425 8.730 28.775 9.060 ;
+      RECT 34.465 8.730 40.815 9.060 ;
+      RECT 46.505 8.730 52.855 9.060 ;
+      RECT 58.545 8.730 64.895 9.060 ;
+      RECT 70.585 8.730 76.935 9.060 ;
+      RECT 82.625 8.730 88.975 9.060 ;
+      RECT 94.665 8.730 101.015 9.060 ;
+      RECT 106.705 8.730 107.035 9.060 ;
+      RECT 1.435 10.840 1.605 17.630 ;
+      RECT 7.455 10.840 7.625 17.630 ;
+      RECT 13.475 10.840 13.645 17.630 ;
+      RECT 19.495 10.840 19.665 17.630 ;
+      RECT 25.515 10.840 25.685 17.630 ;
+      RECT 31.535 10.840 31.705 17.630 ;
+      RECT 37.555 10.840 37.725 17.630 ;
+      RECT 43.575 10.840 43.745 17.630 ;
+      RECT 49.595 10.840 49.765 17.630 ;
+      RECT 55.615 10.840 55.785 17.630 ;
+      RECT 61.635 10.840 61.805 17.630 ;
+      RECT 67.655 10.840 67.825 17.630 ;
+      RECT 73.675 10.840 73.845 17.630 ;
+      RECT 79.695 10.840 79.865 17.630 ;
+      RECT 85.715 10.840 85.885 17.630 ;
+      RECT 91.735 10.840 91.905 17.630 ;
+      RECT 97.755 10.840 97.925 17.630 ;
+      RECT 103.775 10.840 103.945 17.630 ;
+      RECT 109.795 10.840 109.965 17.630 ;
+      RECT 4.365 17.980 4.695 18.310 ;
+      RECT 10.385 17.980 16.735 18.310 ;
+      RECT 22.425 17.980 28.775 18.310 ;
+      RECT 34.465 17.980 40.815 18.310 ;
+      RECT 46.505 17.980 52.855 18.310 ;
+      RECT 58.545 17.980 64.895 18.310 ;
+      RECT 70.585 17.980 76.935 18.310 ;
+      RECT 82.625 17.980 88.975 18.310 ;
+      RECT 94.665 17.980 101.015 18.310 ;
+      RECT 106.705 17.980 107.035 18.310 ;
+      RECT 0.400 0.400 111.000 0.810 ;
+      RECT 0.400 0.810 0.810 20.160 ;
+      RECT 110.590 0.810 111.000 20.160 ;
+      RECT 0.400 20.160 111.000 20.570 ;
     LAYER met1 ;
-      RECT 5.795 1.585 6.085 5.835 ;
-      RECT 10.215 1.585 10.505 5.835 ;
-      RECT 14.635 1.585 14.925 5.835 ;
-      RECT 19.055 1.585 19.345 5.835 ;
-      RECT 23.475 1.585 23.765 5.835 ;
-      RECT 27.895 1.585 28.185 5.835 ;
-      RECT 32.315 1.585 32.605 5.835 ;
-      RECT 36.735 1.585 37.025 5.835 ;
-      RECT 41.155 1.585 41.445 5.835 ;
-      RECT 1.375 1.585 1.665 6.230 ;
-      RECT 1.375 6.230 3.875 6.460 ;
-      RECT 45.575 1.585 45.865 6.230 ;
-      RECT 43.365 6.230 45.865 6.460 ;
-      RECT 8.005 6.230 12.715 6.460 ;
-      RECT 10.215 6.460 10.505 7.120 ;
-      RECT 16.845 6.230 21.555 6.460 ;
-      RECT 19.055 6.460 19.345 7.120 ;
-      RECT 25.685 6.230 30.395 6.460 ;
-      RECT 27.895 6.460 28.185 7.820 ;
-      RECT 34.525 6.230 39.235 6.460 ;
-      RECT 36.735 6.460 37.025 7.820 ;
-      RECT 5.795 8.285 6.085 12.535 ;
-      RECT 10.215 8.285 10.505 12.535 ;
-      RECT 14.635 8.285 14.925 12.535 ;
-      RECT 19.055 8.285 19.345 12.535 ;
-      RECT 23.475 8.285 23.765 12.535 ;
-      RECT 27.895 8.285 28.185 12.535 ;
-      RECT 32.315 8.285 32.605 12.535 ;
-      RECT 36.735 8.285 37.025 12.535 ;
-      RECT 41.155 8.285 41.445 12.535 ;
-      RECT 1.375 8.285 1.665 12.930 ;
-      RECT 1.375 12.930 3.875 13.160 ;
-      RECT 45.575 8.285 45.865 12.930 ;
-      RECT 43.365 12.930 45.865 13.160 ;
-      RECT 25.685 12.930 30.395 13.160 ;
-      RECT 27.895 13.160 28.185 13.820 ;
-      RECT 34.525 12.930 39.235 13.160 ;
-      RECT 36.735 13.160 37.025 13.820 ;
-      RECT 8.005 12.930 12.715 13.160 ;
-      RECT 10.215 13.160 10.505 14.520 ;
-      RECT 16.845 12.930 21.555 13.160 ;
-      RECT 19.055 13.160 19.345 14.520 ;
-      RECT 5.795 14.985 6.085 19.235 ;
-      RECT 10.215 14.985 10.505 19.235 ;
-      RECT 14.635 14.985 14.925 19.235 ;
-      RECT 19.055 14.985 19.345 19.235 ;
-      RECT 23.475 14.985 23.765 19.235 ;
-      RECT 27.895 14.985 28.185 19.235 ;
-      RECT 32.315 14.985 32.605 19.235 ;
-      RECT 36.735 14.985 37.025 19.235 ;
-      RECT 41.155 14.985 41.445 19.235 ;
-      RECT 1.375 14.985 1.665 19.630 ;
-      RECT 1.375 19.630 3.875 19.860 ;
-      RECT 45.575 14.985 45.865 19.630 ;
-      RECT 43.365 19.630 45.865 19.860 ;
-      RECT 25.685 19.630 30.395 19.860 ;
-      RECT 27.895 19.860 28.185 20.520 ;
-      RECT 34.525 19.630 39.235 19.860 ;
-      RECT 36.735 19.860 37.025 20.520 ;
-      RECT 8.005 19.630 12.715 19.860 ;
-      RECT 10.215 19.860 10.505 21.220 ;
-      RECT 16.845 19.630 21.555 19.860 ;
-      RECT 19.055 19.860 19.345 21.220 ;
-      RECT 5.795 21.685 6.085 25.935 ;
-      RECT 10.215 21.685 10.505 25.935 ;
-      RECT 14.635 21.685 14.925 25.935 ;
-      RECT 19.055 21.685 19.345 25.935 ;
-      RECT 23.475 21.685 23.765 25.935 ;
-      RECT 27.895 21.685 28.185 25.935 ;
-      RECT 32.315 21.685 32.605 25.935 ;
-      RECT 36.735 21.685 37.025 25.935 ;
-      RECT 41.155 21.685 41.445 25.935 ;
-      RECT 1.375 21.685 1.665 26.330 ;
-      RECT 1.375 26.330 3.875 26.560 ;
-      RECT 45.575 21.685 45.865 26.330 ;
-      RECT 43.365 26.330 45.865 26.560 ;
-      RECT 8.005 26.330 12.715 26.560 ;
-      RECT 10.215 26.560 10.505 27.220 ;
-      RECT 16.845 26.330 21.555 26.560 ;
-      RECT 19.055 26.560 19.345 27.220 ;
-      RECT 25.685 26.330 30.395 26.560 ;
-      RECT 27.895 26.560 28.185 27.920 ;
-      RECT 34.525 26.330 39.235 26.560 ;
-      RECT 36.735 26.560 37.025 27.920 ;
-      RECT 0.400 0.400 46.840 0.810 ;
-      RECT 0.400 0.810 0.810 28.460 ;
-      RECT 46.430 0.810 46.840 28.460 ;
-      RECT 0.400 28.460 46.840 28.870 ;
+      RECT 7.395 1.600 7.685 8.370 ;
+      RECT 13.415 1.600 13.705 8.370 ;
+      RECT 19.435 1.600 19.725 8.370 ;
+      RECT 25.455 1.600 25.745 8.370 ;
+      RECT 31.475 1.600 31.765 8.370 ;
+      RECT 37.495 1.600 37.785 8.370 ;
+      RECT 43.515 1.600 43.805 8.370 ;
+      RECT 49.535 1.600 49.825 8.370 ;
+      RECT 55.555 1.600 55.845 8.370 ;
+      RECT 61.575 1.600 61.865 8.370 ;
+      RECT 67.595 1.600 67.885 8.370 ;
+      RECT 73.615 1.600 73.905 8.370 ;
+      RECT 79.635 1.600 79.925 8.370 ;
+      RECT 85.655 1.600 85.945 8.370 ;
+      RECT 91.675 1.600 91.965 8.370 ;
+      RECT 97.695 1.600 97.985 8.370 ;
+      RECT 103.715 1.600 104.005 8.370 ;
+      RECT 1.375 1.600 1.665 8.780 ;
+      RECT 1.375 8.780 4.675 9.010 ;
+      RECT 109.735 1.600 110.025 8.780 ;
+      RECT 106.725 8.780 110.025 9.010 ;
+      RECT 10.405 8.780 16.715 9.010 ;
+      RECT 13.415 9.010 13.705 9.670 ;
+      RECT 22.445 8.780 28.755 9.010 ;
+      RECT 25.455 9.010 25.745 9.670 ;
+      RECT 82.645 8.780 88.955 9.010 ;
+      RECT 85.655 9.010 85.945 9.670 ;
+      RECT 94.685 8.780 100.995 9.010 ;
+      RECT 97.695 9.010 97.985 9.670 ;
+      RECT 34.485 8.780 40.795 9.010 ;
+      RECT 37.495 9.010 37.785 10.370 ;
+      RECT 46.525 8.780 52.835 9.010 ;
+      RECT 49.535 9.010 49.825 10.370 ;
+      RECT 58.565 8.780 64.875 9.010 ;
+      RECT 61.575 9.010 61.865 10.370 ;
+      RECT 70.605 8.780 76.915 9.010 ;
+      RECT 73.615 9.010 73.905 10.370 ;
+      RECT 7.395 10.850 7.685 17.620 ;
+      RECT 13.415 10.850 13.705 17.620 ;
+      RECT 19.435 10.850 19.725 17.620 ;
+      RECT 25.455 10.850 25.745 17.620 ;
+      RECT 31.475 10.850 31.765 17.620 ;
+      RECT 37.495 10.850 37.785 17.620 ;
+      RECT 43.515 10.850 43.805 17.620 ;
+      RECT 49.535 10.850 49.825 17.620 ;
+      RECT 55.555 10.850 55.845 17.620 ;
+      RECT 61.575 10.850 61.865 17.620 ;
+      RECT 67.595 10.850 67.885 17.620 ;
+      RECT 73.615 10.850 73.905 17.620 ;
+      RECT 79.635 10.850 79.925 17.620 ;
+      RECT 85.655 10.850 85.945 17.620 ;
+      RECT 91.675 10.850 91.965 17.620 ;
+      RECT 97.695 10.850 97.985 17.620 ;
+      RECT 103.715 10.850 104.005 17.620 ;
+      RECT 1.375 10.850 1.665 18.030 ;
+      RECT 1.375 18.030 4.675 18.260 ;
+      RECT 109.735 10.850 110.025 18.030 ;
+      RECT 106.725 18.030 110.025 18.260 ;
+      RECT 34.485 18.030 40.795 18.260 ;
+      RECT 37.495 18.260 37.785 18.920 ;
+      RECT 46.525 18.030 52.835 18.260 ;
+      RECT 49.535 18.260 49.825 18.920 ;
+      RECT 58.565 18.030 64.875 18.260 ;
+      RECT 61.575 18.260 61.865 18.920 ;
+      RECT 70.605 18.030 76.915 18.260 ;
+      RECT 73.615 18.260 73.905 18.920 ;
+      RECT 10.405 18.030 16.715 18.260 ;
+      RECT 13.415 18.260 13.705 19.620 ;
+      RECT 22.445 18.030 28.755 18.260 ;
+      RECT 25.455 18.260 25.745 19.620 ;
+      RECT 82.645 18.030 88.955 18.260 ;
+      RECT 85.655 18.260 85.945 19.620 ;
+      RECT 94.685 18.030 100.995 18.260 ;
+      RECT 97.695 18.260 97.985 19.620 ;
+      RECT 0.400 0.400 111.000 0.810 ;
+      RECT 0.400 0.810 0.810 20.160 ;
+      RECT 110.590 0.810 111.000 20.160 ;
+      RECT 0.400 20.160 111.000 20.570 ;
     LAYER met2 ;
-      RECT 23.120 0.400 23.820 0.810 ;
-      RECT 1.310 1.460 45.930 2.760 ;
-      RECT 1.310 3.060 45.930 4.360 ;
-      RECT 1.310 4.660 45.930 5.960 ;
-      RECT 1.310 6.760 45.930 7.160 ;
-      RECT 1.310 7.460 45.930 7.860 ;
-      RECT 1.310 8.160 45.930 9.460 ;
-      RECT 1.310 9.760 45.930 11.060 ;
-      RECT 1.310 11.360 45.930 12.660 ;
-      RECT 1.310 13.460 45.930 13.860 ;
-      RECT 1.310 14.160 45.930 14.560 ;
-      RECT 1.310 14.860 45.930 16.160 ;
-      RECT 1.310 16.460 45.930 17.760 ;
-      RECT 1.310 18.060 45.930 19.360 ;
-      RECT 1.310 20.160 45.930 20.560 ;
-      RECT 1.310 20.860 45.930 21.260 ;
-      RECT 1.310 21.560 45.930 22.860 ;
-      RECT 1.310 23.160 45.930 24.460 ;
-      RECT 1.310 24.760 45.930 26.060 ;
-      RECT 1.310 26.860 45.930 27.260 ;
-      RECT 1.310 27.560 45.930 27.960 ;
-      RECT 23.120 28.460 23.820 28.870 ;
+      RECT 55.200 0.400 55.900 0.810 ;
+      RECT 1.310 1.460 110.090 3.610 ;
+      RECT 1.310 3.910 110.090 6.060 ;
+      RECT 1.310 6.360 110.090 8.510 ;
+      RECT 1.310 9.310 110.090 9.710 ;
+      RECT 1.310 10.010 110.090 10.410 ;
+      RECT 1.310 10.710 110.090 12.860 ;
+      RECT 1.310 13.160 110.090 15.310 ;
+      RECT 1.310 15.610 110.090 17.760 ;
+      RECT 1.310 18.560 110.090 18.960 ;
+      RECT 1.310 19.260 110.090 19.660 ;
+      RECT 55.200 20.160 55.900 20.570 ;
   END
 END sink_mirror
 
