@@ -5,52 +5,326 @@ This document describes what the project has built of the first integrator and t
 yet must follow. The plan of the whole block is the project's architecture. Findings against the plan, and the test
 or run that covers each one, are in the design review.
 
-First-cut sizes
----------------
+OTA sizing
+----------
 
-The two matched cells are drawn from first-cut sizes, ahead of the sizer. ``make first-cut`` runs
-``benches/first_cut.sp``, a DC sweep of one 10 um device of each kind at tt and 27 C, and prints the width at which
-each device reaches its gm/ID target at its design current.
+``python3 -m lervik_sizer size``, which ``make`` runs, sizes the whole OTA from the specification, the limits and the
+device tables. It writes ``build/sizing/report.md`` and ``build/predictions.csv`` and prints the report. The sizes,
+constraints and predictions in this section were made by ``python3 -m lervik_sizer size`` on the default
+specification, and are copied from ``build/sizing/report.md`` of that run.
+
+Circuit
+~~~~~~~
+
+The OTA is the fully differential folded cascode of the plan, with a PMOS input pair. The pair takes its gates from
+the input ports through an input chopper of four NMOS switches. Each folding sink is split into a fixed part on
+``vbn`` and a part on ``cmfb`` that the CMFB drives. An output chopper of four NMOS switches sits between the folding
+nodes and the sources of the NMOS cascodes. PMOS cascodes join each output to its top source. The pair is the
+``input_pair`` cell, the sinks are ``sink_mirror``, and the two top sources with the tail are ``source_mirror``. The
+``ota`` cell holds these three, the choppers, the cascodes and the bias network.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port of ota
+     - Use
+   * - inp, inn
+     - inputs, to the pair's gates through the input chopper
+   * - outp, outn
+     - outputs
+   * - cmfb
+     - gate of the CMFB part of the sinks, driven by the cmfb cell
+   * - vbn
+     - gate of the fixed part of the sinks, out to the cmfb cell's refresh capacitors
+   * - ibias
+     - 10 uA into the pin
+   * - chop, chop_b
+     - chopper clocks, in antiphase
+   * - vdd, vss
+     - supply
+
+The bias comes from ``ibias``, which feeds an NMOS diode. NMOS mirrors of that diode pull 10 uA each from the PMOS
+diode of the top sources (``vbp``), from the PMOS diode of the tail (``vbt``) and from the PMOS cascode bias. A PMOS
+source on ``vbp`` feeds the NMOS cascode bias with 10 uA. Each mirror's reference runs at the current density of the
+devices that it biases.
+
+Each cascode bias is a wide-swing stack, a replica diode of its cascode at the cascode's current density on a device
+in triode that shares its gate. The triode device sets how far the cascode's source sits from its rail. The sizer
+chooses it so that the two budgets that the bias voltage trades have equal margins at their worst points. For the
+PMOS cascodes these are the top-source headroom and the output high budget. For the NMOS cascodes they are the
+folding node's headroom against the lower of the pair drain and output low budgets.
+
+The sinks and the CMFB take ``vbn`` from a replica of the sinks at 5 uA, fed by a PMOS source on ``vbp``, under a
+replica of the NMOS cascode, so that the replica's drain sits near the folding node. ``vbn`` can't be taken from the
+diode on ``ibias``, because a subcircuit can't join its ``ibias`` and ``vbn`` ports (case S3).
+
+Bias devices narrower than the wide finger span of the tables are drawn as single-finger instances of the narrow
+finger, 2.5 um, because the kit models narrow devices differently with nf (case S1).
+
+The ``cmfb`` cell is the switched-capacitor CMFB of the plan. On each side Cc is two and Cr one MiM unit of 0.1 pF,
+a square of 6.92 um. Its transmission gates are sized from the switch tables at their weakest point over the corners
+and both temperature ends at 1.62 V, so that Cc and Cr together settle within ten time constants in one phase through
+two gates in series.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port of cmfb
+     - Use
+   * - outp, outn
+     - OTA outputs, on Cc and, in phase 2, on Cr
+   * - cmfb
+     - control node, to the CMFB part of the sinks
+   * - vcm, vbn
+     - the levels between which Cr is charged in phase 1
+   * - phi1, phi1_b, phi2, phi2_b
+     - the two phases and their complements
+   * - vdd, vss
+     - supply
+
+Method
+~~~~~~
+
+The sizer, ``Sizer`` in ``lervik_sizer/sizing/ota.py``, takes each group's width from ID/W at tt and 27 C at its
+gm/ID target, on the table of the finger width that it draws.
 
 .. list-table::
    :header-rows: 1
 
    * - Group
-     - Device
-     - Bias of the sweep
-     - Target
-     - Width from the sweep
-     - First-cut W, L, fingers
-   * - input_pair
-     - pfet_01v8
-     - VSD 0.4 V, VSB 0
-     - gm/ID 15 at 27.5 uA
-     - 53.2 um, at VSG 1.03 V
-     - 56 um, 0.5 um, 8 per device
-   * - sink_fixed and sink_cmfb
-     - nfet_01v8
-     - VDS 0.25 V, VSB 0
-     - gm/ID 13 at 47.5 uA per sink
-     - 74.2 um per sink, at VGS 0.68 V
-     - 36 um each part, 4 um, 8 per part
+     - gm/ID target
+     - L
+     - VDS of the lookup
+   * - tail
+     - 12
+     - 1 um
+     - 0.2 V
+   * - input pair, first guess
+     - 15
+     - 0.5 um
+     - 1.0 V
+   * - folding sinks
+     - 13
+     - chosen, see below
+     - 0.25 V
+   * - top sources
+     - 13
+     - 4 um
+     - 0.25 V
+   * - NMOS and PMOS cascodes
+     - 16
+     - 0.5, 0.7 or 1 um
+     - 0.5 V
 
-Each sink is split evenly between a fixed part on ``vbn`` and a part on ``cmfb`` that the CMFB drives. The fixed
-part must stay below the current that the top source and the pair deliver, so that the CMFB can pull the output
-common mode up to vcm. The plan's pair of 160 um at L = 1 um, or the same W/L at L = 0.5 um, lies near gm/ID 16 at
-25 uA in the same sweep, at the edge of the weak-inversion plateau, so the first cut is narrower.
+The cascodes carry 20 uA. Each sink carries the pair's current and the cascode's, split evenly between its fixed
+and its CMFB part. The matched arrays share a source between neighbouring units, so every unit of the pair and of
+the sinks has an even finger count. The sinks take the shortest length of their choice whose drawable width keeps
+their gm/ID inside the choice, which is 5.6 um here (case S4).
 
-The sizes live in ``lervik_sizer/sizing/first_cut.py``. A ``Transistor`` holds the width of all fingers of one device,
-its length, its finger count and the number of repeated instances (units) it is drawn as. A width that does not
-divide into its fingers on the 5 nm grid is refused.
+The pair's current and width are chosen together. The current runs from 25 to 30 uA in steps of 1.25 uA, and the
+width is four units of two or four fingers, each finger from 7.05 to 14.1 um in steps of 0.25 um. Of the pairs
+whose gm/ID at tt and 27 C lies inside their choice, the sizer keeps the one with the best least margin of the
+unity-gain target, the quartered-width check and the settling need over every 125 C point. The pair and the rest of the OTA depend on each other, so they are sized again in turn, up to
+four rounds, until the pair no longer changes. The cascode lengths are tried from 0.5 um up, and the first length
+whose sizing meets every constraint is kept.
+
+The output chopper is sized for a drop of 10 mV at the cascode current and the input chopper for a pole at ten times
+the unity-gain target with the pair's gate capacitance, both at the weakest switch over the corners and temperature
+ends, and neither under the smallest switch of 0.42 um.
+
+The operating point of every condition is solved from the tables. The conditions are the five corners at 1.62 and
+1.98 V and at -40 and 125 C, and 1.8 V at 27 C for each corner. Each solution holds the bias network, the output
+branches with the outputs at vcm and at vcm plus and minus a quarter of the swing row, the tail and the pair with the
+inputs at ``vcmi``, and the CMFB gate that balances each output branch. Node voltages are taken to the nearest
+10 mV. The saturation voltage of a device is 2/(gm/ID). Every constraint is then taken at its worst point with
+``pick_worst``.
+
+Sizes
+~~~~~
+
+W is the width of all fingers of one device, and units are the repeated instances that it is drawn as. The pair and
+each part of the sinks have one device on each side, and their rows give the size of one device. A dummy row gives
+all the dummies of its array.
+
+=================  ============  ======  ======  =======  =====  ============  =================
+Group              Device        W (um)  L (um)  Fingers  Units  Current (uA)  gm/ID at tt, 27 C
+=================  ============  ======  ======  =======  =====  ============  =================
+tail               pfet_01v8     91.525  1       7        1      57.50         12.5
+input_pair         pfet_01v8     56.4    0.5     8        4      28.75         15.3
+input_pair_dummy   pfet_01v8     28.2    0.5     4        4
+sink_fixed         nfet_01v8     56.4    5.6     8        4      24.37         13.2
+sink_cmfb          nfet_01v8     56.4    5.6     8        4      24.37         13.2
+sink_dummy         nfet_01v8     28.2    5.6     4        4
+nmos_cascode       nfet_01v8     7.86    0.5     1        1      20.00         16.1
+pmos_cascode       pfet_01v8     51.6    0.5     4        1      20.00         16.0
+top_source         pfet_01v8     156.24  4       12       1      20.00         13.0
+bias_reference     nfet_01v8     23.14   5.6     2        1      10.00         13.3
+bias_sink_top      nfet_01v8     23.14   5.6     2        1      10.00         13.3
+bias_sink_tail     nfet_01v8     23.14   5.6     2        1      10.00         13.3
+bias_sink_cascode  nfet_01v8     23.14   5.6     2        1      10.00         13.3
+bias_top           pfet_01v8     78.12   4       6        1      10.00         13.1
+bias_source        pfet_01v8     78.12   4       6        1      10.00         13.1
+bias_tail          pfet_01v8     15.92   1       2        1      10.00         12.4
+bias_vbn_source    pfet_01v8     39.06   4       3        1      5.00          13.1
+bias_vbn           nfet_01v8     11.57   5.6     1        1      5.00
+bias_nmos_cascode  nfet_01v8     5       0.5     2        2      10.00         16.4
+bias_pmos_cascode  pfet_01v8     25.8    0.5     2        1      10.00         15.8
+bias_vbn_cascode   nfet_01v8     2.5     0.5     1        1      5.00
+bias_pmos_triode   pfet_01v8     2.5     0.805   1        1      10.00
+bias_nmos_triode   nfet_01v8     2.5     4.425   1        1      10.00
+chopper_input      nfet_01v8     0.42    0.15    1        1
+chopper_output     nfet_01v8     3       0.15    1        1
+cmfb_switch_n      nfet_01v8     1.415   0.15    1        1
+cmfb_switch_p      pfet_01v8     1.415   0.15    1        1
+cmfb_cc            cap_mim_m3_1  6.92    6.92             2
+cmfb_cr            cap_mim_m3_1  6.92    6.92             1
+=================  ============  ======  ======  =======  =====  ============  =================
+
+Constraints
+~~~~~~~~~~~
+
+Each constraint compares a figure with its limit at every condition and is reported at the point of least margin.
+The headroom budgets keep 50 mV of margin and the gain rows 2 dB. A constraint that refuses fails the sizing when it
+is missed, and one that refuses nothing is only reported.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Figure and limit
+   * - tail headroom
+     - the tail's VSD with the inputs at vcmi plus the ICMFB's residual of 20 mV, against the tail's saturation
+       voltage and the margin
+   * - folding node
+     - the folding node after the chopper's drop, against the sink's saturation voltage and the margin
+   * - pair drain
+     - the folding node, against vcmi less the residual plus the pair's threshold, less the margin
+   * - top source headroom
+     - the top source's VSD, against its saturation voltage and the margin
+   * - output high
+     - the output at vcm plus a quarter of the swing row, against the PMOS cascode's source less its saturation
+       voltage and the margin
+   * - output low
+     - the output at vcm less a quarter of the swing row, against the NMOS cascode's source plus its saturation
+       voltage and the margin
+   * - vcmi window
+     - vcmi, against the nearer end of the window that the budgets allow
+   * - bench common mode
+     - vcmi shifted by the 50 mV of case B5 towards the nearer end of the window, against that end
+   * - supply current
+     - the OTA, its bias and ibias, with allowances of 10 uA for the ICMFB, 9 uA for the drive plates and 5 uA for
+       the clock, against the specification's sizing budget of 180 uA
+   * - unity-gain frequency
+     - the short-circuit transconductance over 2 pi times the load with the wiring allowance of 0.1 pF, at every
+       125 C point, against the ugf row plus 10 %
+   * - quartered-width UGF
+     - the same with a quarter of the pair's width at the same current, at every 125 C point, against the ugf row
+       less 12.5 %
+   * - settling
+     - the plan's settling budget with Cx and the stray at the top of their ranges, against the settling row
+   * - DC gain
+     - the transconductance times the output resistance at vcm, against the dc_gain row plus the gain margin
+   * - gain at the swing ends
+     - the same with the mean output resistance at the two swing ends, against the swing_gain row plus the gain
+       margin
+   * - CMFB fixed part
+     - the fixed part's share of the current that the pair and the top source deliver, against 100 %
+   * - output common-mode offset
+     - the CMFB gate's distance from vbn, against the cm_error stretch row
+
+The settling budget takes the time constant to 0.1 % and adds 20 ns of slewing and 15 ns of switching. The time
+constant is the load, with Cf and Cin in series added to it, over the feedback factor Cf/(Cf + Cin) times the
+transconductance. Cin counts Cx and the stray at the top of their ranges, Cref, Cdac, Cicm, the input parasitic of
+0.2 pF and the pair's gate capacitance.
+
+=========================  =========  ============  =================  ========  =======
+Constraint                 Figure     Limit         Worst point        Margin    Refuses
+=========================  =========  ============  =================  ========  =======
+tail headroom              0.265 V    >= 0.184 V    sf, -40 C, 1.62 V  0.081 V   yes
+folding node               0.183 V    >= 0.179 V    ff, -40 C, 1.62 V  0.005 V   yes
+pair drain                 0.293 V    <= 0.856 V    fs, 125 C, 1.98 V  0.563 V   yes
+top source headroom        0.204 V    >= 0.178 V    sf, -40 C, 1.62 V  0.026 V   yes
+output high                1.110 V    <= 1.140 V    fs, 125 C, 1.62 V  0.030 V   yes
+output low                 0.510 V    >= 0.499 V    ss, 125 C, 1.62 V  0.011 V   yes
+vcmi window                0.150 V    <= 0.231 V    tt, -40 C, 1.62 V  0.081 V   yes
+bench common mode          0.200 V    <= 0.231 V    tt, -40 C, 1.62 V  0.031 V   no
+supply current             176.0 uA   <= 180.0 uA   sf, 125 C, 1.98 V  4.0 uA    yes
+unity-gain frequency       22.29 MHz  >= 22.00 MHz  ss, 125 C, 1.62 V  0.29 MHz  yes
+quartered-width UGF        16.34 MHz  <= 17.50 MHz  ff, 125 C, 1.98 V  1.16 MHz  yes
+settling                   214.2 ns   <= 250.0 ns   ss, 125 C, 1.62 V  35.8 ns   yes
+DC gain                    69.9 dB    >= 62.0 dB    ff, 125 C, 1.62 V  7.9 dB    yes
+gain at the swing ends     67.3 dB    >= 56.0 dB    ff, 125 C, 1.62 V  11.3 dB   yes
+CMFB fixed part            52.5 %     <= 100.0 %    ff, -40 C, 1.62 V  47.5 %    yes
+output common-mode offset  0.006 V    <= 0.020 V    ff, -40 C, 1.62 V  0.014 V   no
+=========================  =========  ============  =================  ========  =======
+
+The budgets allow vcmi from -0.413 V, bound at fs, 125 C and 1.98 V, to 0.231 V, bound at sf, -40 C and 1.62 V. The
+vcmi window and bench common mode rows hold one figure against one bound at every point, so the report names the
+first point of its list there. The bound itself lies at sf, -40 C and 1.62 V. The folding node has the least margin
+of the budgets, 5 mV, which is less than the 10 mV step to which the operating points take their node voltages.
+
+Predictions
+~~~~~~~~~~~
+
+The predictions go to ``build/predictions.csv`` with one row for each condition and the columns process, vdd, temp,
+gm_us, gbw_mhz, supply_ua and quartered_gbw_mhz. They predict what the predict bench measures.
+
+* gm_us is the short-circuit transconductance, one output's AC current over half the differential input, so that it
+  compares with one pair device's gm.
+* gbw_mhz is that transconductance over 2 pi times the bench load, the 2 pF of the bench, the CMFB capacitors and the
+  cascode drains, without the wiring allowance.
+* supply_ua is the current from vdd of the OTA with its bias and the 10 uA of ibias drawn from vdd.
+* quartered_gbw_mhz is the GBW with a quarter of the pair's width, given at 125 C only.
+
+======  =======  ===============  =======  =========  ===========  ===================
+Corner  VDD (V)  Temperature (C)  Gm (uS)  GBW (MHz)  Supply (uA)  Quartered GBW (MHz)
+======  =======  ===============  =======  =========  ===========  ===================
+tt      1.62     125              336.9    23.31      149.6        16.64
+tt      1.98     125              343.9    23.79      152.0        16.91
+ss      1.62     125              336.1    23.26      149.6        16.50
+ss      1.98     125              343.2    23.75      152.0        16.77
+ff      1.62     125              336.5    23.29      149.7        16.73
+ff      1.98     125              344.4    23.83      152.0        17.05
+sf      1.62     125              337.2    23.33      149.7        16.63
+sf      1.98     125              344.2    23.82      152.0        16.90
+fs      1.62     125              336.4    23.28      149.7        16.63
+fs      1.98     125              343.3    23.76      151.9        16.90
+======  =======  ===============  =======  =========  ===========  ===================
+
+Three second calculations in ``tests/test_sizing.py`` check the predictions at tt, 27 C and 1.8 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Compares
+     - Bound
+   * - test_predicted_gbw_against_gm_over_two_pi_c_worked_by_hand
+     - the predicted GBW and transconductance against a hand sum from the tables
+     - 1 %
+   * - test_predicted_pair_gm_against_a_direct_operating_point
+     - the pair's gm against a direct ngspice operating point
+     - 3 %
+   * - test_predictions_against_the_sized_ota_in_ngspice
+     - the sized OTA in ngspice, with the CMFB gate swept to balance and the outputs at vcm, against the predicted
+       supply current and transconductance
+     - 3 %, with 0.2 % measured
+
+Refusal and speed
+~~~~~~~~~~~~~~~~~
+
+A refused sizing prints every missed constraint with its figure, limit, worst point and margin, removes any earlier
+report and predictions, writes nothing and exits with status 1. ``make bench-size`` runs the sizing step five times
+on one core from built tables and prints the median, 3.47 s in its last run, with single runs of 3.2 to 4.5 s seen.
 
 Matched cells
 -------------
 
-Both cells are drawn by ``lervik_sizer/layout/cells.py`` from the same primitive, a row of fingers on one diffusion
-(``mosfet_row``), and share one scheme.
+Both cells are drawn by ``lervik_sizer/layout/cells.py`` from the sizes that the sizer gives, with the same
+primitive, a row of fingers on one diffusion (``mosfet_row``), and share one scheme.
 
-* A unit is two fingers of one device under a poly head, with its drain between them and its sources at both ends,
-  so that neighbouring units share a source.
+* A unit is an even number of fingers of one device, two in the sized OTA, with its drains between them and its
+  sources at both ends, so that neighbouring units share a source. The writer refuses a unit with an odd count.
 * Each row is closed by one dummy finger at each end. A dummy's gate, source and drain are tied to the array's
   source by the outer diffusion strip.
 * Each row carries its source and drain buses on met2 over the diffusion and its gate buses on met2 above the
@@ -67,77 +341,114 @@ Both cells are drawn by ``lervik_sizer/layout/cells.py`` from the same primitive
      - Ring and well
      - Size
    * - input_pair
-     - ABBA, BAAB (A on inp, B on inn), 7 um fingers
+     - ABBA, BAAB (A on inp, B on inn), units of two 7.05 um fingers at L = 0.5 um
      - n-tap on tail, n-well over the whole cell, so that the pair's body is its common source
-     - 12.24 by 20.87 um
+     - 12.24 by 20.97 um
    * - sink_mirror
-     - ABCD, DCBA, DCBA, ABCD (A and C drive drain_p, B and D drain_n; A and B on vbn, C and D on cmfb),
-       4.5 um fingers
+     - ABCDDCBA, DCBAABCD (A and C drive drain_p, B and D drain_n, A and B on vbn, C and D on cmfb), units of two
+       7.05 um fingers at L = 5.6 um
      - p-tap on vss
-     - 47.24 by 29.27 um
+     - 111.4 by 20.97 um
+
+Each row of the sink array interdigitates the two sides and is symmetric about its middle, and the second row
+mirrors the first, so that every part has its centroid at the centre of the array. The array has two rows, because
+four rows put N-diffusion more than 15 um from a P-tap, which breaks the kit's latch-up rule LU.2 (case S4).
 
 The sizes are those of the LEF that ``make`` writes. The netlist writer renders each unit and each dummy as a kit
-device with its W, L and nf, repeated as instances, and never with a multiplier.
+device with its W, L and nf, repeated as instances, and never with a multiplier. The layout tests draw both cells
+from hand-written sizes in ``lervik_sizer/sizing/first_cut.py``, so that they run without the tables, and
+``make first-cut`` reruns the single-device sweep at tt and 27 C behind those sizes.
 
 Device and switch tables
 ------------------------
 
-``make tables`` sweeps both kit transistors in ngspice with the kit's ``sky130.lib.spice`` at the five process
-corners and at -40, 27 and 125 C, one ngspice process and run folder for each corner and temperature, and writes
-``build/tables`` and the plots in ``build/plots``. A table that is already current is not swept again.
+``make tables`` sweeps both kit transistors and the switches in ngspice with the kit's ``sky130.lib.spice``. One
+ngspice run in its own folder covers each process corner at each of -40, 27 and 125 C, 15 runs in all, which take
+about 3.5 to 4 min on two cores with the plots. It writes ``build/tables`` and the plots in ``build/plots``. A table
+that is already current is not swept again.
 
 .. list-table::
    :header-rows: 1
 
    * - Axis
      - Values
-   * - VGS (VSG for the pfet)
-     - 0 to 1.8 V in 10 mV steps
+   * - Finger width
+     - 2.5 um, the narrow finger of the bias devices, and 7.05 and 14.1 um, the ends of a span inside the kit's
+       widest W bin
    * - L
-     - 0.15, 0.25, 0.5, 1, 2, 4 and 8 um, each a 5 um wide single finger
+     - 0.15, 0.18, 0.21, 0.25, 0.3, 0.35, 0.42, 0.5, 0.7, 1, 1.4, 2, 2.8, 4, 5.6 and 8 um, which hold the kit's bin
+       edges in L
    * - VDS
-     - 0.1, 0.2, 0.3, 0.4, 0.6 and 0.9 V
+     - 0.05 to 0.5 V in steps of 50 mV, then 0.6, 0.75, 0.9, 1.2, 1.5 and 1.8 V
    * - VSB
      - 0, 0.2 and 0.4 V
+   * - VGS (VSG for the pfet)
+     - 0 to 1.8 V in 10 mV steps
 
-Each point holds ID/W, gm/ID, gds/ID, cgg/W, cdd/W, the threshold, and the gate-referred noise density at 100 kHz
-times W L, in V\ :sup:`2` um\ :sup:`2`/Hz. All are magnitudes. The noise comes from one noise analysis at each VGS
-and VDS, in which every device's drain current is turned into the output at 1 V/A, so that each device's share of
-the output noise is its own drain-current noise. The swept devices have no drain or source area, so cdd/W holds
-no junction capacitance. The switch tables hold the on-conductance per um of width of a
-0.15 um nfet, a 0.15 um pfet and their transmission gate against node voltage, at gate drives of 1.62 and 1.98 V.
+Every swept device is one finger of its finger width, and the tables hold values per um of that finger. Within the
+wide span the model's parameters move smoothly with 1/W. The span starts at 7.05 um and not at the bin edge of 7 um,
+because at 7 um and L = 8 um the kit's pfet falls into the bin below, whose ff section gives a negative Pclm under
+body bias and stops the run. It ends at twice its start, so that any width from 7.05 um up is drawn in fingers
+inside it. The narrow finger is drawn only at its own width, each finger as an instance of its own, because the
+kit's narrow devices change with nf (case S1).
 
-``lervik_sizer.tables.lookup.Tables.lookup`` returns the quantities of a point at a given gm/ID. Along gm/ID it
-interpolates each curve with a monotonic cubic (PCHIP) on the branch from the top of the VGS sweep down to the
-gm/ID peak. Between grid points it interpolates linearly in log L, VDS, VSB and temperature. A query outside a swept
-range raises an error that names its axis. Where a curve folds back, so that one gm/ID is reached at two
-inversion levels, a query inside the fold raises an error that names gm_id. ``Tables.worst`` returns the corner and
-temperature at which a quantity is worst, least for ID/W and greatest for the others unless told.
+Each point holds ID/W, gm/ID, gds/ID, gmb/ID, cgg/W, cdd/W, the threshold, and the gate-referred noise density at
+100 kHz times W L, in V\ :sup:`2` um\ :sup:`2`/Hz. All are magnitudes. The noise comes from one noise analysis at
+VDS = 0.3 V for every 80 mV of VGS, in which every device's drain current is turned into the output at 1 V/A, so
+that each device's share of the output noise is its own drain-current noise. It is interpolated onto the VGS grid
+and held along VDS, since the gate noise hardly moves with VDS in saturation. The swept devices have no drain or
+source area, so cdd/W holds no junction capacitance. The quantities of each device table are stored in a ``.npy``
+beside the ``.npz`` of its axes, and the lookup maps them into memory. The switch tables hold the on-conductance per
+um of width of a 0.15 um nfet, a 0.15 um pfet and their transmission gate against node voltage, at gate drives of
+1.62 and 1.98 V.
 
-``python3 -m lervik_sizer.tables.report`` prints the figures below from the built tables.
+``lervik_sizer.tables.lookup.Tables.curve`` gives every quantity along gm/ID at a point of the other axes, looked up
+by gm/ID, by current density or by VGS, and ``Tables.lookup`` returns the quantities at one gm/ID. Each swept curve
+is walked from the top of the VGS sweep down to its gm/ID peak and resampled once by a monotonic cubic (PCHIP) onto a
+grid of 0.1 in gm/ID. Between grid points of the other axes the lookup is cubic in log L and in VDS, and never spans
+one of the kit's bin edges in L, and it is linear in 1/W, VSB and temperature. It interpolates the logarithm of every
+positive quantity, and VGS and the threshold as they are. A query outside a swept range raises an error that names
+its axis. Where a curve folds back, so that one gm/ID is reached at two inversion levels, a query inside the fold
+raises an error that names gm_id. ``Tables.worst`` returns the corner and temperature at which a quantity is worst,
+least for ID/W and greatest for the others unless told.
+
+``tests/test_lookup_accuracy.py`` compares the lookup with direct ngspice operating points of a two-finger device at
+12 points between grid points of L, VDS, VSB and finger width, for both devices at a cold and a hot corner, the nfet
+at ss, -40 C and fs, 125 C, and the pfet at sf, -40 C and tt, 125 C. ID/W at the lookup's VGS and cgg/W must agree
+within 2 %, gds/ID within 5 %, and VGS at the lookup's current within 5 mV. 44 of the 48 cases hold. The test lists
+the other four as misses.
 
 .. list-table::
    :header-rows: 1
 
-   * - Device at tt
-     - VGS at gm/ID 12, L = 1 um, VDS = 0.4 V, VSB = 0, at -40, 27 and 125 C
-   * - nfet_01v8
-     - 0.788, 0.731 and 0.654 V
-   * - pfet_01v8
-     - 1.257, 1.125 and 0.910 V
+   * - Device and point
+     - L and VDS
+     - Miss
+   * - nfet_01v8, ss, -40 C
+     - 0.2 um, 0.5 V
+     - the short-channel roll-off bends the curves more than the cubic between the swept lengths follows
+   * - pfet_01v8, tt, 125 C
+     - 0.2 um, 0.5 V
+     - the pfet's curve folds back (case T2)
+   * - nfet_01v8, ss, -40 C
+     - 0.27 um, 0.45 V
+     - ID/W at the lookup's VGS reads 2.3 % low
+   * - pfet_01v8, sf, -40 C
+     - 0.6 um, 1.05 V
+     - gds/ID reads 5.2 % low
 
-The tables show four things that the sizer must take into account.
+The tables show three things that the sizer takes into account.
 
-* The kit's ``sf`` section gives the slowest pfet and ``fs`` the slowest nfet. At gm/ID 15, L = 0.5 um and -40 C
-  the pfet's VSG is 1.234 V at sf against 1.197 V at ss, and the nfet's VGS is 0.809 V at fs against 0.795 V at ss.
-  The worst point of a headroom budget is therefore found by ``Tables.worst`` over all five corners, not taken to be
-  ss.
+* The kit's ``sf`` section gives the slowest pfet and ``fs`` the slowest nfet (case T1). The worst point of every
+  constraint is therefore found over all five corners, not taken to be ss.
 * The pfet's gm/ID against ID/W has a shoulder near gm/ID 17 at 27 C for L of 2 um and more, and at L = 0.15 um the
-  curve folds back between gm/ID 14.2 and 15.6 (tt, 27 C, VDS = 0.4 V, VSB = 0), where the lookup refuses.
-* The tables are per um of a 5 um finger. At L = 4 um, VDS = 0.25 V and gm/ID 13 a sink of 10 um fingers needs
-  74.2 um (``make first-cut``) where the lookup gives 77.8 um, so a width for another finger width carries an error
-  of about 5 %.
-* The weakest transmission gate at 1.62 V is 0.83 uS/um, at a node of 0.92 V at ss and -40 C, as the plan expects.
+  curve folds back, where the lookup refuses (case T2).
+* The kit's narrow devices change with nf, so a narrow device is only drawn as the single fingers that the tables
+  sweep (case S1).
+
+``python3 -m lervik_sizer.tables.report`` prints, from the built tables, the VGS at gm/ID 12 at each temperature, the
+worst corner of VGS and ID/W at the pair's point, the weakest transmission gate at each drive and the speed of the
+lookup.
 
 Rules for the parts not built yet
 ---------------------------------
@@ -147,12 +458,14 @@ These rules come from the design review and bind the parts when they are built.
 * Reset holds the OTA inputs at vcmi through NMOS switches and shorts outp to outn through a transmission gate.
 * Every OTA bench biases the inputs at vcmi through a level shift of vcm - vcmi, and runs also at vcmi plus and minus
   the budgeted input common-mode shift, printing the worst figure.
+* The loop bench shows the common-mode phase margin and the CMFB's settling with the gate capacitance of the sinks'
+  CMFB part on the cmfb node (case S6).
 * Cdac is sized so that the sensor range, widened by the spread of Cref at the kit's low and high capacitance
   corners, stays within 80 % of the feedback full scale.
 * The specification states a stray capacitance range for cx_sense, and the input common-mode feedback holds the
   sense plates at vcmi.
-* The OTA's input error is stored in phase 1 or the OTA is chopped, and its sampled flicker noise is part of the
-  noise budget.
+* The flicker noise that the OTA's choppers leave, that of the top sources and the cascodes, is part of the noise
+  budget.
 * fb_bit is latched inside the block at the start of phase 1, with the clock polarity and the setup and hold times
   stated in the datasheet.
 * Settling and balance benches start from steady state at Cx of 0.8 and 1.2 pF, and the balance bench drives the

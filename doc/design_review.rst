@@ -4,9 +4,10 @@ Design review of the first integrator
 This table holds the findings against the plan of the first integrator and the test or run that covers each one.
 Findings 1 to 10 come from the review of the plan made before any design work. Cases B1 to B5 come from the second
 review of the plan, which read the plan and the specification without simulating. Cases T1 to T4 were found by the
-device tables of this release. Findings R1 to R4 come from the review of the revised plan, which worked cases by hand
-and with short ngspice runs on the kit's models. A row whose test does not exist yet says so and names the step of the
-plan that adds it. Step numbers are those of the plan's order of work.
+first device tables. Findings R1 to R4 come from the review of the revised plan, which worked cases by hand and with
+short ngspice runs on the kit's models. Cases S1 to S6 were found by the tables and the sizer of this release. A row
+whose test does not exist yet says so and names the step of the plan that adds it. Step numbers are those of the
+plan's order of work.
 
 .. list-table::
    :header-rows: 1
@@ -48,18 +49,20 @@ plan that adds it. Step numbers are those of the plan's order of work.
        input_width fault stays above the 20 MHz UGF row and escapes.
      - serious
      - The pair sits at the edge of moderate inversion, near gm/ID 15 at 27 C. The sizer predicts the quartered pair's
-       UGF at every 125 C point and rejects a sizing above 17.5 MHz. The first-cut pair of this release is 56 um at
-       L = 0.5 um for 27.5 uA, which a single-device sweep at tt and 27 C puts at gm/ID 15.
-     - Not built yet. A sizing test on the committed table slice, where a narrow pair passes and one twice as wide is
-       rejected, comes with the sizer in step 3, and the input_width fault with the OTA layout in step 5.
+       UGF at every 125 C point and rejects a sizing above 17.5 MHz. The sized pair is 56.4 um at L = 0.5 um for
+       28.75 uA, at gm/ID 15.3 at tt and 27 C.
+     - The sizer's quartered-width constraint, and two tests on the committed table slice in tests/test_sizing.py,
+       where a pair of 160 um passes and one of 320 um is refused. The input_width fault comes with the OTA layout in
+       step 5.
    * - 5
      - Sinks and top sources sized from their cold saturation voltage leave too little headroom at 125 C, where the
        OTA loses DC gain, UGF and gain at the swing ends.
      - serious
      - Sinks and top sources are sized for their saturation voltage at 125 C, near gm/ID 13 at 27 C with L of 4 um or
-       more, and the cascodes near gm/ID 16. The first-cut sinks of this release have L = 4 um.
-     - Not built yet. The ac and swing benches on the schematic at ss, 125 C and 1.62 V, within the 20 points of each
-       row, come with the OTA benches in step 4.
+       more, and the cascodes near gm/ID 16. The sized sinks have L = 5.6 um and the top sources L = 4 um.
+     - The sizer's DC gain and gain at the swing ends at their worst points, with 2 dB of margin over the rows. The ac
+       and swing benches on the schematic at ss, 125 C and 1.62 V, within the 20 points of each row, come with the
+       OTA benches in step 4.
    * - 6
      - Raising Cref towards the voltage-domain kT/C bound adds sampled noise charge and no signal, because the sensor
        fixes the signal charge, and it breaks the match of Cdac to the sensor range.
@@ -129,7 +132,7 @@ plan that adds it. Step numbers are those of the plan's order of work.
      - serious
      - The OTA is chopped at fs/2 by an input and an output chopper, and the flicker noise that chopping leaves joins
        the noise budget and the transient noise study.
-     - Not built yet. The choppers come with the OTA sizing in step 3, and the budget and study with the noise
+     - The input and output choppers are in the sized OTA's netlist. The budget and the study come with the noise
        derivation in step 6.
    * - B4
      - No bench drives the feedback branch, so a Cdac branch of the wrong sign or with one side dead passes every row,
@@ -145,10 +148,12 @@ plan that adds it. Step numbers are those of the plan's order of work.
        mode rises with Cx = 1.2 pF. The step bench's 0.6 V step can't arise from any Cx in range, since at 1.62 V and
        Cf = 3 pF the sensor and the bit together move the output by at most about 0.24 V a period.
      - major
-     - The OTA benches run also at vcmi plus and minus the budgeted common-mode shift and print the worst figure.
-       Settling and balance run from steady state at Cx of 0.8 and 1.2 pF.
-     - Not built yet. The shifted OTA benches come with step 4, and the steady-state step and balance cases with
-       steps 7 and 10.
+     - The OTA benches run also at vcmi plus and minus the budgeted common-mode shift of 50 mV and print the worst
+       figure. Settling and balance run from steady state at Cx of 0.8 and 1.2 pF. The sizer's window of vcmi covers
+       vcmi plus 50 mV, 0.200 V against the window's upper end of 0.231 V, a margin of 0.031 V in its bench common
+       mode row, which refuses nothing (python3 -m lervik_sizer size).
+     - Open. The shifted OTA benches come with step 4, and the steady-state step and balance cases with steps 7 and
+       10.
    * - T1
      - The plan takes ss as the worst process corner of the tail headroom and of the hot output stage. In the kit's
        tables the pfet is slowest at sf and the nfet at fs: at gm/ID 15, L = 0.5 um and -40 C the pair's VSG is
@@ -156,7 +161,8 @@ plan that adds it. Step numbers are those of the plan's order of work.
      - major
      - The sizer takes the worst corner of each budget from the tables over all five corners. The signed-off rows
        already run at all five corners.
-     - The worst-corner helper and its tests in tests/test_tables.py. The sizing that uses it comes in step 3.
+     - The worst-corner helper and its tests in tests/test_tables.py. The sizer takes every constraint at its worst
+       point over the five corners.
    * - T2
      - The pfet's gm/ID curve has a shoulder near gm/ID 17 at L of 2 um and more, and folds back at L = 0.15 um, so a
        gm/ID there names two inversion levels.
@@ -167,20 +173,25 @@ plan that adds it. Step numbers are those of the plan's order of work.
      - The tables are swept with 5 um fingers, and the kit's binned models give a 10 um finger about 5 % more current
        per um at L = 4 um, so widths sized for other finger widths are off by that much.
      - minor
-     - None in this release. The sizer will either sweep the finger width it draws or size from a table of that
-       width, and the predict rows check the result.
-     - Not built yet. The predict bench comes with the OTA benches in step 4.
+     - Closed. The tables hold a finger-width axis, a narrow finger of 2.5 um and a span of 7.05 to 14.1 um inside
+       the kit's widest W bin, and the sizer takes each width from the table of the finger that it draws. Between
+       grid points the lookup is cubic in log L and in VDS, and linear in 1/W. Against direct ngspice operating points
+       at 12 points between grid points, for both devices at a cold and a hot corner, 44 of the 48 cases hold their
+       bounds.
+     - tests/test_lookup_accuracy.py, which lists the four other cases as misses with their figures. The design
+       document gives them in its section on the device and switch tables.
    * - T4
      - The plan budgets 0.2 V of tail headroom at ss, -40 C and 1.62 V with Cx = 1.2 pF, from a pair VSG of 1.16 V. The
        tables give the pair (gm/ID 15, L = 0.5 um, VSB = 0) a VSG of 1.197 V at ss and 1.234 V at sf, -40 C, which
        leaves 1.62 - 0.15 - 0.11 - 1.234 = 0.126 V. A tail at gm/ID 10 to 12 needs about 0.18 V plus the plan's
        50 mV of margin. Lowering vcmi to 0.1 V, the plan's answer to this risk, gains only 50 mV.
      - serious
-     - Open. The input common-mode feedback of case B2 would remove the 0.11 V common-mode shift and leave 0.236 V at
-       sf. Without it the pair needs a lower VSG or the tail a higher gm/ID, which the sizer must weigh against the
-       width fault and the UGF row.
-     - Not built yet. The headroom check of the sizer at its worst point comes in step 3, and the OTA benches at vcmi
-       plus the shift (case B5) in step 4.
+     - Closed. The input common-mode feedback removes the common-mode shift, and its residual of 20 mV is in the
+       budget. At the worst point, sf, -40 C and 1.62 V, the tail keeps 0.265 V against 0.184 V, its saturation
+       voltage and the 50 mV margin, a margin of 0.081 V (python3 -m lervik_sizer size).
+     - The sizer's tail headroom constraint, which refuses a sizing that misses it, and
+       test_headroom_budget_just_past_and_just_inside in tests/test_sizing.py. The OTA benches at vcmi plus and minus
+       50 mV (case B5) come in step 4.
    * - R1
      - The input common-mode feedback corrects one period late. When Cx steps from 1.2 to 1.1 pF at 1.62 V with
        Cf = 5 pF, 1 pF of stray and D = +1, the input common mode falls by 9.2 mV in that phase 2, and the unequal
@@ -222,3 +233,52 @@ plan that adds it. Step numbers are those of the plan's order of work.
      - minor
      - Every step number in this table and in signoff/pending follows the plan's new order of work.
      - This renumbering.
+   * - S1
+     - The kit models narrow devices differently with nf. One 5 um device of two 2.5 um fingers and two single-finger
+       devices of 2.5 um are 14 % apart in gds/ID, so a table of single fingers does not hold for a narrow device of
+       several fingers.
+     - major
+     - Every narrow finger is drawn as a single-finger instance of its own, as the tables sweep it.
+     - test_narrow_fingers_hold_on_the_grid_as_single_finger_instances in tests/test_lookup_accuracy.py.
+   * - S2
+     - A 10 uA NMOS diode of fingers of 7 um or more, at L up to 8 um, gives vcn of about 0.83 to 0.90 V, too low for
+       the folding node.
+     - serious
+     - Both cascode biases are wide-swing stacks, a replica diode of the cascode at its current density on a device
+       in triode that shares its gate. The sizer sets the triode device so that the two budgets that the bias
+       voltage trades have equal margins at their worst points.
+     - The sizer's folding-node and top-source headroom budgets at their worst points, with the figures in the design
+       document's OTA sizing section, and test_headroom_budget_just_past_and_just_inside in tests/test_sizing.py.
+   * - S3
+     - A subcircuit can't join its ibias and vbn ports, so the sinks can't take vbn from the diode on ibias.
+     - minor
+     - vbn comes from a replica branch of its own, a replica of the sinks at 5 uA under a replica of the NMOS cascode.
+       The branch costs 5 uA of the supply margin.
+     - The sizer's supply current constraint, which counts the branch.
+   * - S4
+     - The matched arrays share sources between neighbouring units, so every unit takes an even finger count. With
+       fingers of at least 7.05 um the smallest drawable pair is 56.4 um, and each part of a folding sink is 56.4 um
+       as well. Four rows of the sink array put N-diffusion more than 15 um from a P-tap, which breaks the kit's
+       latch-up rule LU.2.
+     - major
+     - The sinks take L = 5.6 um, the shortest length of their choice at which that width keeps gm/ID inside its
+       choice of 12 to 14. The sink array has two rows, ABCDDCBA over DCBAABCD, with one dummy at each row end.
+     - The layout writer, which refuses a unit with an odd finger count, and the kit's DRC of sink_mirror in the
+       sign-off.
+   * - S5
+     - The UGF target, 10 % over the row, and the quartered-width limit, 12.5 % under it, leave the pair a window of
+       about 2 %. The sized pair gives 22.29 MHz against 22.00 MHz and 16.34 MHz against 17.50 MHz at their worst
+       125 C points.
+     - major
+     - The wiring allowance of 0.1 pF on each output is counted in both, because the faults and the rows run on
+       extracted netlists.
+     - The sizer's unity-gain and quartered-width constraints, with test_unity_gain_target_just_past_and_just_inside
+       and test_quartered_width_just_past_and_just_inside in tests/test_sizing.py. The ugf row and the input_width
+       fault on the extracted OTA come in step 5.
+   * - S6
+     - The CMFB part of the sinks puts its gate capacitance on the cmfb node against 2 x 0.2 pF of Cc, which divides
+       the gain of the common-mode loop. An estimate from W L and Cox, not a simulation, gives 2 x 56.4 um x 5.6 um at
+       about 8.5 fF/um2, about 5.4 pF, so that an output common-mode change reaches the gate divided by about 14.
+     - serious
+     - Open risk for step 4. The CMFB's settling and the common-mode phase margin must be shown with this load.
+     - Not built yet. The loop bench in step 4 shows cm_pm_deg and the CMFB's settling with it.

@@ -1,21 +1,35 @@
 # lervik-sizer
 
-lervik-sizer sizes, draws and characterises switched-capacitor sensor front ends on SkyWater SKY130 (sky130A). Its first block is the first integrator of a capacitive-to-digital delta-sigma converter: a fully differential folded-cascode OTA with a PMOS input pair and a switched-capacitor CMFB, with the sensor capacitor Cx sampled against an on-chip Cref on two-phase clocks. It uses only the kit's `nfet_01v8`, `pfet_01v8` and `cap_mim_m3_1`, and works from 1.62 to 1.98 V and from -40 to 125 C.
+lervik-sizer sizes, draws and characterises switched-capacitor sensor front ends on SkyWater SKY130 (sky130A). Its first block is the first integrator of a capacitive-to-digital delta-sigma converter: a chopped, fully differential folded-cascode OTA with a PMOS input pair and a switched-capacitor CMFB, with the sensor capacitor Cx sampled against an on-chip Cref on two-phase clocks. It uses only the kit's `nfet_01v8`, `pfet_01v8` and `cap_mim_m3_1`, and works from 1.62 to 1.98 V and from -40 to 125 C.
 
-The specification is read from `specs/first_integrator.toml` into a frozen `Specification`. The sizes of every device group are held in one frozen `Sizes` instance, from which independent writers produce the SPICE subcircuits (jinja2 templates of kit devices) and the GDS (drawn with klayout.db from the project's own MOSFET, dummy and tap-ring primitives). The LEF is written from the GDS. The sizer starts from ngspice tables of both kit transistors at every corner and temperature, with a lookup by gm/ID. This release draws the OTA's two matched cells, `input_pair` and `sink_mirror`, from first-cut sizes, and the sizer itself comes later.
+The specification in `specs/first_integrator.toml` holds the design inputs and is read into a frozen `Specification`. The limits of the rows are read from `signoff/first_integrator.limits.toml` alone. The tool sweeps ngspice tables of both kit transistors and the switches at every corner and temperature, and sizes the whole OTA from them, with every constraint taken at its worst point. The sizes are held in one frozen `Sizes` instance, from which independent writers produce the SPICE subcircuits (jinja2 templates of kit devices) and the GDS (drawn with klayout.db from the project's own MOSFET, dummy and tap-ring primitives). The LEF is written from the GDS. This release writes the netlists of every OTA cell and draws the two matched cells, `input_pair` and `sink_mirror`.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | builds the gm/ID and switch tables and every netlist, GDS and LEF from the default specification into `build/` |
+| `make` | builds the tables, sizes the OTA and writes every netlist, GDS and LEF into `build/` |
 | `make tables` | builds only the tables in `build/tables` and their plots in `build/plots` |
+| `make size` | sizes the OTA from the built tables, writes `build/sizing/report.md` and `build/predictions.csv`, and prints the report |
+| `make bench-size` | runs the sizing step five times on one core from the built tables and prints each time and the median |
 | `make test` | runs the tests (pytest) |
 | `make views` | copies the built LEF and netlists into `views/`, which sign-off compares with each new build |
 | `make signoff` | builds, then runs the sign-off |
 | `bash .ci/run` | the CI: installs, builds, tests, signs off and prints `signoff/pending` |
 
-The command line behind `make` is `python3 -m lervik_sizer STEP [--spec FILE] [--build FOLDER]`, with the steps `spec`, `tables`, `netlist`, `layout`, `lef` and `build`, and `--jobs N` for the number of ngspice runs at once (the default is the number of cores). A specification that can't be read, or that has an unknown or missing key, a value in the wrong unit or one outside its physical range, stops it with a message that names the key and a non-zero exit, before anything is written.
+The command line behind `make` is `python3 -m lervik_sizer STEP [--spec FILE] [--limits FILE] [--build FOLDER] [--jobs N]`. `make STEP` runs one step on the default files.
+
+| Step | What it does |
+|---|---|
+| `spec` | reads and checks the specification and the limits |
+| `tables` | sweeps the gm/ID and switch tables and plots them |
+| `size` | sizes the OTA and writes its report and predictions |
+| `netlist` | writes the SPICE subcircuits of the sized OTA |
+| `layout` | writes the GDS of each drawn cell |
+| `lef` | writes the LEF of each drawn cell from its GDS |
+| `build` | all of the above in that order |
+
+`--limits` names the file of row limits, `--build` the output folder, and `--jobs` the number of ngspice runs at once, by default the number of cores that the process may use. A specification or limits file that can't be read, or that has an unknown or missing key, a value in the wrong unit or one outside its physical range, stops the tool with a message that names the key and exit status 2, before anything is written. A refused sizing prints every missed constraint with its figure, limit, worst point and margin, removes any earlier report and predictions, writes nothing and exits with status 1.
 
 ## Tools
 
@@ -28,9 +42,12 @@ The project needs Python 3.11 with numpy, scipy, sympy, pandas, jinja2, klayout,
 | Cell | Ports | Content |
 |---|---|---|
 | `input_pair` | `inp inn drain_p drain_n tail` | PMOS pair, common-centroid in two rows (ABBA over BAAB), one dummy at each row end, in its own n-well tied to `tail` by an n-tap ring |
-| `sink_mirror` | `drain_p drain_n vbn cmfb vss` | the two NMOS folding sinks, each a fixed part on `vbn` and a part on `cmfb`, interdigitated in four rows with the middle rows mirrored, one dummy at each row end, in a p-tap ring on `vss` |
+| `sink_mirror` | `drain_p drain_n vbn cmfb vss` | the two NMOS folding sinks, each a fixed part on `vbn` and a part on `cmfb`, interdigitated in two rows (ABCDDCBA over DCBAABCD), one dummy at each row end, in a p-tap ring on `vss` |
+| `source_mirror` | `top_p top_n tail vbp vbt vdd` | the two PMOS top sources and the tail, written as a netlist and not drawn yet |
+| `ota` | `inp inn outp outn cmfb vbn ibias chop chop_b vdd vss` | the chopped folded-cascode OTA with its bias from `ibias`, written as a netlist and not drawn yet |
+| `cmfb` | `outp outn cmfb vcm vbn phi1 phi1_b phi2 phi2_b vdd vss` | the switched-capacitor CMFB, written as a netlist and not drawn yet |
 
-The ports of both cells are met3 columns that run across the cell from bottom to top edge. Their labels sit at the top edge.
+The ports of the drawn cells are met3 columns that run across the cell from bottom to top edge. Their labels sit at the top edge.
 
 ## Viewing a layout
 
@@ -40,4 +57,4 @@ After `make`, open a cell with the kit's layer colours:
 
 ## Documents
 
-`doc/design.rst` describes the built cells, their first-cut sizes and the rules that bind the parts not built yet. `doc/design_review.rst` holds the project's table of the findings against the plan, with the test or run that covers each one. `make first-cut` reruns the sweep behind the first-cut sizes, and `python3 -m lervik_sizer.tables.report` prints the headroom, worst-corner and switch figures of the built tables.
+The design document in `doc/` describes the OTA as sized, the drawn cells, the tables and their accuracy, and the rules that bind the parts not built yet. The design review beside it holds the project's table of the findings against the plan, with the test or run that covers each one. `python3 -m lervik_sizer.tables.report` prints the headroom, worst-corner and switch figures of the built tables.
