@@ -113,7 +113,8 @@ def test_the_sizing_meets_every_constraint_that_refuses(sized):
     assert all(one.met for one in sized.constraints if one.binding)
 
 
-@pytest.mark.parametrize("name", ["tail headroom", "folding node", "top source headroom", "output high", "output low"])
+@pytest.mark.parametrize("name", ["tail headroom", "folding node", "pair drain", "top source headroom", "output high",
+                                  "output low"])
 def test_headroom_budget_just_past_and_just_inside(specification, rows, sized, name):
     margin = constraint(sized, name).margin
     past = specification.headroom_margin + margin + 1e-4

@@ -18,9 +18,9 @@ SMALLEST_SWITCH = 0.42
 TWO_PI = 2 * math.pi
 
 # Design points of each group at tt and 27 C: gm/ID, length and the drain-source voltage that the width is taken
-# at. The gm/ID lie in the OTA table of the architecture, the tail at the top of its range for the cold headroom.
+# at. The gm/ID lie in the OTA table of the architecture, the tail near the top of its range for the cold headroom.
 DESIGN = {
-    "tail": (12.0, 1.0, 0.2),
+    "tail": (11.5, 1.0, 0.2),
     "sink": (13.0, None, 0.25),
     "top_source": (13.0, 4.0, 0.25),
     "nmos_cascode": (16.0, None, 0.5),
@@ -358,9 +358,8 @@ class Sizer:
                         continue
                     margins = []
                     for condition, operating in reference.items():
-                        curve = model.device("input_pair", condition, operating.pair_vsd, 0.0)
                         curve = self.tables.curve("pfet_01v8", condition.corner, condition.temperature, PAIR_LENGTH,
-                                                  round(operating.pair_vsd, 3), 0.0, finger)
+                                                  round(operating.pair_vsd, 2), 0.0, finger)
                         try:
                             whole, quarter = (curve.at_density(current / share).gm_id * current
                                               for share in (width, width / 4))
@@ -424,8 +423,9 @@ class Sizer:
         """The triode device of a cascode bias whose gate voltage v gives each condition a node at v - offset that
         lies between low and high with the largest least margin.
 
-        A narrow device of one finger takes any length of its choice, found by bisection, and a wide device any
-        width at each swept length. For each condition the gate voltage of the stack is found once on a grid of the
+        A narrow device of one finger takes any length of its choice: it is judged at the swept lengths and, between
+        two of them, by interpolating each condition's node in log L. A wide device takes any width at each swept
+        length, found by bisection. For each condition the gate voltage of the stack is found once on a grid of the
         triode device's VDS, and any device is judged by interpolation on that grid.
         """
         choice = self.choice[group]
@@ -554,13 +554,15 @@ class Sizer:
         low_at, low = pick_worst(lows, "max")
         high_at, high = pick_worst(highs, "min")
         window = (low, high, str(low_at), str(high_at))
-        worst("vcmi window", f"vcmi against the window that the budgets allow, {low:.3f} to {high:.3f} V",
-              {c: (vcmi, low if vcmi - low < high - vcmi else high) for c in operatings},
-              "min" if vcmi - low < high - vcmi else "max", "V")
-        worst("bench common mode", f"vcmi plus and minus the bench shift of case B5 against the window",
-              {c: ((vcmi - specification.bench_shift, low) if vcmi - low < high - vcmi
-                   else (vcmi + specification.bench_shift, high)) for c in operatings},
-              "min" if vcmi - low < high - vcmi else "max", "V", binding=False)
+        worst("vcmi window, low end", "vcmi against the lowest vcmi at which the pair's drains stay saturated",
+              {c: (vcmi, lows[c]) for c in operatings}, "min", "V")
+        worst("vcmi window, high end", "vcmi against the highest vcmi at which the tail stays saturated",
+              {c: (vcmi, highs[c]) for c in operatings}, "max", "V")
+        shift = specification.bench_shift
+        worst("bench common mode, low end", "vcmi less the bench shift of case B5 against the window's low end",
+              {c: (vcmi - shift, lows[c]) for c in operatings}, "min", "V", binding=False)
+        worst("bench common mode, high end", "vcmi plus the bench shift of case B5 against the window's high end",
+              {c: (vcmi + shift, highs[c]) for c in operatings}, "max", "V", binding=False)
         allowances = specification.icmfb_current + specification.drive_current + specification.clock_current
         worst("supply current", "OTA, bias and ibias, with the ICMFB, drive plate and clock allowances",
               {c: (o.supply + allowances, self.current_limit) for c, o in every}, "max", "A")

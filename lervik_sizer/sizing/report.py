@@ -42,8 +42,8 @@ def predictions(sizing, temperature=None):
 
 def markdown(sizing, hot):
     low, high, low_at, high_at = sizing.window
-    parts = ["# OTA sizing", "", "Written by `python3 -m lervik_sizer size` from the specification, the limits and the "
-             "tables.", "", "## Groups", "", *groups(sizing), "", "## Constraints", "",
+    parts = ["# OTA sizing", "", "Written by the size step of `python3 -m lervik_sizer` from the specification, the limits "
+             "and the tables.", "", "## Groups", "", *groups(sizing), "", "## Constraints", "",
              "Each constraint is taken at its worst point over the five corners, both supply ends and the three "
              "temperatures.", "", *constraints(sizing), "",
              f"The budgets allow vcmi from {low:.3f} V (bound at {low_at}) to {high:.3f} V (bound at {high_at}).", "",

@@ -55,7 +55,15 @@ def speed(tables, count=2000):
     start = time.perf_counter()
     for query in queries:
         tables.lookup(**query)
-    return [f"{count / (time.perf_counter() - start):.0f} lookups per second over {count} random queries at tt, 27 C"]
+    random_rate = count / (time.perf_counter() - start)
+    # a search asks one curve many times, which the lookup keeps once built
+    curve = tables.curve("nfet_01v8", "tt", 27.0, 1.0, 0.4, 0.0)
+    start = time.perf_counter()
+    for query in queries:
+        curve.at_gm_id(query["gm_id"])
+    kept_rate = count / (time.perf_counter() - start)
+    return [f"{random_rate:.0f} lookups per second over {count} random queries at tt, 27 C, each on a curve built for it",
+            f"{kept_rate:.0f} lookups per second over {count} queries of one curve once it is built"]
 
 
 def main(folder):

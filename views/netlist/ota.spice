@@ -23,7 +23,7 @@ Xsink_top0 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=23.14 l=5.6 nf=2
 Xsink_tail0 vbt ibias vss vss sky130_fd_pr__nfet_01v8 w=23.14 l=5.6 nf=2
 Xsink_cascode0 vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=23.14 l=5.6 nf=2
 Xdiode_top0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=78.12 l=4 nf=6
-Xdiode_tail0 vbt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=15.92 l=1 nf=2
+Xdiode_tail0 vbt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=14.075 l=1 nf=1
 * Each cascode bias is a replica diode of its cascode on a device in triode that shares its gate.
 Xtriode_pmos_cascode0 middle_p vcp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.805 nf=1
 Xdiode_pmos_cascode0 vcp vcp middle_p vdd sky130_fd_pr__pfet_01v8 w=25.8 l=0.5 nf=2
