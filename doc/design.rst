@@ -149,8 +149,8 @@ all the dummies of its array.
 =================  ============  ======  ======  =======  =====  ============  =================
 Group              Device        W (um)  L (um)  Fingers  Units  Current (uA)  gm/ID at tt, 27 C
 =================  ============  ======  ======  =======  =====  ============  =================
-tail               pfet_01v8     91.525  1       7        1      57.50         12.5
-input_pair         pfet_01v8     56.4    0.5     8        4      28.75         15.3
+tail               pfet_01v8     80.94   1       6        1      57.50         11.9
+input_pair         pfet_01v8     56.4    0.5     8        4      28.75         15.2
 input_pair_dummy   pfet_01v8     28.2    0.5     4        4
 sink_fixed         nfet_01v8     56.4    5.6     8        4      24.37         13.2
 sink_cmfb          nfet_01v8     56.4    5.6     8        4      24.37         13.2
@@ -164,7 +164,7 @@ bias_sink_tail     nfet_01v8     23.14   5.6     2        1      10.00         1
 bias_sink_cascode  nfet_01v8     23.14   5.6     2        1      10.00         13.3
 bias_top           pfet_01v8     78.12   4       6        1      10.00         13.1
 bias_source        pfet_01v8     78.12   4       6        1      10.00         13.1
-bias_tail          pfet_01v8     15.92   1       2        1      10.00         12.4
+bias_tail          pfet_01v8     14.075  1       1        1      10.00         11.9
 bias_vbn_source    pfet_01v8     39.06   4       3        1      5.00          13.1
 bias_vbn           nfet_01v8     11.57   5.6     1        1      5.00
 bias_nmos_cascode  nfet_01v8     5       0.5     2        2      10.00         16.4
@@ -207,10 +207,11 @@ is missed, and one that refuses nothing is only reported.
    * - output low
      - the output at vcm less a quarter of the swing row, against the NMOS cascode's source plus its saturation
        voltage and the margin
-   * - vcmi window
-     - vcmi, against the nearer end of the window that the budgets allow
-   * - bench common mode
-     - vcmi shifted by the 50 mV of case B5 towards the nearer end of the window, against that end
+   * - vcmi window, low end and high end
+     - vcmi, against the lowest vcmi at which the pair's drains stay saturated and the highest at which the tail
+       does, the two ends of the window that the budgets allow
+   * - bench common mode, low end and high end
+     - vcmi less and plus the 50 mV of case B5, against the same two ends
    * - supply current
      - the OTA, its bias and ibias, with allowances of 10 uA for the ICMFB, 9 uA for the drive plates and 5 uA for
        the clock, against the specification's sizing budget of 180 uA
@@ -237,31 +238,31 @@ constant is the load, with Cf and Cin in series added to it, over the feedback f
 transconductance. Cin counts Cx and the stray at the top of their ranges, Cref, Cdac, Cicm, the input parasitic of
 0.2 pF and the pair's gate capacitance.
 
-=========================  =========  ============  =================  ========  =======
-Constraint                 Figure     Limit         Worst point        Margin    Refuses
-=========================  =========  ============  =================  ========  =======
-tail headroom              0.265 V    >= 0.184 V    sf, -40 C, 1.62 V  0.081 V   yes
-folding node               0.183 V    >= 0.179 V    ff, -40 C, 1.62 V  0.005 V   yes
-pair drain                 0.293 V    <= 0.856 V    fs, 125 C, 1.98 V  0.563 V   yes
-top source headroom        0.204 V    >= 0.178 V    sf, -40 C, 1.62 V  0.026 V   yes
-output high                1.110 V    <= 1.140 V    fs, 125 C, 1.62 V  0.030 V   yes
-output low                 0.510 V    >= 0.499 V    ss, 125 C, 1.62 V  0.011 V   yes
-vcmi window                0.150 V    <= 0.231 V    tt, -40 C, 1.62 V  0.081 V   yes
-bench common mode          0.200 V    <= 0.231 V    tt, -40 C, 1.62 V  0.031 V   no
-supply current             176.0 uA   <= 180.0 uA   sf, 125 C, 1.98 V  4.0 uA    yes
-unity-gain frequency       22.29 MHz  >= 22.00 MHz  ss, 125 C, 1.62 V  0.29 MHz  yes
-quartered-width UGF        16.34 MHz  <= 17.50 MHz  ff, 125 C, 1.98 V  1.16 MHz  yes
-settling                   214.2 ns   <= 250.0 ns   ss, 125 C, 1.62 V  35.8 ns   yes
-DC gain                    69.9 dB    >= 62.0 dB    ff, 125 C, 1.62 V  7.9 dB    yes
-gain at the swing ends     67.3 dB    >= 56.0 dB    ff, 125 C, 1.62 V  11.3 dB   yes
-CMFB fixed part            52.5 %     <= 100.0 %    ff, -40 C, 1.62 V  47.5 %    yes
-output common-mode offset  0.006 V    <= 0.020 V    ff, -40 C, 1.62 V  0.014 V   no
-=========================  =========  ============  =================  ========  =======
+===========================  =========  ============  =================  ========  =======
+Constraint                   Figure     Limit         Worst point        Margin    Refuses
+===========================  =========  ============  =================  ========  =======
+tail headroom                0.263 V    >= 0.191 V    sf, -40 C, 1.62 V  0.072 V   yes
+folding node                 0.183 V    >= 0.179 V    ff, -40 C, 1.62 V  0.005 V   yes
+pair drain                   0.293 V    <= 0.856 V    fs, 125 C, 1.98 V  0.563 V   yes
+top source headroom          0.204 V    >= 0.178 V    sf, -40 C, 1.62 V  0.026 V   yes
+output high                  1.110 V    <= 1.140 V    fs, 125 C, 1.62 V  0.030 V   yes
+output low                   0.510 V    >= 0.499 V    ss, 125 C, 1.62 V  0.011 V   yes
+vcmi window, low end         0.150 V    >= -0.413 V   fs, 125 C, 1.98 V  0.563 V   yes
+vcmi window, high end        0.150 V    <= 0.222 V    sf, -40 C, 1.62 V  0.072 V   yes
+bench common mode, low end   0.100 V    >= -0.413 V   fs, 125 C, 1.98 V  0.513 V   no
+bench common mode, high end  0.200 V    <= 0.222 V    sf, -40 C, 1.62 V  0.022 V   no
+supply current               177.9 uA   <= 180.0 uA   fs, 125 C, 1.98 V  2.1 uA    yes
+unity-gain frequency         22.74 MHz  >= 22.00 MHz  ss, 125 C, 1.62 V  0.74 MHz  yes
+quartered-width UGF          16.67 MHz  <= 17.50 MHz  ff, 125 C, 1.98 V  0.83 MHz  yes
+settling                     210.6 ns   <= 250.0 ns   ss, 125 C, 1.62 V  39.4 ns   yes
+DC gain                      69.9 dB    >= 62.0 dB    ff, 125 C, 1.62 V  7.9 dB    yes
+gain at the swing ends       67.3 dB    >= 56.0 dB    ff, 125 C, 1.62 V  11.3 dB   yes
+CMFB fixed part              51.4 %     <= 100.0 %    sf, -40 C, 1.62 V  48.6 %    yes
+output common-mode offset    0.004 V    <= 0.020 V    sf, -40 C, 1.62 V  0.016 V   no
+===========================  =========  ============  =================  ========  =======
 
-The budgets allow vcmi from -0.413 V, bound at fs, 125 C and 1.98 V, to 0.231 V, bound at sf, -40 C and 1.62 V. The
-vcmi window and bench common mode rows hold one figure against one bound at every point, so the report names the
-first point of its list there. The bound itself lies at sf, -40 C and 1.62 V. The folding node has the least margin
-of the budgets, 5 mV, which is less than the 10 mV step to which the operating points take their node voltages.
+The budgets allow vcmi from -0.413 V, bound at fs, 125 C and 1.98 V, to 0.222 V, bound at sf, -40 C and 1.62 V. The
+folding node has the least margin of the budgets, 5 mV over its 50 mV of headroom margin.
 
 Predictions
 ~~~~~~~~~~~
@@ -279,16 +280,16 @@ gm_us, gbw_mhz, supply_ua and quartered_gbw_mhz. They predict what the predict b
 ======  =======  ===============  =======  =========  ===========  ===================
 Corner  VDD (V)  Temperature (C)  Gm (uS)  GBW (MHz)  Supply (uA)  Quartered GBW (MHz)
 ======  =======  ===============  =======  =========  ===========  ===================
-tt      1.62     125              336.9    23.31      149.6        16.64
-tt      1.98     125              343.9    23.79      152.0        16.91
-ss      1.62     125              336.1    23.26      149.6        16.50
-ss      1.98     125              343.2    23.75      152.0        16.77
-ff      1.62     125              336.5    23.29      149.7        16.73
-ff      1.98     125              344.4    23.83      152.0        17.05
-sf      1.62     125              337.2    23.33      149.7        16.63
-sf      1.98     125              344.2    23.82      152.0        16.90
-fs      1.62     125              336.4    23.28      149.7        16.63
-fs      1.98     125              343.3    23.76      151.9        16.90
+tt      1.62     125              344.7    23.86      151.2        16.94
+tt      1.98     125              351.8    24.34      153.6        17.21
+ss      1.62     125              343.0    23.73      151.0        16.75
+ss      1.98     125              350.2    24.24      153.4        17.03
+ff      1.62     125              345.5    23.91      151.5        17.08
+ff      1.98     125              353.6    24.47      153.8        17.40
+sf      1.62     125              343.6    23.77      150.9        16.88
+sf      1.98     125              350.8    24.28      153.4        17.15
+fs      1.62     125              345.9    23.94      151.6        16.99
+fs      1.98     125              352.7    24.41      153.9        17.25
 ======  =======  ===============  =======  =========  ===========  ===================
 
 Three second calculations in ``tests/test_sizing.py`` check the predictions at tt, 27 C and 1.8 V.
@@ -308,14 +309,14 @@ Three second calculations in ``tests/test_sizing.py`` check the predictions at t
    * - test_predictions_against_the_sized_ota_in_ngspice
      - the sized OTA in ngspice, with the CMFB gate swept to balance and the outputs at vcm, against the predicted
        supply current and transconductance
-     - 3 %, with 0.2 % measured
+     - 3 %, with 0.02 % for the supply current and 0.2 % for the transconductance measured
 
 Refusal and speed
 ~~~~~~~~~~~~~~~~~
 
 A refused sizing prints every missed constraint with its figure, limit, worst point and margin, removes any earlier
 report and predictions, writes nothing and exits with status 1. ``make bench-size`` runs the sizing step five times
-on one core from built tables and prints the median, 3.47 s in its last run, with single runs of 3.2 to 4.5 s seen.
+on one core from built tables and prints the median, 3.74 s in its last run, with single runs of 3.67 to 3.91 s.
 
 Matched cells
 -------------

@@ -150,7 +150,7 @@ plan's order of work.
      - major
      - The OTA benches run also at vcmi plus and minus the budgeted common-mode shift of 50 mV and print the worst
        figure. Settling and balance run from steady state at Cx of 0.8 and 1.2 pF. The sizer's window of vcmi covers
-       vcmi plus 50 mV, 0.200 V against the window's upper end of 0.231 V, a margin of 0.031 V in its bench common
+       vcmi plus 50 mV, 0.200 V against the window's high end of 0.222 V, a margin of 0.022 V in its bench common
        mode row, which refuses nothing (python3 -m lervik_sizer size).
      - Open. The shifted OTA benches come with step 4, and the steady-state step and balance cases with steps 7 and
        10.
@@ -187,8 +187,8 @@ plan's order of work.
        50 mV of margin. Lowering vcmi to 0.1 V, the plan's answer to this risk, gains only 50 mV.
      - serious
      - Closed. The input common-mode feedback removes the common-mode shift, and its residual of 20 mV is in the
-       budget. At the worst point, sf, -40 C and 1.62 V, the tail keeps 0.265 V against 0.184 V, its saturation
-       voltage and the 50 mV margin, a margin of 0.081 V (python3 -m lervik_sizer size).
+       budget. At the worst point, sf, -40 C and 1.62 V, the tail keeps 0.263 V against 0.191 V, its saturation
+       voltage and the 50 mV margin, a margin of 0.072 V (python3 -m lervik_sizer size).
      - The sizer's tail headroom constraint, which refuses a sizing that misses it, and
        test_headroom_budget_just_past_and_just_inside in tests/test_sizing.py. The OTA benches at vcmi plus and minus
        50 mV (case B5) come in step 4.
@@ -267,7 +267,7 @@ plan's order of work.
        sign-off.
    * - S5
      - The UGF target, 10 % over the row, and the quartered-width limit, 12.5 % under it, leave the pair a window of
-       about 2 %. The sized pair gives 22.29 MHz against 22.00 MHz and 16.34 MHz against 17.50 MHz at their worst
+       about 2 %. The sized pair gives 22.74 MHz against 22.00 MHz and 16.67 MHz against 17.50 MHz at their worst
        125 C points.
      - major
      - The wiring allowance of 0.1 pF on each output is counted in both, because the faults and the rows run on

@@ -91,12 +91,21 @@ def rows():
 
 
 @pytest.fixture(scope="module")
-def sized(specification, rows):
-    return Sizer(specification, rows, Tables(built_tables())).size()
+def tables():
+    """The built tables, opened once, so that each evaluation below finds the curves that the sizing built."""
+    return Tables(built_tables())
 
 
-def evaluate(specification, rows, sizing, **changes):
-    return Sizer(dataclasses.replace(specification, **changes), rows, Tables(built_tables())).evaluate(sizing.sizes)
+@pytest.fixture(scope="module")
+def sized(specification, rows, tables):
+    return Sizer(specification, rows, tables).size()
+
+
+@pytest.fixture
+def evaluate(tables):
+    def run(specification, rows, sizing, **changes):
+        return Sizer(dataclasses.replace(specification, **changes), rows, tables).evaluate(sizing.sizes)
+    return run
 
 
 def constraint(sizing, name):
@@ -115,7 +124,7 @@ def test_the_sizing_meets_every_constraint_that_refuses(sized):
 
 @pytest.mark.parametrize("name", ["tail headroom", "folding node", "pair drain", "top source headroom", "output high",
                                   "output low"])
-def test_headroom_budget_just_past_and_just_inside(specification, rows, sized, name):
+def test_headroom_budget_just_past_and_just_inside(specification, rows, sized, evaluate, name):
     margin = constraint(sized, name).margin
     past = specification.headroom_margin + margin + 1e-4
     assert name in refused_names(lambda: evaluate(specification, rows, sized, headroom_margin=past))
@@ -126,21 +135,21 @@ def test_headroom_budget_just_past_and_just_inside(specification, rows, sized, n
         assert name not in {one.name for one in error.constraints if not one.met}
 
 
-def test_supply_current_just_past_and_just_inside(specification, rows, sized):
+def test_supply_current_just_past_and_just_inside(specification, rows, sized, evaluate):
     figure = constraint(sized, "supply current").figure
     assert "supply current" in refused_names(lambda: evaluate(specification, rows, sized,
                                                               current_limit=figure - 0.1e-6))
     evaluate(specification, rows, sized, current_limit=figure + 0.1e-6)
 
 
-def test_unity_gain_target_just_past_and_just_inside(specification, rows, sized):
+def test_unity_gain_target_just_past_and_just_inside(specification, rows, sized, evaluate):
     figure, row = constraint(sized, "unity-gain frequency").figure, rows["ugf"].si(rows["ugf"].minimum)
     past = (figure + 1e3) / row - 1
     assert "unity-gain frequency" in refused_names(lambda: evaluate(specification, rows, sized, ugf_margin=past))
     evaluate(specification, rows, sized, ugf_margin=(figure - 1e3) / row - 1)
 
 
-def test_quartered_width_just_past_and_just_inside(specification, rows, sized):
+def test_quartered_width_just_past_and_just_inside(specification, rows, sized, evaluate):
     figure, row = constraint(sized, "quartered-width UGF").figure, rows["ugf"].si(rows["ugf"].minimum)
     past = 1 - (figure - 1e3) / row
     assert "quartered-width UGF" in refused_names(lambda: evaluate(specification, rows, sized, fault_margin=past))
@@ -148,7 +157,7 @@ def test_quartered_width_just_past_and_just_inside(specification, rows, sized):
 
 
 @pytest.mark.parametrize("name, row", [("DC gain", "dc_gain"), ("gain at the swing ends", "swing_gain")])
-def test_gain_just_past_and_just_inside(specification, rows, sized, name, row):
+def test_gain_just_past_and_just_inside(specification, rows, sized, evaluate, name, row):
     figure = constraint(sized, name).figure
     past = figure - rows[row].minimum + 0.01
     assert name in refused_names(lambda: evaluate(specification, rows, sized, gain_margin=past))
@@ -158,20 +167,20 @@ def test_gain_just_past_and_just_inside(specification, rows, sized, name, row):
         assert name not in {one.name for one in error.constraints if not one.met}
 
 
-def test_settling_just_past_and_just_inside(specification, rows, sized):
+def test_settling_just_past_and_just_inside(specification, rows, sized, tables):
     figure = constraint(sized, "settling").figure
     for change, refused in ((-0.1, True), (0.1, False)):
         changed = dataclasses.replace(rows, rows=tuple(
             dataclasses.replace(one, maximum=figure * 1e9 + change) if one.name == "settling" else one
             for one in rows.rows))
-        call = lambda: Sizer(specification, changed, Tables(built_tables())).evaluate(sized.sizes)
+        call = lambda: Sizer(specification, changed, tables).evaluate(sized.sizes)
         if refused:
             assert "settling" in refused_names(call)
         else:
             call()
 
 
-def test_vcmi_outside_the_window_is_refused_with_the_window_named(specification, rows, sized):
+def test_vcmi_outside_the_window_is_refused_with_the_window_named(specification, rows, sized, evaluate):
     low, high, _, _ = sized.window
     with pytest.raises(SizingError, match="vcmi window"):
         evaluate(specification, rows, sized, vcmi=high + 0.001)
@@ -215,11 +224,10 @@ def test_a_refused_sizing_writes_nothing_and_exits_non_zero(tmp_path, capsys):
     assert not (build / "sizing" / "report.md").exists() and not (build / "predictions.csv").exists()
 
 
-def test_predicted_gbw_against_gm_over_two_pi_c_worked_by_hand(sized, specification, rows):
+def test_predicted_gbw_against_gm_over_two_pi_c_worked_by_hand(sized, specification, rows, tables):
     """At tt, 27 C and 1.8 V, from the node voltages of the operating point: the pair's gm from its table, less what
     the folding node's own conductance keeps from the cascode path, over 2 pi times the bench capacitor, the CMFB
     units and the two cascode drains."""
-    tables = Tables(built_tables())
     condition = Condition("tt", 27.0, 1.8)
     operating = Sizer(specification, rows, tables).model(sized.sizes).operate(condition)
     sizes, nominal = sized.sizes, operating.nominal
@@ -248,8 +256,8 @@ def test_predicted_gbw_against_gm_over_two_pi_c_worked_by_hand(sized, specificat
     assert prediction.transconductance == pytest.approx(gm, rel=0.01)
 
 
-def test_predicted_pair_gm_against_a_direct_operating_point(sized, specification, rows, tmp_path):
-    sizer = Sizer(specification, rows, Tables(built_tables()))
+def test_predicted_pair_gm_against_a_direct_operating_point(sized, specification, rows, tables, tmp_path):
+    sizer = Sizer(specification, rows, tables)
     operating = sizer.model(sized.sizes).operate(Condition("tt", 27.0, 1.8))
     pair = sized.sizes["input_pair"]
     direct, = operating_points([dict(device="pfet_01v8", width=pair.width, length=pair.length, fingers=pair.fingers,
