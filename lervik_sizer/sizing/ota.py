@@ -26,8 +26,10 @@ DESIGN = {
     "nmos_cascode": (16.0, None, 0.5),
     "pmos_cascode": (16.0, None, 0.5),
 }
+# the pair's first guess, which the pair search replaces
+PAIR_GM_ID = 15.0
 PAIR_LENGTH = 0.5
-# the folding node and the top sources' VSD that the first guess of the cascode bias aims at
+# the folding node and the top sources' VSD that the first guesses of the cascode bias and the output chopper take
 DESIGN_FOLD = 0.3
 DESIGN_TOP = 0.3
 PAIR_VSD = 1.0
@@ -196,7 +198,7 @@ class Sizer:
     def _size(self, cascode_length, cascode_current):
         specification = self.specification
         pair_current = sum(specification.pair_current) / 2
-        pair = self._group("input_pair", pair_current, 15.0, PAIR_LENGTH, PAIR_VSD, units=PAIR_UNITS)
+        pair = self._group("input_pair", pair_current, PAIR_GM_ID, PAIR_LENGTH, PAIR_VSD, units=PAIR_UNITS)
         sizes = None
         try:
             # the pair and the rest depend on each other, and settle in a few rounds
@@ -259,9 +261,8 @@ class Sizer:
         else:
             bias += [previous["bias_pmos_triode"], previous["bias_nmos_triode"]]
         # choppers: the output chopper for its drop, the input chopper for its pole with the pair's gate
-        fold = specification.headroom_margin + 0.25
         chopper_output = self._switch("chopper_output", "nfet_01v8",
-                                      cascode_current / specification.chopper_drop / self._weakest_switch(fold))
+                                      cascode_current / specification.chopper_drop / self._weakest_switch(DESIGN_FOLD))
         pair_point = self.tables.lookup("pfet_01v8", "tt", self.design.temperature, pair.length, PAIR_VSD, 0.0,
                                         self._pair_gm_id(pair, pair_current), pair.finger_width)
         resistance = 1 / (TWO_PI * specification.chopper_pole_ratio * self.ugf_target * pair_point.cgg_w * pair.width)
