@@ -98,11 +98,12 @@ def main(argv=None):
                                      jobs=arguments.jobs)
         for step in STEPS[arguments.step][1]:
             step(context)
-    except spec.SpecificationError as error:
-        print(f"{arguments.spec}: {error}", file=sys.stderr)
-        return 2
+    # a LimitsError is a SpecificationError, so it is caught first
     except limits.LimitsError as error:
         print(f"{arguments.limits}: {error}", file=sys.stderr)
+        return 2
+    except spec.SpecificationError as error:
+        print(f"{arguments.spec}: {error}", file=sys.stderr)
         return 2
     except SizingError as error:
         for name in SIZED_OUTPUTS:

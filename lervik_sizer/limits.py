@@ -4,6 +4,8 @@ import tomllib
 import types
 from pathlib import Path
 
+from .spec import SpecificationError
+
 # The factor from the unit that a bench prints to the SI unit that the sizer works in.
 SCALES = {
     "MHz": 1e6,
@@ -22,10 +24,8 @@ KEYS = {"name", "about", "figure", "cell", "unit", "min", "max", "stretch", "at"
         "statistic", "out_of_reach"}
 
 
-class LimitsError(ValueError):
-    def __init__(self, key, message):
-        super().__init__(f"{key}: {message}")
-        self.key = key
+class LimitsError(SpecificationError):
+    """An error in the limits, the part of the specification that the sign-off holds the benches to."""
 
 
 @dataclasses.dataclass(frozen=True)

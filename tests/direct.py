@@ -1,7 +1,6 @@
-import re
-import subprocess
-
 from lervik_sizer.tables.sweep import library
+
+from conftest import simulate
 
 QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cdd", "vth")
 
@@ -33,16 +32,13 @@ def operating_points(biases, corner, temperature, folder):
             echoes += [f"let q{index}_{quantity} = abs({name}[{quantity}])", f"echo q{index}_{quantity} = $&q{index}_{quantity}"]
         echoes += [f"let q{index}_vgs = abs(v(s{index}))", f"echo q{index}_vgs = $&q{index}_vgs"]
     deck = "\n".join(lines) + "\n.control\nset num_threads=1\nop\n" + "\n".join(echoes) + "\n.endc\n.end\n"
-    path = folder / "direct.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    values = dict(re.findall(r"^q(\d+_\w+) = (\S+)", done.stdout, re.M))
+    values = simulate(deck, folder, "direct.sp")
     results = []
     for index, bias in enumerate(biases):
         try:
-            got = {quantity: float(values[f"{index}_{quantity}"]) for quantity in (*QUANTITIES, "vgs")}
+            got = {quantity: values[f"q{index}_{quantity}"] for quantity in (*QUANTITIES, "vgs")}
         except KeyError:
-            raise AssertionError(f"ngspice gave no operating point for device {index}:\n{done.stdout[-2000:]}") from None
+            raise AssertionError(f"ngspice gave no operating point for device {index}") from None
         current, width = got["id"], bias["width"]
         results.append(dict(id_w=current / width, gm_id=got["gm"] / current, gds_id=got["gds"] / current,
                             gmb_id=got["gmbs"] / current, cgg_w=got["cgg"] / width, cdd_w=got["cdd"] / width,

@@ -1,6 +1,4 @@
 import io
-import re
-import subprocess
 
 import numpy as np
 import pytest
@@ -9,7 +7,7 @@ from lervik_sizer.tables import runner
 from lervik_sizer.tables.lookup import RangeError, TableError, Tables, pick_worst
 from lervik_sizer.tables.sweep import KINDS, Sweep, SweepError, library, parse
 
-from conftest import ROOT
+from conftest import ROOT, simulate
 
 SLICE = ROOT / "tests" / "cases" / "tables"
 
@@ -24,19 +22,10 @@ def swept(tmp_path_factory):
     return folder
 
 
-def direct(deck, folder):
-    path = folder / "direct.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    values = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", done.stdout, re.M))
-    assert done.returncode == 0 and values, done.stdout[-2000:]
-    return {key: float(value) for key, value in values.items()}
-
-
 def test_lookup_agrees_with_a_direct_operating_point(swept, tmp_path):
     point = Tables(swept).lookup("pfet_01v8", "tt", 27, 0.5, 0.3, 0.0, gm_id=15, finger=7.05)
     device = "@m.x1.msky130_fd_pr__pfet_01v8"
-    values = direct(f"""direct operating point and gate noise of one pfet
+    values = simulate(f"""direct operating point and gate noise of one pfet
 .lib {library()} tt
 .temp 27
 X1 d g 0 0 sky130_fd_pr__pfet_01v8 w=7.05 l=0.5 nf=1
@@ -77,7 +66,7 @@ echo area = $&area
 
 def test_switch_table_agrees_with_a_finite_difference(tmp_path):
     table = Tables(SLICE).switch("tt", 27, 1.62, 0.9)
-    values = direct(f"""on-conductance of one nfet and one pfet at 0.9 V, by 1 mV across them
+    values = simulate(f"""on-conductance of one nfet and one pfet at 0.9 V, by 1 mV across them
 .lib {library()} tt
 .temp 27
 Xn dn g s 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1

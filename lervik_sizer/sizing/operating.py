@@ -32,7 +32,8 @@ class Condition:
 
 @dataclasses.dataclass(frozen=True)
 class Output:
-    """The output branch of one side with its output held at one voltage."""
+    """The output branch of one side with its output held at one voltage. Its output resistance, the two cascodes
+    in parallel, is set once the folding node below the NMOS cascode is known."""
 
     vout: float
     top_current: float
@@ -45,9 +46,10 @@ class Output:
     pmos_vdsat: float
     nmos_vds: float
     nmos_vdsat: float
-    resistance: float
+    pmos_resistance: float
     drain_capacitance: float
     cascode_conductance: float
+    resistance: float = math.nan
 
 
 @dataclasses.dataclass(frozen=True)
@@ -260,19 +262,19 @@ class Model:
         return Output(vout=vout, top_current=current, top_vsd=top_vsd, top_vdsat=top.vdsat, cascode_source=source,
                       fold=fold, chopper_resistance=resistance, pmos_vsd=vdd - top_vsd - vout, pmos_vdsat=pmos.vdsat,
                       nmos_vds=vout - source, nmos_vdsat=nmos.vdsat,
-                      resistance=pmos_resistance,  # the NMOS side is added in operate, once the folding node is known
+                      pmos_resistance=pmos_resistance,
                       drain_capacitance=pmos.cdd_w * pmos_width + nmos.cdd_w * nmos_width,
                       cascode_conductance=(nmos.gm_id + nmos.gmb_id + nmos.gds_id) * current), nmos
 
-    def operate(self, condition, vcmi=None):
+    def operate(self, condition):
         try:
-            return self._operate(condition, vcmi)
+            return self._operate(condition)
         except RangeError as error:
             raise OperatingError(f"no operating point at {condition}: {error}") from None
 
-    def _operate(self, condition, vcmi=None):
+    def _operate(self, condition):
         specification = self.specification
-        vcmi = specification.vcmi if vcmi is None else vcmi
+        vcmi = specification.vcmi
         vdd = condition.vdd
         vcm = specification.vcm_fraction * vdd
         swing = self.swing_peak
@@ -306,7 +308,7 @@ class Model:
             down = side.chopper_resistance + 1.0 / (sink_conductance + pair_side.gds_id * pair_current)
             nmos_gds = nmos.gds_id * side.top_current
             nmos_resistance = 1 / nmos_gds + down + (nmos.gm_id + nmos.gmb_id) * side.top_current / nmos_gds * down
-            resistance = 1.0 / (1.0 / nmos_resistance + 1.0 / side.resistance)
+            resistance = 1.0 / (1.0 / nmos_resistance + 1.0 / side.pmos_resistance)
             outputs[name] = dataclasses.replace(side, resistance=resistance)
             if name == "nominal":
                 nominal_fixed, nominal_offset, sink_vdsat = fixed_current, cmfb_offset, fixed.vdsat
@@ -334,4 +336,4 @@ class Model:
                 + (self.wiring if wiring else 0.0))
 
 
-__all__ = ["Condition", "Model", "Operating", "OperatingError", "Output", "RangeError"]
+__all__ = ["Condition", "Model", "Operating", "OperatingError", "Output"]

@@ -315,10 +315,9 @@ class Sizer:
         curve = self.tables.curve("pfet_01v8", "tt", self.design.temperature, pair.length, PAIR_VSD, 0.0, pair.finger_width)
         return curve.at_density(current / pair.width).gm_id
 
-    def model(self, sizes, wiring=None):
+    def model(self, sizes):
         cmfb_load = sum(one.units for one in sizes.capacitors) * self.cmfb_unit[1]
-        return Model(self.tables, self.specification, sizes, cmfb_load, self.swing,
-                     self.specification.wiring if wiring is None else wiring, self.memo)
+        return Model(self.tables, self.specification, sizes, cmfb_load, self.swing, self.specification.wiring, self.memo)
 
     def _settling(self, model, operating, transconductance=None):
         """The settling time of the plan's budget with Cx and the stray at the top of their ranges."""
