@@ -15,15 +15,13 @@ from .tables.lookup import TableError, Tables
 # cells whose netlist the sizer writes, and those of them that are drawn
 NETLISTS = ("input_pair", "sink_mirror", "source_mirror", "ota", "cmfb")
 DRAWN = ("input_pair", "sink_mirror")
-_SIZED = {}
 
 
 def _sizing(context):
     """The sized OTA, sized once for each run of the tool."""
-    if "sizing" not in _SIZED:
-        sizer = Sizer(context.specification, limits.load(context.limits), Tables(context.build / "tables"))
-        _SIZED["sizing"] = sizer.size()
-    return _SIZED["sizing"]
+    if context.sizing is None:
+        context.sizing = Sizer(context.specification, context.rows, Tables(context.build / "tables")).size()
+    return context.sizing
 
 
 def _size(context):
@@ -88,14 +86,13 @@ def main(argv=None):
     for name, (text, _) in STEPS.items():
         commands.add_parser(name, help=text, parents=[common])
     arguments = parser.parse_args(argv)
-    _SIZED.clear()
     try:
         specification = spec.load(arguments.spec)
         rows = limits.load(arguments.limits)
         if arguments.step == "spec":
             print(f"{arguments.spec}: {specification.block}; {arguments.limits}: {len(rows)} rows")
-        context = argparse.Namespace(specification=specification, limits=arguments.limits, build=arguments.build,
-                                     jobs=arguments.jobs)
+        context = argparse.Namespace(specification=specification, rows=rows, build=arguments.build, jobs=arguments.jobs,
+                                     sizing=None)
         for step in STEPS[arguments.step][1]:
             step(context)
     # a LimitsError is a SpecificationError, so it is caught first
