@@ -11,6 +11,7 @@ from lervik_sizer.sizing.first_cut import FIRST_CUT
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT_TABLES = ROOT / "build" / "tables"
+BUILT_NETLISTS = ROOT / "build" / "netlist"
 
 
 def built_tables():
@@ -18,11 +19,22 @@ def built_tables():
     missing = [name for name in ("nfet_01v8_tt_27.npz", "pfet_01v8_tt_27.npz") if not (BUILT_TABLES / name).exists()]
     assert not missing, f"{BUILT_TABLES} has no {', '.join(missing)}; run make first"
     return BUILT_TABLES
+
+
+def built_netlists(*names):
+    """The netlists that make builds from the sized OTA; a test that needs them fails when they are missing."""
+    paths = [BUILT_NETLISTS / f"{name}.spice" for name in names]
+    missing = [path.name for path in paths if not path.exists()]
+    assert not missing, f"{BUILT_NETLISTS} has no {', '.join(missing)}; run make first"
+    return paths
+
+
 TROUBLE = re.compile(r"\b(error|warning|singular|abort\w*|failed)\b|converge", re.I)
 
 
-def simulate(deck, folder, name="deck.sp"):
-    """Run one ngspice deck in batch and return the figures that it echoes as name = number.
+def simulate(deck, folder, name="deck.sp", text=False):
+    """Run one ngspice deck in batch and return the figures that it echoes as name = number, and with text=True its
+    standard output as well.
 
     ngspice returns 0 even when an operating point fails, and says so only in warnings, so any warning fails."""
     path = Path(folder) / name
@@ -31,7 +43,8 @@ def simulate(deck, folder, name="deck.sp"):
     output = done.stdout + done.stderr
     trouble = [line for line in output.splitlines() if TROUBLE.search(line)]
     assert done.returncode == 0 and not trouble, "\n".join(trouble) or output[-2000:]
-    return {key: float(value) for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)$", done.stdout, re.M)}
+    values = {key: float(value) for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)$", done.stdout, re.M)}
+    return (values, done.stdout) if text else values
 
 
 @pytest.fixture(scope="session")

@@ -1,0 +1,64 @@
+noise: input-referred noise of the ota with its cmfb at 100 kHz
+.param vcmi = 0.15
+.param ibias = 10u
+.param bench_shift = 0.05
+.csparam level_nominal = {vdd/2 - vcmi}
+.csparam level_step = {bench_shift}
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ibias vdd ibias {ibias}
+Vcm vcm 0 {vdd/2}
+Vchop chop 0 {vdd}
+Vchop_b chop_b 0 0
+Vphi1 phi1 0 0
+Vphi1_b phi1_b 0 {vdd}
+Vphi2 phi2 0 {vdd}
+Vphi2_b phi2_b 0 0
+Xota inp inn outp outn cmfb vbn ibias chop chop_b vdd vss ota
+Xcmfb outp outn cmfb vcm vbn phi1 phi1_b phi2 phi2_b vdd vss cmfb
+Cload_p outp 0 {cload}
+Cload_n outn 0 {cload}
+
+* level-shifted feedback, closed only at DC
+Vlevel_p outn level_p {vdd/2 - vcmi}
+Vlevel_n outp level_n {vdd/2 - vcmi}
+Lfeedback_p level_p inp 1G
+Lfeedback_n level_n inn 1G
+
+* one differential source, coupled only at AC
+Vdrive drive 0 dc 0 ac 1
+Edrive_p drive_p 0 drive 0 0.5
+Edrive_n drive_n 0 drive 0 -0.5
+Cdrive_p drive_p inp 1
+Cdrive_n drive_n inn 1
+
+* output common-mode servo on cmfb, closed only at DC
+Bservo servo 0 v = {vdd} / (1 + exp(-1e3 * (v(outp) + v(outn) - 2 * v(vcm))))
+Lservo servo cmfb 1G
+
+.control
+set num_threads=1
+set noise_worst = 0
+foreach delta 0 1 -1
+  let level = level_nominal - $delta * level_step
+  alter Vlevel_p dc = $&level
+  alter Vlevel_n dc = $&level
+  noise v(outp, outn) Vdrive lin 1 100k 100k 1
+  let density = inoise_spectrum * 1e9
+  set density_now = $&density
+  echo input common mode shifted by $delta steps: $density_now nV/rtHz
+  if $density_now > $noise_worst
+    set noise_worst = $density_now
+  end
+  if $delta = 0
+    print all > contributions.txt
+    * The sweep leaves its integrated noise as the current plot, and its spectrum as the one before.
+    noise v(outp, outn) Vdrive dec 10 100 100Meg
+    setplot previous
+    wrdata spectrum.txt inoise_spectrum
+  end
+end
+echo input_nv = $noise_worst
+.endc
+.end

@@ -1,0 +1,72 @@
+predict: short-circuit transconductance, gain-bandwidth product and supply current of the ota with its cmfb, for the predictions
+.param vcmi = 0.15
+.param ibias = 10u
+.param bench_shift = 0.05
+.csparam level_nominal = {vdd/2 - vcmi}
+.csparam level_step = {bench_shift}
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ibias vdd ibias {ibias}
+Vcm vcm 0 {vdd/2}
+Vchop chop 0 {vdd}
+Vchop_b chop_b 0 0
+Vphi1 phi1 0 0
+Vphi1_b phi1_b 0 {vdd}
+Vphi2 phi2 0 {vdd}
+Vphi2_b phi2_b 0 0
+Xota inp inn outp outn cmfb vbn ibias chop chop_b vdd vss ota
+Xcmfb outp outn cmfb vcm vbn phi1 phi1_b phi2 phi2_b vdd vss cmfb
+Cload_p outp 0 {cload}
+Cload_n outn 0 {cload}
+
+* level-shifted feedback, closed only at DC
+Vlevel_p outn level_p {vdd/2 - vcmi}
+Vlevel_n outp level_n {vdd/2 - vcmi}
+Lfeedback_p level_p inp 1G
+Lfeedback_n level_n inn 1G
+
+* one differential source, coupled only at AC
+Vdrive drive 0 dc 0 ac 1
+Edrive_p drive_p 0 drive 0 0.5
+Edrive_n drive_n 0 drive 0 -0.5
+Cdrive_p drive_p inp 1
+Cdrive_n drive_n inn 1
+
+* output common-mode servo on cmfb, closed only at DC
+Bservo servo 0 v = {vdd} / (1 + exp(-1e3 * (v(outp) + v(outn) - 2 * v(vcm))))
+Lservo servo cmfb 1G
+
+* outputs held at AC ground for the short-circuit transconductance
+Vshort_p outp shorted_p 0
+Vshort_n outn shorted_n 0
+Cshort_p shorted_p 0 1
+Cshort_n shorted_n 0 1
+
+.control
+set num_threads=1
+foreach delta 0 1 -1
+  let level = level_nominal - $delta * level_step
+  alter Vlevel_p dc = $&level
+  alter Vlevel_n dc = $&level
+  alter Cshort_p 1
+  alter Cshort_n 1
+  op
+  let supply = -i(Vdd) * 1e6
+  set supply_now = $&supply
+  * one output's current over half the differential input, as the sizer predicts it
+  ac lin 1 1k 1k
+  let transconductance = abs(i(Vshort_p)) / 0.5 * 1e6
+  set transconductance_now = $&transconductance
+  * the product of gain and frequency at 1 MHz, where the gain falls at 20 dB per decade
+  alter Cshort_p 1e-21
+  alter Cshort_n 1e-21
+  ac lin 1 1Meg 1Meg
+  let product = mag(v(outp, outn)) * frequency / 1e6
+  set product_now = $&product
+  echo measured $delta gm_us = $transconductance_now
+  echo measured $delta gbw_mhz = $product_now
+  echo measured $delta supply_ua = $supply_now
+end
+.endc
+.end

@@ -1,0 +1,75 @@
+psrr: rejection of the supply at 1 kHz in the differential output of the ota with its cmfb
+.param vcmi = 0.15
+.param ibias = 10u
+.param bench_shift = 0.05
+.csparam level_nominal = {vdd/2 - vcmi}
+.csparam level_step = {bench_shift}
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ibias vdd ibias {ibias}
+Vcm vcm 0 {vdd/2}
+* the high levels of the control lines follow vdd, as their drivers do
+Vchop chop vdd 0
+Vchop_b chop_b 0 0
+Vphi1 phi1 0 0
+Vphi1_b phi1_b vdd 0
+Vphi2 phi2 vdd 0
+Vphi2_b phi2_b 0 0
+Xota inp inn outp outn cmfb vbn ibias chop chop_b vdd vss ota
+Xcmfb outp outn cmfb vcm vbn phi1 phi1_b phi2 phi2_b vdd vss cmfb
+Cload_p outp 0 {cload}
+Cload_n outn 0 {cload}
+
+* level-shifted feedback, closed only at DC
+Vlevel_p outn level_p {vdd/2 - vcmi}
+Vlevel_n outp level_n {vdd/2 - vcmi}
+Lfeedback_p level_p inp 1G
+Lfeedback_n level_n inn 1G
+
+* one differential source, coupled only at AC
+Vdrive drive 0 dc 0 ac 1
+Edrive_p drive_p 0 drive 0 0.5
+Edrive_n drive_n 0 drive 0 -0.5
+Cdrive_p drive_p inp 1
+Cdrive_n drive_n inn 1
+
+* output common-mode servo on cmfb, closed only at DC
+Bservo servo 0 v = {vdd} / (1 + exp(-1e3 * (v(outp) + v(outn) - 2 * v(vcm))))
+Lservo servo cmfb 1G
+
+.control
+set num_threads=1
+set rejection_worst = 1e3
+foreach delta 0 1 -1
+  let level = level_nominal - $delta * level_step
+  alter Vlevel_p dc = $&level
+  alter Vlevel_n dc = $&level
+  op
+  if $delta = 0
+    let input = (v(inp) + v(inn)) / 2
+    let tail = @m.xota.xsources.xtail0.msky130_fd_pr__pfet_01v8[id] * 1e6
+    let output = v(outp, outn) * 1e3
+    echo input_cm_v = $&input
+    echo tail_ua = $&tail
+    echo output_diff_mv = $&output
+  end
+  alter Vdrive ac = 1
+  alter Vdd ac = 0
+  ac lin 1 1k 1k
+  let gain = mag(v(outp, outn))
+  set gain_now = $&gain
+  alter Vdrive ac = 0
+  alter Vdd ac = 1
+  ac lin 1 1k 1k
+  let supply_gain = mag(v(outp, outn))
+  let rejection = 20 * log10($gain_now / supply_gain)
+  set rejection_now = $&rejection
+  echo input common mode shifted by $delta steps: $rejection_now dB
+  if $rejection_now < $rejection_worst
+    set rejection_worst = $rejection_now
+  end
+end
+echo psrr_db = $rejection_worst
+.endc
+.end

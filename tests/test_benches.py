@@ -1,0 +1,242 @@
+import cmath
+import importlib.util
+import math
+import re
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from lervik_sizer import limits, spec
+
+from bench_runs import BEHAVIOURAL, BENCHES, run
+from conftest import BUILT_NETLISTS, ROOT
+
+SPECIFICATION = ROOT / "specs" / "first_integrator.toml"
+LIMITS = ROOT / "signoff" / "first_integrator.limits.toml"
+DECKS = ("ac", "loop", "swing", "predict", "noise", "offset", "psrr")
+HEADER = "process,vdd,temp,gm_us,gbw_mhz,supply_ua,quartered_gbw_mhz"
+
+
+def script(name):
+    found = importlib.util.spec_from_file_location(f"{name}_post", BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(found)
+    found.loader.exec_module(module)
+    return module
+
+
+predict = script("predict")
+contributors = script("noise_contributors")
+
+
+def parameter(text, name):
+    found = re.findall(rf"^\.(?:cs)?param\s+{name}\s*=\s*(\S+)\s*$", text, re.M)
+    assert len(found) == 1, f"{name} is set {len(found)} times"
+    return float(found[0].replace("u", "e-6"))
+
+
+@pytest.mark.parametrize("name", DECKS)
+def test_each_bench_takes_its_levels_from_the_specification(name):
+    specification = spec.load(SPECIFICATION)
+    text = (BENCHES / f"{name}.sp").read_text()
+    assert parameter(text, "vcmi") == pytest.approx(specification.vcmi)
+    assert parameter(text, "ibias") == pytest.approx(specification.ibias)
+    assert parameter(text, "bench_shift") == pytest.approx(specification.bench_shift)
+
+
+def test_swing_bench_holds_the_rows_of_the_limits():
+    rows = limits.load(LIMITS)
+    text = (BENCHES / "swing.sp").read_text()
+    assert parameter(text, "gain_floor") == rows["swing_gain"].minimum
+    assert parameter(text, "swing_target") == rows["swing"].minimum
+
+
+def predictions(folder, rows):
+    path = folder / "predictions.csv"
+    path.write_text("\n".join([HEADER, *rows, ""]))
+    return path
+
+
+def measured_log(folder, gm=(344.0, 343.5, 344.5), gbw=(23.5, 23.4, 23.6), supply=(151.2, 151.1, 151.3)):
+    lines = [f"measured {shift} {name} = {value}" for name, values in (("gm_us", gm), ("gbw_mhz", gbw),
+                                                                          ("supply_ua", supply))
+             for shift, value in zip(predict.SHIFTS, values)]
+    (folder / "run.log").write_text("\n".join(["Circuit: predict", *lines, ""]))
+    return {"SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.62", "SIGNOFF_TEMP": "125", "SIGNOFF_DIR": str(folder)}
+
+
+def test_predict_prints_the_worst_error_of_each_figure(tmp_path, capsys):
+    path = predictions(tmp_path, ["tt,1.62,-40,490,34,147,", "tt,1.62,125,344.0,23.86,151.2,16.9"])
+    assert predict.main(measured_log(tmp_path), path) == 0
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
+    assert float(printed["gm_error_pct"]) == pytest.approx(0.5 / 343.5 * 100, rel=1e-3)
+    assert float(printed["gbw_error_pct"]) == pytest.approx(0.46 / 23.4 * 100, rel=1e-3)
+    assert float(printed["current_error_pct"]) == pytest.approx(0.1 / 151.1 * 100, rel=1e-3)
+
+
+def test_a_prediction_above_and_one_below_give_the_same_positive_error():
+    assert predict.error_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert predict.error_pct(90.0, 100.0) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_error_of_an_unequal_pair_in_both_orders(order):
+    runs = [{"gm_us": 100.0, "gbw_mhz": 20.0, "supply_ua": 150.0},
+            {"gm_us": 104.0, "gbw_mhz": 21.0, "supply_ua": 153.0}][::order]
+    worst = predict.worst_errors({"gm_us": 102.0, "gbw_mhz": 20.5, "supply_ua": 151.0}, runs)
+    assert worst == pytest.approx({"gm_error_pct": 2.0, "gbw_error_pct": 2.5, "current_error_pct": 2 / 1.53})
+
+
+def test_a_missing_corner_row_fails(tmp_path, capsys):
+    path = predictions(tmp_path, ["tt,1.62,-40,490,34,147,", "ss,1.62,125,343,23.7,151,16.8"])
+    assert predict.main(measured_log(tmp_path), path) == 1
+    assert "no prediction for tt, 1.62 V, 125.0 C" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("rows", [
+    pytest.param([], id="empty"),
+    pytest.param(["tt,1.62,125,344.0,twenty,151.2,16.9"], id="word"),
+    pytest.param(["tt,1.62,125,344.0,23.86"], id="short row"),
+    pytest.param(["tt,1.62,125,344.0,23.86,151.2,16.9,7"], id="long row"),
+    pytest.param(["tt,1.62,125,344.0,nan,151.2,16.9"], id="not finite"),
+    pytest.param(["tt,1.62,125,344.0,23.86,151.2,16.9", "tt,1.62,125,344.0,23.86,151.2,16.9"], id="twice"),
+])
+def test_a_garbled_or_empty_predictions_file_fails(tmp_path, capsys, rows):
+    path = predictions(tmp_path, rows)
+    assert predict.main(measured_log(tmp_path), path) == 1
+    assert capsys.readouterr().err.startswith("predict: ")
+
+
+def test_an_empty_file_without_header_fails(tmp_path):
+    path = tmp_path / "predictions.csv"
+    path.write_text("")
+    assert predict.main(measured_log(tmp_path), path) == 1
+
+
+def test_missing_predictions_file_fails(tmp_path):
+    assert predict.main(measured_log(tmp_path), tmp_path / "absent.csv") == 1
+
+
+def test_a_figure_missing_from_the_run_fails(tmp_path, capsys):
+    path = predictions(tmp_path, ["tt,1.62,125,344.0,23.86,151.2,16.9"])
+    environment = measured_log(tmp_path)
+    log = tmp_path / "run.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(True) if "-1 gbw_mhz" not in line))
+    assert predict.main(environment, path) == 1
+    assert "gbw_mhz at shift -1" in capsys.readouterr().err
+
+
+def test_a_missing_condition_fails(tmp_path):
+    path = predictions(tmp_path, ["tt,1.62,125,344.0,23.86,151.2,16.9"])
+    environment = measured_log(tmp_path)
+    del environment["SIGNOFF_TEMP"]
+    assert predict.main(environment, path) == 1
+
+
+@pytest.mark.parametrize("instance, group", [
+    ("xota.xsinks.xfixed_p0", "xota.xsinks.xfixed"),
+    ("xota.xsinks.xcmfb_n3", "xota.xsinks.xcmfb"),
+    ("xota.xchop_in_pn0", "xota.xchop_in"),
+    ("xota.xpair.xa2", "xota.xpair.xa"),
+    ("xcmfb.xtop_p_vcm_n0", "xcmfb.xtop_p_vcm"),
+])
+def test_noise_groups(instance, group):
+    assert contributors.group(instance) == group
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_noise_shares_of_unequal_groups_in_both_orders(order):
+    devices = dict([("xota.xsinks.xfixed_p0", 2.0), ("xota.xsinks.xfixed_n0", 2.0), ("xota.xpair.xa0", 1.0)][::order])
+    ranked = contributors.shares(devices, 3.0)
+    assert [name for name, _ in ranked] == ["xota.xsinks.xfixed", "xota.xpair.xa"]
+    assert [share for _, share in ranked] == pytest.approx([8 / 9, 1 / 9])
+
+
+CONTRIBUTIONS = """frequency = 1.0000000000e+05
+inoise_spectrum = 2.5e-08
+onoise_spectrum = 3.0e-06
+onoise.m.xota.xsinks.xfixed_p0.msky130_fd_pr__nfet_01v8 = 2.0e-06
+onoise.m.xota.xsinks.xfixed_p0.msky130_fd_pr__nfet_01v8.id = 1.9e-06
+onoise.m.xota.xpair.xa0.msky130_fd_pr__pfet_01v8 = 1.0e-06
+"""
+
+
+def test_noise_contributors_are_read_per_device(tmp_path, capsys):
+    (tmp_path / "contributions.txt").write_text(CONTRIBUTIONS)
+    assert contributors.main({"SIGNOFF_DIR": str(tmp_path)}) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "noise contributor xota.xsinks.xfixed: 44.4 % of the output noise power at 100 kHz"
+    assert lines[1].startswith("noise contributor xota.xpair.xa: 11.1 %")
+
+
+@pytest.mark.parametrize("text", [
+    pytest.param(None, id="missing"),
+    pytest.param(CONTRIBUTIONS.replace("= 1.0e-06", "= one"), id="word"),
+    pytest.param(CONTRIBUTIONS.replace("onoise_spectrum = 3.0e-06\n", ""), id="no total"),
+    pytest.param("\n".join(CONTRIBUTIONS.splitlines()[:3]), id="no device"),
+])
+def test_garbled_or_missing_noise_contributions_fail(tmp_path, text):
+    if text is not None:
+        (tmp_path / "contributions.txt").write_text(text)
+    assert contributors.main({"SIGNOFF_DIR": str(tmp_path)}) == 1
+
+
+def measured(output, name):
+    return float(re.search(rf"^measured 0 {name} = (\S+)$", output, re.M)[1])
+
+
+HOT = dict(corner="tt", temp=125.0, vdd=1.62)
+
+
+def test_short_circuit_gm_against_the_pair_devices_gm(tmp_path):
+    """A second simulation of predict's Gm: the gm that ngspice gives each device of one side of the pair, summed."""
+    units = re.findall(r"^(Xa\d+) ", (BUILT_NETLISTS / "input_pair.spice").read_text(), re.M)
+    assert len(units) >= 2
+    total = " + ".join(f"@m.xota.xpair.{unit.lower()}.msky130_fd_pr__pfet_01v8[gm]" for unit in units)
+    body = (BENCHES / "predict.sp").read_text().replace(
+        "  set supply_now = $&supply\n",
+        f"  set supply_now = $&supply\n  let pair = ({total}) * 1e6\n  echo pair_gm_us_$delta = $&pair\n")
+    values, output = run("predict", tmp_path, text=True, body=body, **HOT)
+    assert measured(output, "gm_us") == pytest.approx(values["pair_gm_us_0"], rel=0.05)
+
+
+def test_ugf_against_the_bench_gm_over_the_load_worked_by_hand(tmp_path):
+    """ugf of ac against Gm / (2 pi C), with C the bench load and the CMFB capacitors that the netlist holds."""
+    cmfb = (BUILT_NETLISTS / "cmfb.spice").read_text()
+    units = len(re.findall(r"^Xc[cr]_p\d+ ", cmfb, re.M))
+    side = float(re.search(r"^Xcc_p0 .* w=(\S+) l=(\S+)$", cmfb, re.M)[1]) ** 2 * 2e-15 * units
+    ugf = run("ac", tmp_path, **HOT)["ugf_mhz"] * 1e6
+    _, output = run("predict", tmp_path, text=True, **HOT)
+    assert ugf == pytest.approx(measured(output, "gm_us") * 1e-6 / (2 * math.pi * (2e-12 + side)), rel=0.10)
+
+
+G, RO, CL, CC, CG, GCM, POLE = 400e-6, 10e6, 2e-12, 0.3e-12, 3e-12, 300e-6, 60e6
+
+
+def differential_loop(frequency):
+    s = 2j * math.pi * frequency
+    return G / (1 + s / (2 * math.pi * POLE)) / (1 / RO + s * (CL + CC))
+
+
+def common_mode_loop(frequency):
+    s = 2j * math.pi * frequency
+    matrix = np.array([[1 / RO + s * CL + s * CC, -s * CC], [-2 * s * CC, 2 * s * CC + s * CG]])
+    output, sense = np.linalg.solve(matrix, np.array([-GCM, 0.0]))
+    return -sense
+
+
+def crossing(loop):
+    frequency = brentq(lambda f: abs(loop(f)) - 1, 1e4, 1e9)
+    return frequency, 180 + math.degrees(cmath.phase(loop(frequency)))
+
+
+def test_loop_bench_on_a_behavioural_ota_against_the_loops_in_closed_form(tmp_path):
+    values = run("loop", tmp_path, cells=[BEHAVIOURAL])
+    assert values["pm_deg"] == pytest.approx(crossing(differential_loop)[1], abs=0.5)
+    assert values["cm_pm_deg"] == pytest.approx(crossing(common_mode_loop)[1], abs=0.5)
+
+
+def test_ac_bench_on_a_behavioural_ota_against_the_gain_in_closed_form(tmp_path):
+    values = run("ac", tmp_path, cells=[BEHAVIOURAL])
+    assert values["dc_gain_db"] == pytest.approx(20 * math.log10(abs(differential_loop(1.0))), abs=0.05)
+    assert values["ugf_mhz"] * 1e6 == pytest.approx(crossing(differential_loop)[0], rel=0.01)
