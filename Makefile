@@ -29,10 +29,17 @@ first-cut:
 	cd $(BUILD)/first_cut && ngspice -b $(CURDIR)/benches/first_cut.sp > first_cut.out 2>&1
 	grep -E '^(pair|sink|plan)_' $(BUILD)/first_cut/first_cut.out
 
+# Bode plot and noise spectrum of the OTA on the schematic at the worst point of the ugf and input_noise rows
+WORST_POINT = --corner ss --schematic --at temp=125 --at vdd=1.62
+datasheet-plots: build
+	signoff sim signoff/first_integrator.toml ac $(WORST_POINT)
+	signoff sim signoff/first_integrator.toml noise $(WORST_POINT)
+	$(PYTHON) -m lervik_sizer.datasheet build/signoff/first_integrator.sim.ac build/signoff/first_integrator.sim.noise doc
+
 signoff: build
 	signoff run signoff/first_integrator.toml
 
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all build tables size netlist layout lef spec test views bench-size first-cut signoff clean
+.PHONY: all build tables size netlist layout lef spec test views bench-size first-cut datasheet-plots signoff clean

@@ -318,6 +318,165 @@ A refused sizing prints every missed constraint with its figure, limit, worst po
 report and predictions, writes nothing and exits with status 1. ``make bench-size`` runs the sizing step five times
 on one core from built tables and prints the median, 3.74 s in its last run, with single runs of 3.67 to 3.91 s.
 
+OTA benches
+-----------
+
+The benches in ``benches/`` hold the sized ``ota`` with its ``cmfb`` cell to the rows of the specification. Each is a
+plain ngspice deck with one thread, which ``signoff run`` simulates at the 20 points of each row (five corners, 1.62
+and 1.98 V, -40 and 125 C) or, for offset and psrr, in 30 mismatch samples at tt. Until the OTA and its CMFB are
+drawn, the configuration names no layout for them, so that signoff runs each row on the schematic as the item
+``ROW/schematic`` and keeps the row itself open in ``signoff/pending``.
+
+Operating point
+~~~~~~~~~~~~~~~
+
+Every bench biases the OTA inputs at ``vcmi`` through a level shift of vcm - vcmi in each feedback path, from outn to
+inp and from outp to inn, which closes the differential DC loop.
+
+* The open-loop benches ac, swing, predict, noise and psrr close that loop through 1 GH, so that it acts only at DC,
+  and drive the inputs from one differential source through 1 F.
+* loop and offset close it directly, so that the OTA works in unity-gain feedback.
+* ``cmfb`` is held at DC by a servo of bench elements, vdd / (1 + exp(-1000 (outp + outn - 2 vcm))), fed through 1 GH.
+  The bounded form lets the operating point converge at -40 C, where a linear servo of gain 1000 or more did not.
+  It holds the output common mode within 0.2 mV of vcm.
+* The CMFB cell stays in as load, with phase 2 held, so that Cr lies in parallel with Cc as in the integrating phase.
+  The choppers are held in one state, with chop at vdd.
+* ``ibias`` is a 10 uA source from vdd, so that the supply current includes it. Each output carries ``cload`` to ground.
+
+Each bench runs three times, with the input common mode at vcmi and 50 mV above and below it (case B5), and prints
+the worst figure of the three. loop, offset and psrr also print the operating point at vcmi, as input_cm_v, tail_ua
+and output_diff_mv. The tail current is read from the schematic's device, so these lines need the schematic.
+
+Benches
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Method
+     - Figures
+   * - ac
+     - open-loop AC from 1 Hz to 1 GHz. The gain is read at 1 Hz and the ugf where the differential gain falls
+       through 0 dB. The supply is the operating point's current from vdd.
+     - dc_gain_db, ugf_mhz, supply_ua
+   * - loop
+     - a Tian probe in each feedback path, injected in antiphase for the differential loop gain, and a Tian probe
+       between the CMFB capacitors and the sinks' cmfb port for the common-mode loop. The phase margin is read where
+       each loop gain falls through 0 dB.
+     - pm_deg, cm_pm_deg
+   * - swing
+     - the outputs moved apart by a differential step in the level shift, which the DC loop follows, in steps of
+       50 mV from 0.4 V of offset and 0.1 V above 1 V, up to 1.4 V on each side. The gain at 1 Hz is read at each
+       step. The swing is the sum of both sides' offsets where the gain falls through 54 dB, interpolated between
+       steps, and 2.8 Vpp where it stays above 54 dB to the end of the sweep.
+     - swing_vpp, gain_at_swing_db at 0.6 V on each side
+   * - predict
+     - the short-circuit transconductance with both outputs at AC ground through 1 F, as one output's current at
+       1 kHz over half the differential input, the gain-bandwidth product as the gain at 1 MHz times 1 MHz at the
+       bench load, and the supply current. ``benches/predict.py`` reads ``build/predictions.csv`` at
+       SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP and prints the largest absolute error of each figure over the
+       three runs, in percent of the simulation. A missing row, file or figure, or a garbled file, stops it with
+       status 1.
+     - gm_error_pct, gbw_error_pct, current_error_pct
+   * - noise
+     - .noise of the differential output against the differential source, read at 100 kHz. At vcmi the bench also
+       writes each device's contribution and the spectrum from 100 Hz to 100 MHz, and
+       ``benches/noise_contributors.py`` prints the six largest groups by their share of the output noise power.
+     - input_nv
+   * - offset
+     - the differential output in unity-gain feedback, with chop at vdd and then at vss, in 30 mismatch samples. The
+       figure is the largest of the six values in magnitude, with its sign.
+     - offset_mv
+   * - psrr
+     - the differential gain and the gain from vdd to the differential output at 1 kHz, in 30 mismatch samples. The
+       high levels of chop and the phases follow vdd.
+     - psrr_db
+
+Results on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives the worst figure of each row over its points and its margin, from ``spec/table.md`` of the
+``signoff run signoff/first_integrator.toml`` that preceded this document's last change, on the netlists of the sized
+OTA. The ``spec`` step took 54 s of wall time in that run on eight cores.
+
+===================  =================  ===============  ===================  ===========
+Row                  Worst              Limit            Point                Margin
+===================  =================  ===============  ===================  ===========
+dc_gain              69.99 dB           at least 60      ff, 125 C, 1.62 V    9.99 dB
+ugf                  23.09 MHz          at least 20      ss, 125 C, 1.62 V    3.09 MHz
+phase_margin         70.8 deg           at least 55      ss, -40 C, 1.62 V    15.8 deg
+cm_phase_margin      82.4 deg           at least 45      fs, -40 C, 1.62 V    37.4 deg
+swing                1.528 Vpp          at least 1.2     ss, 125 C, 1.62 V    0.328 Vpp
+swing_gain           64.42 dB           at least 54      fs, 125 C, 1.62 V    10.42 dB
+ota_current          153.8 uA           at most 200      sf, 125 C, 1.98 V    46.2 uA
+gm_prediction        1.40 %             at most 25       fs, -40 C, 1.62 V    23.6 %
+gbw_prediction       2.40 %             at most 25       fs, -40 C, 1.62 V    22.6 %
+current_prediction   0.53 %             at most 25       sf, -40 C, 1.62 V    24.5 %
+input_noise          32.07 nV/rtHz      at most 25       ss, 125 C, 1.62 V    -7.07 (stretch)
+offset               -5.83 mV           -6 to 6          3 sigma at tt        0.17 mV (stretch)
+psrr                 88.2 dB            at least 60      tt, sample 23        28.2 dB (stretch)
+===================  =================  ===============  ===================  ===========
+
+Every binding row of these benches holds on the schematic. The common-mode loop crosses 0 dB near 3 MHz, because the
+gates of the sinks' CMFB part put about 5 pF on the cmfb node against 0.6 pF of Cc and Cr, and keeps more than 80
+degrees of margin (case S6). The stretch row of input noise misses at each of the ten 125 C points, with 30.0 to 32.1
+nV/rtHz, and holds at each -40 C point, with 19.9 to 21.2 nV/rtHz. The noise floor above 100 kHz is thermal, and at tt the run ``signoff sim signoff/first_integrator.toml noise
+--corner tt --schematic --at temp=27,125 --at vdd=1.8`` gives 24.8 nV/rtHz at 27 C and 30.7 nV/rtHz at 125 C.
+
+===========================  ======  =======
+Group, share of output noise  27 C    125 C
+===========================  ======  =======
+folding sinks, fixed part     28.4 %  28.6 %
+folding sinks, CMFB part      28.1 %  28.6 %
+input pair, each side         12.0 %  11.1 %
+input chopper                 11.9 %  13.1 %
+top sources                   7.0 %   7.2 %
+===========================  ======  =======
+
+The sinks' share is their channel noise, which grows with their gm against the pair's. The input chopper's is the
+channel noise of its 0.42 um switches in series with the pair's gates.
+
+.. figure:: ota_bode.png
+
+   Open-loop differential gain and phase at ss, 125 C and 1.62 V, the worst point of the ugf row.
+
+.. figure:: ota_noise.png
+
+   Input-referred noise at ss, 125 C and 1.62 V, the worst point of the input noise row.
+
+``make datasheet-plots`` made both figures. It runs ``signoff sim`` of ac and noise on the schematic at that point and
+plots ``bode.txt`` and ``spectrum.txt`` from the run folders with ``python3 -m lervik_sizer.datasheet``.
+
+Checks of the benches
+~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_benches.py`` runs the decks in ngspice with the same models and conditions that signoff gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Compares
+     - Last run
+   * - test_loop_bench_on_a_behavioural_ota_against_the_loops_in_closed_form
+     - loop on a behavioural OTA and CMFB (``tests/cases/behavioural_ota.spice``) against both loop gains worked in
+       closed form, within 0.5 degree
+     - 67.00 against 67.01 deg, 90.11 against 90.11 deg
+   * - test_ac_bench_on_a_behavioural_ota_against_the_gain_in_closed_form
+     - ac on the same OTA, within 0.05 dB and 1 %
+     - 72.04 against 72.04 dB, 25.49 against 25.48 MHz
+   * - test_short_circuit_gm_against_the_pair_devices_gm
+     - predict's Gm at tt, 125 C, 1.62 V against the sum of @m gm of one side's pair devices, within 5 %
+     - 343.6 against 355.7 uS
+   * - test_ugf_against_the_bench_gm_over_the_load_worked_by_hand
+     - ac's ugf at the same point against predict's Gm over 2 pi times 2 pF and the CMFB capacitors of the netlist,
+       within 10 %
+     - 23.22 against 23.77 MHz
+
+The Gm that reaches an output is 3.4 % below the pair's gm, the share that the sinks and the output chopper take at
+the folding node, which the sizer predicts as 0.966 to 0.970.
+
 Matched cells
 -------------
 

@@ -33,8 +33,9 @@ plan's order of work.
      - serious
      - Every OTA bench biases the inputs at vcmi and closes the differential DC loop through a level shift of
        vcm - vcmi. The open-loop benches close it through 1 GH, so that it acts only at DC.
-     - Not built yet. The loop, offset and psrr benches print the input common mode, tail current and differential
-       output at tt and at ss, -40 C, 1.62 V. They come with the OTA benches in step 4.
+     - The benches in benches/ (design document, OTA benches). In the last signoff run, loop at ss, -40 C and
+       1.62 V prints an input common mode of 0.1499 V, a tail current of 54.6 uA and a phase margin of 70.8 degrees, with the loop crossing near
+       32 MHz. offset and psrr in the 30 samples at tt print 0.1497 V and tail currents of 53.3 to 59.1 uA.
    * - 3
      - The plan's charge-balance formula treats both inputs as equally loaded. They are equal only at Cx = Cref, so
        the common-mode step of the sense plates turns partly into differential charge, about 4 % at the ends of the
@@ -60,9 +61,10 @@ plan's order of work.
      - serious
      - Sinks and top sources are sized for their saturation voltage at 125 C, near gm/ID 13 at 27 C with L of 4 um or
        more, and the cascodes near gm/ID 16. The sized sinks have L = 5.6 um and the top sources L = 4 um.
-     - The sizer's DC gain and gain at the swing ends at their worst points, with 2 dB of margin over the rows. The ac
-       and swing benches on the schematic at ss, 125 C and 1.62 V, within the 20 points of each row, come with the
-       OTA benches in step 4.
+     - The sizer's DC gain and gain at the swing ends at their worst points, with 2 dB of margin over the rows. On the
+       schematic, in the last signoff run, ac gives 70.76 dB and 23.09 MHz at ss, 125 C and 1.62 V, and swing gives
+       1.528 Vpp and 64.54 dB there. The hot points sf and fs at 125 C and 1.62 V give 70.43 and 70.31 dB, 23.25 and
+       23.16 MHz, 1.547 and 1.536 Vpp, and 64.67 and 64.42 dB.
    * - 6
      - Raising Cref towards the voltage-domain kT/C bound adds sampled noise charge and no signal, because the sensor
        fixes the signal charge, and it breaks the match of Cdac to the sensor range.
@@ -87,16 +89,19 @@ plan's order of work.
      - major
      - The predict bench measures the OTA's short-circuit transconductance in AC, which the sizer predicts. A post
        script reads the predictions at the run's corner, fails when the row is missing, and prints absolute errors.
-     - Not built yet. The predict bench on the extracted netlist, a schematic run that compares the short-circuit Gm
-       with the device gm within 5 %, and post-script cases for a missing corner row and a negative error come with
-       the OTA benches in step 4.
+     - The predict bench and benches/predict.py, with post-script cases in tests/test_benches.py for a missing row, a
+       garbled file and errors of both signs. test_short_circuit_gm_against_the_pair_devices_gm compares the Gm with
+       the pair's @m gm on the schematic within 5 %. The run on the extracted netlist comes with the OTA layout in
+       step 5.
    * - 9
      - With short sinks and top sources their flicker noise sets the input noise at 100 kHz near 66 to 70 nV/rtHz,
        far above the 25 nV/rtHz stretch row.
      - major (stretch row)
      - Sinks and top sources get L of 4 um or more, and 8 um is in the tables. If the row stays out of reach at 125 C it
        is printed unmet with its best figure.
-     - Not built yet. The noise bench on the schematic at tt and 125 C comes with the OTA benches in step 4.
+     - The noise bench. At tt and 1.8 V it gives 24.8 nV/rtHz at 27 C and 30.7 nV/rtHz at 125 C, where the channel
+       noise of the sinks is 57 % of the output noise power and the input chopper 13 %. The row misses at every
+       125 C point and stays printed as unmet.
    * - 10
      - A failing crossing case could go neither into the locked limits nor onto the pending list.
      - major
@@ -152,8 +157,8 @@ plan's order of work.
        figure. Settling and balance run from steady state at Cx of 0.8 and 1.2 pF. The sizer's window of vcmi covers
        vcmi plus 50 mV, 0.200 V against the window's high end of 0.222 V, a margin of 0.022 V in its bench common
        mode row, which refuses nothing (python3 -m lervik_sizer size).
-     - Open. The shifted OTA benches come with step 4, and the steady-state step and balance cases with steps 7 and
-       10.
+     - Open. Every OTA bench runs at vcmi and 50 mV above and below it and prints the worst figure. The steady-state
+       step and balance cases come with steps 7 and 10.
    * - T1
      - The plan takes ss as the worst process corner of the tail headroom and of the hot output stage. In the kit's
        tables the pfet is slowest at sf and the nfet at fs: at gm/ID 15, L = 0.5 um and -40 C the pair's VSG is
@@ -280,5 +285,8 @@ plan's order of work.
        the gain of the common-mode loop. An estimate from W L and Cox, not a simulation, gives 2 x 56.4 um x 5.6 um at
        about 8.5 fF/um2, about 5.4 pF, so that an output common-mode change reaches the gate divided by about 14.
      - serious
-     - Open risk for step 4. The CMFB's settling and the common-mode phase margin must be shown with this load.
-     - Not built yet. The loop bench in step 4 shows cm_pm_deg and the CMFB's settling with it.
+     - None needed for stability. With phase 2 held, the common-mode loop crosses 0 dB near 3 MHz and keeps 82.4
+       degrees of margin at its worst point, fs, -40 C and 1.62 V. The CMFB's settling in the switched loop is shown
+       by the step bench.
+     - The loop bench's cm_pm_deg at 20 points. The settling of the output common mode comes with the step bench in
+       step 7.

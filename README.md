@@ -13,6 +13,7 @@ The specification in `specs/first_integrator.toml` holds the design inputs and i
 | `make size` | sizes the OTA from the built tables, writes `build/sizing/report.md` and `build/predictions.csv`, and prints the report |
 | `make bench-size` | runs the sizing step five times on one core from the built tables and prints each time and the median |
 | `make test` | runs the tests (pytest) |
+| `make datasheet-plots` | runs the ac and noise benches with `signoff sim` at their worst point and plots the Bode plot and the noise spectrum into `doc/` |
 | `make views` | copies the built LEF and netlists into `views/`, which sign-off compares with each new build |
 | `make signoff` | builds, then runs the sign-off |
 | `bash .ci/run` | the CI: installs, builds, tests, signs off and prints `signoff/pending` |
@@ -35,7 +36,7 @@ The command line behind `make` is `python3 -m lervik_sizer STEP [--spec FILE] [-
 
 The project needs Python 3.11 with numpy, scipy, sympy, pandas, jinja2, klayout, matplotlib and pytest, all installed from PyPI by `.ci/run`. It also needs ngspice, KLayout, Magic and netgen with the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`.
 
-`signoff run signoff/first_integrator.toml` is the project's sign-off. It runs the kit's DRC decks, LVS, extraction and the LEF checks on every cell, compares the committed views and holds the benches against the locked specification in `signoff/first_integrator.limits.toml`. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and that list is printed by the CI.
+`signoff run signoff/first_integrator.toml` is the project's sign-off. It runs the kit's DRC decks, LVS, extraction and the LEF checks on every cell, compares the committed views and holds the benches in `benches/` against the locked specification in `signoff/first_integrator.limits.toml`. The OTA benches are ac, loop, swing, predict, noise, offset and psrr, each a plain ngspice deck, with the post scripts `benches/predict.py` and `benches/noise_contributors.py`. Until the OTA is drawn they run on its schematic. `signoff sim signoff/first_integrator.toml BENCH --schematic` runs one bench while designing. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and that list is printed by the CI.
 
 ## Cells
 
@@ -57,4 +58,4 @@ After `make`, open a cell with the kit's layer colours:
 
 ## Documents
 
-The design document in `doc/` describes the OTA as sized, the drawn cells, the tables and their accuracy, and the rules that bind the parts not built yet. The design review beside it holds the project's table of the findings against the plan, with the test or run that covers each one. `python3 -m lervik_sizer.tables.report` prints the headroom, worst-corner and switch figures of the built tables.
+The design document in `doc/` describes the OTA as sized, its benches and their results, the tables and their accuracy, and the rules that bind the parts not built yet. The design review beside it holds the project's table of the findings against the plan, with the test or run that covers each one. `python3 -m lervik_sizer.tables.report` prints the headroom, worst-corner and switch figures of the built tables.
