@@ -340,7 +340,8 @@ inp and from outp to inn, which closes the differential DC loop.
   The bounded form lets the operating point converge at -40 C, where a linear servo of gain 1000 or more did not.
   It holds the output common mode within 0.2 mV of vcm.
 * The CMFB cell stays in as load, with phase 2 held, so that Cr lies in parallel with Cc as in the integrating phase.
-  The choppers are held in one state, with chop at vdd.
+  loop runs phase 1 as well, where Cr leaves the outputs, and prints the worst of both. The choppers are held in one
+  state, with chop at vdd.
 * ``ibias`` is a 10 uA source from vdd, so that the supply current includes it. Each output carries ``cload`` to ground.
 
 Each bench runs three times, with the input common mode at vcmi and 50 mV above and below it (case B5), and prints
@@ -362,8 +363,8 @@ Benches
      - dc_gain_db, ugf_mhz, supply_ua
    * - loop
      - a Tian probe in each feedback path, injected in antiphase for the differential loop gain, and a Tian probe
-       between the CMFB capacitors and the sinks' cmfb port for the common-mode loop. The phase margin is read where
-       each loop gain falls through 0 dB.
+       between the CMFB capacitors and the sinks' cmfb port for the common-mode loop, in each clock phase. The phase
+       margin is read where each loop gain falls through 0 dB.
      - pm_deg, cm_pm_deg
    * - swing
      - the outputs moved apart by a differential step in the level shift, which the DC loop follows, in steps of
@@ -405,7 +406,7 @@ Row                  Worst              Limit            Point                Ma
 ===================  =================  ===============  ===================  ===========
 dc_gain              69.99 dB           at least 60      ff, 125 C, 1.62 V    9.99 dB
 ugf                  23.09 MHz          at least 20      ss, 125 C, 1.62 V    3.09 MHz
-phase_margin         70.8 deg           at least 55      ss, -40 C, 1.62 V    15.8 deg
+phase_margin         70.2 deg           at least 55      ss, -40 C, 1.62 V    15.2 deg
 cm_phase_margin      82.4 deg           at least 45      fs, -40 C, 1.62 V    37.4 deg
 swing                1.528 Vpp          at least 1.2     ss, 125 C, 1.62 V    0.328 Vpp
 swing_gain           64.42 dB           at least 54      fs, 125 C, 1.62 V    10.42 dB
@@ -413,26 +414,27 @@ ota_current          153.8 uA           at most 200      sf, 125 C, 1.98 V    46
 gm_prediction        1.40 %             at most 25       fs, -40 C, 1.62 V    23.6 %
 gbw_prediction       2.40 %             at most 25       fs, -40 C, 1.62 V    22.6 %
 current_prediction   0.53 %             at most 25       sf, -40 C, 1.62 V    24.5 %
-input_noise          32.07 nV/rtHz      at most 25       ss, 125 C, 1.62 V    -7.07 (stretch)
+input_noise          32.07 nV/rtHz      at most 25       ss, 125 C, 1.62 V    -7.07 nV/rtHz (stretch)
 offset               -5.83 mV           -6 to 6          3 sigma at tt        0.17 mV (stretch)
 psrr                 88.2 dB            at least 60      tt, sample 23        28.2 dB (stretch)
 ===================  =================  ===============  ===================  ===========
 
-Every binding row of these benches holds on the schematic. The common-mode loop crosses 0 dB near 3 MHz, because the
-gates of the sinks' CMFB part put about 5 pF on the cmfb node against 0.6 pF of Cc and Cr, and keeps more than 80
-degrees of margin (case S6). The stretch row of input noise misses at each of the ten 125 C points, with 30.0 to 32.1
-nV/rtHz, and holds at each -40 C point, with 19.9 to 21.2 nV/rtHz. The noise floor above 100 kHz is thermal, and at tt the run ``signoff sim signoff/first_integrator.toml noise
+Every binding row of these benches holds on the schematic. The common-mode loop crosses 0 dB near 3 MHz in phase 2
+and near 2 MHz in phase 1, because the gates of the sinks' CMFB part put an estimated 5 pF on the cmfb node against
+0.6 pF of Cc and Cr, and keeps more than 80 degrees of margin (case S6). The stretch row of input noise misses at each
+of the ten 125 C points, with 30.0 to 32.1 nV/rtHz, and holds at each -40 C point, with 19.9 to 21.2 nV/rtHz. The
+noise floor above 100 kHz is thermal. At tt and 1.8 V the run ``signoff sim signoff/first_integrator.toml noise
 --corner tt --schematic --at temp=27,125 --at vdd=1.8`` gives 24.8 nV/rtHz at 27 C and 30.7 nV/rtHz at 125 C.
 
-===========================  ======  =======
+============================  ======  =======
 Group, share of output noise  27 C    125 C
-===========================  ======  =======
+============================  ======  =======
 folding sinks, fixed part     28.4 %  28.6 %
 folding sinks, CMFB part      28.1 %  28.6 %
 input pair, each side         12.0 %  11.1 %
 input chopper                 11.9 %  13.1 %
 top sources                   7.0 %   7.2 %
-===========================  ======  =======
+============================  ======  =======
 
 The sinks' share is their channel noise, which grows with their gm against the pair's. The input chopper's is the
 channel noise of its 0.42 um switches in series with the pair's gates.

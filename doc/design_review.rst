@@ -34,8 +34,9 @@ plan's order of work.
      - Every OTA bench biases the inputs at vcmi and closes the differential DC loop through a level shift of
        vcm - vcmi. The open-loop benches close it through 1 GH, so that it acts only at DC.
      - The benches in benches/ (design document, OTA benches). In the last signoff run, loop at ss, -40 C and
-       1.62 V prints an input common mode of 0.1499 V, a tail current of 54.6 uA and a phase margin of 70.8 degrees, with the loop crossing near
-       32 MHz. offset and psrr in the 30 samples at tt print 0.1497 V and tail currents of 53.3 to 59.1 uA.
+       1.62 V prints an input common mode of 0.1499 V and a tail current of 54.6 uA, and its worst phase margin
+       there is 70.2 degrees, in phase 1 at vcmi + 50 mV, with the loop crossing near 32 MHz. offset and psrr in the
+       30 samples at tt print 0.1497 V and tail currents of 53.3 to 59.1 uA.
    * - 3
      - The plan's charge-balance formula treats both inputs as equally loaded. They are equal only at Cx = Cref, so
        the common-mode step of the sense plates turns partly into differential charge, about 4 % at the ends of the
