@@ -399,7 +399,7 @@ Results on the schematic
 
 The table gives the worst figure of each row over its points and its margin, from ``spec/table.md`` of
 ``signoff run signoff/first_integrator.toml`` as ``bash .ci/run`` ran it on a clean clone on two cores, on the
-netlists of the sized OTA. The ``spec`` step took 214 s of wall time in that run.
+netlists of the sized OTA. The ``spec`` step took 231 s of wall time in that run.
 
 ===================  =================  ===============  ===================  ===========
 Row                  Worst              Limit            Point                Margin
