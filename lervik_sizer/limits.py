@@ -1,10 +1,8 @@
 import dataclasses
 import math
-import tomllib
 import types
-from pathlib import Path
 
-from .spec import SpecificationError
+from .spec import SpecificationError, read_toml
 
 # The factor from the unit that a bench prints to the SI unit that the sizer works in.
 SCALES = {
@@ -77,16 +75,7 @@ class Limits:
 
 
 def load(path="signoff/first_integrator.limits.toml"):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise LimitsError(str(path), f"can't be read ({error.strerror or error})") from None
-    try:
-        document = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise LimitsError(str(path), f"is not valid TOML ({error})") from None
-    return from_document(document, str(path))
+    return from_document(read_toml(path, LimitsError), str(path))
 
 
 def from_document(document, path="limits"):

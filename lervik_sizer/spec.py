@@ -121,17 +121,21 @@ FIELDS = {
 PERCENT = ("vcm_fraction", "feedback_use", "settling_accuracy", "ugf_margin", "fault_margin")
 
 
-def load(path):
+def read_toml(path, error=SpecificationError):
+    """The document of a TOML file, or the given error naming the file."""
     path = Path(path)
     try:
         text = path.read_text()
-    except OSError as error:
-        raise SpecificationError(str(path), f"can't be read ({error.strerror or error})") from None
+    except OSError as failure:
+        raise error(str(path), f"can't be read ({failure.strerror or failure})") from None
     try:
-        document = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SpecificationError(str(path), f"is not valid TOML ({error})") from None
-    return from_document(document)
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as failure:
+        raise error(str(path), f"is not valid TOML ({failure})") from None
+
+
+def load(path):
+    return from_document(read_toml(path))
 
 
 def from_document(document):

@@ -8,6 +8,7 @@ import pytest
 from scipy.optimize import brentq
 
 from lervik_sizer import limits, spec
+from lervik_sizer.units import PREFIXES
 
 from bench_runs import BEHAVIOURAL, BENCHES, run
 from conftest import BUILT_NETLISTS, ROOT
@@ -30,9 +31,10 @@ contributors = script("noise_contributors")
 
 
 def parameter(text, name):
-    found = re.findall(rf"^\.(?:cs)?param\s+{name}\s*=\s*(\S+)\s*$", text, re.M)
+    found = re.findall(rf"^\.(?:cs)?param\s+{name}\s*=\s*([-+.\deE]+)([a-zA-Z]?)\s*$", text, re.M)
     assert len(found) == 1, f"{name} is set {len(found)} times"
-    return float(found[0].replace("u", "e-6"))
+    number, prefix = found[0]
+    return float(number) * PREFIXES[prefix]
 
 
 @pytest.mark.parametrize("name", DECKS)
@@ -204,7 +206,8 @@ def test_ugf_against_the_bench_gm_over_the_load_worked_by_hand(tmp_path):
     """ugf of ac against Gm / (2 pi C), with C the bench load and the CMFB capacitors that the netlist holds."""
     cmfb = (BUILT_NETLISTS / "cmfb.spice").read_text()
     units = len(re.findall(r"^Xc[cr]_p\d+ ", cmfb, re.M))
-    side = float(re.search(r"^Xcc_p0 .* w=(\S+) l=(\S+)$", cmfb, re.M)[1]) ** 2 * 2e-15 * units
+    width, length = map(float, re.search(r"^Xcc_p0 .* w=(\S+) l=(\S+)$", cmfb, re.M).groups())
+    side = width * length * 2e-15 * units
     ugf = run("ac", tmp_path, **HOT)["ugf_mhz"] * 1e6
     _, output = run("predict", tmp_path, text=True, **HOT)
     assert ugf == pytest.approx(measured(output, "gm_us") * 1e-6 / (2 * math.pi * (2e-12 + side)), rel=0.10)
