@@ -99,18 +99,22 @@ class Row:
 
 def region_nets(units, source):
     nets = [source]
-    for unit in units:
-        if not unit.dummy and unit.fingers % 2:
-            raise LayoutError(f"a unit of {unit.device} has {unit.fingers} fingers; units share sources only with even counts")
+    for position, unit in enumerate(units):
+        if not unit.dummy and unit.fingers % 2 and position < len(units) - 1:
+            raise LayoutError(f"a unit of {unit.device} has {unit.fingers} fingers; units share sources only with even "
+                              f"counts, and only the last unit of a row may end on its drain")
         for finger in range(unit.fingers):
             nets.append(unit.drain if finger % 2 == 0 and not unit.dummy else source)
     return nets
 
 
-def mosfet_row(drawing, x0, y0, units, source, width, length, diffusion_nets, gate_nets):
-    """One row of fingers on a common diffusion, with contacts, gate heads and the m2 buses of its nets."""
+def mosfet_row(drawing, x0, y0, units, source, width, length, diffusion_nets, gate_nets, reverse=False):
+    """One row of fingers on a common diffusion, with contacts, gate heads and the m2 buses of its nets. A reversed
+    row is drawn right to left, so that it mirrors the same row drawn without reverse."""
     pitch = length + REGION
     nets = region_nets(units, source)
+    if reverse:
+        nets, units = nets[::-1], units[::-1]
     slots = len(nets) - 1
     x_end = x0 + slots * pitch + REGION
     top = y0 + width
@@ -126,12 +130,16 @@ def mosfet_row(drawing, x0, y0, units, source, width, length, diffusion_nets, ga
     # source and drain buses
     count = len(diffusion_nets)
     height = snap((width - BUS_SPACE * (count - 1)) // count)
-    if height < 2 * 85 + CUT["via1"]:
-        raise LayoutError(f"a finger of {width} nm is too narrow for {count} buses")
     buses = {net: [] for net in [*diffusion_nets, *gate_nets]}
+    # A finger too narrow for its buses takes them below the diffusion, where its strips reach down to them.
+    below = height < 2 * 85 + CUT["via1"]
     for index, net in enumerate(diffusion_nets):
-        low = y0 + index * (height + BUS_SPACE)
-        buses[net].append(drawing.box("met2", x0, low, x_end, low + height))
+        if below:
+            low = y0 - ENDCAP - (index + 1) * (GATE_BUS + BUS_SPACE)
+            buses[net].append(drawing.box("met2", x0, low, x_end, low + GATE_BUS))
+        else:
+            low = y0 + index * (height + BUS_SPACE)
+            buses[net].append(drawing.box("met2", x0, low, x_end, low + height))
 
     # gate buses
     for index, net in enumerate(gate_nets):
@@ -154,7 +162,9 @@ def mosfet_row(drawing, x0, y0, units, source, width, length, diffusion_nets, ga
         strips.append(strip)
         if net not in buses:
             raise LayoutError(f"the diffusion net {net} has no bus")
-        for bus in buses[net]:
+        for bus in buses[net][:1]:
+            if below:
+                strip[1] = bus.bottom
             low, high = max(bus.bottom, strip[1]) + 85, min(bus.top, strip[3]) - 85
             for start in cuts(low, high, "via1"):
                 drawing.box("via1", centre - 75, start, centre + 75, start + 150)
@@ -183,8 +193,10 @@ def mosfet_row(drawing, x0, y0, units, source, width, length, diffusion_nets, ga
         else:
             if unit.gate not in gate_nets:
                 raise LayoutError(f"the gate net {unit.gate} has no bus")
-            middle = x0 + (first + unit.fingers // 2) * pitch + REGION // 2
-            bus = buses[unit.gate][0]
+            # the tap rises between two fingers of the unit, or over the gate of a single finger
+            middle = x0 + (first + unit.fingers // 2) * pitch + REGION // 2 if unit.fingers > 1 else centres[0]
+            # a diode's gate net has a diffusion bus too, and its gate bus comes last
+            bus = buses[unit.gate][-1]
             centre = (bus.bottom + bus.top) // 2 // GRID * GRID
             drawing.box("met1", middle - STRIP // 2, bar[1], middle + STRIP // 2, centre + 75 + 85)
             drawing.box("via1", middle - 75, centre - 75, middle + 75, centre + 75)
@@ -194,7 +206,8 @@ def mosfet_row(drawing, x0, y0, units, source, width, length, diffusion_nets, ga
     for strip in strips:
         drawing.box("met1", *strip)
     highest = top + GATE_ZONE + len(gate_nets) * (GATE_BUS + BUS_SPACE) - BUS_SPACE if gate_nets else top + HEAD_TOP
-    return Row(db.Box(x0, y0 - ENDCAP, x_end, highest), buses, gates)
+    lowest = min(bus.bottom for net in diffusion_nets for bus in buses[net]) if below else y0 - ENDCAP
+    return Row(db.Box(x0, lowest, x_end, highest), buses, gates)
 
 
 def tap_ring(drawing, inner, well):
