@@ -10,12 +10,13 @@ from .sizes import Capacitor, MissingGroup
 CELLS = {
     "input_pair": {"pair": "input_pair", "dummy": "input_pair_dummy"},
     "sink_mirror": {"fixed": "sink_fixed", "cmfb": "sink_cmfb", "dummy": "sink_dummy"},
-    "source_mirror": {"top": "top_source", "tail": "tail"},
+    "source_mirror": {"top": "top_source", "tail": "tail", "top_dummy": "top_source_dummy", "tail_dummy": "tail_dummy"},
     "ota": {name: name for name in ("chopper_input", "chopper_output", "nmos_cascode", "pmos_cascode",
                                     "bias_reference", "bias_sink_top", "bias_sink_tail", "bias_sink_cascode",
                                     "bias_top", "bias_tail", "bias_pmos_cascode", "bias_source", "bias_nmos_cascode",
                                     "bias_vbn_source", "bias_vbn", "bias_vbn_cascode", "bias_pmos_triode",
-                                    "bias_nmos_triode")},
+                                    "bias_nmos_triode", "pmos_cascode_dummy", "nmos_cascode_dummy",
+                                    "bias_mirror_dummy", "bias_source_dummy")},
     "cmfb": {"cc": "cmfb_cc", "cr": "cmfb_cr", "switch_n": "cmfb_switch_n", "switch_p": "cmfb_switch_p"},
 }
 

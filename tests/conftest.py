@@ -88,4 +88,13 @@ def ota_sizes():
         Transistor("bias_vbn_cascode", "nfet_01v8", width=2.5, length=0.5, fingers=1, units=1, current=5e-6),
         Transistor("cmfb_switch_n", "nfet_01v8", width=1.415, length=0.15, fingers=1, units=1),
         Transistor("cmfb_switch_p", "pfet_01v8", width=1.415, length=0.15, fingers=1, units=1),
+        Transistor("top_source_dummy", "pfet_01v8", width=39.06, length=4.0, fingers=4, units=4, dummy_for="top_source"),
+        Transistor("tail_dummy", "pfet_01v8", width=17.6, length=1.0, fingers=2, units=2, dummy_for="tail"),
+        Transistor("pmos_cascode_dummy", "pfet_01v8", width=17.2, length=0.5, fingers=2, units=2,
+                   dummy_for="pmos_cascode"),
+        Transistor("nmos_cascode_dummy", "nfet_01v8", width=15.72, length=0.5, fingers=2, units=2,
+                   dummy_for="nmos_cascode"),
+        Transistor("bias_mirror_dummy", "nfet_01v8", width=15.62, length=4.0, fingers=2, units=2,
+                   dummy_for="bias_reference"),
+        Transistor("bias_source_dummy", "pfet_01v8", width=19.53, length=4.0, fingers=2, units=2, dummy_for="bias_top"),
     ), (Capacitor("cmfb_cc", 2, 6.92, 6.92), Capacitor("cmfb_cr", 1, 6.92, 6.92)))

@@ -73,17 +73,18 @@ def instances(text):
 def expected_devices(cell, sizes):
     units = {group: sizes[group].units for group in netlist.CELLS[cell].values()}
     if cell == "source_mirror":
-        return {"pfet_01v8": 2 * units["top_source"] + units["tail"]}
+        return {"pfet_01v8": 2 * units["top_source"] + units["tail"] + units["top_source_dummy"] + units["tail_dummy"]}
     if cell == "cmfb":
         return {"nfet_01v8": 8 * units["cmfb_switch_n"], "pfet_01v8": 8 * units["cmfb_switch_p"],
                 "cap_mim_m3_1": 2 * units["cmfb_cc"] + 2 * units["cmfb_cr"]}
     nfet = (4 * units["chopper_input"] + 4 * units["chopper_output"] + 2 * units["nmos_cascode"]
             + sum(units[group] for group in ("bias_reference", "bias_sink_top", "bias_sink_tail", "bias_sink_cascode",
                                              "bias_nmos_cascode", "bias_nmos_triode", "bias_vbn",
-                                             "bias_vbn_cascode")))
+                                             "bias_vbn_cascode", "nmos_cascode_dummy", "bias_mirror_dummy")))
     pfet = 2 * units["pmos_cascode"] + sum(units[group] for group in ("bias_top", "bias_tail", "bias_pmos_cascode",
                                                                       "bias_pmos_triode", "bias_source",
-                                                                      "bias_vbn_source"))
+                                                                      "bias_vbn_source", "pmos_cascode_dummy",
+                                                                      "bias_source_dummy"))
     return {"nfet_01v8": nfet, "pfet_01v8": pfet, "input_pair": 1, "sink_mirror": 1, "source_mirror": 1}
 
 
@@ -109,7 +110,8 @@ def test_source_mirror_widths_by_gate(ota_sizes):
         by_gate[match[3], match[2]] += float(match[7])
     assert by_gate == pytest.approx({("vbp", "top_p"): ota_sizes["top_source"].width,
                                      ("vbp", "top_n"): ota_sizes["top_source"].width,
-                                     ("vbt", "tail"): ota_sizes["tail"].width})
+                                     ("vbt", "tail"): ota_sizes["tail"].width,
+                                     ("vdd", "vdd"): ota_sizes["top_source_dummy"].width + ota_sizes["tail_dummy"].width})
 
 
 def test_cmfb_switches_are_transmission_gates(ota_sizes):

@@ -38,6 +38,11 @@ PAIR_UNITS = 4
 PAIR_UNIT_FINGERS = (2, 4)
 SINK_UNITS = 4
 SINK_UNIT_FINGERS = 2
+# units of the interdigitated groups, each of two fingers that share their sources with the next
+TAIL_UNITS = 3
+TOP_UNITS = 6
+PMOS_CASCODE_UNITS = 2
+BIAS_SOURCE_UNITS = 3
 PAIR_CURRENT_STEP = 1.25e-6
 PAIR_FINGER_STEP = 0.25
 SAMPLES = 9
@@ -126,6 +131,12 @@ def drawn(group, device, width, length, units=1, current=0.0, smallest=WIDE[0], 
     finger = _snap(min(max(per_unit / fingers, smallest), largest))
     return Transistor(group, device, width=round(finger * fingers * units, 3), length=length, fingers=fingers * units,
                       units=units, current=current)
+
+
+def dummy(parent, group, fingers):
+    """Dummy fingers of a group's device and finger, each tied off on its own."""
+    return Transistor(group, parent.device, width=round(parent.finger_width * fingers, 3), length=parent.length,
+                      fingers=fingers, units=fingers, dummy_for=parent.group)
 
 
 def conditions(specification, corners=CORNERS):
@@ -224,29 +235,25 @@ class Sizer:
         sink_current = pair_current + cascode_current
         fixed = self._sink(sink_current / 2, sink_gm_id, sink_vds)
         cmfb = dataclasses.replace(fixed, group="sink_cmfb")
-        # one dummy finger at each end of each row of the two matched arrays
-        sink_dummy = Transistor("sink_dummy", fixed.device, width=round(fixed.finger_width * 4, 3),
-                                length=fixed.length, fingers=4, units=4, dummy_for="sink_fixed")
-        pair_dummy = Transistor("input_pair_dummy", pair.device, width=round(pair.finger_width * 4, 3),
-                                length=pair.length, fingers=4, units=4, dummy_for="input_pair")
-        tail = self._group("tail", 2 * pair_current, tail_gm_id, tail_length, tail_vds)
-        top = self._group("top_source", cascode_current, top_gm_id, top_length, top_vds)
+        tail = self._group("tail", 2 * pair_current, tail_gm_id, tail_length, tail_vds, units=TAIL_UNITS)
+        top = self._group("top_source", cascode_current, top_gm_id, top_length, top_vds, units=TOP_UNITS)
         nmos = self._group("nmos_cascode", cascode_current, DESIGN["nmos_cascode"][0], cascode_length,
                            DESIGN["nmos_cascode"][2], vsb=0.3)
         pmos = self._group("pmos_cascode", cascode_current, DESIGN["pmos_cascode"][0], cascode_length,
-                           DESIGN["pmos_cascode"][2], vsb=0.25)
+                           DESIGN["pmos_cascode"][2], vsb=0.25, units=PMOS_CASCODE_UNITS)
         branch = specification.bias_branch
 
-        def scaled(one, group, current):
-            return drawn(group, one.device, one.width * current / one.current, one.length, 1, current)
+        def scaled(one, group, current, units=1):
+            return drawn(group, one.device, one.width * current / one.current, one.length, units, current)
 
         # Each mirror's reference runs at the current density of the devices that it biases.
         bias = [scaled(fixed, "bias_reference", specification.ibias)]
         bias += [scaled(fixed, name, branch) for name in ("bias_sink_top", "bias_sink_tail", "bias_sink_cascode")]
         # The vbn replica only sets a voltage, and runs at a lower current.
         voltage = specification.bias_voltage_branch
-        bias += [scaled(top, "bias_top", branch), scaled(top, "bias_source", branch), scaled(tail, "bias_tail", branch),
-                 scaled(top, "bias_vbn_source", voltage), scaled(fixed, "bias_vbn", voltage)]
+        bias += [scaled(top, "bias_top", branch, BIAS_SOURCE_UNITS), scaled(top, "bias_source", branch, BIAS_SOURCE_UNITS),
+                 scaled(tail, "bias_tail", branch), scaled(top, "bias_vbn_source", voltage),
+                 scaled(fixed, "bias_vbn", voltage)]
         # each cascode replica runs at its cascode's current density, drawn narrow where it is small
         for group, cascode, current in (("bias_nmos_cascode", nmos, branch), ("bias_pmos_cascode", pmos, branch),
                                         ("bias_vbn_cascode", nmos, voltage)):
@@ -279,8 +286,14 @@ class Sizer:
         side, _ = self.cmfb_unit
         capacitors = (Capacitor("cmfb_cc", round(specification.cmfb_cc / specification.cmfb_unit), side, side),
                       Capacitor("cmfb_cr", round(specification.cmfb_cr / specification.cmfb_unit), side, side))
-        return Sizes((tail, pair, pair_dummy, fixed, cmfb, sink_dummy, nmos, pmos, top, *bias, chopper_input,
-                      chopper_output, cmfb_n, cmfb_p), capacitors)
+        # one dummy finger at each end of each row of the matched arrays
+        named = {one.group: one for one in bias}
+        dummies = [dummy(pair, "input_pair_dummy", 4), dummy(fixed, "sink_dummy", 4), dummy(top, "top_source_dummy", 4),
+                   dummy(tail, "tail_dummy", 2), dummy(pmos, "pmos_cascode_dummy", 2),
+                   dummy(nmos, "nmos_cascode_dummy", 2), dummy(named["bias_reference"], "bias_mirror_dummy", 2),
+                   dummy(named["bias_top"], "bias_source_dummy", 2)]
+        return Sizes((tail, pair, fixed, cmfb, nmos, pmos, top, *bias, chopper_input, chopper_output, cmfb_n, cmfb_p,
+                      *dummies), capacitors)
 
     def _triode_guess(self, group, vds, upper):
         """The triode device of a cascode bias that carries the branch current at vds under its replica diode upper,

@@ -1,4 +1,10 @@
 * ota, written by lervik_sizer from a Sizes instance
+{%- macro dummies(name, one, nets, bulk) %}
+{%- for index in range(one.units) %}
+{%- set net = nets[index % nets | length] %}
+X{{ name }}{{ index }} {{ net }} {{ net }} {{ net }} {{ bulk }} {{ model(one) }} w={{ one.unit_width | um }} l={{ one.length | um }} nf=1
+{%- endfor %}
+{%- endmacro %}
 {%- macro devices(name, one, drain, gate, source, bulk) %}
 {%- for index in range(one.units) %}
 X{{ name }}{{ index }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ model(one) }} w={{ one.unit_width | um }} l={{ one.length | um }} nf={{ one.unit_fingers }}
@@ -20,6 +26,9 @@ Xsinks fold_p fold_n vbn cmfb vss sink_mirror
 {{- devices("ncas_p", nmos_cascode, "outp", "vcn", "csource_n", "vss") }}
 {{- devices("pcas_p", pmos_cascode, "outp", "vcp", "top_p", "vdd") }}
 {{- devices("pcas_n", pmos_cascode, "outn", "vcp", "top_n", "vdd") }}
+* Each cascode row ends in a dummy tied to the source of the device beside it.
+{{- dummies("ncas_dummy", nmos_cascode_dummy, ["csource_p", "csource_n"], "vss") }}
+{{- dummies("pcas_dummy", pmos_cascode_dummy, ["top_n", "top_p"], "vdd") }}
 Xsources top_p top_n tail vbp vbt vdd source_mirror
 * The mirrors take their gate from the diode on ibias. The sinks and the CMFB take vbn from a replica of the sinks
 * at their current density, under a replica of the NMOS cascode, so that it sits at the folding node's voltage.
@@ -38,4 +47,6 @@ Xsources top_p top_n tail vbp vbt vdd source_mirror
 {{- devices("source_vbn", bias_vbn_source, "vbn", "vbp", "vdd", "vdd") }}
 {{- devices("cascode_vbn", bias_vbn_cascode, "vbn", "vcn", "middle_vbn", "vss") }}
 {{- devices("replica_vbn", bias_vbn, "middle_vbn", "vbn", "vss", "vss") }}
+{{- dummies("mirror_dummy", bias_mirror_dummy, ["vss"], "vss") }}
+{{- dummies("source_dummy", bias_source_dummy, ["vdd"], "vdd") }}
 .ends ota

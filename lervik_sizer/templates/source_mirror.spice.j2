@@ -9,4 +9,10 @@ Xtop_n{{ index }} top_n vbp vdd vdd {{ model(top) }} w={{ top.unit_width | um }}
 {%- for index in range(tail.units) %}
 Xtail{{ index }} tail vbt vdd vdd {{ model(tail) }} w={{ tail.unit_width | um }} l={{ tail.length | um }} nf={{ tail.unit_fingers }}
 {%- endfor %}
+{%- for index in range(top_dummy.units) %}
+Xtop_dummy{{ index }} vdd vdd vdd vdd {{ model(top_dummy) }} w={{ top_dummy.unit_width | um }} l={{ top_dummy.length | um }} nf=1
+{%- endfor %}
+{%- for index in range(tail_dummy.units) %}
+Xtail_dummy{{ index }} vdd vdd vdd vdd {{ model(tail_dummy) }} w={{ tail_dummy.unit_width | um }} l={{ tail_dummy.length | um }} nf=1
+{%- endfor %}
 .ends source_mirror
