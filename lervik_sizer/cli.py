@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from . import lef, limits, netlist, spec
-from .layout import cells
+from .layout import blocks, cells, ota
 from .layout.primitives import LayoutError
 from .sizes import MissingGroup, SizeError
 from .sizing import report
@@ -14,7 +14,15 @@ from .tables.lookup import TableError, Tables
 
 # cells whose netlist the sizer writes, and those of them that are drawn
 NETLISTS = ("input_pair", "sink_mirror", "source_mirror", "ota", "cmfb")
-DRAWN = ("input_pair", "sink_mirror")
+DRAWN = ("input_pair", "sink_mirror", "source_mirror", "ota")
+
+
+def _drawing(cell, sizes):
+    if cell in cells.ARRAYS:
+        return cells.draw(cells.ARRAYS[cell], sizes)
+    if cell in blocks.BLOCKS:
+        return blocks.draw(blocks.BLOCKS[cell], sizes)
+    return ota.draw(sizes)
 
 
 def _sizing(context):
@@ -43,7 +51,7 @@ def _layouts(context):
     for cell in DRAWN:
         path = context.build / "gds" / f"{cell}.gds"
         path.parent.mkdir(parents=True, exist_ok=True)
-        drawing = cells.draw(cells.ARRAYS[cell], _sizing(context).sizes)
+        drawing = _drawing(cell, _sizing(context).sizes)
         drawing.write(path)
         print(path)
 

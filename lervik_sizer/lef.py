@@ -9,6 +9,11 @@ from .layout.layers import LAYERS, METALS
 PORTS = {
     "input_pair": {"inp": ("INPUT", "SIGNAL"), "inn": ("INPUT", "SIGNAL")},
     "sink_mirror": {"vbn": ("INPUT", "SIGNAL"), "cmfb": ("INPUT", "SIGNAL"), "vss": ("INOUT", "GROUND")},
+    "source_mirror": {"vbp": ("INPUT", "SIGNAL"), "vbt": ("INPUT", "SIGNAL"), "vdd": ("INOUT", "POWER")},
+    "ota": {"inp": ("INPUT", "SIGNAL"), "inn": ("INPUT", "SIGNAL"), "outp": ("OUTPUT", "SIGNAL"),
+            "outn": ("OUTPUT", "SIGNAL"), "cmfb": ("INPUT", "SIGNAL"), "vbn": ("OUTPUT", "SIGNAL"),
+            "ibias": ("INPUT", "SIGNAL"), "chop": ("INPUT", "SIGNAL"), "chop_b": ("INPUT", "SIGNAL"),
+            "vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND")},
 }
 
 

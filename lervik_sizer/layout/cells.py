@@ -83,17 +83,20 @@ def _plan(array, sizes):
     return width, length, dummy.fingers // ends
 
 
-def draw(array, sizes):
+def draw(array, sizes, labels=True):
     width, length, dummies = _plan(array, sizes)
     drawing = Drawing(array.name)
     ends = [Unit(array.dummies, array.source, array.source, 1, dummy=True)] * dummies
     y = 0
     rows = []
-    for pattern in array.rows:
+    for index, pattern in enumerate(array.rows):
         units = [Unit(array.devices[letter].group, array.devices[letter].gate, array.devices[letter].drain,
                       sizes[array.devices[letter].group].unit_fingers) for letter in pattern]
-        row = mosfet_row(drawing, 0, y, ends + units + ends, array.source, width, length,
-                         list(array.diffusion_nets), list(array.gate_nets))
+        # Every other row swaps the order of the two sides' buses, so that each side has the same neighbours.
+        source, *drains = array.diffusion_nets
+        diffusion = [source, *drains] if index % 2 == 0 else [source, *drains[::-1]]
+        gate_nets = list(array.gate_nets) if index % 2 == 0 else list(array.gate_nets[::-1])
+        row = mosfet_row(drawing, 0, y, ends + units + ends, array.source, width, length, diffusion, gate_nets)
         rows.append(row)
         y = row.box.top + BUS_SPACE
     content = drawing.cell.bbox()
@@ -112,9 +115,11 @@ def draw(array, sizes):
     share = (right - left) // len(array.columns)
     if share < COLUMN + 300:
         raise LayoutError(f"{array.name}: {len(array.columns)} columns do not fit over a row of {right - left} nm")
+    columns = []
     for index, net in enumerate(array.columns):
         middle = (left + index * share + share // 2) // GRID * GRID
         column = drawing.box("met3", middle - COLUMN // 2, boundary.bottom, middle + COLUMN // 2, boundary.top)
+        columns.append((net, column))
         for row in rows:
             for bus in row.buses[net]:
                 for start in cuts(bus.bottom, bus.top, "via2", 85):
@@ -122,8 +127,11 @@ def draw(array, sizes):
         if net == array.source:
             stacked_tie(drawing, column, db.Box(outer.left, outer.bottom, outer.right, inner.bottom))
             stacked_tie(drawing, column, db.Box(outer.left, inner.top, outer.right, outer.top))
-        drawing.pin("met3", net, db.Box(column.left, boundary.top - PIN_LENGTH, column.right, boundary.top))
+        if labels:
+            drawing.pin("met3", net, db.Box(column.left, boundary.top - PIN_LENGTH, column.right, boundary.top))
 
     drawing.box("boundary", boundary.left, boundary.bottom, boundary.right, boundary.top)
-    drawing.cell.transform(db.Trans(-boundary.left, -boundary.bottom))
+    shift = db.Trans(-boundary.left, -boundary.bottom)
+    drawing.cell.transform(shift)
+    drawing.columns = [(net, column.transformed(shift)) for net, column in columns]
     return drawing

@@ -108,6 +108,16 @@ def region_nets(units, source):
     return nets
 
 
+def buses_below(width, count):
+    """A finger too narrow for its buses takes them below the diffusion, where its strips reach down to them."""
+    return snap((width - BUS_SPACE * (count - 1)) // count) < 2 * 85 + CUT["via1"]
+
+
+def row_depth(width, count):
+    """How far a row reaches below the bottom of its diffusion."""
+    return ENDCAP + count * (GATE_BUS + BUS_SPACE) if buses_below(width, count) else ENDCAP
+
+
 def mosfet_row(drawing, x0, y0, units, source, width, length, diffusion_nets, gate_nets, reverse=False):
     """One row of fingers on a common diffusion, with contacts, gate heads and the m2 buses of its nets. A reversed
     row is drawn right to left, so that it mirrors the same row drawn without reverse."""
@@ -131,8 +141,7 @@ def mosfet_row(drawing, x0, y0, units, source, width, length, diffusion_nets, ga
     count = len(diffusion_nets)
     height = snap((width - BUS_SPACE * (count - 1)) // count)
     buses = {net: [] for net in [*diffusion_nets, *gate_nets]}
-    # A finger too narrow for its buses takes them below the diffusion, where its strips reach down to them.
-    below = height < 2 * 85 + CUT["via1"]
+    below = buses_below(width, count)
     for index, net in enumerate(diffusion_nets):
         if below:
             low = y0 - ENDCAP - (index + 1) * (GATE_BUS + BUS_SPACE)
@@ -179,7 +188,7 @@ def mosfet_row(drawing, x0, y0, units, source, width, length, diffusion_nets, ga
         left = x0 + first * pitch + REGION
         right = x0 + last * pitch + REGION + length
         drawing.box("poly", left - extension, top + HEAD_BOTTOM, right + extension, top + HEAD_TOP)
-        centres = [x0 + finger * pitch + REGION + length // 2 for finger in range(first, last + 1)]
+        centres = [x0 + finger * pitch + REGION + snap(length // 2) for finger in range(first, last + 1)]
         for centre in centres:
             drawing.box("licon", centre - 85, top + HEAD_CUT, centre + 85, top + HEAD_CUT + 170)
             drawing.box("mcon", centre - 85, top + HEAD_CUT, centre + 85, top + HEAD_CUT + 170)
@@ -238,6 +247,21 @@ def tap_ring(drawing, inner, well):
                 db.Box(over.left, edge.bottom, edge.left, edge.top), db.Box(edge.right, edge.bottom, over.right, edge.top)):
         drawing.box(implant, box.left, box.bottom, box.right, box.top)
     return outer, edge
+
+
+def tap_bar(drawing, inner, edge, bottom, well):
+    """A tap strip across the inside of a ring from bottom, joined to the ring at both ends, with its implant.
+    Returns the implant box, which the devices' implant must leave free."""
+    bar = db.Box(inner.left, bottom, inner.right, bottom + RING)
+    for layer in ("tap", "li", "met1"):
+        drawing.box(layer, bar.left, bar.bottom, bar.right, bar.top)
+    for kind, size in (("licon", 170), ("mcon", 170)):
+        margin = (RING - size) // 2
+        for start in cuts(bar.left, bar.right, kind, CUT_SPACE[kind]):
+            drawing.box(kind, start, bar.bottom + margin, start + size, bar.bottom + margin + size)
+    implant = db.Box(edge.left, bottom - IMPLANT_EDGE, edge.right, bar.top + IMPLANT_EDGE)
+    drawing.box("psdm" if well == "ptap" else "nsdm", implant.left, implant.bottom, implant.right, implant.top)
+    return implant
 
 
 def stacked_tie(drawing, column, ring_side):

@@ -123,14 +123,14 @@ MACRO input_pair
       RECT 1.375 18.030 2.125 18.260 ;
       RECT 10.575 10.850 10.865 18.030 ;
       RECT 10.115 18.030 10.865 18.260 ;
-      RECT 4.595 18.030 5.805 18.260 ;
-      RECT 5.055 18.260 5.345 18.920 ;
-      RECT 6.435 18.030 7.645 18.260 ;
-      RECT 6.895 18.260 7.185 18.920 ;
       RECT 2.755 18.030 3.965 18.260 ;
-      RECT 3.215 18.260 3.505 19.620 ;
+      RECT 3.215 18.260 3.505 18.920 ;
       RECT 8.275 18.030 9.485 18.260 ;
-      RECT 8.735 18.260 9.025 19.620 ;
+      RECT 8.735 18.260 9.025 18.920 ;
+      RECT 4.595 18.030 5.805 18.260 ;
+      RECT 5.055 18.260 5.345 19.620 ;
+      RECT 6.435 18.030 7.645 18.260 ;
+      RECT 6.895 18.260 7.185 19.620 ;
       RECT 0.400 0.400 11.840 0.810 ;
       RECT 0.400 0.810 0.810 20.160 ;
       RECT 11.430 0.810 11.840 20.160 ;

@@ -171,22 +171,22 @@ MACRO sink_mirror
       RECT 1.375 18.030 4.675 18.260 ;
       RECT 109.735 10.850 110.025 18.030 ;
       RECT 106.725 18.030 110.025 18.260 ;
-      RECT 34.485 18.030 40.795 18.260 ;
-      RECT 37.495 18.260 37.785 18.920 ;
-      RECT 46.525 18.030 52.835 18.260 ;
-      RECT 49.535 18.260 49.825 18.920 ;
-      RECT 58.565 18.030 64.875 18.260 ;
-      RECT 61.575 18.260 61.865 18.920 ;
-      RECT 70.605 18.030 76.915 18.260 ;
-      RECT 73.615 18.260 73.905 18.920 ;
       RECT 10.405 18.030 16.715 18.260 ;
-      RECT 13.415 18.260 13.705 19.620 ;
+      RECT 13.415 18.260 13.705 18.920 ;
       RECT 22.445 18.030 28.755 18.260 ;
-      RECT 25.455 18.260 25.745 19.620 ;
+      RECT 25.455 18.260 25.745 18.920 ;
       RECT 82.645 18.030 88.955 18.260 ;
-      RECT 85.655 18.260 85.945 19.620 ;
+      RECT 85.655 18.260 85.945 18.920 ;
       RECT 94.685 18.030 100.995 18.260 ;
-      RECT 97.695 18.260 97.985 19.620 ;
+      RECT 97.695 18.260 97.985 18.920 ;
+      RECT 34.485 18.030 40.795 18.260 ;
+      RECT 37.495 18.260 37.785 19.620 ;
+      RECT 46.525 18.030 52.835 18.260 ;
+      RECT 49.535 18.260 49.825 19.620 ;
+      RECT 58.565 18.030 64.875 18.260 ;
+      RECT 61.575 18.260 61.865 19.620 ;
+      RECT 70.605 18.030 76.915 18.260 ;
+      RECT 73.615 18.260 73.905 19.620 ;
       RECT 0.400 0.400 111.000 0.810 ;
       RECT 0.400 0.810 0.810 20.160 ;
       RECT 110.590 0.810 111.000 20.160 ;

@@ -13,8 +13,15 @@ Xchop_out_np0 fold_n chop_b csource_p vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=
 * A rise of inp takes current from fold_p, so the cascode from csource_p drives outn.
 Xncas_n0 outn vcn csource_p vss sky130_fd_pr__nfet_01v8 w=7.86 l=0.5 nf=1
 Xncas_p0 outp vcn csource_n vss sky130_fd_pr__nfet_01v8 w=7.86 l=0.5 nf=1
-Xpcas_p0 outp vcp top_p vdd sky130_fd_pr__pfet_01v8 w=51.6 l=0.5 nf=4
-Xpcas_n0 outn vcp top_n vdd sky130_fd_pr__pfet_01v8 w=51.6 l=0.5 nf=4
+Xpcas_p0 outp vcp top_p vdd sky130_fd_pr__pfet_01v8 w=25.8 l=0.5 nf=2
+Xpcas_p1 outp vcp top_p vdd sky130_fd_pr__pfet_01v8 w=25.8 l=0.5 nf=2
+Xpcas_n0 outn vcp top_n vdd sky130_fd_pr__pfet_01v8 w=25.8 l=0.5 nf=2
+Xpcas_n1 outn vcp top_n vdd sky130_fd_pr__pfet_01v8 w=25.8 l=0.5 nf=2
+* Each cascode row ends in a dummy tied to the source of the device beside it.
+Xncas_dummy0 csource_p csource_p csource_p vss sky130_fd_pr__nfet_01v8 w=7.86 l=0.5 nf=1
+Xncas_dummy1 csource_n csource_n csource_n vss sky130_fd_pr__nfet_01v8 w=7.86 l=0.5 nf=1
+Xpcas_dummy0 top_n top_n top_n vdd sky130_fd_pr__pfet_01v8 w=12.9 l=0.5 nf=1
+Xpcas_dummy1 top_p top_p top_p vdd sky130_fd_pr__pfet_01v8 w=12.9 l=0.5 nf=1
 Xsources top_p top_n tail vbp vbt vdd source_mirror
 * The mirrors take their gate from the diode on ibias. The sinks and the CMFB take vbn from a replica of the sinks
 * at their current density, under a replica of the NMOS cascode, so that it sits at the folding node's voltage.
@@ -22,16 +29,24 @@ Xreference0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=23.14 l=5.6 nf=2
 Xsink_top0 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=23.14 l=5.6 nf=2
 Xsink_tail0 vbt ibias vss vss sky130_fd_pr__nfet_01v8 w=23.14 l=5.6 nf=2
 Xsink_cascode0 vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=23.14 l=5.6 nf=2
-Xdiode_top0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=78.12 l=4 nf=6
+Xdiode_top0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=26.04 l=4 nf=2
+Xdiode_top1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=26.04 l=4 nf=2
+Xdiode_top2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=26.04 l=4 nf=2
 Xdiode_tail0 vbt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=14.075 l=1 nf=1
 * Each cascode bias is a replica diode of its cascode on a device in triode that shares its gate.
 Xtriode_pmos_cascode0 middle_p vcp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.805 nf=1
 Xdiode_pmos_cascode0 vcp vcp middle_p vdd sky130_fd_pr__pfet_01v8 w=25.8 l=0.5 nf=2
-Xsource0 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=78.12 l=4 nf=6
+Xsource0 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=26.04 l=4 nf=2
+Xsource1 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=26.04 l=4 nf=2
+Xsource2 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=26.04 l=4 nf=2
 Xdiode_nmos_cascode0 vcn vcn middle_n vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1
 Xdiode_nmos_cascode1 vcn vcn middle_n vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1
 Xtriode_nmos_cascode0 middle_n vcn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=4.425 nf=1
 Xsource_vbn0 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=39.06 l=4 nf=3
 Xcascode_vbn0 vbn vcn middle_vbn vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1
 Xreplica_vbn0 middle_vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=11.57 l=5.6 nf=1
+Xmirror_dummy0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=11.57 l=5.6 nf=1
+Xmirror_dummy1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=11.57 l=5.6 nf=1
+Xsource_dummy0 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=13.02 l=4 nf=1
+Xsource_dummy1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=13.02 l=4 nf=1
 .ends ota
