@@ -4,10 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from lervik_sizer import lef, netlist
+from lervik_sizer import lef, limits, netlist, spec
 from lervik_sizer.layout import cells
 from lervik_sizer.sizes import Capacitor, Sizes, Transistor
 from lervik_sizer.sizing.first_cut import FIRST_CUT
+from lervik_sizer.sizing.ota import Sizer
+from lervik_sizer.tables.lookup import Tables
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT_TABLES = ROOT / "build" / "tables"
@@ -45,6 +47,13 @@ def simulate(deck, folder, name="deck.sp", text=False):
     assert done.returncode == 0 and not trouble, "\n".join(trouble) or output[-2000:]
     values = {key: float(value) for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)$", done.stdout, re.M)}
     return (values, done.stdout) if text else values
+
+
+@pytest.fixture(scope="session")
+def sized():
+    """The sizes that the sizer gives from the built tables."""
+    return Sizer(spec.load(ROOT / "specs" / "first_integrator.toml"),
+                 limits.load(ROOT / "signoff" / "first_integrator.limits.toml"), Tables(built_tables())).size().sizes
 
 
 @pytest.fixture(scope="session")

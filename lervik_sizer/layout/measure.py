@@ -17,14 +17,16 @@ class Gate:
     length: float
     x: float
     y: float
+    pmos: bool = False
 
 
 # conducting layers from poly up, each joined to the next by the cut between them
 _STACK = [("poly", "licon"), ("li", "mcon"), ("met1", "via1"), ("met2", "via2"), ("met3", "via3"), ("met4", None)]
 
 
-def gates(gds, name):
-    """Every gate of a cell, as poly over diffusion: its net by the port labels, W and L in um, and its centre."""
+def gates(gds, name, labelled=True):
+    """Every gate of a cell, as poly over diffusion: its net by the port labels, W and L in um, its centre, and
+    whether it lies in an n-well. Without labelled, a gate on an inner net has the net ''."""
     layout, cell = read_cell(gds, name, MeasureError)
     tracer = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
 
@@ -49,6 +51,7 @@ def gates(gds, name):
     found = []
     diffusion = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["diff"])))
     channels = (db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["poly"]))) & diffusion).merged()
+    wells = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["nwell"]))).merged()
     for channel in channels.each():
         box = channel.bbox()
         if not channel.is_box():
@@ -64,8 +67,11 @@ def gates(gds, name):
         net = tracer.probe_net(wires["poly"], middle)
         label = net.expanded_name() if net is not None else ""
         if not label or label.startswith("$"):
-            raise MeasureError(f"{name}: the gate at {box} reaches no port label")
-        found.append(Gate(label, width / 1000, length / 1000, middle.x / 1000, middle.y / 1000))
+            if labelled:
+                raise MeasureError(f"{name}: the gate at {box} reaches no port label")
+            label = ""
+        pmos = not wells.interacting(db.Region(box)).is_empty()
+        found.append(Gate(label, width / 1000, length / 1000, middle.x / 1000, middle.y / 1000, pmos))
     if not found:
         raise MeasureError(f"{name} has no gate")
     return found
