@@ -56,12 +56,12 @@ foreach phase 2 1
     op
     let input = (v(inp) + v(inn)) / 2
     let output = (v(outp) - v(outn)) * 1e3
-    let tail = @m.xota.xsources.xtail0.msky130_fd_pr__pfet_01v8[id] * 1e6
+    let tail_vsd = v(vdd) - v(xota.tail)
     set input_now = $&input
     if $delta = 0
       if $phase = 2
         echo input_cm_v = $&input
-        echo tail_ua = $&tail
+        echo tail_vsd_v = $&tail_vsd
         echo output_diff_mv = $&output
       end
     end

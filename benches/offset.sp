@@ -55,9 +55,9 @@ foreach state 1 0
     if $delta = 0
       if $state = 1
         let input = (v(inp) + v(inn)) / 2
-        let tail = @m.xota.xsources.xtail0.msky130_fd_pr__pfet_01v8[id] * 1e6
+        let tail_vsd = v(vdd) - v(xota.tail)
         echo input_cm_v = $&input
-        echo tail_ua = $&tail
+        echo tail_vsd_v = $&tail_vsd
         echo output_diff_mv = $&offset
       end
     end

@@ -48,10 +48,10 @@ foreach delta 0 1 -1
   op
   if $delta = 0
     let input = (v(inp) + v(inn)) / 2
-    let tail = @m.xota.xsources.xtail0.msky130_fd_pr__pfet_01v8[id] * 1e6
+    let tail_vsd = v(vdd) - v(xota.tail)
     let output = v(outp, outn) * 1e3
     echo input_cm_v = $&input
-    echo tail_ua = $&tail
+    echo tail_vsd_v = $&tail_vsd
     echo output_diff_mv = $&output
   end
   alter Vdrive ac = 1

@@ -345,8 +345,10 @@ inp and from outp to inn, which closes the differential DC loop.
 * ``ibias`` is a 10 uA source from vdd, so that the supply current includes it. Each output carries ``cload`` to ground.
 
 Each bench runs three times, with the input common mode at vcmi and 50 mV above and below it (case B5), and prints
-the worst figure of the three. loop, offset and psrr also print the operating point at vcmi, as input_cm_v, tail_ua
-and output_diff_mv. The tail current is read from the schematic's device, so these lines need the schematic.
+the worst figure of the three. loop, offset and psrr also print the operating point at vcmi, as input_cm_v, tail_vsd_v
+and output_diff_mv. tail_vsd_v is the source-drain voltage of the tail source, vdd less v(xota.tail), which shows its
+headroom. These lines read only nets of the ota, which keep their schematic names in an extracted netlist, so they run
+on the schematic and on the extracted cells alike.
 
 Benches
 ~~~~~~~

@@ -2,6 +2,7 @@ import cmath
 import importlib.util
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,8 +11,8 @@ from scipy.optimize import brentq
 from lervik_sizer import limits, spec
 from lervik_sizer.units import PREFIXES
 
-from bench_runs import BEHAVIOURAL, BENCHES, run
-from conftest import BUILT_NETLISTS, ROOT
+from bench_runs import BEHAVIOURAL, BENCHES, OTA_CELLS, run
+from conftest import BUILT_NETLISTS, ROOT, built_netlists
 
 SPECIFICATION = ROOT / "specs" / "first_integrator.toml"
 LIMITS = ROOT / "signoff" / "first_integrator.limits.toml"
@@ -243,3 +244,57 @@ def test_ac_bench_on_a_behavioural_ota_against_the_gain_in_closed_form(tmp_path)
     values = run("ac", tmp_path, cells=[BEHAVIOURAL])
     assert values["dc_gain_db"] == pytest.approx(20 * math.log10(abs(differential_loop(1.0))), abs=0.05)
     assert values["ugf_mhz"] * 1e6 == pytest.approx(crossing(differential_loop)[0], rel=0.01)
+
+
+OPERATING_POINT = ("input_cm_v", "tail_vsd_v", "output_diff_mv")
+
+
+@pytest.mark.parametrize("name", ["loop", "offset", "psrr"])
+def test_operating_point_lines_read_only_nets(name):
+    """Extraction renumbers the devices and keeps the nets' names, so these lines read no device."""
+    text = (BENCHES / f"{name}.sp").read_text()
+    assert "@" not in text
+    for figure in OPERATING_POINT:
+        assert len(re.findall(rf"^\s*echo {figure} = ", text, re.M)) == 1, figure
+
+
+def renumbered(paths, folder):
+    """Copies of the cells with their kit devices renamed X0, X1 and so on in each subcircuit, as extraction names
+    them."""
+    copies = []
+    for path in paths:
+        lines, count = [], 0
+        for line in path.read_text().splitlines():
+            if line.startswith(".subckt"):
+                count = 0
+            elif re.match(r"X\w+ .* sky130_fd_pr__\w+ ", line):
+                line, count = re.sub(r"^X\w+", f"X{count}", line), count + 1
+            lines.append(line)
+        copy = Path(folder) / path.name
+        copy.write_text("\n".join([*lines, ""]))
+        copies.append(copy)
+    return copies
+
+
+def test_operating_point_is_the_same_with_renumbered_devices(tmp_path):
+    schematic = run("offset", tmp_path, **HOT)
+    folder = tmp_path / "renumbered"
+    folder.mkdir()
+    cells = renumbered(built_netlists(*OTA_CELLS), folder)
+    assert "Xtail0" not in (folder / "source_mirror.spice").read_text()
+    renamed = run("offset", folder, cells=cells, **HOT)
+    for figure in OPERATING_POINT:
+        assert renamed[figure] == pytest.approx(schematic[figure], abs=1e-6), figure
+
+
+def test_tail_vsd_against_the_tail_devices_vds(tmp_path):
+    """A second reading of tail_vsd_v: the drain-source voltage that ngspice gives the schematic's tail device, which
+    it reports for a pfet with the sign turned, and inside the device's series resistances."""
+    body = (BENCHES / "offset.sp").read_text().replace(
+        "        echo tail_vsd_v = $&tail_vsd\n",
+        "        echo tail_vsd_v = $&tail_vsd\n"
+        "        let device_vsd = @m.xota.xsources.xtail0.msky130_fd_pr__pfet_01v8[vds]\n"
+        "        echo device_vsd_v = $&device_vsd\n")
+    values = run("offset", tmp_path, body=body, **HOT)
+    assert 0.1 < values["tail_vsd_v"] < 1.0
+    assert values["tail_vsd_v"] == pytest.approx(values["device_vsd_v"], abs=1e-3)

@@ -15,13 +15,10 @@ Gcm_n outn 0 cmfb 0 300u
 Cgate cmfb 0 3p
 Ebias vbn 0 vdd 0 0.4
 Rbias ibias 0 100k
-Xsources vdd vss sources
-.ends ota
-* the bench reads the tail current from this device
-.subckt sources vdd vss
+* the tail net, whose voltage below vdd the benches print as tail_vsd_v
 Xtail0 tail tail vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1
 Rtail tail vss 20k
-.ends sources
+.ends ota
 .subckt cmfb outp outn cmfb vcm vbn phi1 phi1_b phi2 phi2_b vdd vss
 Cc_p outp cmfb 0.3p
 Cc_n outn cmfb 0.3p
