@@ -2,6 +2,7 @@ import cmath
 import importlib.util
 import math
 import re
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -9,10 +10,11 @@ import pytest
 from scipy.optimize import brentq
 
 from lervik_sizer import limits, spec
+from lervik_sizer.tables.sweep import library
 from lervik_sizer.units import PREFIXES
 
 from bench_runs import BEHAVIOURAL, BENCHES, OTA_CELLS, run
-from conftest import BUILT_NETLISTS, ROOT, built_netlists
+from conftest import BUILT_NETLISTS, ROOT, built_netlists, simulate
 
 SPECIFICATION = ROOT / "specs" / "first_integrator.toml"
 LIMITS = ROOT / "signoff" / "first_integrator.limits.toml"
@@ -155,33 +157,109 @@ def test_noise_shares_of_unequal_groups_in_both_orders(order):
     assert [share for _, share in ranked] == pytest.approx([8 / 9, 1 / 9])
 
 
-CONTRIBUTIONS = """frequency = 1.0000000000e+05
-inoise_spectrum = 2.5e-08
-onoise_spectrum = 3.0e-06
-onoise.m.xota.xsinks.xfixed_p0.msky130_fd_pr__nfet_01v8 = 2.0e-06
-onoise.m.xota.xsinks.xfixed_p0.msky130_fd_pr__nfet_01v8.id = 1.9e-06
-onoise.m.xota.xpair.xa0.msky130_fd_pr__pfet_01v8 = 1.0e-06
-"""
+NOISE_CASES = ROOT / "tests" / "cases" / "noise"
+NOISE_RUNS = ("schematic_run", "extracted_run", "pair_extracted_run")
+LINE = "noise contributor {}: {} % of the output noise power at 100 kHz"
 
 
-def test_noise_contributors_are_read_per_device(tmp_path, capsys):
-    (tmp_path / "contributions.txt").write_text(CONTRIBUTIONS)
-    assert contributors.main({"SIGNOFF_DIR": str(tmp_path)}) == 0
+def noise_run(tmp_path, case="schematic_run"):
+    """A copy of a hand-written run folder of the noise bench, as signoff leaves it for the post script."""
+    folder = tmp_path / case
+    shutil.copytree(NOISE_CASES / case, folder)
+    return folder
+
+
+def contributors_main(folder, schematics=NOISE_CASES / "schematics"):
+    return contributors.main({"SIGNOFF_DIR": str(folder)}, schematics)
+
+
+@pytest.mark.parametrize("case, wiring", [
+    ("schematic_run", None), ("extracted_run", "xota.wiring"), ("pair_extracted_run", "xota.xpair.wiring")])
+def test_noise_contributors_in_schematic_groups_on_the_schematic_and_extracted_cells(tmp_path, capsys, case, wiring):
+    assert contributors_main(noise_run(tmp_path, case)) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0] == "noise contributor xota.xsinks.xfixed: 44.4 % of the output noise power at 100 kHz"
-    assert lines[1].startswith("noise contributor xota.xpair.xa: 11.1 %")
+    assert lines[:5] == [LINE.format("xota.xpair.xa", "25.0"), LINE.format("xota.xpair.xb", "25.0"),
+                         LINE.format("xota.xchop_in", "18.0"), LINE.format("xota.xtail", "4.0"),
+                         LINE.format("rload", "2.0")]
+    assert lines[5] == LINE.format(wiring, "2.0") if wiring else LINE.format("xota.xpair.xdummy", "0.0")
 
 
-@pytest.mark.parametrize("text", [
-    pytest.param(None, id="missing"),
-    pytest.param(CONTRIBUTIONS.replace("= 1.0e-06", "= one"), id="word"),
-    pytest.param(CONTRIBUTIONS.replace("onoise_spectrum = 3.0e-06\n", ""), id="no total"),
-    pytest.param("\n".join(CONTRIBUTIONS.splitlines()[:3]), id="no device"),
+def test_noise_contributors_of_ngspice_runs_of_the_cases(tmp_path):
+    """The cases' decks run in ngspice, so that the script reads real 'print all' output, with the same groups and
+    nearly the same shares on the schematic and on both extracted netlists, whose wires have a few ohms."""
+    found = {}
+    for case in NOISE_RUNS:
+        folder = noise_run(tmp_path, case)
+        (folder / "contributions.txt").unlink()
+        title, *rest = (folder / "run.sp").read_text().splitlines()
+        simulate("\n".join([title, f".lib {library()} tt", *rest, ""]), folder, "run.sp")
+        found[case] = dict(contributors.ranked(folder, folder / "cells.spice", NOISE_CASES / "schematics"))
+    devices = {name: share for name, share in found["schematic_run"].items() if share > 1e-3}
+    assert set(devices) == {"xota.xpair.xa", "xota.xpair.xb", "xota.xchop_in", "rload"}
+    for case in NOISE_RUNS[1:]:
+        assert {name: found[case][name] for name in devices} == pytest.approx(devices, abs=5e-3), case
+
+
+def replaced(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+@pytest.mark.parametrize("factor, matched", [(1.0099, True), (1.0101, False)])
+def test_an_extracted_width_matches_within_one_percent(tmp_path, factor, matched):
+    folder = noise_run(tmp_path, "extracted_run")
+    replaced(folder / "cells.spice", "X5 outp gate_p__2 tail tail sky130_fd_pr__pfet_01v8 ad=1.4805 pd=7.47 as=1.4805 "
+             "ps=7.47 w=7.05", f"X5 outp gate_p__2 tail tail sky130_fd_pr__pfet_01v8 ad=1.4805 pd=7.47 as=1.4805 "
+             f"ps=7.47 w={7.05 * factor:.6f}")
+    assert contributors_main(folder) == (0 if matched else 1)
+
+
+def test_an_extracted_device_that_matches_two_groups_fails(tmp_path, capsys):
+    schematics = tmp_path / "schematics"
+    shutil.copytree(NOISE_CASES / "schematics", schematics)
+    replaced(schematics / "input_pair.spice", "Xb1 drain_n inn", "Xb1 drain_p inp")
+    assert contributors_main(noise_run(tmp_path, "extracted_run"), schematics) == 1
+    assert "devices of 2 groups (xpair.xa, xpair.xb)" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("change", [
+    pytest.param(("contributions.txt", None), id="no contributions"),
+    pytest.param(("contributions.txt", ("= 2.5000000000e-07", "= one")), id="word"),
+    pytest.param(("contributions.txt", ("= 2.5000000000e-07", "= -2.5e-07")), id="negative"),
+    pytest.param(("contributions.txt", ("onoise_spectrum = 1.0000000000e-06", "")), id="no total"),
+    pytest.param(("contributions.txt", ("onoise.m.", "onoise.q.")), id="no device"),
+    pytest.param(("contributions.txt", ("xota.x12.", "xota.x13.")), id="unknown device"),
+    pytest.param(("contributions.txt", ("onoise.m.xota.x", "onoise.m.xamp.x")), id="unknown instance"),
+    pytest.param(("cells.spice", None), id="no cells"),
+    pytest.param(("cells.spice", ("X12 vdd vss tail__2 vdd sky130_fd_pr__pfet_01v8 ad=0.84 pd=4.42 as=0.84 ps=4.42 "
+                                  "w=4 l=1", "X12 vdd")), id="short device line"),
+    pytest.param(("cells.spice", ("w=4 l=1\nRw0", "w=four l=1\nRw0")), id="width a word"),
+    pytest.param(("cells.spice", (".ends ota", "")), id="no ends"),
+    pytest.param(("cells.spice", ("X4 outn gate_n__2", "X4 outn gate_p__2")), id="no schematic device"),
+    pytest.param(("run.sp", None), id="no deck"),
 ])
-def test_garbled_or_missing_noise_contributions_fail(tmp_path, text):
-    if text is not None:
-        (tmp_path / "contributions.txt").write_text(text)
-    assert contributors.main({"SIGNOFF_DIR": str(tmp_path)}) == 1
+def test_garbled_or_missing_noise_run_files_fail(tmp_path, capsys, change):
+    name, edit = change
+    folder = noise_run(tmp_path, "extracted_run")
+    if edit is None:
+        (folder / name).unlink()
+    else:
+        replaced(folder / name, *edit)
+    assert contributors_main(folder) == 1
+    assert capsys.readouterr().err.startswith("noise contributors: ")
+
+
+@pytest.mark.parametrize("case", ["schematic_run", "extracted_run"])
+def test_a_missing_schematic_fails(tmp_path, case):
+    schematics = tmp_path / "schematics"
+    shutil.copytree(NOISE_CASES / "schematics", schematics)
+    (schematics / "input_pair.spice").unlink()
+    assert contributors_main(noise_run(tmp_path, case), schematics) == 1
+
+
+def test_noise_contributors_without_a_run_folder_fail():
+    assert contributors.main({}, NOISE_CASES / "schematics") == 1
 
 
 def measured(output, name):

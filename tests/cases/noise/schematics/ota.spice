@@ -1,0 +1,7 @@
+* ota, a small schematic for the tests of the noise contributors
+.subckt ota inp inn outp outn vdd vss
+Xchop_in_pp0 inp vdd gate_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+Xchop_in_nn0 inn vdd gate_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+Xpair gate_p gate_n outp outn tail input_pair
+Xtail0 tail vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2
+.ends ota
