@@ -39,6 +39,12 @@ datasheet-plots: build
 signoff: build
 	signoff run signoff/first_integrator.toml
 
+# parasitic capacitance of the OTA's matched nets in the extracted ota of the last sign-off run
+symmetry:
+	$(PYTHON) -m lervik_sizer symmetry --build $(BUILD)
+
+.PHONY: symmetry
+
 clean:
 	rm -rf $(BUILD)
 

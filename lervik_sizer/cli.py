@@ -6,7 +6,7 @@ from . import lef, limits, netlist, spec
 from .layout import cells
 from .layout.primitives import LayoutError
 from .sizes import MissingGroup, SizeError
-from .sizing import report
+from .sizing import report, symmetry
 from .sizing.operating import OperatingError
 from .sizing.ota import Sizer, SizingError
 from .tables import plots, runner, sweep
@@ -53,6 +53,11 @@ def _abstracts(context):
         print(lef.write(context.build / "gds" / f"{cell}.gds", cell, context.build / "lef"))
 
 
+def _symmetry(context):
+    netlist = context.netlist or context.build / "signoff" / "first_integrator" / "netlists" / "ota.spice"
+    print(symmetry.report(netlist, context.build / "sizing" / "symmetry.md"))
+
+
 def _tables(context):
     every = sweep.sweeps()
     runner.build(every, context.build / "tables", context.jobs)
@@ -69,6 +74,7 @@ STEPS = {
     "lef": ("write the LEF of each drawn cell from its GDS", [_abstracts]),
     "build": ("build the tables, size the OTA and write every netlist, GDS and LEF",
               [_tables, _size, _netlists, _layouts, _abstracts]),
+    "symmetry": ("report the parasitic capacitance of the OTA's matched nets in its extracted netlist", [_symmetry]),
 }
 # what a refused sizing removes, so that no later step or bench reads a stale one
 SIZED_OUTPUTS = ("sizing/report.md", "predictions.csv")
@@ -84,7 +90,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lervik_sizer")
     commands = parser.add_subparsers(dest="step", required=True)
     for name, (text, _) in STEPS.items():
-        commands.add_parser(name, help=text, parents=[common])
+        command = commands.add_parser(name, help=text, parents=[common])
+        if name == "symmetry":
+            command.add_argument("--netlist", type=Path, default=None,
+                                 help="the extracted ota (default: the one of the last signoff run in the build folder)")
     arguments = parser.parse_args(argv)
     try:
         specification = spec.load(arguments.spec)
@@ -92,7 +101,7 @@ def main(argv=None):
         if arguments.step == "spec":
             print(f"{arguments.spec}: {specification.block}; {arguments.limits}: {len(rows)} rows")
         context = argparse.Namespace(specification=specification, rows=rows, build=arguments.build, jobs=arguments.jobs,
-                                     sizing=None)
+                                     sizing=None, netlist=getattr(arguments, "netlist", None))
         for step in STEPS[arguments.step][1]:
             step(context)
     # a LimitsError is a SpecificationError, so it is caught first
@@ -107,7 +116,8 @@ def main(argv=None):
             (arguments.build / name).unlink(missing_ok=True)
         print(f"lervik_sizer: {error}", file=sys.stderr)
         return 1
-    except (SizeError, MissingGroup, LayoutError, lef.AbstractError, sweep.SweepError, TableError, OperatingError) as error:
+    except (SizeError, MissingGroup, LayoutError, lef.AbstractError, sweep.SweepError, TableError, OperatingError,
+            symmetry.SymmetryError) as error:
         print(f"lervik_sizer: {error}", file=sys.stderr)
         return 1
     return 0
