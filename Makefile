@@ -43,7 +43,11 @@ signoff: build
 symmetry:
 	$(PYTHON) -m lervik_sizer symmetry --build $(BUILD)
 
-.PHONY: symmetry
+# picture of the drawn OTA in the kit's layer colours, for the design document
+layout-png:
+	$(PYTHON) -m lervik_sizer.layout.render $(BUILD)/gds/ota.gds ota doc/ota_layout.png
+
+.PHONY: symmetry layout-png
 
 clean:
 	rm -rf $(BUILD)
