@@ -93,7 +93,7 @@ def main(argv=None):
         command = commands.add_parser(name, help=text, parents=[common])
         if name == "symmetry":
             command.add_argument("--netlist", type=Path, default=None,
-                                 help="the extracted ota (default: the one of the last signoff run in the build folder)")
+                                 help="the extracted ota (default: that of the last signoff run in the build folder)")
     arguments = parser.parse_args(argv)
     try:
         specification = spec.load(arguments.spec)
