@@ -39,6 +39,16 @@ datasheet-plots: build
 signoff: build
 	signoff run signoff/first_integrator.toml
 
+# parasitic capacitance of the OTA's matched nets in the extracted ota of the last sign-off run
+symmetry:
+	$(PYTHON) -m lervik_sizer symmetry --build $(BUILD)
+
+# picture of the drawn OTA in the kit's layer colours, for the design document
+layout-png:
+	$(PYTHON) -m lervik_sizer.layout.render $(BUILD)/gds/ota.gds ota doc/ota_layout.png
+
+.PHONY: symmetry layout-png
+
 clean:
 	rm -rf $(BUILD)
 
