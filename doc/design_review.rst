@@ -221,8 +221,9 @@ plan's order of work.
        of four and Cf of twenty. The unit and the counts are keys of the specification. The sizer takes the unit's
        spread from the kit's model at the drawn size, and the sensor then takes 75 % of the full scale at the low
        corner and 59 % at the high corner.
-     - Not built yet. A simulation of one drawn unit at the typical, low and high capacitance corners, held against
-       the sizer's spread factor within 1 %, comes with the MiM primitive and the capacitor sizing in step 6. The
+     - test_spread_of_the_drawn_units_agrees_with_the_kit in tests/test_mim.py, which draws a unit of 0.25 pF and one
+       of the cmfb's 0.1 pF, measures them from the written GDS and holds an ngspice run of them at the kit's tt, ll
+       and hh sections against mim.spread within 1 %. The sizing of Cdac with the spread comes in step 6, and the
        cross\_ balance rows at both capacitance corners with Cx at both ends of its range come with the balance bench
        in step 10.
    * - R3

@@ -83,6 +83,12 @@ def capacitance(width, length, corner="typical"):
     return area * (width + offset) * (length + offset)
 
 
+def spread(width, length, corner):
+    """Ratio of the capacitance of one MiM unit of width and length in um at a capacitance corner to its typical
+    capacitance, from the kit's area and edge terms at that size."""
+    return capacitance(width, length, corner) / capacitance(width, length, "typical")
+
+
 def square_side(target):
     """Side in um of the square unit on the grid whose typical capacitance is nearest to the target in F."""
     area, offset = _model(_combined(), "typical")
