@@ -9,6 +9,10 @@ from .layout.layers import LAYERS, METALS
 PORTS = {
     "input_pair": {"inp": ("INPUT", "SIGNAL"), "inn": ("INPUT", "SIGNAL")},
     "sink_mirror": {"vbn": ("INPUT", "SIGNAL"), "cmfb": ("INPUT", "SIGNAL"), "vss": ("INOUT", "GROUND")},
+    "cmfb": {"outp": ("INPUT", "SIGNAL"), "outn": ("INPUT", "SIGNAL"), "cmfb": ("OUTPUT", "SIGNAL"),
+             "vcm": ("INPUT", "SIGNAL"), "vbn": ("INPUT", "SIGNAL"), "phi1": ("INPUT", "SIGNAL"),
+             "phi1_b": ("INPUT", "SIGNAL"), "phi2": ("INPUT", "SIGNAL"), "phi2_b": ("INPUT", "SIGNAL"),
+             "vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND")},
 }
 
 

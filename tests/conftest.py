@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from lervik_sizer import lef, netlist
-from lervik_sizer.layout import cells
+from lervik_sizer.layout import cells, cmfb
 from lervik_sizer.sizes import Capacitor, Sizes, Transistor
 from lervik_sizer.sizing.first_cut import FIRST_CUT
 
@@ -89,3 +89,15 @@ def ota_sizes():
         Transistor("cmfb_switch_n", "nfet_01v8", width=1.415, length=0.15, fingers=1, units=1),
         Transistor("cmfb_switch_p", "pfet_01v8", width=1.415, length=0.15, fingers=1, units=1),
     ), (Capacitor("cmfb_cc", 2, 6.92, 6.92), Capacitor("cmfb_cr", 1, 6.92, 6.92)))
+
+
+@pytest.fixture(scope="session")
+def built_cmfb(tmp_path_factory, ota_sizes):
+    """The views of the cmfb cell from the hand-written OTA sizes, written once for the session."""
+    folder = tmp_path_factory.mktemp("cmfb")
+    gds = folder / "gds" / "cmfb.gds"
+    gds.parent.mkdir()
+    cmfb.draw(ota_sizes).write(gds)
+    netlist.write("cmfb", ota_sizes, folder / "netlist")
+    lef.write(gds, "cmfb", folder / "lef")
+    return folder

@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from lervik_sizer import lef
-from lervik_sizer.layout import cells
+from lervik_sizer.layout import cells, cmfb
 from lervik_sizer.sizing.first_cut import FIRST_CUT
 
 
@@ -18,6 +18,20 @@ def test_abstract_has_the_boundary_and_every_port(built, name):
     assert (float(size[1]), float(size[2])) == pytest.approx((box.width(), box.height()))
     assert set(re.findall(r"^  PIN (\S+)$", text, re.M)) == set(cells.ARRAYS[name].columns)
     assert re.search(r"^  OBS$", text, re.M) and "LAYER met1" in text
+
+
+def test_cmfb_abstract_has_the_boundary_and_every_port_with_its_direction(built_cmfb):
+    text = (built_cmfb / "lef" / "cmfb.lef").read_text()
+    layout = db.Layout()
+    layout.read(str(built_cmfb / "gds" / "cmfb.gds"))
+    box = layout.cell("cmfb").dbbox()
+    size = re.search(r"SIZE (\S+) BY (\S+) ;", text)
+    assert (float(size[1]), float(size[2])) == pytest.approx((box.width(), box.height()))
+    directions = dict(re.findall(r"^  PIN (\S+)\n    DIRECTION (\S+) ;", text, re.M))
+    assert set(directions) == set(cmfb.PORTS) == set(lef.PORTS["cmfb"])
+    assert directions["cmfb"] == "OUTPUT" and directions["vdd"] == directions["vss"] == "INOUT"
+    assert all(directions[port] == "INPUT" for port in cmfb.PORTS[:9] if port != "cmfb")
+    assert "LAYER met4" in text and "LAYER met3" in text
 
 
 def test_label_on_no_metal_is_refused(tmp_path):
