@@ -323,9 +323,9 @@ OTA benches
 
 The benches in ``benches/`` hold the sized ``ota`` with its ``cmfb`` cell to the rows of the specification. Each is a
 plain ngspice deck with one thread, which ``signoff run`` simulates at the 20 points of each row (five corners, 1.62
-and 1.98 V, -40 and 125 C) or, for offset and psrr, in 30 mismatch samples at tt. Until the OTA and its CMFB are
-drawn, the configuration names no layout for them, so that signoff runs each row on the schematic as the item
-``ROW/schematic`` and keeps the row itself open in ``signoff/pending``.
+and 1.98 V, -40 and 125 C) or, for offset and psrr, in 30 mismatch samples at tt. Until the OTA is drawn, the
+configuration names no layout for it, so that signoff runs each row on the schematic as the item ``ROW/schematic``
+and keeps the row itself open in ``signoff/pending``.
 
 Operating point
 ~~~~~~~~~~~~~~~
@@ -520,6 +520,75 @@ The sizes are those of the LEF that ``make`` writes. The netlist writer renders 
 device with its W, L and nf, repeated as instances, and never with a multiplier. The layout tests draw both cells
 from hand-written sizes in ``lervik_sizer/sizing/first_cut.py``, so that they run without the tables, and
 ``make first-cut`` reruns the single-device sweep at tt and 27 C behind those sizes.
+
+CMFB cell
+---------
+
+``lervik_sizer/layout/cmfb.py`` draws the ``cmfb`` cell from the sizes with the MOSFET row and tap ring of the
+matched cells and the MiM unit of ``lervik_sizer/layout/capacitors.py``. The outp half lies left of a vertical axis,
+and the outn half mirrors it.
+
+* Each of the 16 switches is a row of one finger. The eight nfets lie side by side in a p-tap ring on vss, and the
+  eight pfets lie above them in the same places, in an n-tap ring on vdd inside an n-well. From the cell's edge to
+  the axis each half holds the gates from out to refresh_top, from refresh_top to vcm, from vbn to refresh_bottom and
+  from refresh_bottom to cmfb, so that neighbours share the net between them on one met2 bus.
+* Each net has a met3 column in each half, tied by via2 to its bus in both rings, so that the column also joins the
+  nfet and the pfet of each transmission gate. cmfb has one column on the axis. The vcm and vbn columns of the two
+  halves are joined by met2 between the rings. The gate buses of each ring are met2 lines across the whole cell.
+* The MiM units lie above the rings, Cr of each side on a bottom plate of its own and Cc of both sides above them on
+  one cmfb plate. Units on one plate are 0.84 um apart (capm.2a), and plates of different nets 1.2 um (capm.2b).
+  The refresh_bottom column runs into its Cr plate. Metal 4 takes refresh_top, the outputs and the cmfb plate down
+  to their columns, which end 1.2 um below the Cr plates.
+* No MiM lies over the switch rings, so that no clock line runs under the cmfb plate or a refresh plate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Metal
+     - Edge
+   * - outp, outn, cmfb, vcm, vbn
+     - met3, the foot of each column
+     - bottom
+   * - phi1, phi2, phi1_b, phi2_b
+     - met2, the gate lines
+     - left
+   * - vdd, vss
+     - met1, a stub from each ring
+     - left
+
+A MiM unit is capm of the unit's width along x and length along y, on a met3 plate 0.14 um larger on each side
+(capm.3), with via3 cuts over all of capm 0.14 um inside its edge (capm.4) up to a met4 top plate as large as capm.
+The writer refuses a side under 2 um, the smallest that the kit's MiM generators in Magic and KLayout draw, which is
+above the 1 um of capm.1. ``capacitors.units`` measures every unit of a GDS with the port labels of its plates,
+tracing a via3 inside capm to the top plate and one outside it between met3 and met4. From the sizer's sizes the
+cell is 17.72 by 35.63 um and passes drc, lvs (22 devices and 11 ports), pex and lef in
+``signoff run signoff/first_integrator.toml --only drc,lvs,pex,lef``.
+
+Magic's extraction adds about 4.5 fF between the plates of each unit to the MiM device, as much as the tech file's
+met4 over met3 overlap of 84 aF/um2 gives under capm (4.0 fF) with its edge. The kit's model already holds that
+capacitance, so the extracted netlist loads each output with about 11 fF more toward cmfb than Cc, about 5 % of it.
+
+``mim.spread`` gives the ratio of a unit's capacitance at the kit's low or high capacitance corner to the typical
+one (case R2). The test draws a unit of the plan's 0.25 pF and one of the cmfb's 0.1 pF, measures them from the
+written GDS and runs them in ngspice at the tt, ll and hh sections of the kit. The run agrees with ``mim.spread``
+within 0.001 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawn unit
+     - Typical
+     - Low corner
+     - High corner
+   * - 11.03 by 11.03 um
+     - 249.99 fF
+     - -12.51 %
+     - +13.40 %
+   * - 6.92 by 6.92 um
+     - 99.97 fF
+     - -13.38 %
+     - +14.52 %
 
 Device and switch tables
 ------------------------

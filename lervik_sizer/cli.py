@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from . import lef, limits, netlist, spec
-from .layout import cells
+from .layout import cells, cmfb
 from .layout.primitives import LayoutError
 from .sizes import MissingGroup, SizeError
 from .sizing import report
@@ -14,7 +14,7 @@ from .tables.lookup import TableError, Tables
 
 # cells whose netlist the sizer writes, and those of them that are drawn
 NETLISTS = ("input_pair", "sink_mirror", "source_mirror", "ota", "cmfb")
-DRAWN = ("input_pair", "sink_mirror")
+DRAWN = ("input_pair", "sink_mirror", "cmfb")
 
 
 def _sizing(context):
@@ -43,7 +43,8 @@ def _layouts(context):
     for cell in DRAWN:
         path = context.build / "gds" / f"{cell}.gds"
         path.parent.mkdir(parents=True, exist_ok=True)
-        drawing = cells.draw(cells.ARRAYS[cell], _sizing(context).sizes)
+        sizes = _sizing(context).sizes
+        drawing = cmfb.draw(sizes) if cell == "cmfb" else cells.draw(cells.ARRAYS[cell], sizes)
         drawing.write(path)
         print(path)
 

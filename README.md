@@ -2,7 +2,7 @@
 
 lervik-sizer sizes, draws and characterises switched-capacitor sensor front ends on SkyWater SKY130 (sky130A). Its first block is the first integrator of a capacitive-to-digital delta-sigma converter: a chopped, fully differential folded-cascode OTA with a PMOS input pair and a switched-capacitor CMFB, with the sensor capacitor Cx sampled against an on-chip Cref on two-phase clocks. It uses only the kit's `nfet_01v8`, `pfet_01v8` and `cap_mim_m3_1`, and works from 1.62 to 1.98 V and from -40 to 125 C.
 
-The specification in `specs/first_integrator.toml` holds the design inputs and is read into a frozen `Specification`. The limits of the rows are read from `signoff/first_integrator.limits.toml` alone. The tool sweeps ngspice tables of both kit transistors and the switches at every corner and temperature, and sizes the whole OTA from them, with every constraint taken at its worst point. The sizes are held in one frozen `Sizes` instance, from which independent writers produce the SPICE subcircuits (jinja2 templates of kit devices) and the GDS (drawn with klayout.db from the project's own MOSFET, dummy and tap-ring primitives). The LEF is written from the GDS. This release writes the netlists of every OTA cell and draws the two matched cells, `input_pair` and `sink_mirror`.
+The specification in `specs/first_integrator.toml` holds the design inputs and is read into a frozen `Specification`. The limits of the rows are read from `signoff/first_integrator.limits.toml` alone. The tool sweeps ngspice tables of both kit transistors and the switches at every corner and temperature, and sizes the whole OTA from them, with every constraint taken at its worst point. The sizes are held in one frozen `Sizes` instance, from which independent writers produce the SPICE subcircuits (jinja2 templates of kit devices) and the GDS (drawn with klayout.db from the project's own MOSFET, dummy, tap-ring and MiM-unit primitives). The LEF is written from the GDS. This release writes the netlists of every OTA cell and draws the two matched cells, `input_pair` and `sink_mirror`, and the `cmfb` cell.
 
 ## Commands
 
@@ -46,9 +46,9 @@ The project needs Python 3.11 with numpy, scipy, sympy, pandas, jinja2, klayout,
 | `sink_mirror` | `drain_p drain_n vbn cmfb vss` | the two NMOS folding sinks, each a fixed part on `vbn` and a part on `cmfb`, interdigitated in two rows (ABCDDCBA over DCBAABCD), one dummy at each row end, in a p-tap ring on `vss` |
 | `source_mirror` | `top_p top_n tail vbp vbt vdd` | the two PMOS top sources and the tail, written as a netlist and not drawn yet |
 | `ota` | `inp inn outp outn cmfb vbn ibias chop chop_b vdd vss` | the chopped folded-cascode OTA with its bias from `ibias`, written as a netlist and not drawn yet |
-| `cmfb` | `outp outn cmfb vcm vbn phi1 phi1_b phi2 phi2_b vdd vss` | the switched-capacitor CMFB, written as a netlist and not drawn yet |
+| `cmfb` | `outp outn cmfb vcm vbn phi1 phi1_b phi2 phi2_b vdd vss` | the switched-capacitor CMFB, Cr and Cc as MiM units over the 16 switches, the NMOS in a p-tap ring on `vss` and the PMOS in an n-tap ring on `vdd`, the outn half mirroring the outp half |
 
-The ports of the drawn cells are met3 columns that run across the cell from bottom to top edge. Their labels sit at the top edge.
+The ports of the matched cells are met3 columns that run across the cell from bottom to top edge. Their labels sit at the top edge. The ports of `cmfb` are labelled at its bottom edge on met3 and at its left edge, the phases on met2 and the supplies on met1.
 
 ## Viewing a layout
 
