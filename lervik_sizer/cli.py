@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from . import lef, limits, netlist, spec
-from .layout import blocks, cells, ota
+from .layout import blocks, cells, cmfb, ota
 from .layout.primitives import LayoutError
 from .sizes import MissingGroup, SizeError
 from .sizing import report, symmetry
@@ -14,7 +14,7 @@ from .tables.lookup import TableError, Tables
 
 # cells whose netlist the sizer writes, and those of them that are drawn
 NETLISTS = ("input_pair", "sink_mirror", "source_mirror", "ota", "cmfb")
-DRAWN = ("input_pair", "sink_mirror", "source_mirror", "ota")
+DRAWN = ("input_pair", "sink_mirror", "source_mirror", "ota", "cmfb")
 
 
 def _drawing(cell, sizes):
@@ -22,6 +22,8 @@ def _drawing(cell, sizes):
         return cells.draw(cells.ARRAYS[cell], sizes)
     if cell in blocks.BLOCKS:
         return blocks.draw(blocks.BLOCKS[cell], sizes)
+    if cell == "cmfb":
+        return cmfb.draw(sizes)
     return ota.draw(sizes)
 
 

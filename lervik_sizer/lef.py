@@ -14,6 +14,10 @@ PORTS = {
             "outn": ("OUTPUT", "SIGNAL"), "cmfb": ("INPUT", "SIGNAL"), "vbn": ("OUTPUT", "SIGNAL"),
             "ibias": ("INPUT", "SIGNAL"), "chop": ("INPUT", "SIGNAL"), "chop_b": ("INPUT", "SIGNAL"),
             "vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND")},
+    "cmfb": {"outp": ("INPUT", "SIGNAL"), "outn": ("INPUT", "SIGNAL"), "cmfb": ("OUTPUT", "SIGNAL"),
+             "vcm": ("INPUT", "SIGNAL"), "vbn": ("INPUT", "SIGNAL"), "phi1": ("INPUT", "SIGNAL"),
+             "phi1_b": ("INPUT", "SIGNAL"), "phi2": ("INPUT", "SIGNAL"), "phi2_b": ("INPUT", "SIGNAL"),
+             "vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND")},
 }
 
 
