@@ -218,6 +218,9 @@ class Cells:
         model, nets, size = signature(element, self.netlist)
         groups = {group(name) for name, (other_model, other_nets, other_size) in self.flat[cell]
                   if (other_model, other_nets) == (model, nets) and all(map(near, size, other_size))}
+        # Dummies tied off on one net look alike in every array, and go into one group of their own.
+        if len(groups) > 1 and len({net(node) for node in element.nets}) == 1:
+            return "dummies"
         if len(groups) != 1:
             which = "no device" if not groups else f"devices of {len(groups)} groups ({', '.join(sorted(groups))})"
             raise ContributionsError(f"{instance}: {which} of the schematic of {cell} with its model, size and nets "

@@ -38,6 +38,11 @@ Cdrive_n drive_n inn 1
 Bservo servo 0 v = {vdd} / (1 + exp(-1e3 * (v(outp) + v(outn) - 2 * v(vcm))))
 Lservo servo cmfb 1G
 
+* Each operating point starts from the levels below, those inside the ota near their values at -40 C. Without
+* them the operating point of an extracted netlist falls back on gmin stepping, which takes about 30 times as long.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(cmfb)=0.7 v(vbn)=0.7 v(servo)=0.7 v(ibias)=0.7 v(xota.tail)={vcmi+1.14}
++ v(xota.fold_p)=0.19 v(xota.fold_n)=0.19 v(xota.csource_p)=0.195 v(xota.csource_n)=0.195 v(xota.top_p)={vdd-0.205}
++ v(xota.top_n)={vdd-0.205}
 .control
 set num_threads=1
 set rejection_worst = 1e3

@@ -146,39 +146,45 @@ W is the width of all fingers of one device, and units are the repeated instance
 each part of the sinks have one device on each side, and their rows give the size of one device. A dummy row gives
 all the dummies of its array.
 
-=================  ============  ======  ======  =======  =====  ============  =================
-Group              Device        W (um)  L (um)  Fingers  Units  Current (uA)  gm/ID at tt, 27 C
-=================  ============  ======  ======  =======  =====  ============  =================
-tail               pfet_01v8     80.94   1       6        1      57.50         11.9
-input_pair         pfet_01v8     56.4    0.5     8        4      28.75         15.2
-input_pair_dummy   pfet_01v8     28.2    0.5     4        4
-sink_fixed         nfet_01v8     56.4    5.6     8        4      24.37         13.2
-sink_cmfb          nfet_01v8     56.4    5.6     8        4      24.37         13.2
-sink_dummy         nfet_01v8     28.2    5.6     4        4
-nmos_cascode       nfet_01v8     7.86    0.5     1        1      20.00         16.1
-pmos_cascode       pfet_01v8     51.6    0.5     4        1      20.00         16.0
-top_source         pfet_01v8     156.24  4       12       1      20.00         13.0
-bias_reference     nfet_01v8     23.14   5.6     2        1      10.00         13.3
-bias_sink_top      nfet_01v8     23.14   5.6     2        1      10.00         13.3
-bias_sink_tail     nfet_01v8     23.14   5.6     2        1      10.00         13.3
-bias_sink_cascode  nfet_01v8     23.14   5.6     2        1      10.00         13.3
-bias_top           pfet_01v8     78.12   4       6        1      10.00         13.1
-bias_source        pfet_01v8     78.12   4       6        1      10.00         13.1
-bias_tail          pfet_01v8     14.075  1       1        1      10.00         11.9
-bias_vbn_source    pfet_01v8     39.06   4       3        1      5.00          13.1
-bias_vbn           nfet_01v8     11.57   5.6     1        1      5.00
-bias_nmos_cascode  nfet_01v8     5       0.5     2        2      10.00         16.4
-bias_pmos_cascode  pfet_01v8     25.8    0.5     2        1      10.00         15.8
-bias_vbn_cascode   nfet_01v8     2.5     0.5     1        1      5.00
-bias_pmos_triode   pfet_01v8     2.5     0.805   1        1      10.00
-bias_nmos_triode   nfet_01v8     2.5     4.425   1        1      10.00
-chopper_input      nfet_01v8     0.42    0.15    1        1
-chopper_output     nfet_01v8     3       0.15    1        1
-cmfb_switch_n      nfet_01v8     1.415   0.15    1        1
-cmfb_switch_p      pfet_01v8     1.415   0.15    1        1
-cmfb_cc            cap_mim_m3_1  6.92    6.92             2
-cmfb_cr            cap_mim_m3_1  6.92    6.92             1
-=================  ============  ======  ======  =======  =====  ============  =================
+==================  ============  ======  ======  =======  =====  ============  =================
+Group               Device        W (um)  L (um)  Fingers  Units  Current (uA)  gm/ID at tt, 27 C
+==================  ============  ======  ======  =======  =====  ============  =================
+tail                pfet_01v8     80.94   1       6        3      57.50         11.9
+input_pair          pfet_01v8     56.4    0.5     8        4      28.75         15.2
+sink_fixed          nfet_01v8     56.4    5.6     8        4      24.37         13.2
+sink_cmfb           nfet_01v8     56.4    5.6     8        4      24.37         13.2
+nmos_cascode        nfet_01v8     7.86    0.5     1        1      20.00         16.1
+pmos_cascode        pfet_01v8     51.6    0.5     4        2      20.00         16.0
+top_source          pfet_01v8     156.24  4       12       6      20.00         13.0
+bias_reference      nfet_01v8     23.14   5.6     2        1      10.00         13.3
+bias_sink_top       nfet_01v8     23.14   5.6     2        1      10.00         13.3
+bias_sink_tail      nfet_01v8     23.14   5.6     2        1      10.00         13.3
+bias_sink_cascode   nfet_01v8     23.14   5.6     2        1      10.00         13.3
+bias_top            pfet_01v8     78.12   4       6        3      10.00         13.1
+bias_source         pfet_01v8     78.12   4       6        3      10.00         13.1
+bias_tail           pfet_01v8     14.075  1       1        1      10.00         11.9
+bias_vbn_source     pfet_01v8     39.06   4       3        1      5.00          13.1
+bias_vbn            nfet_01v8     11.57   5.6     1        1      5.00
+bias_nmos_cascode   nfet_01v8     5       0.5     2        2      10.00         16.4
+bias_pmos_cascode   pfet_01v8     25.8    0.5     2        1      10.00         15.8
+bias_vbn_cascode    nfet_01v8     2.5     0.5     1        1      5.00
+bias_pmos_triode    pfet_01v8     2.5     0.805   1        1      10.00
+bias_nmos_triode    nfet_01v8     2.5     4.425   1        1      10.00
+chopper_input       nfet_01v8     0.42    0.15    1        1
+chopper_output      nfet_01v8     3       0.15    1        1
+cmfb_switch_n       nfet_01v8     1.415   0.15    1        1
+cmfb_switch_p       pfet_01v8     1.415   0.15    1        1
+input_pair_dummy    pfet_01v8     28.2    0.5     4        4
+sink_dummy          nfet_01v8     28.2    5.6     4        4
+top_source_dummy    pfet_01v8     52.08   4       4        4
+tail_dummy          pfet_01v8     26.98   1       2        2
+pmos_cascode_dummy  pfet_01v8     25.8    0.5     2        2
+nmos_cascode_dummy  nfet_01v8     15.72   0.5     2        2
+bias_mirror_dummy   nfet_01v8     23.14   5.6     2        2
+bias_source_dummy   pfet_01v8     26.04   4       2        2
+cmfb_cc             cap_mim_m3_1  6.92    6.92             2
+cmfb_cr             cap_mim_m3_1  6.92    6.92             1
+==================  ============  ======  ======  =======  =====  ============  =================
 
 Constraints
 ~~~~~~~~~~~

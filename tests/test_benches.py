@@ -223,6 +223,16 @@ def test_an_extracted_device_that_matches_two_groups_fails(tmp_path, capsys):
     assert "devices of 2 groups (xpair.xa, xpair.xb)" in capsys.readouterr().err
 
 
+def test_dummies_of_two_arrays_that_look_alike_form_one_group(tmp_path, capsys):
+    schematics = tmp_path / "schematics"
+    shutil.copytree(NOISE_CASES / "schematics", schematics)
+    replaced(schematics / "ota.spice", ".ends ota", "Xtail_dummy0 tail tail tail tail sky130_fd_pr__pfet_01v8 w=7.05 "
+             "l=0.5 nf=1\n.ends ota")
+    # the dummy's share is nil, so it stays under the six groups printed
+    assert contributors_main(noise_run(tmp_path, "extracted_run"), schematics) == 0
+    assert not capsys.readouterr().err
+
+
 @pytest.mark.parametrize("change", [
     pytest.param(("contributions.txt", None), id="no contributions"),
     pytest.param(("contributions.txt", ("= 2.5000000000e-07", "= one")), id="word"),

@@ -107,7 +107,7 @@ def test_summed_capacitance_against_an_ac_run_of_the_case(tmp_path, name):
 def test_symmetry_step_writes_and_prints_the_report(tmp_path, capsys):
     build = tmp_path / "build"
     status = cli.main(["symmetry", "--netlist", str(CASES / "ota_outn_past.spice"), "--build", str(build)])
-    assert status == 0
+    assert status == 1
     text = (build / "sizing" / "symmetry.md").read_text()
     assert text in capsys.readouterr().out
     assert "| outp, outn | 24.000 | 23.519 | 2.004 | no |" in text
@@ -119,7 +119,8 @@ def test_symmetry_step_reads_the_signoff_runs_ota_by_default(tmp_path):
     netlists = build / "signoff" / "first_integrator" / "netlists"
     netlists.mkdir(parents=True)
     (netlists / "ota.spice").write_text((CASES / "ota_inp_raised.spice").read_text())
-    assert cli.main(["symmetry", "--build", str(build)]) == 0
+    # a pair outside the band is reported, and fails the step
+    assert cli.main(["symmetry", "--build", str(build)]) == 1
     assert "| inp, inn | 4.175 | 4.000 | 4.192 | no |" in (build / "sizing" / "symmetry.md").read_text()
 
 
@@ -132,3 +133,8 @@ def test_symmetry_step_fails_and_leaves_no_report(tmp_path, capsys, name):
     assert cli.main(["symmetry", "--netlist", str(CASES / f"{name}.spice"), "--build", str(build)]) == 1
     assert not report.exists()
     assert capsys.readouterr().err.startswith("lervik_sizer: ")
+
+
+def test_symmetry_step_passes_pairs_inside_the_band(tmp_path):
+    build = tmp_path / "build"
+    assert cli.main(["symmetry", "--netlist", str(CASES / "ota_outn_inside.spice"), "--build", str(build)]) == 0

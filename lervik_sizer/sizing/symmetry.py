@@ -15,6 +15,10 @@ class SymmetryError(Exception):
     pass
 
 
+class OutOfBand(SymmetryError):
+    pass
+
+
 class MissingNetlist(SymmetryError):
     pass
 
