@@ -143,8 +143,10 @@ Sizes
 ~~~~~
 
 W is the width of all fingers of one device, and units are the repeated instances that it is drawn as. The pair and
-each part of the sinks have one device on each side, and their rows give the size of one device. A dummy row gives
-all the dummies of its array.
+each part of the sinks have one device on each side, and their rows give the size of one device, as do the top
+sources and the PMOS cascodes. The tail, the top sources, the PMOS cascodes and the two bias sources on vbp are drawn
+in units of two fingers, so that their rows interdigitate. A dummy row gives all the dummies of its rows, one finger
+at each row end.
 
 ==================  ============  ======  ======  =======  =====  ============  =================
 Group               Device        W (um)  L (um)  Fingers  Units  Current (uA)  gm/ID at tt, 27 C
@@ -329,9 +331,8 @@ OTA benches
 
 The benches in ``benches/`` hold the sized ``ota`` with its ``cmfb`` cell to the rows of the specification. Each is a
 plain ngspice deck with one thread, which ``signoff run`` simulates at the 20 points of each row (five corners, 1.62
-and 1.98 V, -40 and 125 C) or, for offset and psrr, in 30 mismatch samples at tt. Until the OTA is drawn, the
-configuration names no layout for it, so that signoff runs each row on the schematic as the item ``ROW/schematic``
-and keeps the row itself open in ``signoff/pending``.
+and 1.98 V, -40 and 125 C) or, for offset and psrr, in 30 mismatch samples at tt. The ``ota`` and ``cmfb`` cells are
+drawn, so signoff runs every row on their netlists extracted with wire resistance and capacitance.
 
 Operating point
 ~~~~~~~~~~~~~~~
@@ -356,6 +357,13 @@ and output_diff_mv. tail_vsd_v is the source-drain voltage of the tail source, v
 headroom. These lines read only nets of the ota, which keep their schematic names in an extracted netlist, so they run
 on the schematic and on the extracted cells alike.
 
+Each deck gives the operating point starting levels with ``.nodeset``: the outputs at vdd/2, cmfb, vbn and ibias at
+0.7 V, and the tail, folding, cascode-source and top-source nodes of the ota near their values at -40 C. Without them
+every operating point of the extracted netlist fell back on gmin stepping, about 10 s against 0.3 s, because the
+extraction's resistor meshes of the substrate and the wells hold about 9000 of its 10000 resistors. The levels only
+start the solution. ngspice stops with a syntax error on a nodeset of a net that the netlist lacks, so the
+behavioural OTA of the tests names these nets too.
+
 Benches
 ~~~~~~~
 
@@ -375,10 +383,11 @@ Benches
        margin is read where each loop gain falls through 0 dB.
      - pm_deg, cm_pm_deg
    * - swing
-     - the outputs moved apart by a differential step in the level shift, which the DC loop follows, in steps of
-       50 mV from 0.4 V of offset and 0.1 V above 1 V, up to 1.4 V on each side. The gain at 1 Hz is read at each
-       step. The swing is the sum of both sides' offsets where the gain falls through 54 dB, interpolated between
-       steps, and 2.8 Vpp where it stays above 54 dB to the end of the sweep.
+     - the outputs moved apart by a differential step in the level shift, which the DC loop follows. Each point is
+       set by ``alterparam`` and ``reset``, so that the starting levels of the outputs follow the offset. The gain at
+       1 Hz is read with no offset, at 0.6 V and at 1.4 V on each side, and the offset where it falls through 54 dB
+       is bisected to within 50 mV and interpolated. The swing is the sum of both sides' offsets, and 2.8 Vpp where
+       the gain stays above 54 dB to 1.4 V.
      - swing_vpp, gain_at_swing_db at 0.6 V on each side
    * - predict
      - the short-circuit transconductance with both outputs at AC ground through 1 F, as one output's current at
@@ -392,6 +401,9 @@ Benches
      - .noise of the differential output against the differential source, read at 100 kHz. At vcmi the bench also
        writes each device's contribution and the spectrum from 100 Hz to 100 MHz, and
        ``benches/noise_contributors.py`` prints the six largest groups by their share of the output noise power.
+       On an extracted cell it finds each device's group from the schematic device of the same model, size and nets,
+       puts the wire resistors in a group of their own and the tied-off dummies, which look alike in every array, in
+       one group.
      - input_nv
    * - offset
      - the differential output in unity-gain feedback, with chop at vdd and then at vss, in 30 mismatch samples. The
@@ -500,6 +512,8 @@ primitive, a row of fingers on one diffusion (``mosfet_row``), and share one sch
 * Each row carries its source and drain buses on met2 over the diffusion and its gate buses on met2 above the
   heads. Every net has one met3 column across the whole cell, tied by via2 to its bus in every row, which is also
   the cell's port.
+* Every other row swaps the order of the two sides' drain buses and gate buses, so that each side has the same
+  neighbours.
 * A tap ring with contacts along its whole length on li and met1 encloses the array, 0.5 um from it. The ring is on
   the array's source net and is tied to the source column by via1 and via2 where the column crosses it.
 
@@ -597,6 +611,98 @@ within 0.001 %.
      - 99.97 fF
      - -13.38 %
      - +14.52 %
+
+OTA layout
+----------
+
+``lervik_sizer/layout/ota.py`` draws the ``ota`` cell from the sizes. Its blocks are stacked about one vertical
+axis, the PMOS blocks under vdd at the top and the NMOS blocks over vss at the bottom, 2 um apart. The left half
+holds inp, gate_p, fold_p, csource_p, outn and top_n, and the right half their mirrors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block, top to bottom
+     - Devices and pattern
+     - Ring
+     - Size (um)
+   * - bias_pmos
+     - the diodes of vbp and the source of vcn interdigitated (ABABAB) with a dummy at each end, the source of vbn,
+       the tail diode, the PMOS cascode replica and its triode device, each in a row of its own
+     - n-tap on vdd, with two tap strips across
+     - 79.2 by 53.6
+   * - source_mirror
+     - the tail (three units and two dummies) and the two top sources in two rows, ABABAB and BABABA, with a
+       dummy at each row end
+     - n-tap on vdd, with one tap strip across
+     - 64.9 by 47.9
+   * - pmos_cascode
+     - ABAB, one island of two fingers a unit, since the sides have sources of their own, and a dummy at each end
+     - n-tap on vdd
+     - 15.3 by 16.9
+   * - input_pair
+     - the matched cell above
+     - n-tap on tail
+     - 12.2 by 21.0
+   * - nmos_cascode
+     - one finger a side, the right side drawn as the mirror of the left, with a dummy at each end
+     - p-tap on vss
+     - 9.6 by 11.8
+   * - choppers
+     - the four input switches in a row and the four output switches in a row, those on inp and fold_p left and
+       their mirrors right
+     - p-tap on vss
+     - 15.6 by 13.2
+   * - sink_mirror
+     - the matched cell above
+     - p-tap on vss
+     - 111.4 by 21.0
+   * - bias_nmos
+     - the reference diode and its three mirrors (BADC) with a dummy at each end, the vbn replica, and the NMOS
+       cascode replica with its triode device and the vbn cascode
+     - p-tap on vss
+     - 70.3 by 24.5
+
+``lervik_sizer/layout/blocks.py`` draws every block but the two matched cells. A block is rows of islands, each
+island units on one diffusion with its own source, and every bus of a row runs across the whole block, so that one
+met3 column of each net reaches its bus in every row. A row may end on a device's drain, a reversed row is the
+mirror of the same row, and a finger too narrow for its buses, the 0.42 um input switch, takes them below its
+diffusion. A tap strip across the ring keeps a stack of tall rows within 15 um of a tap (LU.3). The writer refuses a
+pattern that draws more or fewer fingers of a device or dummy than the sizes give, and a row of two finger widths.
+
+Every block's columns sit in mirrored pairs. Over each block one metal 4 track is taken for each pair, and joins the
+left column to a metal 3 trunk of its net beside the stack on the left and the right column to one on the right. The
+right lane of trunks is the mirror of the left. A net shared by both halves has a trunk on each side that needs one.
+The ports are labelled on their trunks at the top edge. The blocks inside the ``ota`` carry no labels, so that only
+the ports name nets. The writer refuses a port that reaches no column, and a net of one half whose column lies in
+the other.
+
+The cell is 151.0 by 224.8 um, 33940 um2, and passes drc, lvs (with sizes and ports), pex and lef, as does
+``source_mirror`` (3110.3 um2), in the ``signoff run`` of the CI run below. ``make layout-png`` made the picture from
+the built GDS with the kit's layer properties, by ``python3 -m lervik_sizer.layout.render``.
+
+.. figure:: ota_layout.png
+
+   The ``ota`` cell. The trunks of the left and right lanes run beside the stack of blocks.
+
+``python3 -m lervik_sizer symmetry``, which ``make symmetry`` and ``.ci/run`` run after ``signoff run``, sums the
+parasitic capacitance of inp and inn, of the folding nodes and of outp and outn in the extracted ``ota`` of that run,
+writes ``build/sizing/symmetry.md`` and exits with status 1 when a pair differs by more than 2 %. The matched cells
+swap the order of the two sides' buses in every other row, which took the folding nodes from 3.1 % apart to 1.4 %.
+
+===============  =========  =========  ==========
+Pair             First, fF  Second, fF  Difference
+===============  =========  =========  ==========
+inp, inn         43.04      43.64      1.38 %
+fold_p, fold_n   145.25     143.20     1.41 %
+outp, outn       69.22      69.52      0.43 %
+===============  =========  =========  ==========
+
+``tests/test_ota_layout.py`` draws the blocks and the ``ota`` from the sizes that the sizer gives on the built
+tables. It measures every gate from the written GDS and compares the fingers by device, width and length with the
+netlist of the ``ota`` flattened through its subcircuits, and by gate net as well for ``source_mirror`` and the
+ports of the ``ota``, so that a dummy too many or too few fails. It checks that every block sits in one closed tap
+ring, that the ``ota`` labels each port at its top edge and nothing inside, and that the refusals above hold.
 
 Device and switch tables
 ------------------------

@@ -18,6 +18,13 @@ Rbias ibias 0 100k
 * the tail net, whose voltage below vdd the benches print as tail_vsd_v
 Xtail0 tail tail vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1
 Rtail tail vss 20k
+* the inner nets that the benches give starting levels, held near those levels
+Vfold_p fold_p vss 0.19
+Vfold_n fold_n vss 0.19
+Vcsource_p csource_p vss 0.195
+Vcsource_n csource_n vss 0.195
+Vtop_p top_p vss 1.6
+Vtop_n top_n vss 1.6
 .ends ota
 .subckt cmfb outp outn cmfb vcm vbn phi1 phi1_b phi2 phi2_b vdd vss
 Cc_p outp cmfb 0.3p
