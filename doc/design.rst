@@ -414,37 +414,53 @@ Benches
        high levels of chop and the phases follow vdd.
      - psrr_db
 
-Results on the schematic
-~~~~~~~~~~~~~~~~~~~~~~~~
+Results on the extracted cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table gives the worst figure of each row over its points and its margin, from ``spec/table.md`` of
-``signoff run signoff/first_integrator.toml`` as ``bash .ci/run`` ran it on a clean clone on two cores, on the
-netlists of the sized OTA. The ``spec`` step took 231 s of wall time in that run.
+The table gives the worst figure of each row over its points, from ``spec/table.md`` of ``signoff run
+signoff/first_integrator.toml`` as ``bash .ci/run`` ran it on a clean clone on two cores, on the ``ota`` and
+``cmfb`` extracted with wire resistance and capacitance. The ``spec`` step took 1284 s of wall time and the faults
+276 s in that run. The schematic column is the worst figure of
+``signoff sim signoff/first_integrator.toml BENCH --schematic`` of each bench on the same sizes. The margins are
+those of the extracted figures.
 
-===================  =================  ===============  ===================  ===========
-Row                  Worst              Limit            Point                Margin
-===================  =================  ===============  ===================  ===========
-dc_gain              69.99 dB           at least 60      ff, 125 C, 1.62 V    9.99 dB
-ugf                  23.09 MHz          at least 20      ss, 125 C, 1.62 V    3.09 MHz
-phase_margin         70.2 deg           at least 55      ss, -40 C, 1.62 V    15.2 deg
-cm_phase_margin      82.4 deg           at least 45      fs, -40 C, 1.62 V    37.4 deg
-swing                1.528 Vpp          at least 1.2     ss, 125 C, 1.62 V    0.328 Vpp
-swing_gain           64.42 dB           at least 54      fs, 125 C, 1.62 V    10.42 dB
-ota_current          153.8 uA           at most 200      sf, 125 C, 1.98 V    46.2 uA
-gm_prediction        1.40 %             at most 25       fs, -40 C, 1.62 V    23.6 %
-gbw_prediction       2.40 %             at most 25       fs, -40 C, 1.62 V    22.6 %
-current_prediction   0.53 %             at most 25       sf, -40 C, 1.62 V    24.5 %
-input_noise          32.07 nV/rtHz      at most 25       ss, 125 C, 1.62 V    -7.07 nV/rtHz (stretch)
-offset               -5.83 mV           -6 to 6          3 sigma at tt        0.17 mV (stretch)
-psrr                 88.2 dB            at least 60      tt, sample 23        28.2 dB (stretch)
-===================  =================  ===============  ===================  ===========
+===================  ===================  ===================  ===============  ===================  ==============
+Row                  Extracted            Schematic            Limit            Extracted point      Margin
+===================  ===================  ===================  ===============  ===================  ==============
+dc_gain              69.74 dB             69.99 dB             at least 60      ff, 125 C, 1.62 V    9.74 dB
+ugf                  21.18 MHz            23.08 MHz            at least 20      ss, 125 C, 1.62 V    1.18 MHz
+phase_margin         60.8 deg             69.9 deg             at least 55      fs, -40 C, 1.62 V    5.8 deg
+cm_phase_margin      82.0 deg             82.4 deg             at least 45      fs, -40 C, 1.62 V    37.0 deg
+swing                1.503 Vpp            1.529 Vpp            at least 1.2     ss, 125 C, 1.62 V    0.303 Vpp
+swing_gain           63.84 dB             64.41 dB             at least 54      fs, 125 C, 1.62 V    9.84 dB
+ota_current          153.5 uA             153.8 uA             at most 200      fs, 125 C, 1.98 V    46.5 uA
+gm_prediction        2.00 %               1.14 %               at most 25       sf, -40 C, 1.62 V    23.0 %
+gbw_prediction       7.34 %               2.14 %               at most 25       sf, -40 C, 1.62 V    17.7 %
+current_prediction   0.57 %               0.39 %               at most 25       sf, -40 C, 1.62 V    24.4 %
+input_noise          32.62 nV/rtHz        32.06 nV/rtHz        at most 25       ss, 125 C, 1.62 V    missed (stretch)
+offset               7.22 mV              6.05 mV              -6 to 6          3 sigma at tt        missed (stretch)
+psrr                 91.4 dB              87.6 dB              at least 60      tt, sample 28        31.4 dB (stretch)
+===================  ===================  ===================  ===============  ===================  ==============
 
-Every binding row of these benches holds on the schematic. The common-mode loop crosses 0 dB near 3 MHz in phase 2
-and near 2 MHz in phase 1, because the gates of the sinks' CMFB part put an estimated 5 pF on the cmfb node against
-0.6 pF of Cc and Cr, and keeps more than 80 degrees of margin (case S6). The stretch row of input noise misses at each
-of the ten 125 C points, with 30.0 to 32.1 nV/rtHz, and holds at each -40 C point, with 19.9 to 21.2 nV/rtHz. The
-noise floor above 100 kHz is thermal. At tt and 1.8 V the run ``signoff sim signoff/first_integrator.toml noise
---corner tt --schematic --at temp=27,125 --at vdd=1.8`` gives 24.8 nV/rtHz at 27 C and 30.7 nV/rtHz at 125 C.
+Every binding row holds on the extracted cells. Extraction costs most in phase margin, 9 degrees at fs, -40 C and
+1.62 V, and in unity-gain frequency, 1.9 MHz at ss, 125 C and 1.62 V. The likely cause is that the schematic's
+devices carry no drain or source area, while the extracted ones carry the junctions of the drawn diffusions on the
+folding nodes and the outputs. The sizer's load holds no junction capacitance either, and its GBW prediction errs by
+7.3 % on the extracted cells against 2.1 % on the schematic.
+
+The two stretch rows that miss stay in ``signoff/pending`` as comment lines with their figures. The input noise
+misses at each of the ten 125 C points on both netlists. The offset row misses at 3 sigma of the 30 samples, 6.05 mV
+on the schematic and 7.22 mV extracted. On the schematic of the earlier sizes, in which the top sources, the tail
+and the PMOS cascodes were single instances, it held at 5.83 mV. The mismatch of a sample is drawn for each instance,
+so the split into units of two fingers changed every sample.
+
+The common-mode loop crosses 0 dB near 3 MHz in phase 2 and near 2 MHz in phase 1, because the gates of the sinks'
+CMFB part put an estimated 5 pF on the cmfb node against 0.6 pF of Cc and Cr (case S6). The noise floor above
+100 kHz is thermal. At tt and 1.8 V the run ``signoff sim signoff/first_integrator.toml noise --corner tt
+--schematic --at temp=27,125 --at vdd=1.8`` of the earlier sizes gave 24.8 nV/rtHz at 27 C and 30.7 nV/rtHz at 125 C,
+with these shares. On the extracted cells at ss, 125 C and 1.62 V the CI run's noise post gives the fixed and the
+CMFB part of the sinks 26.3 and 26.2 %, the input chopper 17.6 %, each side of the pair 10.0 % and the top sources
+6.7 %.
 
 ============================  ======  =======
 Group, share of output noise  27 C    125 C
@@ -690,13 +706,26 @@ parasitic capacitance of inp and inn, of the folding nodes and of outp and outn 
 writes ``build/sizing/symmetry.md`` and exits with status 1 when a pair differs by more than 2 %. The matched cells
 swap the order of the two sides' buses in every other row, which took the folding nodes from 3.1 % apart to 1.4 %.
 
-===============  =========  =========  ==========
-Pair             First, fF  Second, fF  Difference
-===============  =========  =========  ==========
-inp, inn         43.04      43.64      1.38 %
-fold_p, fold_n   145.25     143.20     1.41 %
-outp, outn       69.22      69.52      0.43 %
-===============  =========  =========  ==========
+===============  ==========  ===========  ==========
+Pair             First (fF)  Second (fF)  Difference
+===============  ==========  ===========  ==========
+inp, inn         43.04       43.64        1.38 %
+fold_p, fold_n   145.25      143.20       1.41 %
+outp, outn       69.22       69.52        0.43 %
+===============  ==========  ===========  ==========
+
+Two planted faults guard the layout and the rows. Each is a patch in ``tests/faults/`` that says in its first lines
+that it is a deliberate test bug, and its build, ``make netlist layout lef``, remakes the netlists, the GDS and the
+LEF from the patched sizer, so that the faulted layout is extracted.
+
+================  ==============================================  ============  =======================================
+Fault             Patch                                           Caught by     Figure in the CI run
+================  ==============================================  ============  =======================================
+cascode_length    both cascode groups and their dummies at        spec:dc_gain  55.19 dB at ff, 125 C, 1.62 V, 15 of
+                  L = 0.15 um after sizing                                      20 points under 60
+input_width       a quarter of each input pair finger and of its  spec:ugf      14.96 MHz at ss, 125 C, 1.62 V, 12 of
+                  dummies after sizing, 1.76 um                                 20 points under 20
+================  ==============================================  ============  =======================================
 
 ``tests/test_ota_layout.py`` draws the blocks and the ``ota`` from the sizes that the sizer gives on the built
 tables. It measures every gate from the written GDS and compares the fingers by device, width and length with the

@@ -33,10 +33,10 @@ plan's order of work.
      - serious
      - Every OTA bench biases the inputs at vcmi and closes the differential DC loop through a level shift of
        vcm - vcmi. The open-loop benches close it through 1 GH, so that it acts only at DC.
-     - The benches in benches/ (design document, OTA benches). In the last signoff run, loop at ss, -40 C and
-       1.62 V prints an input common mode of 0.1499 V and a tail current of 54.6 uA, and its worst phase margin
-       there is 70.2 degrees, in phase 1 at vcmi + 50 mV, with the loop crossing near 32 MHz. offset and psrr in the
-       30 samples at tt print 0.1497 V and tail currents of 53.3 to 59.1 uA.
+     - The benches in benches/ (design document, OTA benches). On the extracted cells, in the CI run of the drawn
+       OTA, loop at ss, -40 C and 1.62 V prints an input common mode of 0.1499 V and a tail
+       source-drain voltage of 0.316 V, and its worst phase margin there is 60.9 degrees, in phase 1 at
+       vcmi + 50 mV, with the loop crossing near 28 MHz.
    * - 3
      - The plan's charge-balance formula treats both inputs as equally loaded. They are equal only at Cx = Cref, so
        the common-mode step of the sense plates turns partly into differential charge, about 4 % at the ends of the
@@ -54,8 +54,9 @@ plan's order of work.
        UGF at every 125 C point and rejects a sizing above 17.5 MHz. The sized pair is 56.4 um at L = 0.5 um for
        28.75 uA, at gm/ID 15.3 at tt and 27 C.
      - The sizer's quartered-width constraint, and two tests on the committed table slice in tests/test_sizing.py,
-       where a pair of 160 um passes and one of 320 um is refused. The input_width fault comes with the OTA layout in
-       step 5.
+       where a pair of 160 um passes and one of 320 um is refused. The input_width fault, a patch that quarters each
+       pair finger after sizing, is caught by spec:ugf on the extracted faulted layout with 14.96 MHz at ss, 125 C
+       and 1.62 V (design document, OTA layout).
    * - 5
      - Sinks and top sources sized from their cold saturation voltage leave too little headroom at 125 C, where the
        OTA loses DC gain, UGF and gain at the swing ends.
@@ -63,9 +64,9 @@ plan's order of work.
      - Sinks and top sources are sized for their saturation voltage at 125 C, near gm/ID 13 at 27 C with L of 4 um or
        more, and the cascodes near gm/ID 16. The sized sinks have L = 5.6 um and the top sources L = 4 um.
      - The sizer's DC gain and gain at the swing ends at their worst points, with 2 dB of margin over the rows. On the
-       schematic, in the last signoff run, ac gives 70.76 dB and 23.09 MHz at ss, 125 C and 1.62 V, and swing gives
-       1.528 Vpp and 64.54 dB there. The hot points sf and fs at 125 C and 1.62 V give 70.43 and 70.31 dB, 23.25 and
-       23.16 MHz, 1.547 and 1.536 Vpp, and 64.67 and 64.42 dB.
+       extracted cells, in the CI run of the drawn OTA, ac gives 70.52 dB and 21.18 MHz at
+       ss, 125 C and 1.62 V, and swing gives 1.503 Vpp and 63.95 dB there. The hot points sf and fs at 125 C and
+       1.62 V give 70.19 and 70.06 dB, 21.43 and 21.39 MHz, 1.522 and 1.511 Vpp, and 64.12 and 63.84 dB.
    * - 6
      - Raising Cref towards the voltage-domain kT/C bound adds sampled noise charge and no signal, because the sensor
        fixes the signal charge, and it breaks the match of Cdac to the sensor range.
@@ -92,8 +93,8 @@ plan's order of work.
        script reads the predictions at the run's corner, fails when the row is missing, and prints absolute errors.
      - The predict bench and benches/predict.py, with post-script cases in tests/test_benches.py for a missing row, a
        garbled file and errors of both signs. test_short_circuit_gm_against_the_pair_devices_gm compares the Gm with
-       the pair's @m gm on the schematic within 5 %. The run on the extracted netlist comes with the OTA layout in
-       step 5.
+       the pair's @m gm on the schematic within 5 %. On the extracted cells the predictions hold within 2.0 % for Gm,
+       7.3 % for GBW and 0.6 % for the supply current.
    * - 9
      - With short sinks and top sources their flicker noise sets the input noise at 100 kHz near 66 to 70 nV/rtHz,
        far above the 25 nV/rtHz stretch row.

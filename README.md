@@ -2,7 +2,7 @@
 
 lervik-sizer sizes, draws and characterises switched-capacitor sensor front ends on SkyWater SKY130 (sky130A). Its first block is the first integrator of a capacitive-to-digital delta-sigma converter: a chopped, fully differential folded-cascode OTA with a PMOS input pair and a switched-capacitor CMFB, with the sensor capacitor Cx sampled against an on-chip Cref on two-phase clocks. It uses only the kit's `nfet_01v8`, `pfet_01v8` and `cap_mim_m3_1`, and works from 1.62 to 1.98 V and from -40 to 125 C.
 
-The specification in `specs/first_integrator.toml` holds the design inputs and is read into a frozen `Specification`. The limits of the rows are read from `signoff/first_integrator.limits.toml` alone. The tool sweeps ngspice tables of both kit transistors and the switches at every corner and temperature, and sizes the whole OTA from them, with every constraint taken at its worst point. The sizes are held in one frozen `Sizes` instance, from which independent writers produce the SPICE subcircuits (jinja2 templates of kit devices) and the GDS (drawn with klayout.db from the project's own MOSFET, dummy, tap-ring and MiM-unit primitives). The LEF is written from the GDS. This release writes the netlists of every OTA cell and draws the two matched cells, `input_pair` and `sink_mirror`, and the `cmfb` cell.
+The specification in `specs/first_integrator.toml` holds the design inputs and is read into a frozen `Specification`. The limits of the rows are read from `signoff/first_integrator.limits.toml` alone. The tool sweeps ngspice tables of both kit transistors and the switches at every corner and temperature, and sizes the whole OTA from them, with every constraint taken at its worst point. The sizes are held in one frozen `Sizes` instance, from which independent writers produce the SPICE subcircuits (jinja2 templates of kit devices) and the GDS (drawn with klayout.db from the project's own MOSFET, dummy, tap-ring and MiM-unit primitives). The LEF is written from the GDS. This release writes the netlists of every OTA cell and draws all of them: the two matched cells `input_pair` and `sink_mirror`, the `source_mirror`, the whole `ota` and the `cmfb` cell.
 
 ## Commands
 
@@ -14,9 +14,11 @@ The specification in `specs/first_integrator.toml` holds the design inputs and i
 | `make bench-size` | runs the sizing step five times on one core from the built tables and prints each time and the median |
 | `make test` | runs the tests (pytest) |
 | `make datasheet-plots` | runs the ac and noise benches with `signoff sim` at their worst point and plots the Bode plot and the noise spectrum into `doc/` |
+| `make symmetry` | after `signoff run`, writes `build/sizing/symmetry.md` with the parasitic capacitance of inp and inn, of the folding nodes and of outp and outn in the extracted `ota`, and fails when a pair differs by more than 2 % |
+| `make layout-png` | renders the built `ota` into `doc/ota_layout.png` with the kit's layer colours |
 | `make views` | copies the built LEF and netlists into `views/`, which sign-off compares with each new build |
 | `make signoff` | builds, then runs the sign-off |
-| `bash .ci/run` | the CI: installs, builds, tests, signs off and prints `signoff/pending` |
+| `bash .ci/run` | the CI: installs, builds, tests, signs off, prints `signoff/pending` and runs `make symmetry` |
 
 The command line behind `make` is `python3 -m lervik_sizer STEP [--spec FILE] [--limits FILE] [--build FOLDER] [--jobs N]`. `make STEP` runs one step on the default files.
 
@@ -29,6 +31,7 @@ The command line behind `make` is `python3 -m lervik_sizer STEP [--spec FILE] [-
 | `layout` | writes the GDS of each drawn cell |
 | `lef` | writes the LEF of each drawn cell from its GDS |
 | `build` | all of the above in that order |
+| `symmetry` | reads an extracted `ota` (`--netlist FILE`, by default that of the last `signoff run`) and writes the symmetry report |
 
 `--limits` names the file of row limits, `--build` the output folder, and `--jobs` the number of ngspice runs at once, by default the number of cores that the process may use. A specification or limits file that can't be read, or that has an unknown or missing key, a value in the wrong unit or one outside its physical range, stops the tool with a message that names the key and exit status 2, before anything is written. A refused sizing prints every missed constraint with its figure, limit, worst point and margin, removes any earlier report and predictions, writes nothing and exits with status 1.
 
@@ -36,7 +39,7 @@ The command line behind `make` is `python3 -m lervik_sizer STEP [--spec FILE] [-
 
 The project needs Python 3.11 with numpy, scipy, sympy, pandas, jinja2, klayout, matplotlib and pytest, all installed from PyPI by `.ci/run`. It also needs ngspice, KLayout, Magic and netgen with the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`.
 
-`signoff run signoff/first_integrator.toml` is the project's sign-off. It runs the kit's DRC decks, LVS, extraction and the LEF checks on every cell, compares the committed views and holds the benches in `benches/` against the locked specification in `signoff/first_integrator.limits.toml`. The OTA benches are ac, loop, swing, predict, noise, offset and psrr, each a plain ngspice deck, with the post scripts `benches/predict.py` and `benches/noise_contributors.py`. Until the OTA is drawn they run on its schematic. `signoff sim signoff/first_integrator.toml BENCH --schematic` runs one bench while designing. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and that list is printed by the CI.
+`signoff run signoff/first_integrator.toml` is the project's sign-off. It runs the kit's DRC decks, LVS, extraction and the LEF checks on every cell, compares the committed views and holds the benches in `benches/` against the locked specification in `signoff/first_integrator.limits.toml`. The OTA benches are ac, loop, swing, predict, noise, offset and psrr, each a plain ngspice deck, with the post scripts `benches/predict.py` and `benches/noise_contributors.py`. They run on the `ota` and `cmfb` extracted with wire resistance and capacitance. `signoff sim signoff/first_integrator.toml BENCH` runs one bench while designing, and with `--schematic` on the netlists. Two planted faults, `cascode_length` and `input_width`, are patches in `tests/faults/` that signoff applies to a copy of the project and must see caught by the dc_gain and ugf rows. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and that list is printed by the CI.
 
 ## Cells
 
@@ -44,11 +47,11 @@ The project needs Python 3.11 with numpy, scipy, sympy, pandas, jinja2, klayout,
 |---|---|---|
 | `input_pair` | `inp inn drain_p drain_n tail` | PMOS pair, common-centroid in two rows (ABBA over BAAB), one dummy at each row end, in its own n-well tied to `tail` by an n-tap ring |
 | `sink_mirror` | `drain_p drain_n vbn cmfb vss` | the two NMOS folding sinks, each a fixed part on `vbn` and a part on `cmfb`, interdigitated in two rows (ABCDDCBA over DCBAABCD), one dummy at each row end, in a p-tap ring on `vss` |
-| `source_mirror` | `top_p top_n tail vbp vbt vdd` | the two PMOS top sources and the tail, written as a netlist and not drawn yet |
-| `ota` | `inp inn outp outn cmfb vbn ibias chop chop_b vdd vss` | the chopped folded-cascode OTA with its bias from `ibias`, written as a netlist and not drawn yet |
+| `source_mirror` | `top_p top_n tail vbp vbt vdd` | the two PMOS top sources interdigitated in two rows (ABABAB over BABABA) and the tail in a row of its own, one dummy at each row end, in an n-tap ring on `vdd` |
+| `ota` | `inp inn outp outn cmfb vbn ibias chop chop_b vdd vss` | the chopped folded-cascode OTA with its bias from `ibias`: its blocks stacked about one axis, each in a tap ring of its type, joined on met4 to met3 trunks beside the stack, the two halves mirrored |
 | `cmfb` | `outp outn cmfb vcm vbn phi1 phi1_b phi2 phi2_b vdd vss` | the switched-capacitor CMFB, Cr and Cc as MiM units over the 16 switches, the NMOS in a p-tap ring on `vss` and the PMOS in an n-tap ring on `vdd`, the outn half mirroring the outp half |
 
-The ports of the matched cells are met3 columns that run across the cell from bottom to top edge. Their labels sit at the top edge. The ports of `cmfb` are labelled at its bottom edge on met3 and at its left edge, the phases on met2 and the supplies on met1.
+The ports of the matched cells and `source_mirror` are met3 columns that run across the cell from bottom to top edge, and those of `ota` are its met3 trunks. Their labels sit at the top edge. The ports of `cmfb` are labelled at its bottom edge on met3 and at its left edge, the phases on met2 and the supplies on met1.
 
 ## Viewing a layout
 
