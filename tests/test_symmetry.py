@@ -1,4 +1,5 @@
 import re
+import subprocess
 
 import pytest
 
@@ -138,3 +139,33 @@ def test_symmetry_step_fails_and_leaves_no_report(tmp_path, capsys, name):
 def test_symmetry_step_passes_pairs_inside_the_band(tmp_path):
     build = tmp_path / "build"
     assert cli.main(["symmetry", "--netlist", str(CASES / "ota_outn_inside.spice"), "--build", str(build)]) == 0
+
+
+def extracted_ota(tmp_path):
+    """A copy of the built ota as signoff extracts it; the test fails when the build or the extraction is missing."""
+    done = subprocess.run(["signoff", "extract", "signoff/first_integrator.toml", "ota"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    copy = tmp_path / "ota.spice"
+    copy.write_text((ROOT / "build" / "extracted" / "ota.spice").read_text())
+    return copy
+
+
+def raised(path, side, factor):
+    """The netlist with every capacitor that touches one net, or one of its pieces, raised by a factor."""
+    lines = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "Cc" and side in {symmetry.net(node) for node in fields[1:3]}:
+            fields[3] = f"{symmetry.value(fields[3], path, 0) * factor:.6e}"
+            line = " ".join(fields)
+        lines.append(line)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_the_drawn_ota_is_inside_the_band_and_a_copy_raised_by_five_percent_is_not(tmp_path):
+    copy = extracted_ota(tmp_path)
+    assert all(pair.within for pair in symmetry.pairs(symmetry.read(copy)))
+    found = {pair.first: pair for pair in symmetry.pairs(symmetry.read(raised(copy, "outn", 1.05)))}
+    assert not found["outp"].within and found["inp"].within and found["fold_p"].within
