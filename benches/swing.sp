@@ -4,6 +4,8 @@ swing: differential output swing at 54 dB of gain, and the gain at 1.2 Vpp, of t
 .param bench_shift = 0.05
 .csparam gain_floor = 54
 .csparam swing_target = 1.2
+* the largest output offset read on each side
+.csparam swing_end = 1.4
 .csparam level_step = {bench_shift}
 * the input common-mode shift and half the output offset of the point being run
 .param shift = 0
@@ -76,20 +78,20 @@ foreach delta 0 1 -1
     if $gain_half < $gain_worst
       set gain_worst = $gain_half
     end
-    let split = $side * 1.4 / 2
+    let split = $side * swing_end / 2
     alterparam split = $&split
     reset
     ac lin 1 1 1
     let gain = vdb(outp, outn)
     set gain_end = $&gain
     if $gain_end >= $floor
-      echo the gain stays above the floor up to 1.4 V of output offset on side $side
-      set edge = 1.4
+      echo the gain stays above the floor up to $&swing_end V of output offset on side $side
+      set edge = $&swing_end
     else
       if $gain_half >= $floor
         set low = $half_swing
         set gain_low = $gain_half
-        set high = 1.4
+        set high = $&swing_end
         set gain_high = $gain_end
       else
         set low = 0

@@ -66,10 +66,6 @@ def _abstracts(context):
 def _symmetry(context):
     netlist = context.netlist or context.build / "signoff" / "first_integrator" / "netlists" / "ota.spice"
     print(symmetry.report(netlist, context.build / "sizing" / "symmetry.md"))
-    extracted = symmetry.read(netlist)
-    outside = [f"{pair.first}/{pair.second}" for pair in symmetry.pairs(extracted) if not pair.within]
-    if outside:
-        raise symmetry.OutOfBand(f"{', '.join(outside)} differ by more than {symmetry.BAND_PCT:g} %")
 
 
 def _tables(context):

@@ -110,7 +110,8 @@ def test_symmetry_step_writes_and_prints_the_report(tmp_path, capsys):
     status = cli.main(["symmetry", "--netlist", str(CASES / "ota_outn_past.spice"), "--build", str(build)])
     assert status == 1
     text = (build / "sizing" / "symmetry.md").read_text()
-    assert text in capsys.readouterr().out
+    # a pair outside the band prints the report with the error
+    assert text in capsys.readouterr().err
     assert "| outp, outn | 24.000 | 23.519 | 2.004 | no |" in text
     assert "| inp, inn | 4.000 | 4.000 | 0.000 | yes |" in text
 
@@ -136,9 +137,10 @@ def test_symmetry_step_fails_and_leaves_no_report(tmp_path, capsys, name):
     assert capsys.readouterr().err.startswith("lervik_sizer: ")
 
 
-def test_symmetry_step_passes_pairs_inside_the_band(tmp_path):
+def test_symmetry_step_passes_pairs_inside_the_band(tmp_path, capsys):
     build = tmp_path / "build"
     assert cli.main(["symmetry", "--netlist", str(CASES / "ota_outn_inside.spice"), "--build", str(build)]) == 0
+    assert (build / "sizing" / "symmetry.md").read_text() in capsys.readouterr().out
 
 
 def extracted_ota(tmp_path):

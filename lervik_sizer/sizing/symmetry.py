@@ -168,11 +168,16 @@ def markdown(extracted, measured):
 
 def report(path, output):
     """Write the symmetry report of an extracted ota to output, and return its text. An earlier report is removed
-    first, so that a netlist that can't be read leaves none."""
+    first, so that a netlist that can't be read leaves none. A pair outside the band raises OutOfBand once the
+    report is written."""
     output = Path(output)
     output.unlink(missing_ok=True)
     extracted = read(path)
-    text = markdown(extracted, pairs(extracted))
+    measured = pairs(extracted)
+    text = markdown(extracted, measured)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)
+    outside = [f"{pair.first}/{pair.second}" for pair in measured if not pair.within]
+    if outside:
+        raise OutOfBand(f"{', '.join(outside)} differ by more than {BAND_PCT:g} %\n{text}")
     return text
