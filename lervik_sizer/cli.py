@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from . import lef, limits, netlist, spec
-from .layout import blocks, cells, cmfb, ota
+from .layout import blocks, cells, cmfb, junctions, ota
 from .layout.primitives import LayoutError
 from .sizes import MissingGroup, SizeError
 from .sizing import report, symmetry
@@ -45,8 +45,10 @@ def _size(context):
 
 
 def _netlists(context):
+    sizes = _sizing(context).sizes
+    drawn = junctions.of_sizes(sizes)
     for cell in NETLISTS:
-        print(netlist.write(cell, _sizing(context).sizes, context.build / "netlist"))
+        print(netlist.write(cell, sizes, context.build / "netlist", drawn))
 
 
 def _layouts(context):

@@ -4,6 +4,7 @@ import jinja2
 
 from . import mim
 from .devices import KIT
+from .layout import junctions
 from .sizes import Capacitor, MissingGroup
 
 # template names of each cell and the groups that it draws
@@ -29,16 +30,20 @@ def _model(one):
     return KIT + (mim.DEVICE if isinstance(one, Capacitor) else one.device)
 
 
-def render(cell, sizes):
+def render(cell, sizes, drawn=None):
+    """The cell's netlist. Each kit device takes its drain and source junctions from the rows that the layout
+    draws, given as drawn or found by drawing the cells of the sizes."""
     if cell not in CELLS:
         raise KeyError(f"no netlist template for the cell {cell}")
     groups = {name: sizes[group] for name, group in CELLS[cell].items()}
-    return _ENVIRONMENT.get_template(f"{cell}.spice.j2").render(model=_model, **groups)
+    drawn = drawn or junctions.of_sizes(sizes)
+    return _ENVIRONMENT.get_template(f"{cell}.spice.j2").render(model=_model, junction=lambda one: drawn[one.group].spice(),
+                                                                 **groups)
 
 
-def write(cell, sizes, folder):
+def write(cell, sizes, folder, drawn=None):
     path = Path(folder) / f"{cell}.spice"
-    text = render(cell, sizes)
+    text = render(cell, sizes, drawn)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path

@@ -21,6 +21,8 @@ class Specification:
     noise_temperature: float
     cload: float
     wiring: float
+    fold_wiring: float
+    top_wiring: float
     vcm_fraction: float
     vcmi: float
     ibias: float
@@ -53,7 +55,6 @@ class Specification:
     slewing: float
     switching: float
     ugf_margin: float
-    fault_margin: float
     gain_margin: float
     headroom_margin: float
     icmfb_current: float
@@ -74,6 +75,8 @@ FIELDS = {
     ("temperature", "noise"): ("noise_temperature", "C", -273.15, 300.0, 1),
     ("load", "cload"): ("cload", "F", 1e-15, 1e-9, 1),
     ("load", "wiring"): ("wiring", "F", 0.0, 1e-9, 1),
+    ("load", "fold_wiring"): ("fold_wiring", "F", 0.0, 1e-9, 1),
+    ("load", "top_wiring"): ("top_wiring", "F", 0.0, 1e-9, 1),
     ("levels", "vcm_fraction"): ("vcm_fraction", "%", 0.0, 100.0, 1),
     ("levels", "vcmi"): ("vcmi", "V", 0.0, 5.0, 1),
     ("levels", "ibias"): ("ibias", "A", 1e-9, 1e-3, 1),
@@ -103,7 +106,6 @@ FIELDS = {
     ("settling", "slewing"): ("slewing", "s", 0.0, 1.0, 1),
     ("settling", "switching"): ("switching", "s", 0.0, 1.0, 1),
     ("margins", "ugf"): ("ugf_margin", "%", 0.0, 100.0, 1),
-    ("margins", "fault_ugf"): ("fault_margin", "%", 0.0, 100.0, 1),
     ("margins", "gain"): ("gain_margin", "dB", 0.0, 100.0, 1),
     ("margins", "headroom"): ("headroom_margin", "V", 0.0, 1.0, 1),
     ("noise", "snr"): ("snr_db", "dB", 0.0, 200.0, 1),
@@ -118,7 +120,7 @@ FIELDS = {
     ("current", "pair"): ("pair_current", "A", 1e-9, 1e-3, 2),
 }
 # written in % and held as fractions
-PERCENT = ("vcm_fraction", "feedback_use", "settling_accuracy", "ugf_margin", "fault_margin")
+PERCENT = ("vcm_fraction", "feedback_use", "settling_accuracy", "ugf_margin")
 
 
 def read_toml(path, error=SpecificationError):

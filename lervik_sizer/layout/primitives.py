@@ -42,6 +42,8 @@ class Drawing:
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
         self.name = name
+        # every finger row as drawn, for the junction geometry of the netlists
+        self.rows = []
 
     def layer(self, name):
         return self.layout.layer(*LAYERS[name])
@@ -123,6 +125,7 @@ def mosfet_row(drawing, x0, y0, units, source, width, length, diffusion_nets, ga
     row is drawn right to left, so that it mirrors the same row drawn without reverse."""
     pitch = length + REGION
     nets = region_nets(units, source)
+    drawing.rows.append((tuple(units), width))
     if reverse:
         nets, units = nets[::-1], units[::-1]
     slots = len(nets) - 1

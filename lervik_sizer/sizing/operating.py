@@ -49,6 +49,8 @@ class Output:
     pmos_resistance: float
     drain_capacitance: float
     cascode_conductance: float
+    top_capacitance: float
+    top_conductance: float
     resistance: float = math.nan
 
 
@@ -82,6 +84,7 @@ class Operating:
     outputs: dict
     transconductance: float
     supply: float
+    fold_capacitance: float
 
     @property
     def nominal(self):
@@ -264,7 +267,10 @@ class Model:
                       nmos_vds=vout - source, nmos_vdsat=nmos.vdsat,
                       pmos_resistance=pmos_resistance,
                       drain_capacitance=pmos.cdd_w * pmos_width + nmos.cdd_w * nmos_width,
-                      cascode_conductance=(nmos.gm_id + nmos.gmb_id + nmos.gds_id) * current), nmos
+                      cascode_conductance=(nmos.gm_id + nmos.gmb_id + nmos.gds_id) * current,
+                      top_capacitance=(top.cdd_w * self.sizes["top_source"].width + pmos.cgg_w * pmos_width
+                                       + self.specification.top_wiring),
+                      top_conductance=(pmos.gm_id + pmos.gmb_id + pmos.gds_id) * current), nmos
 
     def operate(self, condition):
         try:
@@ -313,6 +319,12 @@ class Model:
             if name == "nominal":
                 nominal_fixed, nominal_offset, sink_vdsat = fixed_current, cmfb_offset, fixed.vdsat
                 folding_conductance = sink_conductance + pair.gds_id * pair_current
+                # the pair's and sinks' drains with their junctions, the cascode's gate over the chopper, and wiring
+                sinks = fixed.cdd_w * self.sizes["sink_fixed"].width
+                if needed > 0:
+                    sinks += cmfb.cdd_w * self.sizes["sink_cmfb"].width
+                fold_capacitance = (pair_side.cdd_w * self.sizes["input_pair"].width + sinks
+                                    + nmos.cgg_w * self.sizes["nmos_cascode"].width + specification.fold_wiring)
         nominal = outputs["nominal"]
         # the short-circuit transconductance: the pair's current divides between the cascode path and the sinks
         path = 1.0 / (nominal.chopper_resistance + 1.0 / nominal.cascode_conductance)
@@ -324,11 +336,19 @@ class Model:
             pair_current=pair_current, pair_vsg=pair.vgs, pair_vth=pair.vth, pair_gm=pair.gm_id * pair_current,
             pair_cgg=pair.cgg_w * self.sizes["input_pair"].width, pair_density=pair.id_w,
             pair_vsd=tail_node - fold, fixed_current=nominal_fixed, cmfb_offset=nominal_offset, sink_vdsat=sink_vdsat,
-            outputs=outputs, transconductance=transconductance, supply=supply)
+            outputs=outputs, transconductance=transconductance, supply=supply, fold_capacitance=fold_capacitance)
 
     @property
     def swing_peak(self):
         return self.swing / 4
+
+    def phase_margin(self, operating):
+        """The phase margin in unity-gain feedback from the poles at the folding node and the PMOS cascode's source,
+        in degrees."""
+        ugf = operating.transconductance / self.load(operating)
+        nominal = operating.nominal
+        poles = (nominal.cascode_conductance / operating.fold_capacitance, nominal.top_conductance / nominal.top_capacitance)
+        return 90 - sum(math.degrees(math.atan(ugf / pole)) for pole in poles)
 
     def load(self, operating, wiring=True):
         """The capacitance on each output: the bench load, the CMFB capacitors and the cascode drains."""

@@ -101,7 +101,7 @@ class Sizing:
 
 
 SCALES = {"V": (1.0, "V", 3), "A": (1e6, "uA", 1), "Hz": (1e-6, "MHz", 2), "s": (1e9, "ns", 1), "dB": (1.0, "dB", 1),
-          "%": (100.0, "%", 1), "F": (1e12, "pF", 3)}
+          "%": (100.0, "%", 1), "F": (1e12, "pF", 3), "deg": (1.0, "degrees", 1)}
 
 
 def show(value, unit):
@@ -158,8 +158,8 @@ class Sizer:
         self.hot = [one for one in self.conditions if one.temperature == specification.temperature[1]]
         self.design = Condition("tt", specification.temperature_nominal, specification.vdd_nominal)
         ugf = limits["ugf"]
-        self.ugf_target = ugf.si(ugf.minimum) * (1 + specification.ugf_margin)
-        self.ugf_fault = ugf.si(ugf.minimum) * (1 - specification.fault_margin)
+        self.ugf_row = ugf.si(ugf.minimum)
+        self.ugf_target = self.ugf_row * (1 + specification.ugf_margin)
         settling = limits["settling"]
         self.settling_limit = settling.si(settling.maximum)
         self.gain_limit = limits["dc_gain"].minimum + specification.gain_margin
@@ -346,8 +346,8 @@ class Sizer:
         return constant * math.log(1 / specification.settling_accuracy) + specification.slewing + specification.switching
 
     def _pair(self, sizes):
-        """The pair's current and width with the best least margin of the unity-gain target, the quartered-width
-        check and the settling need over every hot point."""
+        """The pair's current and width with the best least margin of the unity-gain target and the settling need
+        over every hot point."""
         specification = self.specification
         model = self.model(sizes)
         reference = {condition: model.operate(condition) for condition in self.hot}
@@ -355,7 +355,7 @@ class Sizer:
         currents = [low + index * PAIR_CURRENT_STEP for index in range(int(round((high - low) / PAIR_CURRENT_STEP)) + 1)]
         fingers = [WIDE[0] + index * PAIR_FINGER_STEP for index in range(int((WIDE[1] - WIDE[0]) / PAIR_FINGER_STEP) + 1)]
         gm_range = self.choice["input_pair"].gm_id
-        best = None
+        best = fastest = None
         for current in currents:
             # the matched array shares a source between neighbouring units, so each unit has an even finger count
             for unit_fingers in PAIR_UNIT_FINGERS:
@@ -369,34 +369,58 @@ class Sizer:
                         continue
                     if not gm_range[0] <= gm_id <= gm_range[1]:
                         continue
-                    margins = []
+                    margins, slowest = [], math.inf
                     for condition, operating in reference.items():
                         curve = self.tables.curve("pfet_01v8", condition.corner, condition.temperature, PAIR_LENGTH,
                                                   round(operating.pair_vsd, 2), 0.0, finger)
                         try:
-                            whole, quarter = (curve.at_density(current / share).gm_id * current
-                                              for share in (width, width / 4))
+                            whole = curve.at_density(current / width).gm_id * current
                         except TableError:
                             margins = None
                             break
                         ratio = operating.transconductance / operating.pair_gm
                         ugf = whole * ratio / TWO_PI / model.load(operating)
-                        faulted = quarter * ratio / TWO_PI / model.load(operating)
                         settling = self._settling(model, operating, whole * ratio)
-                        margins += [ugf / self.ugf_target - 1, 1 - faulted / self.ugf_fault,
-                                    1 - settling / self.settling_limit]
-                    if margins is None or min(margins) < 0:
+                        slowest = min(slowest, ugf)
+                        margins += [ugf / self.ugf_target - 1, 1 - settling / self.settling_limit]
+                    if margins is None:
+                        continue
+                    if self._supply(reference, current, sizes["input_pair"].current) > self.current_limit:
+                        continue
+                    fastest = max(fastest or (slowest, current), (slowest, current))
+                    if min(margins) < 0:
                         continue
                     found = (min(margins), current, unit_fingers, finger)
                     best = max(best or found, found)
         if best is None:
-            raise SizingError(["input pair: no current from the specification's range and no width meet the "
-                               "unity-gain target, the quartered-width check and the settling need together"])
+            raise SizingError([self._short_of_current(reference, fastest, sizes["input_pair"].current)])
         _, current, unit_fingers, finger = best
         width = PAIR_UNITS * unit_fingers * finger
         pair = Transistor("input_pair", "pfet_01v8", width=round(width, 3), length=PAIR_LENGTH,
                           fingers=PAIR_UNITS * unit_fingers, units=PAIR_UNITS, current=current)
         return pair, current
+
+    def _supply(self, reference, current, design):
+        """The supply current with the allowances at the hot points, with the pair's design current moved from design
+        to current. The tail carries the pair's change at each point in proportion, and the top sources and bias
+        stay."""
+        specification = self.specification
+        allowances = specification.icmfb_current + specification.drive_current + specification.clock_current
+        return max(one.supply + 2 * one.pair_current * (current / design - 1) for one in reference.values()) + allowances
+
+    def _short_of_current(self, reference, fastest, design):
+        """Why no pair is found: the pair and supply current that the unity-gain target would need, at the gm/ID of
+        the fastest pair of the range, which scales the gm with the current, and the supply's limit."""
+        if fastest is None:
+            return ("input pair: no width of the pair's finger range gives a gm/ID inside its choice within the "
+                    f"supply limit of {self.current_limit * 1e6:.4g} uA")
+        slowest, current = fastest
+        needed = current * self.ugf_target / slowest
+        supply = self._supply(reference, needed, design)
+        return (f"input pair: the unity-gain target of {self.ugf_target / 1e6:.4g} MHz at every 125 C point needs about "
+                f"{needed * 1e6:.3g} uA in each side of the pair, and the specification's range ends at "
+                f"{self.specification.pair_current[1] * 1e6:.3g} uA; the supply current would be about "
+                f"{supply * 1e6:.4g} uA against the limit of {self.current_limit * 1e6:.4g} uA")
 
     def _cascode_bias(self, sizes, passes=1):
         """The two cascode bias diodes, each set where the budgets that its voltage trades have equal margins.
@@ -583,11 +607,18 @@ class Sizer:
         worst("unity-gain frequency", "at the bench load with the wiring allowance, at every 125 C point",
               {c: (operatings[c].transconductance / TWO_PI / model.load(operatings[c]), self.ugf_target) for c in hot},
               "min", "Hz")
+        # The quartered-width figure shows whether the input_width fault can be caught by the ugf row, and refuses
+        # nothing, because a design is never made weaker so that a fault gets caught.
         worst("quartered-width UGF", "with a quarter of the pair's width, at the bench load with the wiring allowance, "
-              "at every 125 C point", {c: (quartered_ugf(self.tables, c, sizes["input_pair"], operatings[c].pair_current,
+              "at every 125 C point, against the ugf row (printed only)",
+              {c: (quartered_ugf(self.tables, c, sizes["input_pair"], operatings[c].pair_current,
                                  operatings[c].pair_vsd, model.load(operatings[c]),
-                                 operatings[c].transconductance / operatings[c].pair_gm), self.ugf_fault)
-               for c in hot}, "max", "Hz")
+                                 operatings[c].transconductance / operatings[c].pair_gm), self.ugf_row)
+               for c in hot}, "max", "Hz", binding=False)
+        worst("phase margin", "from the folding node's and the PMOS cascode source's poles, with their junctions and "
+              "wiring, against the row (printed only)",
+              {c: (model.phase_margin(o), self.limits["phase_margin"].minimum) for c, o in every}, "min", "deg",
+              binding=False)
         worst("settling", "the plan's budget with Cx and the stray at the top of their ranges",
               {c: (self._settling(model, o), self.settling_limit) for c, o in every}, "max", "s")
         worst("DC gain", "with the gain margin over the row", {c: (o.gain_db, self.gain_limit) for c, o in every},
@@ -605,8 +636,9 @@ class Sizer:
         return Sizing(sizes, tuple(constraints), predictions, window, nominal_gm_id)
 
     def _predict(self, model, operating):
+        """What the predict bench measures on the extracted cells, so the load holds the wiring allowance."""
         condition = operating.condition
-        load = model.load(operating, wiring=False)
+        load = model.load(operating)
         quartered = None
         if condition.temperature == self.specification.temperature[1]:
             quartered = quartered_ugf(self.tables, condition, model.sizes["input_pair"], operating.pair_current,

@@ -7,6 +7,8 @@ import jinja2
 import numpy as np
 import pandas
 
+from ..layout import junctions
+
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40.0, 27.0, 125.0)
 DEVICES = ("nfet_01v8", "pfet_01v8")
@@ -115,7 +117,8 @@ class Sweep:
             frequency=f"{NOISE_FREQUENCY:g}", dc_vectors=vectors["nfet_01v8"][0] + vectors["pfet_01v8"][0],
             noise_vectors=vectors["nfet_01v8"][1] + vectors["pfet_01v8"][1],
             output_sum=" + ".join(f"v(o{kind[0]}{name})" for kind in DEVICES for name, *_ in self.devices()),
-            drives=SWITCH_DRIVES, switch_step=SWITCH_STEP, switch_width=SWITCH_WIDTH, switch_length=SWITCH_LENGTH)
+            drives=SWITCH_DRIVES, switch_step=SWITCH_STEP, switch_width=SWITCH_WIDTH, switch_length=SWITCH_LENGTH,
+            junction=lambda width: junctions.finger(width).spice())
 
     def digest(self):
         """A hash of the deck and of this module, which parses and scales the tables, so that a change to either

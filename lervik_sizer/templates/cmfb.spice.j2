@@ -1,10 +1,10 @@
 * cmfb, written by lervik_sizer from a Sizes instance
 {%- macro gate(name, a, b, phase) %}
 {%- for index in range(switch_n.units) %}
-X{{ name }}_n{{ index }} {{ a }} {{ phase }} {{ b }} vss {{ model(switch_n) }} w={{ switch_n.unit_width | um }} l={{ switch_n.length | um }} nf={{ switch_n.unit_fingers }}
+X{{ name }}_n{{ index }} {{ a }} {{ phase }} {{ b }} vss {{ model(switch_n) }} w={{ switch_n.unit_width | um }} l={{ switch_n.length | um }} nf={{ switch_n.unit_fingers }} {{ junction(switch_n) }}
 {%- endfor %}
 {%- for index in range(switch_p.units) %}
-X{{ name }}_p{{ index }} {{ a }} {{ phase }}_b {{ b }} vdd {{ model(switch_p) }} w={{ switch_p.unit_width | um }} l={{ switch_p.length | um }} nf={{ switch_p.unit_fingers }}
+X{{ name }}_p{{ index }} {{ a }} {{ phase }}_b {{ b }} vdd {{ model(switch_p) }} w={{ switch_p.unit_width | um }} l={{ switch_p.length | um }} nf={{ switch_p.unit_fingers }} {{ junction(switch_p) }}
 {%- endfor %}
 {%- endmacro %}
 {%- macro capacitor(name, one, top, bottom) %}

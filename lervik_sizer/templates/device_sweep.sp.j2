@@ -3,7 +3,8 @@ both devices and the switches at {{ corner }} and {{ temperature }} C, swept by 
 .temp {{ temperature }}
 * The pfet's gate and drain follow the nfet's with the opposite sign, so that one sweep serves both. Every device
 * has its drain current turned into a voltage of 1 V/A, and their sum is the noise output, so that each device's
-* share of the output noise is its own drain-current noise.
+* share of the output noise is its own drain-current noise. Each device is one finger of a row, with half of
+* each diffusion beside it, so that cdd carries the junction that the drawn rows give a finger.
 Vg g 0 0 ac 1
 Egp gp 0 g 0 -1
 Vd d 0 {{ volts(vds[0]) }}
@@ -15,7 +16,7 @@ Vbp{{ loop.index0 }} bp{{ loop.index0 }} 0 {{ volts(bulk) }}
 {%- for kind, gate, drain in (("nfet_01v8", "g", "d"), ("pfet_01v8", "gp", "dp")) %}
 {%- set letter = kind[0] %}
 {%- for device_name, width, length, bulk in devices %}
-X{{ letter }}{{ device_name }} dd{{ letter }}{{ device_name }} {{ gate }} 0 b{{ letter }}{{ bulk }} sky130_fd_pr__{{ kind }} w={{ width }} l={{ length }} nf=1
+X{{ letter }}{{ device_name }} dd{{ letter }}{{ device_name }} {{ gate }} 0 b{{ letter }}{{ bulk }} sky130_fd_pr__{{ kind }} w={{ width }} l={{ length }} nf=1 {{ junction(width) }}
 Vm{{ letter }}{{ device_name }} {{ drain }} dd{{ letter }}{{ device_name }} 0
 H{{ letter }}{{ device_name }} o{{ letter }}{{ device_name }} 0 Vm{{ letter }}{{ device_name }} 1
 {%- endfor %}

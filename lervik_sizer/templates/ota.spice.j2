@@ -2,12 +2,12 @@
 {%- macro dummies(name, one, nets, bulk) %}
 {%- for index in range(one.units) %}
 {%- set net = nets[index % nets | length] %}
-X{{ name }}{{ index }} {{ net }} {{ net }} {{ net }} {{ bulk }} {{ model(one) }} w={{ one.unit_width | um }} l={{ one.length | um }} nf=1
+X{{ name }}{{ index }} {{ net }} {{ net }} {{ net }} {{ bulk }} {{ model(one) }} w={{ one.unit_width | um }} l={{ one.length | um }} nf=1 {{ junction(one) }}
 {%- endfor %}
 {%- endmacro %}
 {%- macro devices(name, one, drain, gate, source, bulk) %}
 {%- for index in range(one.units) %}
-X{{ name }}{{ index }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ model(one) }} w={{ one.unit_width | um }} l={{ one.length | um }} nf={{ one.unit_fingers }}
+X{{ name }}{{ index }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ model(one) }} w={{ one.unit_width | um }} l={{ one.length | um }} nf={{ one.unit_fingers }} {{ junction(one) }}
 {%- endfor %}
 {%- endmacro %}
 .subckt ota inp inn outp outn cmfb vbn ibias chop chop_b vdd vss

@@ -1,18 +1,18 @@
 * sink_mirror, written by lervik_sizer from a Sizes instance
 .subckt sink_mirror drain_p drain_n vbn cmfb vss
 {%- for index in range(fixed.units) %}
-Xfixed_p{{ index }} drain_p vbn vss vss {{ model(fixed) }} w={{ fixed.unit_width | um }} l={{ fixed.length | um }} nf={{ fixed.unit_fingers }}
+Xfixed_p{{ index }} drain_p vbn vss vss {{ model(fixed) }} w={{ fixed.unit_width | um }} l={{ fixed.length | um }} nf={{ fixed.unit_fingers }} {{ junction(fixed) }}
 {%- endfor %}
 {%- for index in range(fixed.units) %}
-Xfixed_n{{ index }} drain_n vbn vss vss {{ model(fixed) }} w={{ fixed.unit_width | um }} l={{ fixed.length | um }} nf={{ fixed.unit_fingers }}
+Xfixed_n{{ index }} drain_n vbn vss vss {{ model(fixed) }} w={{ fixed.unit_width | um }} l={{ fixed.length | um }} nf={{ fixed.unit_fingers }} {{ junction(fixed) }}
 {%- endfor %}
 {%- for index in range(cmfb.units) %}
-Xcmfb_p{{ index }} drain_p cmfb vss vss {{ model(cmfb) }} w={{ cmfb.unit_width | um }} l={{ cmfb.length | um }} nf={{ cmfb.unit_fingers }}
+Xcmfb_p{{ index }} drain_p cmfb vss vss {{ model(cmfb) }} w={{ cmfb.unit_width | um }} l={{ cmfb.length | um }} nf={{ cmfb.unit_fingers }} {{ junction(cmfb) }}
 {%- endfor %}
 {%- for index in range(cmfb.units) %}
-Xcmfb_n{{ index }} drain_n cmfb vss vss {{ model(cmfb) }} w={{ cmfb.unit_width | um }} l={{ cmfb.length | um }} nf={{ cmfb.unit_fingers }}
+Xcmfb_n{{ index }} drain_n cmfb vss vss {{ model(cmfb) }} w={{ cmfb.unit_width | um }} l={{ cmfb.length | um }} nf={{ cmfb.unit_fingers }} {{ junction(cmfb) }}
 {%- endfor %}
 {%- for index in range(dummy.units) %}
-Xdummy{{ index }} vss vss vss vss {{ model(dummy) }} w={{ dummy.unit_width | um }} l={{ dummy.length | um }} nf={{ dummy.unit_fingers }}
+Xdummy{{ index }} vss vss vss vss {{ model(dummy) }} w={{ dummy.unit_width | um }} l={{ dummy.length | um }} nf={{ dummy.unit_fingers }} {{ junction(dummy) }}
 {%- endfor %}
 .ends sink_mirror

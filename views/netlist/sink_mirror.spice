@@ -1,23 +1,23 @@
 * sink_mirror, written by lervik_sizer from a Sizes instance
 .subckt sink_mirror drain_p drain_n vbn cmfb vss
-Xfixed_p0 drain_p vbn vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2
-Xfixed_p1 drain_p vbn vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2
-Xfixed_p2 drain_p vbn vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2
-Xfixed_p3 drain_p vbn vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2
-Xfixed_n0 drain_n vbn vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2
-Xfixed_n1 drain_n vbn vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2
-Xfixed_n2 drain_n vbn vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2
-Xfixed_n3 drain_n vbn vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2
-Xcmfb_p0 drain_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2
-Xcmfb_p1 drain_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2
-Xcmfb_p2 drain_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2
-Xcmfb_p3 drain_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2
-Xcmfb_n0 drain_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2
-Xcmfb_n1 drain_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2
-Xcmfb_n2 drain_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2
-Xcmfb_n3 drain_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2
-Xdummy0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=7.05 l=5.6 nf=1
-Xdummy1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=7.05 l=5.6 nf=1
-Xdummy2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=7.05 l=5.6 nf=1
-Xdummy3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=7.05 l=5.6 nf=1
+Xfixed_p0 drain_p vbn vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2 ad=2.961 as=2.961 pd=14.94 ps=14.94
+Xfixed_p1 drain_p vbn vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2 ad=2.961 as=2.961 pd=14.94 ps=14.94
+Xfixed_p2 drain_p vbn vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2 ad=2.961 as=2.961 pd=14.94 ps=14.94
+Xfixed_p3 drain_p vbn vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2 ad=2.961 as=2.961 pd=14.94 ps=14.94
+Xfixed_n0 drain_n vbn vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2 ad=2.961 as=2.961 pd=14.94 ps=14.94
+Xfixed_n1 drain_n vbn vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2 ad=2.961 as=2.961 pd=14.94 ps=14.94
+Xfixed_n2 drain_n vbn vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2 ad=2.961 as=2.961 pd=14.94 ps=14.94
+Xfixed_n3 drain_n vbn vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2 ad=2.961 as=2.961 pd=14.94 ps=14.94
+Xcmfb_p0 drain_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2 ad=2.961 as=2.961 pd=14.94 ps=14.94
+Xcmfb_p1 drain_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2 ad=2.961 as=2.961 pd=14.94 ps=14.94
+Xcmfb_p2 drain_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2 ad=2.961 as=2.961 pd=14.94 ps=14.94
+Xcmfb_p3 drain_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2 ad=2.961 as=2.961 pd=14.94 ps=14.94
+Xcmfb_n0 drain_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2 ad=2.961 as=2.961 pd=14.94 ps=14.94
+Xcmfb_n1 drain_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2 ad=2.961 as=2.961 pd=14.94 ps=14.94
+Xcmfb_n2 drain_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2 ad=2.961 as=2.961 pd=14.94 ps=14.94
+Xcmfb_n3 drain_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=5.6 nf=2 ad=2.961 as=2.961 pd=14.94 ps=14.94
+Xdummy0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=7.05 l=5.6 nf=1 ad=2.22075 as=2.22075 pd=11.205 ps=11.205
+Xdummy1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=7.05 l=5.6 nf=1 ad=2.22075 as=2.22075 pd=11.205 ps=11.205
+Xdummy2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=7.05 l=5.6 nf=1 ad=2.22075 as=2.22075 pd=11.205 ps=11.205
+Xdummy3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=7.05 l=5.6 nf=1 ad=2.22075 as=2.22075 pd=11.205 ps=11.205
 .ends sink_mirror
