@@ -71,41 +71,42 @@ def built(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def ota_sizes():
-    """Every group of the OTA and its CMFB, written by hand near the sizes that the sizer gives. The mirror ratios
-    set the tail to 55 uA, the top sources to 20 uA and each folding sink to 47.5 uA."""
+    """Every group of the OTA and its CMFB, written by hand from the sizes that the sizer gives, in the units that the
+    layout draws. The mirror ratios set the tail to 57.5 uA, the top sources to 20 uA and each folding sink to
+    48.75 uA."""
     return Sizes((
         *FIRST_CUT.transistors,
-        Transistor("top_source", "pfet_01v8", width=156.24, length=4.0, fingers=16, units=1, current=20e-6),
-        Transistor("tail", "pfet_01v8", width=88.0, length=1.0, fingers=10, units=1, current=55e-6),
+        Transistor("tail", "pfet_01v8", width=80.94, length=1, fingers=6, units=3, current=57.5e-6),
         Transistor("nmos_cascode", "nfet_01v8", width=7.86, length=0.5, fingers=1, units=1, current=20e-6),
-        Transistor("pmos_cascode", "pfet_01v8", width=51.6, length=0.5, fingers=6, units=1, current=20e-6),
-        Transistor("chopper_input", "nfet_01v8", width=0.42, length=0.15, fingers=1, units=1),
-        Transistor("chopper_output", "nfet_01v8", width=3.0, length=0.15, fingers=1, units=1),
-        Transistor("bias_reference", "nfet_01v8", width=15.62, length=4.0, fingers=2, units=1, current=10e-6),
-        Transistor("bias_sink_top", "nfet_01v8", width=15.62, length=4.0, fingers=2, units=1, current=10e-6),
-        Transistor("bias_sink_tail", "nfet_01v8", width=15.62, length=4.0, fingers=2, units=1, current=10e-6),
-        Transistor("bias_sink_cascode", "nfet_01v8", width=15.62, length=4.0, fingers=2, units=1, current=10e-6),
-        Transistor("bias_top", "pfet_01v8", width=78.12, length=4.0, fingers=8, units=1, current=10e-6),
-        Transistor("bias_tail", "pfet_01v8", width=16.0, length=1.0, fingers=2, units=1, current=10e-6),
-        Transistor("bias_source", "pfet_01v8", width=78.12, length=4.0, fingers=8, units=1, current=10e-6),
-        Transistor("bias_pmos_cascode", "pfet_01v8", width=25.8, length=0.5, fingers=3, units=1, current=10e-6),
-        Transistor("bias_pmos_triode", "pfet_01v8", width=2.5, length=0.805, fingers=1, units=1, current=10e-6),
-        Transistor("bias_nmos_cascode", "nfet_01v8", width=5.0, length=0.5, fingers=2, units=2, current=10e-6),
-        Transistor("bias_nmos_triode", "nfet_01v8", width=2.5, length=4.425, fingers=1, units=1, current=10e-6),
-        Transistor("bias_vbn_source", "pfet_01v8", width=39.06, length=4.0, fingers=4, units=1, current=5e-6),
-        Transistor("bias_vbn", "nfet_01v8", width=7.81, length=4.0, fingers=1, units=1, current=5e-6),
+        Transistor("pmos_cascode", "pfet_01v8", width=51.6, length=0.5, fingers=4, units=2, current=20e-6),
+        Transistor("top_source", "pfet_01v8", width=156.24, length=4, fingers=12, units=6, current=20e-6),
+        Transistor("bias_reference", "nfet_01v8", width=23.14, length=5.6, fingers=2, units=1, current=10e-6),
+        Transistor("bias_sink_top", "nfet_01v8", width=23.14, length=5.6, fingers=2, units=1, current=10e-6),
+        Transistor("bias_sink_tail", "nfet_01v8", width=23.14, length=5.6, fingers=2, units=1, current=10e-6),
+        Transistor("bias_sink_cascode", "nfet_01v8", width=23.14, length=5.6, fingers=2, units=1, current=10e-6),
+        Transistor("bias_top", "pfet_01v8", width=78.12, length=4, fingers=6, units=3, current=10e-6),
+        Transistor("bias_source", "pfet_01v8", width=78.12, length=4, fingers=6, units=3, current=10e-6),
+        Transistor("bias_tail", "pfet_01v8", width=14.075, length=1, fingers=1, units=1, current=10e-6),
+        Transistor("bias_vbn_source", "pfet_01v8", width=39.06, length=4, fingers=3, units=1, current=5e-6),
+        Transistor("bias_vbn", "nfet_01v8", width=11.57, length=5.6, fingers=1, units=1, current=5e-6),
+        Transistor("bias_nmos_cascode", "nfet_01v8", width=5, length=0.5, fingers=2, units=2, current=10e-6),
+        Transistor("bias_pmos_cascode", "pfet_01v8", width=25.8, length=0.5, fingers=2, units=1, current=10e-6),
         Transistor("bias_vbn_cascode", "nfet_01v8", width=2.5, length=0.5, fingers=1, units=1, current=5e-6),
+        Transistor("bias_pmos_triode", "pfet_01v8", width=2.5, length=0.805, fingers=1, units=1, current=10e-6),
+        Transistor("bias_nmos_triode", "nfet_01v8", width=2.5, length=4.425, fingers=1, units=1, current=10e-6),
+        Transistor("chopper_input", "nfet_01v8", width=0.42, length=0.15, fingers=1, units=1),
+        Transistor("chopper_output", "nfet_01v8", width=3, length=0.15, fingers=1, units=1),
         Transistor("cmfb_switch_n", "nfet_01v8", width=1.415, length=0.15, fingers=1, units=1),
         Transistor("cmfb_switch_p", "pfet_01v8", width=1.415, length=0.15, fingers=1, units=1),
-        Transistor("top_source_dummy", "pfet_01v8", width=39.06, length=4.0, fingers=4, units=4, dummy_for="top_source"),
-        Transistor("tail_dummy", "pfet_01v8", width=17.6, length=1.0, fingers=2, units=2, dummy_for="tail"),
-        Transistor("pmos_cascode_dummy", "pfet_01v8", width=17.2, length=0.5, fingers=2, units=2,
+        Transistor("top_source_dummy", "pfet_01v8", width=52.08, length=4, fingers=4, units=4, dummy_for="top_source"),
+        Transistor("tail_dummy", "pfet_01v8", width=26.98, length=1, fingers=2, units=2, dummy_for="tail"),
+        Transistor("pmos_cascode_dummy", "pfet_01v8", width=25.8, length=0.5, fingers=2, units=2,
                    dummy_for="pmos_cascode"),
         Transistor("nmos_cascode_dummy", "nfet_01v8", width=15.72, length=0.5, fingers=2, units=2,
                    dummy_for="nmos_cascode"),
-        Transistor("bias_mirror_dummy", "nfet_01v8", width=15.62, length=4.0, fingers=2, units=2,
+        Transistor("bias_mirror_dummy", "nfet_01v8", width=23.14, length=5.6, fingers=2, units=2,
                    dummy_for="bias_reference"),
-        Transistor("bias_source_dummy", "pfet_01v8", width=19.53, length=4.0, fingers=2, units=2, dummy_for="bias_top"),
+        Transistor("bias_source_dummy", "pfet_01v8", width=26.04, length=4, fingers=2, units=2, dummy_for="bias_top"),
     ), (Capacitor("cmfb_cc", 2, 6.92, 6.92), Capacitor("cmfb_cr", 1, 6.92, 6.92)))
 
 

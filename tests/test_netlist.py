@@ -12,7 +12,7 @@ from lervik_sizer.tables.sweep import library
 
 from conftest import simulate
 
-DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\w+) w=(\S+) l=(\S+) nf=(\d+)$")
+DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\w+) w=(\S+) l=(\S+) nf=(\d+) ad=\S+ as=\S+ pd=\S+ ps=\S+$")
 INSTANCE = re.compile(r"^X(\S+) (.+?) (sky130_fd_pr__\w+ .*|\w+)$")
 PORTS = {
     "source_mirror": "top_p top_n tail vbp vbt vdd",

@@ -10,7 +10,7 @@ from lervik_sizer.layout.layers import LAYERS, METALS
 from lervik_sizer.layout.measure import gates
 from lervik_sizer.layout.primitives import LayoutError
 
-DEVICE = re.compile(r"^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(nfet|pfet)_01v8 w=(\S+) l=(\S+) nf=(\d+)$")
+DEVICE = re.compile(r"^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(nfet|pfet)_01v8 w=(\S+) l=(\S+) nf=(\d+) ad=\S+ as=\S+ pd=\S+ ps=\S+$")
 SUBCIRCUIT = re.compile(r"^X\S+ (.+) (\w+)$")
 
 

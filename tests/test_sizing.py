@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import re
 
 import pytest
 
@@ -21,28 +22,22 @@ LIMITS = ROOT / "signoff" / "first_integrator.limits.toml"
 # 0.78 V there.
 FAULT_LOAD = 2.3e-12
 FAULT_SHARE = 0.969
-FAULT_LIMIT = 17.5e6
+# the ugf row, under which the input_width fault is caught
+FAULT_LIMIT = 20e6
 
 
 def fault_check(width, current=25e-6, length=1.0):
-    """The quartered-width check of finding 4 on the committed slice, at its two corners at 125 C."""
+    """The quartered-width figure on the committed slice, at its two corners at 125 C."""
     tables = Tables(SLICE)
     pair = Transistor("input_pair", "pfet_01v8", width=width, length=length, fingers=int(width / 10), units=1)
     values = {Condition(corner, 125.0, 1.62): (quartered_ugf(tables, Condition(corner, 125.0, 1.62), pair, current, 0.9,
                                                              FAULT_LOAD, FAULT_SHARE), FAULT_LIMIT)
               for corner in ("tt", "ss")}
-    return judge("quartered-width UGF", "finding 4", values, "max", "Hz")
+    return judge("quartered-width UGF", "the ugf row", values, "max", "Hz")
 
 
-def test_pair_of_160_um_passes_the_quartered_width_check():
-    constraint = fault_check(160.0)
-    refuse([constraint])
-    assert constraint.figure < FAULT_LIMIT
-
-
-def test_pair_of_320_um_is_refused_by_the_quartered_width_check():
-    with pytest.raises(SizingError, match="quartered-width UGF"):
-        refuse([fault_check(320.0)])
+def test_a_narrow_pair_quartered_falls_under_the_limit_and_a_wide_one_stays_over():
+    assert fault_check(160.0).figure < FAULT_LIMIT < fault_check(320.0).figure
 
 
 @pytest.mark.parametrize("sense, values, worst", [
@@ -149,11 +144,26 @@ def test_unity_gain_target_just_past_and_just_inside(specification, rows, sized,
     evaluate(specification, rows, sized, ugf_margin=(figure - 1e3) / row - 1)
 
 
-def test_quartered_width_just_past_and_just_inside(specification, rows, sized, evaluate):
-    figure, row = constraint(sized, "quartered-width UGF").figure, rows["ugf"].si(rows["ugf"].minimum)
-    past = 1 - (figure - 1e3) / row
-    assert "quartered-width UGF" in refused_names(lambda: evaluate(specification, rows, sized, fault_margin=past))
-    evaluate(specification, rows, sized, fault_margin=1 - (figure + 1e3) / row)
+CASES = ROOT / "tests" / "cases" / "specifications"
+
+
+def test_a_one_picofarad_load_sizes_though_its_quartered_figure_passes_the_row(rows, tables):
+    sizing = Sizer(spec.load(CASES / "load_1pf.toml"), rows, tables).size()
+    assert constraint(sizing, "quartered-width UGF").figure > rows["ugf"].si(rows["ugf"].minimum)
+
+
+def test_a_four_picofarad_load_is_refused_with_the_current_it_needs_and_the_limit(rows, tables):
+    with pytest.raises(SizingError) as error:
+        Sizer(spec.load(CASES / "load_4pf.toml"), rows, tables).size()
+    message = str(error.value)
+    assert re.search(r"needs about \d+(\.\d+)? uA in each side of the pair", message), message
+    assert re.search(r"supply current would be about \d+(\.\d+)? uA against the limit of 180 uA", message), message
+
+
+def test_the_quartered_width_figure_is_printed_and_binds_nothing(sized, rows):
+    quartered = constraint(sized, "quartered-width UGF")
+    assert not quartered.binding
+    assert quartered.limit == rows["ugf"].si(rows["ugf"].minimum)
 
 
 @pytest.mark.parametrize("name, row", [("DC gain", "dc_gain"), ("gain at the swing ends", "swing_gain")])
@@ -214,7 +224,7 @@ def test_a_refused_sizing_writes_nothing_and_exits_non_zero(tmp_path, capsys):
     build = tmp_path / "build"
     build.mkdir()
     (build / "tables").symlink_to(built_tables())
-    text = SPECIFICATION.read_text().replace('vcmi = "0.15 V"', 'vcmi = "0.4 V"')
+    text = SPECIFICATION.read_text().replace('vcmi = "0.15 V"', 'vcmi = "0.3 V"')
     assert text != SPECIFICATION.read_text()
     changed = tmp_path / "specification.toml"
     changed.write_text(text)
@@ -227,7 +237,7 @@ def test_a_refused_sizing_writes_nothing_and_exits_non_zero(tmp_path, capsys):
 def test_predicted_gbw_against_gm_over_two_pi_c_worked_by_hand(sized, specification, rows, tables):
     """At tt, 27 C and 1.8 V, from the node voltages of the operating point: the pair's gm from its table, less what
     the folding node's own conductance keeps from the cascode path, over 2 pi times the bench capacitor, the CMFB
-    units and the two cascode drains."""
+    units, the two cascode drains with their junctions and the wiring allowance."""
     condition = Condition("tt", 27.0, 1.8)
     operating = Sizer(specification, rows, tables).model(sized.sizes).operate(condition)
     sizes, nominal = sized.sizes, operating.nominal
@@ -250,7 +260,8 @@ def test_predicted_gbw_against_gm_over_two_pi_c_worked_by_hand(sized, specificat
     gm = pair.gm_id * operating.pair_current * path / (path + folding)
     capacitance = (specification.cload
                    + sum(one.units * mim.capacitance(one.width, one.length) for one in sizes.capacitors)
-                   + cascode.cdd_w * sizes["nmos_cascode"].width + pmos.cdd_w * sizes["pmos_cascode"].width)
+                   + cascode.cdd_w * sizes["nmos_cascode"].width + pmos.cdd_w * sizes["pmos_cascode"].width
+                   + specification.wiring)
     prediction = next(one for one in sized.predictions if one.condition == condition)
     assert prediction.gbw == pytest.approx(gm / TWO_PI / capacitance, rel=0.01)
     assert prediction.transconductance == pytest.approx(gm, rel=0.01)

@@ -43,7 +43,6 @@ def test_default_values_are_those_of_the_architecture():
     assert loaded.settling_accuracy == pytest.approx(0.001)
     assert loaded.slewing == pytest.approx(20e-9)
     assert loaded.ugf_margin == pytest.approx(0.1)
-    assert loaded.fault_margin == pytest.approx(0.125)
     assert loaded.gain_margin == pytest.approx(2.0)
     assert loaded.headroom_margin == pytest.approx(0.05)
     assert loaded.icmfb_residual == pytest.approx(0.02)
@@ -167,6 +166,9 @@ DESIGN_INPUTS = {
     "capacitors.unit": "0.25 pV",
     "capacitors.feedback": "20",
     "capacitors.dac": 1.0,
+    "load.wiring": "87 fV",
+    "load.fold_wiring": "145 fA",
+    "load.top_wiring": 146,
     "capacitors.icmfb": "2 units",
     "capacitors.input_parasitic": "0.2 pH",
     "cmfb.unit": "0.1 F/m",
@@ -179,7 +181,6 @@ DESIGN_INPUTS = {
     "settling.slewing": "20 nV",
     "settling.switching": "15 Hz",
     "margins.ugf": "10 dB",
-    "margins.fault_ugf": "0.125",
     "margins.gain": "2 %",
     "margins.headroom": "50 mA",
     "current.icmfb": "10 uV",

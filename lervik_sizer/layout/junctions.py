@@ -76,27 +76,39 @@ def drawn(drawings):
 
 
 def per_device(sizes, drawings):
-    """Each group's junctions per netlist device of unit_fingers fingers, a share by fingers of what the rows draw
-    of the group. The rows draw each device of a group with all its fingers, so a group that no row draws, or whose
-    drawn fingers are no whole number of its devices, has none to give."""
-    totals = drawn(drawings)
+    """Each drawn group's junctions per netlist device of unit_fingers fingers, a share by fingers of what the rows
+    draw of the group. The rows draw each device of a group with all its fingers, so drawn fingers that are no whole
+    number of its devices are refused."""
     devices = {}
-    for one in sizes.transistors:
-        if one.group not in totals:
-            raise LayoutError(f"no row draws {one.group}, so its junctions are unknown")
-        total, fingers = totals[one.group]
+    for group, (total, fingers) in drawn(drawings).items():
+        one = sizes[group]
         if fingers % one.fingers:
-            raise LayoutError(f"the rows draw {fingers} fingers of {one.group}, no whole number of its devices of "
+            raise LayoutError(f"the rows draw {fingers} fingers of {group}, no whole number of its devices of "
                               f"{one.fingers} fingers")
-        devices[one.group] = total.scaled(one.unit_fingers / fingers)
-    return devices
+        devices[group] = total.scaled(one.unit_fingers / fingers)
+    return Drawn(devices)
+
+
+class Drawn(dict):
+    """Junctions by group, which refuses a group that no row draws."""
+
+    def __missing__(self, group):
+        raise LayoutError(f"no row draws {group}, so its junctions are unknown")
 
 
 def of_sizes(sizes):
-    """Each group's junctions per netlist device, from the rows of every drawn cell of the sizes."""
+    """Each group's junctions per netlist device, from the rows of every cell that the sizes can draw. A cell whose
+    groups the sizes lack is left out, and a netlist device of its groups is then refused."""
+    from ..sizes import MissingGroup
     from . import blocks, cells, cmfb
 
-    drawings = [cells.draw(array, sizes, labels=False) for array in cells.ARRAYS.values()]
-    drawings += [blocks.draw(block, sizes, labels=False) for block in blocks.BLOCKS.values()]
-    drawings.append(cmfb.draw(sizes))
+    makers = [lambda array=array: cells.draw(array, sizes, labels=False) for array in cells.ARRAYS.values()]
+    makers += [lambda block=block: blocks.draw(block, sizes, labels=False) for block in blocks.BLOCKS.values()]
+    makers.append(lambda: cmfb.draw(sizes))
+    drawings = []
+    for make in makers:
+        try:
+            drawings.append(make())
+        except MissingGroup:
+            continue
     return per_device(sizes, drawings)

@@ -38,7 +38,8 @@ SWITCH_LENGTH = 0.15
 
 # quantities of a device table, each of shape (finger, length, vds, vsb, vgs)
 QUANTITIES = ("id_w", "gm_id", "gds_id", "gmb_id", "cgg_w", "cdd_w", "vth", "noise_area")
-DC_PARTS = ("gm", "gds", "gmbs", "cgg", "cdd", "vth")
+# ngspice gives the drain junction apart from cdd, as capbd
+DC_PARTS = ("gm", "gds", "gmbs", "cgg", "cdd", "capbd", "vth")
 
 _ENVIRONMENT = jinja2.Environment(loader=jinja2.PackageLoader("lervik_sizer", "templates"), undefined=jinja2.StrictUndefined,
                                   keep_trailing_newline=True)
@@ -206,8 +207,8 @@ def parse(sweep, folder):
     vds_index = int(np.argmin(np.abs(np.array(sweep.vds) - NOISE_VDS)))
     for offset, kind in enumerate(DEVICES):
         columns = dc[:, :, offset * (1 + len(DC_PARTS)) * count:(offset + 1) * (1 + len(DC_PARTS)) * count]
-        current, gm, gds, gmb, cgg, cdd, vth = (arranged(columns[:, :, part * count:(part + 1) * count])
-                                                for part in range(1 + len(DC_PARTS)))
+        current, gm, gds, gmb, cgg, cdd, junction, vth = (arranged(columns[:, :, part * count:(part + 1) * count])
+                                                          for part in range(1 + len(DC_PARTS)))
         with np.errstate(divide="ignore", invalid="ignore"):
             # gate noise at the noise points, on the VGS grid of the DC sweeps by log interpolation, held along VDS
             drain_noise = arranged(noise[None, :, 1 + offset * count:1 + (offset + 1) * count])
@@ -220,7 +221,7 @@ def parse(sweep, folder):
                 "gds_id": gds / current,
                 "gmb_id": gmb / current,
                 "cgg_w": cgg / fingers,
-                "cdd_w": cdd / fingers,
+                "cdd_w": (cdd + junction) / fingers,
                 "vth": vth,
                 "noise_area": np.broadcast_to(np.exp(fine), current.shape),
             }

@@ -1,0 +1,80 @@
+block = "first_integrator"
+
+[supply]
+vdd = ["1.62 V", "1.98 V"]
+nominal = "1.8 V"
+
+[temperature]
+range = ["-40 C", "125 C"]
+nominal = "27 C"
+noise = "125 C"
+
+[load]
+cload = "1 pF"
+# the parasitic capacitance of outp in the extracted ota and cmfb, 69.5 fF and 17.2 fF, from the pex step of
+# signoff run --only pex on commit 439dfea
+wiring = "87 fF"
+# fold_p and top_p in the same run, on the folding nodes and the PMOS cascodes' sources
+fold_wiring = "145 fF"
+top_wiring = "146 fF"
+
+[levels]
+vcm_fraction = "50 %"
+vcmi = "0.15 V"
+ibias = "10 uA"
+icmfb_residual = "20 mV"
+bench_shift = "50 mV"
+
+[clock]
+frequency = "1 MHz"
+phase = "480 ns"
+non_overlap = "5 ns"
+early_edge = "2 ns"
+
+[sensor]
+cx_nominal = "1.0 pF"
+cx_range = ["0.8 pF", "1.2 pF"]
+feedback_use = "80 %"
+oversampling = 256
+stray = ["0 pF", "1 pF"]
+
+[capacitors]
+unit = "0.25 pF"
+feedback = 20
+dac = 1
+icmfb = 2
+input_parasitic = "0.2 pF"
+
+[cmfb]
+unit = "0.1 pF"
+cc = "0.2 pF"
+cr = "0.1 pF"
+time_constants = 10
+
+[chopper]
+drop = "10 mV"
+input_pole = 10
+
+[settling]
+accuracy = "0.1 %"
+slewing = "20 ns"
+switching = "15 ns"
+
+[margins]
+ugf = "10 %"
+gain = "2 dB"
+headroom = "50 mV"
+
+[noise]
+snr = "84 dB"
+quantization_margin = "9 dB"
+
+[current]
+sizing_limit = "180 uA"
+icmfb = "10 uA"
+drive = "9 uA"
+clock = "5 uA"
+bias_branch = "10 uA"
+bias_voltage_branch = "5 uA"
+cascode = "20 uA"
+pair = ["25 uA", "30 uA"]
