@@ -5,6 +5,10 @@ ac: open-loop gain, unity-gain frequency and supply current of the ota with its 
 .csparam level_nominal = {vdd/2 - vcmi}
 .csparam level_step = {bench_shift}
 
+* KLU runs only with rshunt, because without it KLU aborted on a node that only a B source and an inductor touch
+* and elsewhere ended with status 0 and wrong figures.
+.options klu rshunt=1e12
+
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ibias vdd ibias {ibias}

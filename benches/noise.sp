@@ -5,6 +5,8 @@ noise: input-referred noise of the ota with its cmfb at 100 kHz
 .csparam level_nominal = {vdd/2 - vcmi}
 .csparam level_step = {bench_shift}
 
+* The default solver stays, because ngspice 45 refuses .noise under KLU.
+
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ibias vdd ibias {ibias}

@@ -11,6 +11,10 @@ swing: differential output swing at 54 dB of gain, and the gain at 1.2 Vpp, of t
 .param shift = 0
 .param split = 0
 
+* KLU runs only with rshunt, because without it KLU aborted on a node that only a B source and an inductor touch
+* and elsewhere ended with status 0 and wrong figures.
+.options klu rshunt=1e12
+
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ibias vdd ibias {ibias}
