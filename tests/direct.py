@@ -1,8 +1,9 @@
+from lervik_sizer.layout import junctions
 from lervik_sizer.tables.sweep import library
 
 from conftest import simulate
 
-QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cdd", "vth")
+QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cdd", "capbd", "vth")
 
 
 def operating_points(biases, corner, temperature, folder):
@@ -10,7 +11,8 @@ def operating_points(biases, corner, temperature, folder):
 
     Each bias is a dict of device, width, length, fingers, vds and vsb, with either current (the device is held at
     that drain current) or vgs (the gate is held at that voltage), all magnitudes in A, V and um. Each result holds
-    id_w, gm_id, gds_id, gmb_id, cgg_w, cdd_w, vth and vgs as the tables define them.
+    id_w, gm_id, gds_id, gmb_id, cgg_w, cdd_w, vth and vgs as the tables define them, each finger with the
+    junctions of a finger between two others.
     """
     lines = [f"direct operating points at {corner} and {temperature:g} C", f".lib {library()} {corner}",
              f".temp {temperature:g}"]
@@ -18,7 +20,8 @@ def operating_points(biases, corner, temperature, folder):
     for index, bias in enumerate(biases):
         sign = -1 if bias["device"] == "pfet_01v8" else 1
         lines.append(f"X{index} d{index} 0 s{index} b{index} sky130_fd_pr__{bias['device']} w={bias['width']:g} "
-                     f"l={bias['length']:g} nf={bias['fingers']}")
+                     f"l={bias['length']:g} nf={bias['fingers']} "
+                     f"{junctions.finger(bias['width'] / bias['fingers']).scaled(bias['fingers']).spice()}")
         if bias.get("current") is not None:
             # the source sinks the current for an nfet and sources it for a pfet
             ends = (f"s{index}", "0") if sign > 0 else ("0", f"s{index}")
@@ -41,6 +44,6 @@ def operating_points(biases, corner, temperature, folder):
             raise AssertionError(f"ngspice gave no operating point for device {index}") from None
         current, width = got["id"], bias["width"]
         results.append(dict(id_w=current / width, gm_id=got["gm"] / current, gds_id=got["gds"] / current,
-                            gmb_id=got["gmbs"] / current, cgg_w=got["cgg"] / width, cdd_w=got["cdd"] / width,
+                            gmb_id=got["gmbs"] / current, cgg_w=got["cgg"] / width, cdd_w=(got["cdd"] + got["capbd"]) / width,
                             vth=got["vth"], vgs=got["vgs"]))
     return results

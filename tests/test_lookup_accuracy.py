@@ -65,7 +65,7 @@ def test_lookup_between_grid_points_agrees_with_a_direct_operating_point(compare
     assert at_current["vgs"] == pytest.approx(lookup.vgs, abs=VGS_BOUND)
     assert at_current["gm_id"] == pytest.approx(lookup.gm_id, rel=BOUNDS["id_w"])
     assert at_current["gds_id"] == pytest.approx(lookup.gds_id, rel=BOUNDS["gds_id"])
-    assert at_current["cgg_w"] == pytest.approx(lookup.cgg_w, rel=BOUNDS["cgg_w"])
+    assert at_current["cgg_w"] == pytest.approx(lookup.cgg_w, rel=BOUNDS["cgg_w"], abs=0)
 
 
 def test_narrow_fingers_hold_on_the_grid_as_single_finger_instances(tmp_path):

@@ -38,14 +38,14 @@ def kit_capacitance(section, folder, sizes=None):
 def test_capacitance_agrees_with_an_ac_run_of_the_kit(tmp_path, corner, section):
     simulated = kit_capacitance(section, tmp_path)
     for side, value in zip(SIDES, simulated):
-        assert mim.capacitance(side, side, corner) == pytest.approx(value, rel=0.01)
+        assert mim.capacitance(side, side, corner) == pytest.approx(value, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("target", [0.1e-12, 0.25e-12])
 def test_square_unit_comes_near_its_target(target):
     side = mim.square_side(target)
     assert round(side * 1000) % 5 == 0 and math.isclose(side * 1000, round(side * 1000))
-    assert mim.capacitance(side, side) == pytest.approx(target, rel=0.005)
+    assert mim.capacitance(side, side) == pytest.approx(target, rel=0.005, abs=0)
 
 
 def test_missing_kit_file_is_named(tmp_path, monkeypatch):

@@ -27,21 +27,21 @@ def test_default_values_are_those_of_the_architecture():
     loaded = spec.load(SPEC)
     assert loaded.vdd == (1.62, 1.98)
     assert loaded.temperature == (-40.0, 125.0)
-    assert loaded.cload == pytest.approx(2e-12)
+    assert loaded.cload == pytest.approx(2e-12, rel=1e-9, abs=0)
     assert loaded.vcmi == pytest.approx(0.15)
     assert loaded.vcm_fraction == pytest.approx(0.5)
     assert loaded.clock == pytest.approx(1e6)
-    assert loaded.phase == pytest.approx(480e-9)
-    assert loaded.cx_range == pytest.approx((0.8e-12, 1.2e-12))
+    assert loaded.phase == pytest.approx(480e-9, rel=1e-9, abs=0)
+    assert loaded.cx_range == pytest.approx((0.8e-12, 1.2e-12), rel=1e-9, abs=0)
     assert loaded.oversampling == 256
-    assert loaded.stray == pytest.approx((0.0, 1e-12))
-    assert loaded.capacitor_unit == pytest.approx(0.25e-12)
+    assert loaded.stray == pytest.approx((0.0, 1e-12), rel=1e-9, abs=0)
+    assert loaded.capacitor_unit == pytest.approx(0.25e-12, rel=1e-9, abs=0)
     assert (loaded.feedback_units, loaded.dac_units, loaded.icmfb_units) == (20, 1, 2)
-    assert loaded.cmfb_cc == pytest.approx(0.2e-12)
+    assert loaded.cmfb_cc == pytest.approx(0.2e-12, rel=1e-9, abs=0)
     assert loaded.cmfb_time_constants == 10
     assert loaded.chopper_pole_ratio == 10
     assert loaded.settling_accuracy == pytest.approx(0.001)
-    assert loaded.slewing == pytest.approx(20e-9)
+    assert loaded.slewing == pytest.approx(20e-9, rel=1e-9, abs=0)
     assert loaded.ugf_margin == pytest.approx(0.1)
     assert loaded.gain_margin == pytest.approx(2.0)
     assert loaded.headroom_margin == pytest.approx(0.05)
@@ -154,7 +154,7 @@ def test_whole_units_allow_rounding():
     changed = document()
     changed["cmfb"]["unit"] = "0.1 pF"
     changed["cmfb"]["cc"] = "0.2000001 pF"
-    assert spec.from_document(changed).cmfb_cc == pytest.approx(0.2e-12)
+    assert spec.from_document(changed).cmfb_cc == pytest.approx(0.2e-12, rel=1e-6, abs=0)
     changed["cmfb"]["cc"] = "0.200001 pF"
     refused(changed, "cmfb.cc")
 
@@ -207,7 +207,7 @@ def test_design_input_wrong_unit(key, value):
 
 
 def test_units_parse_prefixes():
-    assert parse("2 pF", "F") == pytest.approx(2e-12)
+    assert parse("2 pF", "F") == pytest.approx(2e-12, rel=1e-9, abs=0)
     assert parse("1MHz", "Hz") == pytest.approx(1e6)
     assert parse("10 mV", "V") == pytest.approx(0.01)
     assert parse("-40 C", "C") == -40

@@ -32,7 +32,7 @@ def test_equal_pairs_with_pieces_and_coupling():
 
 def test_a_net_that_only_begins_with_a_pairs_name_is_not_a_piece():
     # outp_sense carries 9 fF, which outp must not take
-    assert measured("ota_equal")["outp", "outn"].first_f == pytest.approx(24e-15)
+    assert measured("ota_equal")["outp", "outn"].first_f == pytest.approx(24e-15, abs=0)
 
 
 @pytest.mark.parametrize("name, capacitances", [("ota_inn_raised", (4.0, 4.175)), ("ota_inp_raised", (4.175, 4.0))])
@@ -86,7 +86,7 @@ def test_values_with_scale_factors_and_continuations(tmp_path):
     text = (CASES / "ota_equal.spice").read_text().replace("Cw5 fold_p vss 1.0e-14", "Cw5 fold_p\n+ vss 10f")
     path = tmp_path / "ota.spice"
     path.write_text(text)
-    assert symmetry.pairs(symmetry.read(path))[1].first_f == pytest.approx(16e-15)
+    assert symmetry.pairs(symmetry.read(path))[1].first_f == pytest.approx(16e-15, abs=0)
 
 
 @pytest.mark.parametrize("name", ["fold_p", "inp"])
@@ -102,7 +102,7 @@ def test_summed_capacitance_against_an_ac_run_of_the_case(tmp_path, name):
             ".control", "set num_threads=1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
             f"let c = abs(imag(i(Vdrive))) / (2 * pi * {FREQUENCY:g})", "echo c = $&c", ".endc", ".end", ""]
     values = simulate("\n".join(deck), tmp_path)
-    assert symmetry.capacitance(extracted, name) == pytest.approx(values["c"], rel=1e-6)
+    assert symmetry.capacitance(extracted, name) == pytest.approx(values["c"], rel=1e-6, abs=0)
 
 
 def test_symmetry_step_writes_and_prints_the_report(tmp_path, capsys):

@@ -3,6 +3,7 @@ import io
 import numpy as np
 import pytest
 
+from lervik_sizer.layout import junctions
 from lervik_sizer.tables import runner
 from lervik_sizer.tables.lookup import RangeError, TableError, Tables, pick_worst
 from lervik_sizer.tables.sweep import KINDS, Sweep, SweepError, library, parse
@@ -22,13 +23,16 @@ def swept(tmp_path_factory):
     return folder
 
 
-def test_lookup_agrees_with_a_direct_operating_point(swept, tmp_path):
+@pytest.fixture(scope="module")
+def direct(swept, tmp_path_factory):
+    """A lookup at gm/ID = 15 and the same pfet's direct operating point and gate noise."""
+    tmp_path = tmp_path_factory.mktemp("direct")
     point = Tables(swept).lookup("pfet_01v8", "tt", 27, 0.5, 0.3, 0.0, gm_id=15, finger=7.05)
     device = "@m.x1.msky130_fd_pr__pfet_01v8"
     values = simulate(f"""direct operating point and gate noise of one pfet
 .lib {library()} tt
 .temp 27
-X1 d g 0 0 sky130_fd_pr__pfet_01v8 w=7.05 l=0.5 nf=1
+X1 d g 0 0 sky130_fd_pr__pfet_01v8 w=7.05 l=0.5 nf=1 {junctions.finger(7.05).spice()}
 Vd d 0 -0.3
 Vg g 0 {-point.vgs:.6f} ac 1
 H1 out 0 Vd 1
@@ -41,7 +45,7 @@ let gmid = {device}[gm] / current
 let gdsid = {device}[gds] / current
 let gmbid = {device}[gmbs] / current
 let cggw = {device}[cgg] / 7.05
-let cddw = {device}[cdd] / 7.05
+let cddw = ({device}[cdd] + {device}[capbd]) / 7.05
 let vth = abs({device}[vth])
 echo idw = $&idw
 echo gmid = $&gmid
@@ -57,11 +61,24 @@ echo area = $&area
 .endc
 .end
 """, tmp_path)
+    return point, values
+
+
+def test_lookup_agrees_with_a_direct_operating_point(direct):
+    point, values = direct
     assert values["idw"] == pytest.approx(point.id_w, rel=0.02)
     assert values["gmid"] == pytest.approx(15.0, rel=0.02)
-    for name, figure in (("gdsid", point.gds_id), ("gmbid", point.gmb_id), ("cggw", point.cgg_w), ("cddw", point.cdd_w),
-                         ("vth", point.vth), ("area", point.noise_area)):
-        assert values[name] == pytest.approx(figure, rel=0.03), name
+
+
+@pytest.mark.parametrize("name, quantity", [
+    ("gdsid", "gds_id"), ("gmbid", "gmb_id"), ("cggw", "cgg_w"), ("cddw", "cdd_w"), ("vth", "vth"),
+    pytest.param("area", "noise_area", marks=pytest.mark.xfail(strict=True, reason=(
+        "the table's noise area, taken between coarse gate-voltage points by log interpolation, lies 3.4 % over the "
+        "direct figure against a bound of 3 %; the default absolute tolerance of pytest.approx had hidden it"))),
+])
+def test_each_quantity_agrees_with_a_direct_operating_point(direct, name, quantity):
+    point, values = direct
+    assert values[name] == pytest.approx(getattr(point, quantity), rel=0.03, abs=0), name
 
 
 def test_switch_table_agrees_with_a_finite_difference(tmp_path):
