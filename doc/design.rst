@@ -121,11 +121,15 @@ and its CMFB part. The matched arrays share a source between neighbouring units,
 the sinks has an even finger count. The sinks take the shortest length of their choice whose drawable width keeps
 their gm/ID inside the choice, which is 5.6 um here (case S4).
 
-The pair's current and width are chosen together. The current runs from 25 to 30 uA in steps of 1.25 uA, and the
-width is four units of two or four fingers, each finger from 7.05 to 14.1 um in steps of 0.25 um. Of the pairs
-whose gm/ID at tt and 27 C lies inside their choice, the sizer keeps the one with the best least margin of the
-unity-gain target, the quartered-width check and the settling need over every 125 C point. The pair and the rest of the OTA depend on each other, so they are sized again in turn, up to
-four rounds, until the pair no longer changes. The cascode lengths are tried from 0.5 um up, and the first length
+The pair's current and width are chosen together, for the specification alone. The current runs from 25 to 30 uA in
+steps of 1.25 uA, and the width is four units of two or four fingers, each finger from 7.05 to 14.1 um in steps of
+0.25 um. Of the pairs whose gm/ID at tt and 27 C lies inside their choice and whose supply current, with the
+allowances, stays within 180 uA at every 125 C point, the sizer keeps the one with the best least margin of the
+unity-gain target and the settling need over every 125 C point. When no pair meets the target, the refusal names
+the pair current and the supply current that the target would need, scaled from the fastest pair of the range at
+its gm/ID, and the limit. With a 4 pF load that is about 48 uA in each side of the pair and 217 uA of supply. The
+pair and the rest of the OTA depend on each other, so they are sized again in turn, up to four rounds, until the pair
+no longer changes. The cascode lengths are tried from 0.5 um up, and the first length
 whose sizing meets every constraint is kept.
 
 The output chopper is sized for a drop of 10 mV at the cascode current and the input chopper for a pole at ten times

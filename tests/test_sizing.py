@@ -152,6 +152,14 @@ def test_a_one_picofarad_load_sizes_though_its_quartered_figure_passes_the_row(r
     assert constraint(sizing, "quartered-width UGF").figure > rows["ugf"].si(rows["ugf"].minimum)
 
 
+@pytest.mark.xfail(strict=True, reason="the sizer does not bound the phase margin: with 1 pF the pair at 30 uA "
+                   "brings the unity-gain frequency near the folding and cascode poles, and the predicted margin is "
+                   "41 degrees at ff, -40 C, 1.62 V against the row's 55")
+def test_a_one_picofarad_load_keeps_its_predicted_phase_margin(rows, tables):
+    sizing = Sizer(spec.load(CASES / "load_1pf.toml"), rows, tables).size()
+    assert constraint(sizing, "phase margin").met
+
+
 def test_a_four_picofarad_load_is_refused_with_the_current_it_needs_and_the_limit(rows, tables):
     with pytest.raises(SizingError) as error:
         Sizer(spec.load(CASES / "load_4pf.toml"), rows, tables).size()

@@ -616,7 +616,7 @@ class Sizer:
                                  operatings[c].transconductance / operatings[c].pair_gm), self.ugf_row)
                for c in hot}, "max", "Hz", binding=False)
         worst("phase margin", "from the folding node's and the PMOS cascode source's poles, with their junctions and "
-              "wiring, against the row (printed only)",
+              "wiring, against the row (printed only, see the design review)",
               {c: (model.phase_margin(o), self.limits["phase_margin"].minimum) for c, o in every}, "min", "deg",
               binding=False)
         worst("settling", "the plan's budget with Cx and the stray at the top of their ranges",
