@@ -143,6 +143,34 @@ inputs at ``vcmi``, and the CMFB gate that balances each output branch. Node vol
 10 mV. The saturation voltage of a device is 2/(gm/ID). Every constraint is then taken at its worst point with
 ``pick_worst``.
 
+Junctions and wiring
+~~~~~~~~~~~~~~~~~~~~
+
+Every diffusion stripe of a finger row is 0.42 um wide, at the row's ends as between gates, and as tall as the
+finger. Its area is 0.42 W and its perimeter 2 (W + 0.42), gate edges included, as the kit's models take it with
+permod = 1 and as Magic extracts it. A stripe between two units is shared equally by them, and a stripe at a row end
+or between two fingers of one unit is the unit's own. A unit's stripes alternate from a source at its left, so an
+odd unit ends on its drain.
+
+``lervik_sizer/layout/junctions.py`` holds the rule. Each drawing records its finger rows, and ``of_sizes`` draws
+every cell of the sizes and gives each group its drawn drain and source areas and perimeters, shared by fingers among
+the group's netlist devices. The netlist writer puts them on every kit MOSFET as ad, as, pd and ps. The table sweeps
+give each swept device one finger between two others, half of each stripe beside it, and store cdd_w as ngspice's
+cdd plus capbd, because ngspice keeps the drain junction out of cdd. The sizer's loads take cdd_w, so the outputs,
+the folding nodes and the PMOS cascode sources carry the junctions.
+
+Extraction adds the wiring. The specification's allowances are the parasitic capacitance of each net in the extracted
+``ota`` and ``cmfb`` of ``signoff run signoff/first_integrator.toml --only pex`` on commit 439dfea, summed over every
+capacitor on the net.
+
+=============  ================  ==========  ==============
+Allowance      Net               Extracted   Specification
+=============  ================  ==========  ==============
+wiring         outp, ota + cmfb  86.7 fF     87 fF
+fold_wiring    fold_p            145.2 fF    145 fF
+top_wiring     top_p             145.7 fF    146 fF
+=============  ================  ==========  ==============
+
 Sizes
 ~~~~~
 
@@ -156,7 +184,7 @@ at each row end.
 Group               Device        W (um)  L (um)  Fingers  Units  Current (uA)  gm/ID at tt, 27 C
 ==================  ============  ======  ======  =======  =====  ============  =================
 tail                pfet_01v8     80.94   1       6        3      57.50         11.9
-input_pair          pfet_01v8     56.4    0.5     8        4      28.75         15.2
+input_pair          pfet_01v8     80.4    0.5     8        4      28.75         16.0
 sink_fixed          nfet_01v8     56.4    5.6     8        4      24.37         13.2
 sink_cmfb           nfet_01v8     56.4    5.6     8        4      24.37         13.2
 nmos_cascode        nfet_01v8     7.86    0.5     1        1      20.00         16.1
@@ -180,7 +208,7 @@ chopper_input       nfet_01v8     0.42    0.15    1        1
 chopper_output      nfet_01v8     3       0.15    1        1
 cmfb_switch_n       nfet_01v8     1.415   0.15    1        1
 cmfb_switch_p       pfet_01v8     1.415   0.15    1        1
-input_pair_dummy    pfet_01v8     28.2    0.5     4        4
+input_pair_dummy    pfet_01v8     40.2    0.5     4        4
 sink_dummy          nfet_01v8     28.2    5.6     4        4
 top_source_dummy    pfet_01v8     52.08   4       4        4
 tail_dummy          pfet_01v8     26.98   1       2        2
@@ -228,11 +256,15 @@ is missed, and one that refuses nothing is only reported.
      - the OTA, its bias and ibias, with allowances of 10 uA for the ICMFB, 9 uA for the drive plates and 5 uA for
        the clock, against the specification's sizing budget of 180 uA
    * - unity-gain frequency
-     - the short-circuit transconductance over 2 pi times the load with the wiring allowance of 0.1 pF, at every
-       125 C point, against the ugf row plus 10 %
+     - the short-circuit transconductance over 2 pi times the load, with the cascode drains' junctions and the
+       wiring allowance, at every 125 C point, against the ugf row plus 10 %
    * - quartered-width UGF
-     - the same with a quarter of the pair's width at the same current, at every 125 C point, against the ugf row
-       less 12.5 %
+     - the same with a quarter of the pair's width at the same current, at every 125 C point, against the ugf row.
+       It refuses nothing, because a design is never made weaker so that a fault gets caught
+   * - phase margin
+     - 90 degrees less the phase of the poles at the folding node and at the PMOS cascode's source at the unity-gain
+       frequency, each node with its junctions, gate capacitance and wiring allowance, against the phase_margin row.
+       It refuses nothing
    * - settling
      - the plan's settling budget with Cx and the stray at the top of their ranges, against the settling row
    * - DC gain
@@ -250,30 +282,31 @@ constant is the load, with Cf and Cin in series added to it, over the feedback f
 transconductance. Cin counts Cx and the stray at the top of their ranges, Cref, Cdac, Cicm, the input parasitic of
 0.2 pF and the pair's gate capacitance.
 
-===========================  =========  ============  =================  ========  =======
-Constraint                   Figure     Limit         Worst point        Margin    Refuses
-===========================  =========  ============  =================  ========  =======
-tail headroom                0.263 V    >= 0.191 V    sf, -40 C, 1.62 V  0.072 V   yes
-folding node                 0.183 V    >= 0.179 V    ff, -40 C, 1.62 V  0.005 V   yes
-pair drain                   0.293 V    <= 0.856 V    fs, 125 C, 1.98 V  0.563 V   yes
-top source headroom          0.204 V    >= 0.178 V    sf, -40 C, 1.62 V  0.026 V   yes
-output high                  1.110 V    <= 1.140 V    fs, 125 C, 1.62 V  0.030 V   yes
-output low                   0.510 V    >= 0.499 V    ss, 125 C, 1.62 V  0.011 V   yes
-vcmi window, low end         0.150 V    >= -0.413 V   fs, 125 C, 1.98 V  0.563 V   yes
-vcmi window, high end        0.150 V    <= 0.222 V    sf, -40 C, 1.62 V  0.072 V   yes
-bench common mode, low end   0.100 V    >= -0.413 V   fs, 125 C, 1.98 V  0.513 V   no
-bench common mode, high end  0.200 V    <= 0.222 V    sf, -40 C, 1.62 V  0.022 V   no
-supply current               177.9 uA   <= 180.0 uA   fs, 125 C, 1.98 V  2.1 uA    yes
-unity-gain frequency         22.74 MHz  >= 22.00 MHz  ss, 125 C, 1.62 V  0.74 MHz  yes
-quartered-width UGF          16.67 MHz  <= 17.50 MHz  ff, 125 C, 1.98 V  0.83 MHz  yes
-settling                     210.6 ns   <= 250.0 ns   ss, 125 C, 1.62 V  39.4 ns   yes
-DC gain                      69.9 dB    >= 62.0 dB    ff, 125 C, 1.62 V  7.9 dB    yes
-gain at the swing ends       67.3 dB    >= 56.0 dB    ff, 125 C, 1.62 V  11.3 dB   yes
-CMFB fixed part              51.4 %     <= 100.0 %    sf, -40 C, 1.62 V  48.6 %    yes
-output common-mode offset    0.004 V    <= 0.020 V    sf, -40 C, 1.62 V  0.016 V   no
-===========================  =========  ============  =================  ========  =======
+===========================  ============  ===============  =================  ===========  =======
+Constraint                   Figure        Limit            Worst point        Margin       Refuses
+===========================  ============  ===============  =================  ===========  =======
+tail headroom                0.280 V       >= 0.191 V       sf, -40 C, 1.62 V  0.088 V      yes
+folding node                 0.183 V       >= 0.179 V       ff, -40 C, 1.62 V  0.005 V      yes
+pair drain                   0.293 V       <= 0.859 V       fs, 125 C, 1.98 V  0.566 V      yes
+top source headroom          0.204 V       >= 0.178 V       sf, -40 C, 1.62 V  0.026 V      yes
+output high                  1.110 V       <= 1.140 V       fs, 125 C, 1.62 V  0.030 V      yes
+output low                   0.510 V       >= 0.499 V       ss, 125 C, 1.62 V  0.011 V      yes
+vcmi window, low end         0.150 V       >= -0.416 V      fs, 125 C, 1.98 V  0.566 V      yes
+vcmi window, high end        0.150 V       <= 0.238 V       sf, -40 C, 1.62 V  0.088 V      yes
+bench common mode, low end   0.100 V       >= -0.416 V      fs, 125 C, 1.98 V  0.516 V      no
+bench common mode, high end  0.200 V       <= 0.238 V       sf, -40 C, 1.62 V  0.038 V      no
+supply current               177.9 uA      <= 180.0 uA      fs, 125 C, 1.98 V  2.1 uA       yes
+unity-gain frequency         23.88 MHz     >= 22.00 MHz     ss, 125 C, 1.62 V  1.88 MHz     yes
+quartered-width UGF          18.63 MHz     <= 20.00 MHz     ff, 125 C, 1.98 V  1.37 MHz     no
+phase margin                 60.2 degrees  >= 55.0 degrees  ff, -40 C, 1.62 V  5.2 degrees  no
+settling                     203.2 ns      <= 250.0 ns      ss, 125 C, 1.62 V  46.8 ns      yes
+DC gain                      70.2 dB       >= 62.0 dB       ff, 125 C, 1.62 V  8.2 dB       yes
+gain at the swing ends       67.7 dB       >= 56.0 dB       ff, 125 C, 1.62 V  11.7 dB      yes
+CMFB fixed part              51.3 %        <= 100.0 %       sf, -40 C, 1.62 V  48.7 %       yes
+output common-mode offset    0.003 V       <= 0.020 V       sf, -40 C, 1.62 V  0.017 V      no
+===========================  ============  ===============  =================  ===========  =======
 
-The budgets allow vcmi from -0.413 V, bound at fs, 125 C and 1.98 V, to 0.222 V, bound at sf, -40 C and 1.62 V. The
+The budgets allow vcmi from -0.416 V, bound at fs, 125 C and 1.98 V, to 0.238 V, bound at sf, -40 C and 1.62 V. The
 folding node has the least margin of the budgets, 5 mV over its 50 mV of headroom margin.
 
 Predictions
@@ -284,24 +317,26 @@ gm_us, gbw_mhz, supply_ua and quartered_gbw_mhz. They predict what the predict b
 
 * gm_us is the short-circuit transconductance, one output's AC current over half the differential input, so that it
   compares with one pair device's gm.
-* gbw_mhz is that transconductance over 2 pi times the bench load, the 2 pF of the bench, the CMFB capacitors and the
-  cascode drains, without the wiring allowance.
+* gbw_mhz is that transconductance over 2 pi times the bench load, the 2 pF of the bench, the CMFB capacitors, the
+  cascode drains with their junctions and the wiring allowance, because signoff runs the predict bench on the
+  extracted cells.
 * supply_ua is the current from vdd of the OTA with its bias and the 10 uA of ibias drawn from vdd.
-* quartered_gbw_mhz is the GBW with a quarter of the pair's width, given at 125 C only.
+* quartered_gbw_mhz is the GBW with a quarter of the pair's width, given at 125 C only. It shows whether the ugf
+  row can catch the input_width fault, and refuses nothing.
 
 ======  =======  ===============  =======  =========  ===========  ===================
 Corner  VDD (V)  Temperature (C)  Gm (uS)  GBW (MHz)  Supply (uA)  Quartered GBW (MHz)
 ======  =======  ===============  =======  =========  ===========  ===================
-tt      1.62     125              344.7    23.86      151.2        16.94
-tt      1.98     125              351.8    24.34      153.6        17.21
-ss      1.62     125              343.0    23.73      151.0        16.75
-ss      1.98     125              350.2    24.24      153.4        17.03
-ff      1.62     125              345.5    23.91      151.5        17.08
-ff      1.98     125              353.6    24.47      153.8        17.40
-sf      1.62     125              343.6    23.77      150.9        16.88
-sf      1.98     125              350.8    24.28      153.4        17.15
-fs      1.62     125              345.9    23.94      151.6        16.99
-fs      1.98     125              352.7    24.41      153.9        17.25
+tt      1.62     125              362.4    23.99      151.3        18.13
+tt      1.98     125              370.2    24.51      153.6        18.46
+ss      1.62     125              361.0    23.88      151.1        17.96
+ss      1.98     125              368.9    24.42      153.5        18.29
+ff      1.62     125              362.8    24.03      151.5        18.26
+ff      1.98     125              371.6    24.62      153.9        18.63
+sf      1.62     125              361.2    23.90      151.0        18.07
+sf      1.98     125              369.2    24.44      153.4        18.40
+fs      1.62     125              363.7    24.08      151.6        18.20
+fs      1.98     125              371.2    24.59      153.9        18.51
 ======  =======  ===============  =======  =========  ===========  ===================
 
 Three second calculations in ``tests/test_sizing.py`` check the predictions at tt, 27 C and 1.8 V.
@@ -421,42 +456,41 @@ Benches
 Results on the extracted cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table gives the worst figure of each row over its points, from ``spec/table.md`` of ``signoff run
-signoff/first_integrator.toml`` as ``bash .ci/run`` ran it on a clean clone on two cores, on the ``ota`` and
-``cmfb`` extracted with wire resistance and capacitance. The ``spec`` step took 1284 s of wall time and the faults
-276 s in that run. The schematic column is the worst figure of
-``signoff sim signoff/first_integrator.toml BENCH --schematic`` of each bench on the same sizes. The margins are
-those of the extracted figures.
+The table gives the worst figure of each row over its points, from ``signoff run signoff/first_integrator.toml`` on
+commit c29be45, on the ``ota`` and ``cmfb`` extracted with wire resistance and capacitance. The schematic column is
+the worst figure of ``signoff sim signoff/first_integrator.toml BENCH --schematic`` of each bench on the same sizes.
+The margins are those of the extracted figures.
 
 ===================  ===================  ===================  ===============  ===================  ==============
 Row                  Extracted            Schematic            Limit            Extracted point      Margin
 ===================  ===================  ===================  ===============  ===================  ==============
-dc_gain              69.74 dB             69.99 dB             at least 60      ff, 125 C, 1.62 V    9.74 dB
-ugf                  21.18 MHz            23.08 MHz            at least 20      ss, 125 C, 1.62 V    1.18 MHz
-phase_margin         60.8 deg             69.9 deg             at least 55      fs, -40 C, 1.62 V    5.8 deg
-cm_phase_margin      82.0 deg             82.4 deg             at least 45      fs, -40 C, 1.62 V    37.0 deg
-swing                1.503 Vpp            1.529 Vpp            at least 1.2     ss, 125 C, 1.62 V    0.303 Vpp
-swing_gain           63.84 dB             64.41 dB             at least 54      fs, 125 C, 1.62 V    9.84 dB
-ota_current          153.5 uA             153.8 uA             at most 200      fs, 125 C, 1.98 V    46.5 uA
-gm_prediction        2.00 %               1.14 %               at most 25       sf, -40 C, 1.62 V    23.0 %
-gbw_prediction       7.34 %               2.14 %               at most 25       sf, -40 C, 1.62 V    17.7 %
-current_prediction   0.57 %               0.39 %               at most 25       sf, -40 C, 1.62 V    24.4 %
-input_noise          32.62 nV/rtHz        32.06 nV/rtHz        at most 25       ss, 125 C, 1.62 V    missed (stretch)
-offset               7.22 mV              6.05 mV              -6 to 6          3 sigma at tt        missed (stretch)
-psrr                 91.4 dB              87.6 dB              at least 60      tt, sample 28        31.4 dB (stretch)
+dc_gain              70.07 dB             70.32 dB             at least 60      ff, 125 C, 1.62 V    10.07 dB
+ugf                  21.95 MHz            23.93 MHz            at least 20      ss, 125 C, 1.62 V    1.95 MHz
+phase_margin         57.5 deg             65.5 deg             at least 55      fs, -40 C, 1.62 V    2.5 deg
+cm_phase_margin      81.9 deg             82.2 deg             at least 45      fs, -40 C, 1.62 V    36.9 deg
+swing                1.511 Vpp            1.536 Vpp            at least 1.2     ss, 125 C, 1.62 V    0.311 Vpp
+swing_gain           64.17 dB             64.75 dB             at least 54      fs, 125 C, 1.62 V    10.17 dB
+ota_current          153.6 uA             153.9 uA             at most 200      fs, 125 C, 1.98 V    46.4 uA
+gm_prediction        1.78 %               1.61 %               at most 25       ss, -40 C, 1.62 V    23.2 %
+gbw_prediction       2.53 %               4.35 %               at most 25       ss, -40 C, 1.98 V    22.5 %
+current_prediction   0.56 %               0.37 %               at most 25       sf, -40 C, 1.62 V    24.4 %
+input_noise          30.99 nV/rtHz        30.39 nV/rtHz        at most 25       ss, 125 C, 1.62 V    missed (stretch)
+offset               4.47 mV              5.15 mV              -6 to 6          3 sigma at tt        1.53 mV (stretch)
+psrr                 90.6 dB              87.3 dB              at least 60      tt, sample 22        30.6 dB (stretch)
 ===================  ===================  ===================  ===============  ===================  ==============
 
-Every binding row holds on the extracted cells. Extraction costs most in phase margin, 9 degrees at fs, -40 C and
-1.62 V, and in unity-gain frequency, 1.9 MHz at ss, 125 C and 1.62 V. The likely cause is that the schematic's
-devices carry no drain or source area, while the extracted ones carry the junctions of the drawn diffusions on the
-folding nodes and the outputs. The sizer's load holds no junction capacitance either, and its GBW prediction errs by
-7.3 % on the extracted cells against 2.1 % on the schematic.
+Every binding row holds on the extracted cells. The GBW prediction, which now holds the junctions and the wiring
+allowance, errs by 2.5 % on the extracted cells, and by 4.3 % on the schematic, which has no wiring. Extraction still
+costs 8 degrees of phase margin and 2 MHz of unity-gain frequency. The junctions are in both netlists now, so the
+cost is the wiring, above all the 145 fF on each folding node, which lowers the folding pole. The sizer's phase
+margin estimate gives 60.2 degrees at ff, -40 C and 1.62 V against 57.5 extracted at fs, -40 C and 1.62 V.
 
-The two stretch rows that miss stay in ``signoff/pending`` as comment lines with their figures. The input noise
-misses at each of the ten 125 C points on both netlists. The offset row misses at 3 sigma of the 30 samples, 6.05 mV
-on the schematic and 7.22 mV extracted. On the schematic of the earlier sizes, in which the top sources, the tail
-and the PMOS cascodes were single instances, it held at 5.83 mV. The mismatch of a sample is drawn for each instance,
-so the split into units of two fingers changed every sample.
+The input_width fault reaches 16.82 MHz at ss, 125 C and 1.62 V and is caught by the ugf row, and cascode_length
+reaches 55.46 dB at ff, 125 C and 1.62 V and is caught by the dc_gain row.
+
+The input noise row misses at each of the ten 125 C points on both netlists, and stays in ``signoff/pending`` as a
+comment line with its figure. The offset row holds at 3 sigma of the 30 samples on both netlists since the pair grew
+from 56.4 to 80.4 um.
 
 The common-mode loop crosses 0 dB near 3 MHz in phase 2 and near 2 MHz in phase 1, because the gates of the sinks'
 CMFB part put an estimated 5 pF on the cmfb node against 0.6 pF of Cc and Cr (case S6). The noise floor above

@@ -5,8 +5,9 @@ This table holds the findings against the plan of the first integrator and the t
 Findings 1 to 10 come from the review of the plan made before any design work. Cases B1 to B5 come from the second
 review of the plan, which read the plan and the specification without simulating. Cases T1 to T4 were found by the
 first device tables. Findings R1 to R4 come from the review of the revised plan, which worked cases by hand and with
-short ngspice runs on the kit's models. Cases S1 to S6 were found by the tables and the sizer of this release. A row
-whose test does not exist yet says so and names the step of the plan that adds it. Step numbers are those of the
+short ngspice runs on the kit's models. Cases S1 to S6 were found by the tables and the sizer. Findings C1, J1, P1,
+P2 and P4 come from the third review of the plan, made after the OTA was drawn. A row whose test does not exist yet
+says so and names the step of the plan that adds it. Step numbers are those of the
 plan's order of work.
 
 .. list-table::
@@ -25,7 +26,7 @@ plan's order of work.
      - In reset the OTA inputs go to vcmi through NMOS switches and a transmission gate shorts outp to outn, so
        each Cf takes its working charge Cf (vcmi - vcm). Benches take their step at least 10 periods after release.
      - Not built yet. The step bench at ss, -40 C and 1.62 V, which prints the tail current in reset and the input
-       common mode of each phase 2, comes with the integrator in step 7.
+       common mode of each phase 2, comes with the integrator in step 6.
    * - 2
      - An OTA bench in plain unity-gain feedback puts the inputs at vcm, where the tail is in triode and the loop
        probe reads a false phase margin near 90 degrees. An open-loop bench lets a mismatch offset of a few mV drive
@@ -74,7 +75,7 @@ plan's order of work.
      - Cref and both balance capacitors equal the nominal Cx. The noise relation is written for charge, where it bounds
        SumC from above and sets the oversampling ratio. The voltage-domain form is derived beside it.
      - Not built yet. A unit test that the derived SNR falls as Cref rises, that Cref stays at the nominal Cx, and that
-       an unreachable target is reported with the reachable figure comes with the noise derivation in step 6.
+       an unreachable target is reported with the reachable figure comes with the noise derivation in step 7.
    * - 7
      - The settling budget left out the pair's gate capacitance, the CMFB load and the switches, so the feedback
        factor is lower and the load higher than planned, and the step takes longer than the 250 ns row allows margin
@@ -83,7 +84,7 @@ plan's order of work.
      - Cf of about 3 pF and a pair gate capacitance near 0.3 pF (L = 0.5 um) raise the feedback factor to about 0.52.
        The budget counts switch resistance and clock delays.
      - Not built yet. The step bench at ss, 125 C and 1.62 V with Cx = 1.2 pF and the feedback bit adding to the step
-       comes with the integrator in step 7.
+       comes with the integrator in step 6.
    * - 8
      - On an extracted netlist the devices are renumbered, so a bench that reads a device's gm fails, a plain deck
        can't read the predictions file, and a signed error against a lone maximum fails whenever the prediction is
@@ -131,7 +132,7 @@ plan's order of work.
        sense plates at vcmi is built in this release of the integrator. The balance and step benches run at both ends
        of the stray range.
      - Not built yet. The stray range is a key of the specification. The input common-mode feedback comes with the
-       integrator in step 7, and the step and balance benches at both ends of the range in steps 7 and 10.
+       integrator in step 6, and the step and balance benches at both ends of the range in steps 6 and 10.
    * - B3
      - The OTA's input noise is sampled in every phase 2 and not cancelled, because phase 1 samples vcmi and not the
        OTA input. Its flicker part, scaled from 25 nV/rtHz at 100 kHz, gives about 22 uV rms in a 2 kHz band, about
@@ -140,7 +141,7 @@ plan's order of work.
      - The OTA is chopped at fs/2 by an input and an output chopper, and the flicker noise that chopping leaves joins
        the noise budget and the transient noise study.
      - The input and output choppers are in the sized OTA's netlist. The budget and the study come with the noise
-       derivation in step 6.
+       derivation in step 7.
    * - B4
      - No bench drives the feedback branch, so a Cdac branch of the wrong sign or with one side dead passes every row,
        and the plan fixes no time at which fb_bit may change. A bit that changes at the start of phase 2 leaves the
@@ -148,7 +149,7 @@ plan's order of work.
      - serious
      - fb_bit is latched inside the block at the start of phase 1, with the clock polarity and the setup and hold times
        stated. The balance bench adds cases with D = +1, D = -1 and a changing bit.
-     - Not built yet. The latch comes with the clock generator in step 7 and the balance cases with the balance bench
+     - Not built yet. The latch comes with the clock generator in step 6 and the balance cases with the balance bench
        in step 10.
    * - B5
      - The OTA benches hold the inputs at vcmi, which gives the tail more headroom than use leaves when the input common
@@ -160,7 +161,7 @@ plan's order of work.
        vcmi plus 50 mV, 0.200 V against the window's high end of 0.222 V, a margin of 0.022 V in its bench common
        mode row, which refuses nothing (python3 -m lervik_sizer size).
      - Open. Every OTA bench runs at vcmi and 50 mV above and below it and prints the worst figure. The steady-state
-       step and balance cases come with steps 7 and 10.
+       step and balance cases come with steps 6 and 10.
    * - T1
      - The plan takes ss as the worst process corner of the tail headroom and of the hot output stage. In the kit's
        tables the pfet is slowest at sf and the nfet at fs: at gm/ID 15, L = 0.5 um and -40 C the pair's VSG is
@@ -235,7 +236,7 @@ plan's order of work.
      - SumC in the derivation holds the stray at the top of its range and the junction capacitance of the sense node,
        and the oversampling ratio is set from it.
      - Not built yet. A unit test in which SumC and the predicted SNR move with the stray by the worked figures, 0.9 dB
-       at 1 pF, and the ktc bench with the stray in place come with the noise derivation in step 6.
+       at 1 pF, and the ktc bench with the stray in place come with the noise derivation in step 7.
    * - R4
      - The new order of work left the step numbers of this table and of the pending list naming the wrong steps.
      - minor
@@ -280,9 +281,8 @@ plan's order of work.
      - major
      - The wiring allowance of 0.1 pF on each output is counted in both, because the faults and the rows run on
        extracted netlists.
-     - The sizer's unity-gain and quartered-width constraints, with test_unity_gain_target_just_past_and_just_inside
-       and test_quartered_width_just_past_and_just_inside in tests/test_sizing.py. The ugf row and the input_width
-       fault on the extracted OTA come in step 5.
+     - Superseded by C1, which removed the quartered-width limit. The unity-gain target is held by
+       test_unity_gain_target_just_past_and_just_inside in tests/test_sizing.py.
    * - S6
      - The CMFB part of the sinks puts its gate capacitance on the cmfb node against 2 x 0.2 pF of Cc, which divides
        the gain of the common-mode loop. An estimate from W L and Cox, not a simulation, gives 2 x 56.4 um x 5.6 um at
@@ -292,4 +292,49 @@ plan's order of work.
        degrees of margin at its worst point, fs, -40 C and 1.62 V. The CMFB's settling in the switched loop is shown
        by the step bench.
      - The loop bench's cm_pm_deg at 20 points. The settling of the output common mode comes with the step bench in
-       step 7.
+       step 6.
+   * - C1
+     - The sizer refused any pair that would still reach 17.5 MHz with a quarter of its width, so the specification
+       with a 1 pF load was refused, the unity-gain margin on the extracted OTA was 5.9 % and the pair lacked the gm
+       and gate area that the input noise and offset rows ask for.
+     - serious
+     - The bound and the specification's fault_ugf margin are gone. The pair is sized for the unity-gain target,
+       the settling need and the supply limit alone, and the quartered-width figure is printed. The pair grew from
+       56.4 to 80.4 um, the extracted ugf from 21.18 to 21.95 MHz and the offset now holds at 4.47 mV. The
+       input_width fault still reaches only 16.82 MHz on the extracted cells and is caught.
+     - test_a_one_picofarad_load_sizes_though_its_quartered_figure_passes_the_row,
+       test_a_four_picofarad_load_is_refused_with_the_current_it_needs_and_the_limit and
+       test_the_quartered_width_figure_is_printed_and_binds_nothing in tests/test_sizing.py, and the faults step of
+       the sign-off. The 1 pF sizing predicts a phase margin of 41 degrees, which the sizer does not bound, a listed
+       miss in the same file.
+   * - J1
+     - No netlist, table sweep or prediction carried drain and source junction capacitance, and the GBW prediction
+       erred by 7.3 % on the extracted cells.
+     - serious
+     - ``lervik_sizer/layout/junctions.py`` gives every drawn row's areas and perimeters to the netlists and the
+       table sweeps, and the tables store cdd plus capbd. The GBW prediction, with the junctions and a wiring
+       allowance measured from the extraction, errs by 2.53 % on the extracted cells. The phase margin on the
+       extracted OTA, 57.5 degrees, stays 8 degrees under the schematic's 65.5, against the 3 degrees that the review
+       asked, because the folding nodes' wiring of 145 fF is not on the schematic. That miss is listed in
+       ``signoff/pending``.
+     - tests/test_junctions.py, whose GDS measurement of an even and an odd row gives the rule's areas within 0.01 %
+       and whose direct operating point gives capbd within 0.3 % of CJ AD + CJSW PD, and the predict bench in the
+       sign-off.
+   * - P1
+     - The extracted benches spent most of their time factoring the tap-ring mesh.
+     - serious
+     - The ac, loop, swing, predict, offset and psrr decks set ``.options klu rshunt=1e12`` in their own line. On six
+       cores the spec step fell from 628 to 435 s and the faults from 149 to 60 s on the same netlists.
+     - tests/test_solver.py, which runs each bench at tt, 27 C and 1.8 V on the schematic with and without the
+       options line, and the per-bench core-seconds that ``.ci/run`` prints.
+   * - P2
+     - ngspice 45 refuses ``.noise`` under KLU.
+     - serious
+     - The noise deck keeps the default solver, and the configuration's ``[spice] options`` sets none.
+     - tests/test_solver.py runs the noise deck under the configuration's options.
+   * - P4
+     - An escaped width fault could not be listed.
+     - serious once the pair passes about 170 um
+     - The locked pending list holds ``first_integrator:faults:*``. The input_width fault is caught at 16.82 MHz, so
+       the project's list names no fault row.
+     - The faults step of the sign-off, which prints the figure that each fault reached.

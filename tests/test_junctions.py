@@ -77,7 +77,7 @@ def test_per_device_shares_the_drawn_fingers():
 def test_per_device_refuses_a_group_that_no_row_draws():
     other = Transistor("b", "nfet_01v8", width=10.0, length=0.5, fingers=2, units=1)
     with pytest.raises(LayoutError, match="no row draws b"):
-        junctions.per_device(pair_sizes(other), [drawn_rows([unit("a", 2), unit("a", 2)])])
+        junctions.per_device(pair_sizes(other), [drawn_rows([unit("a", 2), unit("a", 2)])])["b"]
 
 
 def test_per_device_refuses_fingers_that_are_no_whole_number_of_devices():

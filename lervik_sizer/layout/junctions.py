@@ -79,13 +79,16 @@ def per_device(sizes, drawings):
     """Each drawn group's junctions per netlist device of unit_fingers fingers, a share by fingers of what the rows
     draw of the group. The rows draw each device of a group with all its fingers, so drawn fingers that are no whole
     number of its devices are refused."""
+    totals = drawn(drawings)
     devices = {}
-    for group, (total, fingers) in drawn(drawings).items():
-        one = sizes[group]
+    for one in sizes.transistors:
+        if one.group not in totals:
+            continue
+        total, fingers = totals[one.group]
         if fingers % one.fingers:
-            raise LayoutError(f"the rows draw {fingers} fingers of {group}, no whole number of its devices of "
+            raise LayoutError(f"the rows draw {fingers} fingers of {one.group}, no whole number of its devices of "
                               f"{one.fingers} fingers")
-        devices[group] = total.scaled(one.unit_fingers / fingers)
+        devices[one.group] = total.scaled(one.unit_fingers / fingers)
     return Drawn(devices)
 
 
