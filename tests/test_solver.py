@@ -19,8 +19,8 @@ KLU_BENCHES = ("ac", "loop", "swing", "predict", "offset", "psrr")
 SAMPLED = ("offset", "psrr")
 SEED = 1
 TOLERANCE = 1e-3
-# An offset or output difference of a few uV or less is below the operating point's own convergence (vntol 1 uV), so
-# such a figure agrees to 1 uV, 1/6000 of the 6 mV offset row.
+# An offset or output difference near zero agrees to 1 uV, 1/6000 of the 6 mV offset row, because 0.1 % of it lies
+# below the operating point's convergence tolerance (vntol 1 uV).
 FLOORS = {"offset_mv": 1e-3, "output_diff_mv": 1e-3}
 OPERATING_POINT = ("input_cm_v", "tail_vsd_v", "output_diff_mv")
 JUDGED = {
