@@ -6,9 +6,8 @@ offset: input offset of the ota with its cmfb in unity-gain feedback, in both ch
 .csparam level_step = {bench_shift}
 .csparam supply = {vdd}
 
-* KLU runs only with rshunt, because without it KLU aborted on a node that only a B source and an inductor touch
-* and elsewhere ended with status 0 and wrong figures.
-.options klu rshunt=1e12
+* The default solver stays, because on the extracted cells KLU sent 29 of 30 mismatch samples to gmin stepping and
+* took 1058 s against 144 s.
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

@@ -14,7 +14,9 @@ from conftest import ROOT, built_netlists, simulate
 
 CONFIGURATION = ROOT / "signoff" / "first_integrator.toml"
 SOLVER = ".options klu rshunt=1e12"
-KLU_BENCHES = ("ac", "loop", "swing", "predict", "offset", "psrr")
+KLU_BENCHES = ("ac", "loop", "swing", "predict", "psrr")
+# decks on the default solver: noise, which KLU refuses, and offset, which KLU slows on the extracted cells
+DEFAULT_BENCHES = ("noise", "offset")
 # the benches whose rows hold at mismatch samples, each run as signoff runs its first sample
 SAMPLED = ("offset", "psrr")
 SEED = 1
@@ -128,7 +130,7 @@ def runs(tmp_path_factory):
     """Each bench at tt, 27 C and 1.8 V on the schematic, two runs at a time, the slowest first: the six solver
     benches as committed and without their solver line, and noise under the configuration's options. The sampled
     benches run with mismatch, since without it their figures are rounding residue of a symmetric circuit."""
-    jobs = {"noise": ("noise", with_options("noise", spice_options()))}
+    jobs = {name: (name, with_options(name, spice_options())) for name in DEFAULT_BENCHES}
     for name in KLU_BENCHES:
         jobs[f"{name} klu"] = (name, None)
         jobs[f"{name} default"] = (name, without_solver(name))
@@ -143,7 +145,8 @@ def test_solver_line_only_on_the_ac_dc_and_transient_decks():
     for name in KLU_BENCHES:
         lines = [line for line in (BENCHES / f"{name}.sp").read_text().splitlines() if re.search(r"\bklu\b", line, re.I)]
         assert [line for line in lines if line.startswith(".")] == [SOLVER], name
-    assert not re.search(r"^\.options.*\bklu\b", (BENCHES / "noise.sp").read_text(), re.I | re.M)
+    for name in DEFAULT_BENCHES:
+        assert not re.search(r"^\.options.*\bklu\b", (BENCHES / f"{name}.sp").read_text(), re.I | re.M), name
 
 
 def test_configuration_sets_no_solver():
@@ -165,8 +168,10 @@ def test_figures_agree_with_and_without_klu(runs, name):
 @pytest.mark.parametrize("name", SAMPLED)
 def test_sampled_benches_run_with_mismatch(runs, name):
     """Without mismatch the schematic's output difference is under 1 nV."""
-    for solver in ("klu", "default"):
-        assert abs(dict(runs[f"{name} {solver}"][0])["output_diff_mv"]) > 0.1, f"{name} {solver}"
+    jobs = [job for job in runs if job.split()[0] == name]
+    assert jobs, f"{name} did not run"
+    for job in jobs:
+        assert abs(dict(runs[job][0])["output_diff_mv"]) > 0.1, job
 
 
 def test_noise_runs_under_the_configurations_options(runs):
