@@ -453,11 +453,42 @@ Benches
        high levels of chop and the phases follow vdd.
      - psrr_db
 
+The ac, loop, swing, predict and psrr decks set ``.options klu rshunt=1e12`` in their own line. KLU never runs
+without rshunt here, because without it KLU aborted on a node that only a B source and an inductor touch and elsewhere
+ended with status 0 and wrong figures. The noise deck keeps the default solver, because ngspice 45 refuses ``.noise``
+under KLU. The offset deck keeps it too, against the plan, because on the extracted cells KLU sent 29 of its 30
+mismatch samples to gmin stepping and took 1058 s against 144 s without it. The configuration sets no solver in
+``[spice] options``, which reaches every deck.
+
+``tests/test_solver.py`` runs each bench at tt, 27 C and 1.8 V on the schematic, the KLU decks once as committed and
+once without their options line, and requires every printed figure to agree within 0.1 %, or within 1 uV for an
+offset or an output difference near zero. The sampled benches run as signoff's first mismatch sample. The largest
+relative differences were 1.4e-6 for ac, 1.9e-6 for loop, 0 for swing, 6.6e-6 for predict and 3.2e-5 for psrr. On the
+extracted cells, in run folders of the sign-off run again outside it with and without the line, ac agreed as closely, while
+predict's transconductance and GBW differed by up to 0.43 % at 6 of 20 points and loop's crossing frequency by
+0.45 % with its phase margin within 0.02 %. Both solvers scatter by as much from one input common mode to the next, so
+these measurements' own conditioning, not KLU alone, bounds the agreement there.
+
 Results on the extracted cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table gives the worst figure of each row over its points, from ``signoff run signoff/first_integrator.toml`` on
-commit c29be45, on the ``ota`` and ``cmfb`` extracted with wire resistance and capacitance. The schematic column is
+commit bf68966 on two cores, on the ``ota`` and ``cmfb`` extracted with wire resistance and capacitance. Its spec
+step took 679 s of wall time and its faults 153 s, against 1446 s and 332 s in the CI run of the drawn OTA before
+KLU. ``python3 -m lervik_sizer.ci``, which ``.ci/run`` calls, gave each bench's core-seconds in that run.
+
+=========  ====  ============  ===================
+Bench      Runs  Core-seconds  Share of wall time
+=========  ====  ============  ===================
+swing      20    434           64 %
+loop       20    420           62 %
+offset     30    128           19 %
+noise      20    122           18 %
+psrr       30    82            12 %
+ac         20    79            12 %
+predict    20    57            8 %
+=========  ====  ============  ===================
+ The schematic column is
 the worst figure of ``signoff sim signoff/first_integrator.toml BENCH --schematic`` of each bench on the same sizes.
 The margins are those of the extracted figures.
 

@@ -323,8 +323,9 @@ plan's order of work.
    * - P1
      - The extracted benches spent most of their time factoring the tap-ring mesh.
      - serious
-     - The ac, loop, swing, predict, offset and psrr decks set ``.options klu rshunt=1e12`` in their own line. On six
-       cores the spec step fell from 628 to 435 s and the faults from 149 to 60 s on the same netlists.
+     - The ac, loop, swing, predict and psrr decks set ``.options klu rshunt=1e12`` in their own line. The offset
+       deck keeps the default solver, against the plan, because KLU sent 29 of its 30 extracted samples to gmin
+       stepping. On two cores the spec step took 679 s and the faults 153 s, against 1446 s and 332 s before.
      - tests/test_solver.py, which runs each bench at tt, 27 C and 1.8 V on the schematic with and without the
        options line, and the per-bench core-seconds that ``.ci/run`` prints.
    * - P2

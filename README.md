@@ -2,7 +2,7 @@
 
 lervik-sizer sizes, draws and characterises switched-capacitor sensor front ends on SkyWater SKY130 (sky130A). Its first block is the first integrator of a capacitive-to-digital delta-sigma converter: a chopped, fully differential folded-cascode OTA with a PMOS input pair and a switched-capacitor CMFB, with the sensor capacitor Cx sampled against an on-chip Cref on two-phase clocks. It uses only the kit's `nfet_01v8`, `pfet_01v8` and `cap_mim_m3_1`, and works from 1.62 to 1.98 V and from -40 to 125 C.
 
-The specification in `specs/first_integrator.toml` holds the design inputs and is read into a frozen `Specification`. The limits of the rows are read from `signoff/first_integrator.limits.toml` alone. The tool sweeps ngspice tables of both kit transistors and the switches at every corner and temperature, and sizes the whole OTA from them, with every constraint taken at its worst point. The sizes are held in one frozen `Sizes` instance, from which independent writers produce the SPICE subcircuits (jinja2 templates of kit devices) and the GDS (drawn with klayout.db from the project's own MOSFET, dummy, tap-ring and MiM-unit primitives). The LEF is written from the GDS. This release writes the netlists of every OTA cell and draws all of them: the two matched cells `input_pair` and `sink_mirror`, the `source_mirror`, the whole `ota` and the `cmfb` cell.
+The specification in `specs/first_integrator.toml` holds the design inputs and is read into a frozen `Specification`. The limits of the rows are read from `signoff/first_integrator.limits.toml` alone. The tool sweeps ngspice tables of both kit transistors and the switches at every corner and temperature, and sizes the whole OTA from them, with every constraint taken at its worst point. The sizes are held in one frozen `Sizes` instance, from which independent writers produce the SPICE subcircuits (jinja2 templates of kit devices) and the GDS (drawn with klayout.db from the project's own MOSFET, dummy, tap-ring and MiM-unit primitives). The LEF is written from the GDS. One rule gives every finger row's drain and source areas and perimeters as the layout draws them, and the netlists and the table sweeps carry them, so the schematic, the tables and the sizer hold the junction capacitance that extraction finds. This release writes the netlists of every OTA cell and draws all of them: the two matched cells `input_pair` and `sink_mirror`, the `source_mirror`, the whole `ota` and the `cmfb` cell.
 
 ## Commands
 
@@ -39,7 +39,7 @@ The command line behind `make` is `python3 -m lervik_sizer STEP [--spec FILE] [-
 
 The project needs Python 3.11 with numpy, scipy, sympy, pandas, jinja2, klayout, matplotlib and pytest, all installed from PyPI by `.ci/run`. It also needs ngspice, KLayout, Magic and netgen with the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`.
 
-`signoff run signoff/first_integrator.toml` is the project's sign-off. It runs the kit's DRC decks, LVS, extraction and the LEF checks on every cell, compares the committed views and holds the benches in `benches/` against the locked specification in `signoff/first_integrator.limits.toml`. The OTA benches are ac, loop, swing, predict, noise, offset and psrr, each a plain ngspice deck, with the post scripts `benches/predict.py` and `benches/noise_contributors.py`. They run on the `ota` and `cmfb` extracted with wire resistance and capacitance. `signoff sim signoff/first_integrator.toml BENCH` runs one bench while designing, and with `--schematic` on the netlists. Two planted faults, `cascode_length` and `input_width`, are patches in `tests/faults/` that signoff applies to a copy of the project and must see caught by the dc_gain and ugf rows. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and that list is printed by the CI.
+`signoff run signoff/first_integrator.toml` is the project's sign-off. It runs the kit's DRC decks, LVS, extraction and the LEF checks on every cell, compares the committed views and holds the benches in `benches/` against the locked specification in `signoff/first_integrator.limits.toml`. The OTA benches are ac, loop, swing, predict, noise, offset and psrr, each a plain ngspice deck, with the post scripts `benches/predict.py` and `benches/noise_contributors.py`. They run on the `ota` and `cmfb` extracted with wire resistance and capacitance. The ac, loop, swing, predict and psrr decks set ngspice's KLU solver with `rshunt=1e12` in their own options line, and noise and offset keep the default solver. `.ci/run` prints the spec step's wall time and each bench's core-seconds after the sign-off. `signoff sim signoff/first_integrator.toml BENCH` runs one bench while designing, and with `--schematic` on the netlists. Two planted faults, `cascode_length` and `input_width`, are patches in `tests/faults/` that signoff applies to a copy of the project and must see caught by the dc_gain and ugf rows. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and that list is printed by the CI.
 
 ## Cells
 
