@@ -71,8 +71,8 @@ def built(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def ota_sizes():
-    """Every group of the OTA and its CMFB, written by hand from the sizes that the sizer gives, in the units that the
-    layout draws. The mirror ratios set the tail to 57.5 uA, the top sources to 20 uA and each folding sink to
+    """Every group of the OTA and its CMFB, fixed values copied from the sizes that the sizer gave, in the units that
+    the layout draws. The mirror ratios set the tail to 57.5 uA, the top sources to 20 uA and each folding sink to
     48.75 uA."""
     return Sizes((
         *FIRST_CUT.transistors,
