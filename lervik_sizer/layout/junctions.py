@@ -1,6 +1,6 @@
 import dataclasses
 
-from .primitives import REGION, LayoutError
+from .primitives import REGION, LayoutError, Unit
 
 # Every diffusion stripe of a finger row is REGION wide, at the row's ends as between gates. Its perimeter counts its
 # gate edges, as the kit's models take it (permod = 1) and as Magic extracts it.
@@ -59,9 +59,9 @@ def row(units, width):
 
 
 def finger(width):
-    """One finger between two fingers of its own kind, each stripe half its own: the rule of the table sweeps."""
-    area, perimeter = STRIPE * width, 2 * (width + STRIPE)
-    return Junction(area / 2, area / 2, perimeter / 2, perimeter / 2)
+    """One finger between two others, each stripe half its own: the rule of the table sweeps."""
+    neighbour = Unit("neighbour", "", "", 1, dummy=True)
+    return row([neighbour, Unit("finger", "", "", 1), neighbour], width)[1]
 
 
 def drawn(drawings):

@@ -320,9 +320,9 @@ class Model:
                 nominal_fixed, nominal_offset, sink_vdsat = fixed_current, cmfb_offset, fixed.vdsat
                 folding_conductance = sink_conductance + pair.gds_id * pair_current
                 # the pair's and sinks' drains with their junctions, the cascode's gate over the chopper, and wiring
-                sinks = fixed.cdd_w * self.sizes["sink_fixed"].width
-                if needed > 0:
-                    sinks += cmfb.cdd_w * self.sizes["sink_cmfb"].width
+                # a CMFB part that carries no current still has its drain junction, taken at the fixed part's bias
+                sinks = (fixed.cdd_w * self.sizes["sink_fixed"].width
+                         + (cmfb if needed > 0 else fixed).cdd_w * self.sizes["sink_cmfb"].width)
                 fold_capacitance = (pair_side.cdd_w * self.sizes["input_pair"].width + sinks
                                     + nmos.cgg_w * self.sizes["nmos_cascode"].width + specification.fold_wiring)
         nominal = outputs["nominal"]
@@ -350,10 +350,10 @@ class Model:
         poles = (nominal.cascode_conductance / operating.fold_capacitance, nominal.top_conductance / nominal.top_capacitance)
         return 90 - sum(math.degrees(math.atan(ugf / pole)) for pole in poles)
 
-    def load(self, operating, wiring=True):
-        """The capacitance on each output: the bench load, the CMFB capacitors and the cascode drains."""
-        return (self.specification.cload + self.cmfb_load + operating.nominal.drain_capacitance
-                + (self.wiring if wiring else 0.0))
+    def load(self, operating):
+        """The capacitance on each output: the bench load, the CMFB capacitors, the cascode drains and the wiring
+        allowance."""
+        return self.specification.cload + self.cmfb_load + operating.nominal.drain_capacitance + self.wiring
 
 
 __all__ = ["Condition", "Model", "Operating", "OperatingError", "Output"]

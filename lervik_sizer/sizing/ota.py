@@ -357,6 +357,8 @@ class Sizer:
         gm_range = self.choice["input_pair"].gm_id
         best = fastest = None
         for current in currents:
+            if self._supply(reference, current, sizes["input_pair"].current) > self.current_limit:
+                continue
             # the matched array shares a source between neighbouring units, so each unit has an even finger count
             for unit_fingers in PAIR_UNIT_FINGERS:
                 for finger in fingers:
@@ -384,8 +386,6 @@ class Sizer:
                         slowest = min(slowest, ugf)
                         margins += [ugf / self.ugf_target - 1, 1 - settling / self.settling_limit]
                     if margins is None:
-                        continue
-                    if self._supply(reference, current, sizes["input_pair"].current) > self.current_limit:
                         continue
                     fastest = max(fastest or (slowest, current), (slowest, current))
                     if min(margins) < 0:

@@ -4,7 +4,7 @@ both devices and the switches at {{ corner }} and {{ temperature }} C, swept by 
 * The pfet's gate and drain follow the nfet's with the opposite sign, so that one sweep serves both. Every device
 * has its drain current turned into a voltage of 1 V/A, and their sum is the noise output, so that each device's
 * share of the output noise is its own drain-current noise. Each device is one finger of a row, with half of
-* each diffusion beside it, so that cdd carries the junction that the drawn rows give a finger.
+* each diffusion beside it, so that its capbd is the junction that the drawn rows give a finger.
 Vg g 0 0 ac 1
 Egp gp 0 g 0 -1
 Vd d 0 {{ volts(vds[0]) }}
