@@ -6,6 +6,7 @@ from . import mim
 from .devices import KIT
 from .layout import junctions
 from .sizes import Capacitor, MissingGroup
+from .sizing import clocks
 
 # template names of each cell and the groups that it draws
 CELLS = {
@@ -19,7 +20,10 @@ CELLS = {
                                     "bias_nmos_triode", "pmos_cascode_dummy", "nmos_cascode_dummy",
                                     "bias_mirror_dummy", "bias_source_dummy")},
     "cmfb": {"cc": "cmfb_cc", "cr": "cmfb_cr", "switch_n": "cmfb_switch_n", "switch_p": "cmfb_switch_p"},
+    "clock_generator": {name[len("clock_"):]: name for gate in clocks.GATES for name in clocks.groups_of(gate)},
 }
+# what a template takes besides its groups
+CONTEXT = {"clock_generator": {"gates": clocks.GATES, "ports": clocks.PORTS}}
 
 _ENVIRONMENT = jinja2.Environment(loader=jinja2.PackageLoader("lervik_sizer", "templates"), undefined=jinja2.StrictUndefined,
                                   keep_trailing_newline=True)
@@ -38,7 +42,7 @@ def render(cell, sizes, drawn=None):
     groups = {name: sizes[group] for name, group in CELLS[cell].items()}
     drawn = drawn or junctions.of_sizes(sizes)
     return _ENVIRONMENT.get_template(f"{cell}.spice.j2").render(model=_model, junction=lambda one: drawn[one.group].spice(),
-                                                                 **groups)
+                                                                 groups=groups, **CONTEXT.get(cell, {}), **groups)
 
 
 def write(cell, sizes, folder, drawn=None):

@@ -41,7 +41,8 @@ def test_input_pair_devices():
 
 
 def test_no_multiplier_on_any_instance(ota_sizes):
-    for cell in netlist.CELLS:
+    # The clock generator's sizes need the switch groups, and tests/test_clock_generator.py checks its netlist.
+    for cell in set(netlist.CELLS) - {"clock_generator"}:
         assert not re.search(r"\bm\s*=", netlist.render(cell, ota_sizes))
 
 
