@@ -13,7 +13,7 @@ from .tables import plots, runner, sweep
 from .tables.lookup import TableError, Tables
 
 # cells whose netlist the sizer writes, and those of them that are drawn
-NETLISTS = ("input_pair", "sink_mirror", "source_mirror", "ota", "cmfb")
+NETLISTS = ("input_pair", "sink_mirror", "source_mirror", "ota", "cmfb", "capacitor_array", "switches")
 DRAWN = ("input_pair", "sink_mirror", "source_mirror", "ota", "cmfb")
 
 

@@ -19,7 +19,14 @@ CELLS = {
                                     "bias_nmos_triode", "pmos_cascode_dummy", "nmos_cascode_dummy",
                                     "bias_mirror_dummy", "bias_source_dummy")},
     "cmfb": {"cc": "cmfb_cc", "cr": "cmfb_cr", "switch_n": "cmfb_switch_n", "switch_p": "cmfb_switch_p"},
+    "capacitor_array": {name: name for name in ("cref", "balance_up", "balance_down", "dac", "icmfb", "feedback")},
+    "switches": {"sample": "sample_switch", "transfer": "transfer_switch", "drive_up": "drive_up",
+                 "drive_down": "drive_down", "dac_up": "dac_up", "dac_down": "dac_down", "icmfb_n": "icmfb_switch_n",
+                 "icmfb_p": "icmfb_switch_p", "reset_input": "reset_input", "reset_output_n": "reset_output_n",
+                 "reset_output_p": "reset_output_p"},
 }
+# Cells not drawn yet take each device's junctions as if it were drawn alone in a row of its own.
+PLANNED = ("switches", "clock_generator")
 
 _ENVIRONMENT = jinja2.Environment(loader=jinja2.PackageLoader("lervik_sizer", "templates"), undefined=jinja2.StrictUndefined,
                                   keep_trailing_newline=True)
@@ -36,9 +43,12 @@ def render(cell, sizes, drawn=None):
     if cell not in CELLS:
         raise KeyError(f"no netlist template for the cell {cell}")
     groups = {name: sizes[group] for name, group in CELLS[cell].items()}
-    drawn = drawn or junctions.of_sizes(sizes)
-    return _ENVIRONMENT.get_template(f"{cell}.spice.j2").render(model=_model, junction=lambda one: drawn[one.group].spice(),
-                                                                 **groups)
+    if cell in PLANNED:
+        junction = lambda one: junctions.alone(one).spice()
+    else:
+        drawn = drawn or junctions.of_sizes(sizes)
+        junction = lambda one: drawn[one.group].spice()
+    return _ENVIRONMENT.get_template(f"{cell}.spice.j2").render(model=_model, junction=junction, **groups)
 
 
 def write(cell, sizes, folder, drawn=None):

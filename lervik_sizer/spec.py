@@ -41,10 +41,14 @@ class Specification:
     bench_shift: float
     stray: tuple[float, float]
     capacitor_unit: float
-    feedback_units: int
+    feedback_most: int
     dac_units: int
-    icmfb_units: int
+    icmfb_most: int
     input_parasitic: float
+    vicm_rail: float
+    settling_margin: float
+    sample_time_constants: int
+    transfer_time_constant: float
     cmfb_unit: float
     cmfb_cc: float
     cmfb_cr: float
@@ -92,10 +96,13 @@ FIELDS = {
     ("sensor", "oversampling"): ("oversampling", None, 2, 1 << 20, 1),
     ("sensor", "stray"): ("stray", "F", 0.0, 1e-9, 2),
     ("capacitors", "unit"): ("capacitor_unit", "F", 1e-15, 1e-9, 1),
-    ("capacitors", "feedback"): ("feedback_units", None, 1, 1000, 1),
+    ("capacitors", "feedback_most"): ("feedback_most", None, 1, 1000, 1),
     ("capacitors", "dac"): ("dac_units", None, 1, 1000, 1),
-    ("capacitors", "icmfb"): ("icmfb_units", None, 1, 1000, 1),
+    ("capacitors", "icmfb_most"): ("icmfb_most", None, 1, 1000, 1),
     ("capacitors", "input_parasitic"): ("input_parasitic", "F", 0.0, 1e-9, 1),
+    ("capacitors", "vicm_rail"): ("vicm_rail", "V", 0.0, 5.0, 1),
+    ("switches", "sample_time_constants"): ("sample_time_constants", None, 1, 1000, 1),
+    ("switches", "transfer_time_constant"): ("transfer_time_constant", "s", 1e-12, 1.0, 1),
     ("cmfb", "unit"): ("cmfb_unit", "F", 1e-15, 1e-9, 1),
     ("cmfb", "cc"): ("cmfb_cc", "F", 1e-15, 1e-9, 1),
     ("cmfb", "cr"): ("cmfb_cr", "F", 1e-15, 1e-9, 1),
@@ -106,6 +113,7 @@ FIELDS = {
     ("settling", "slewing"): ("slewing", "s", 0.0, 1.0, 1),
     ("settling", "switching"): ("switching", "s", 0.0, 1.0, 1),
     ("margins", "ugf"): ("ugf_margin", "%", 0.0, 100.0, 1),
+    ("margins", "settling"): ("settling_margin", "%", 0.0, 100.0, 1),
     ("margins", "gain"): ("gain_margin", "dB", 0.0, 100.0, 1),
     ("margins", "headroom"): ("headroom_margin", "V", 0.0, 1.0, 1),
     ("noise", "snr"): ("snr_db", "dB", 0.0, 200.0, 1),
@@ -120,7 +128,7 @@ FIELDS = {
     ("current", "pair"): ("pair_current", "A", 1e-9, 1e-3, 2),
 }
 # written in % and held as fractions
-PERCENT = ("vcm_fraction", "feedback_use", "settling_accuracy", "ugf_margin")
+PERCENT = ("vcm_fraction", "feedback_use", "settling_accuracy", "ugf_margin", "settling_margin")
 
 
 def read_toml(path, error=SpecificationError):

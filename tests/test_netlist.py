@@ -40,9 +40,10 @@ def test_input_pair_devices():
     assert len(found) == 2 * pair.units + FIRST_CUT["input_pair_dummy"].units
 
 
-def test_no_multiplier_on_any_instance(ota_sizes):
+def test_no_multiplier_on_any_instance(ota_sizes, sized):
     for cell in netlist.CELLS:
-        assert not re.search(r"\bm\s*=", netlist.render(cell, ota_sizes))
+        sizes = sized if cell in netlist.PLANNED + ("capacitor_array",) else ota_sizes
+        assert not re.search(r"\bm\s*=", netlist.render(cell, sizes))
 
 
 @pytest.mark.parametrize("cell", sorted(cells.ARRAYS))

@@ -192,10 +192,16 @@ def test_settling_just_past_and_just_inside(specification, rows, sized, tables):
             dataclasses.replace(one, maximum=figure * 1e9 + change) if one.name == "settling" else one
             for one in rows.rows))
         call = lambda: Sizer(specification, changed, tables).evaluate(sized.sizes)
-        if refused:
-            assert "settling" in refused_names(call)
-        else:
-            call()
+        # the settling target lies a margin under the row, so it refuses both
+        assert ("settling" in refused_names(call)) is refused
+
+
+def test_settling_target_just_past_and_just_inside(specification, rows, sized, evaluate):
+    figure = constraint(sized, "settling target").figure
+    row = rows["settling"].si(rows["settling"].maximum)
+    past = 1 - (figure - 0.1e-9) / row
+    assert "settling target" in refused_names(lambda: evaluate(specification, rows, sized, settling_margin=past))
+    evaluate(specification, rows, sized, settling_margin=1 - (figure + 0.1e-9) / row)
 
 
 def test_vcmi_outside_the_window_is_refused_with_the_window_named(specification, rows, sized, evaluate):
@@ -267,7 +273,8 @@ def test_predicted_gbw_against_gm_over_two_pi_c_worked_by_hand(sized, specificat
     folding = fixed.gds_id * fixed_current + controlled.gds_id * rest + pair.gds_id * operating.pair_current
     gm = pair.gm_id * operating.pair_current * path / (path + folding)
     capacitance = (specification.cload
-                   + sum(one.units * mim.capacitance(one.width, one.length) for one in sizes.capacitors)
+                   + sum(sizes[group].units * mim.capacitance(sizes[group].width, sizes[group].length)
+                         for group in ("cmfb_cc", "cmfb_cr"))
                    + cascode.cdd_w * sizes["nmos_cascode"].width + pmos.cdd_w * sizes["pmos_cascode"].width
                    + specification.wiring)
     prediction = next(one for one in sized.predictions if one.condition == condition)

@@ -36,7 +36,7 @@ def test_default_values_are_those_of_the_architecture():
     assert loaded.oversampling == 256
     assert loaded.stray == pytest.approx((0.0, 1e-12), rel=1e-9, abs=0)
     assert loaded.capacitor_unit == pytest.approx(0.25e-12, rel=1e-9, abs=0)
-    assert (loaded.feedback_units, loaded.dac_units, loaded.icmfb_units) == (20, 1, 2)
+    assert (loaded.feedback_most, loaded.dac_units, loaded.icmfb_most) == (20, 1, 4)
     assert loaded.cmfb_cc == pytest.approx(0.2e-12, rel=1e-9, abs=0)
     assert loaded.cmfb_time_constants == 10
     assert loaded.chopper_pole_ratio == 10
@@ -116,8 +116,8 @@ def test_just_past_physical_ranges():
     changed["sensor"]["stray"] = ["-0.001 pF", "1 pF"]
     refused(changed, "sensor.stray")
     changed["sensor"]["stray"] = ["0 pF", "1 pF"]
-    changed["capacitors"]["feedback"] = 0
-    refused(changed, "capacitors.feedback")
+    changed["capacitors"]["feedback_most"] = 0
+    refused(changed, "capacitors.feedback_most")
     changed = document()
     changed["margins"]["ugf"] = "100.1 %"
     refused(changed, "margins.ugf")
@@ -164,12 +164,16 @@ DESIGN_INPUTS = {
     "levels.bench_shift": "50 mA",
     "sensor.stray": ["0 pF", "1 pV"],
     "capacitors.unit": "0.25 pV",
-    "capacitors.feedback": "20",
+    "capacitors.feedback_most": "20",
     "capacitors.dac": 1.0,
     "load.wiring": "87 fV",
     "load.fold_wiring": "145 fA",
     "load.top_wiring": 146,
-    "capacitors.icmfb": "2 units",
+    "capacitors.icmfb_most": "4 units",
+    "capacitors.vicm_rail": "0.15 A",
+    "switches.sample_time_constants": 10.0,
+    "switches.transfer_time_constant": "5 nV",
+    "margins.settling": "10 dB",
     "capacitors.input_parasitic": "0.2 pH",
     "cmfb.unit": "0.1 F/m",
     "cmfb.cc": "0.2 pA",

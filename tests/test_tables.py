@@ -82,7 +82,7 @@ def test_each_quantity_agrees_with_a_direct_operating_point(direct, name, quanti
 
 
 def test_switch_table_agrees_with_a_finite_difference(tmp_path):
-    table = Tables(SLICE).switch("tt", 27, 1.62, 0.9)
+    table = Tables(SLICE).switch("tt", 27, 1.62, 0.9, 10.0)
     values = simulate(f"""on-conductance of one nfet and one pfet at 0.9 V, by 1 mV across them
 .lib {library()} tt
 .temp 27
@@ -155,11 +155,15 @@ def test_temperature_inside_the_range_needs_its_neighbours():
 def test_switch_query_outside_its_axes():
     tables = Tables(SLICE)
     with pytest.raises(RangeError) as error:
-        tables.switch("tt", 27, 1.8, 0.5)
+        tables.switch("tt", 27, 1.8, 0.5, 10.0)
     assert error.value.axis == "drive"
     with pytest.raises(RangeError) as error:
-        tables.switch("tt", 27, 1.62, 1.63)
+        tables.switch("tt", 27, 1.62, 1.63, 10.0)
     assert error.value.axis == "node"
+    for finger in (0.4, 10.5):
+        with pytest.raises(RangeError) as error:
+            tables.switch("tt", 27, 1.62, 0.5, finger)
+        assert error.value.axis == "width"
 
 
 def test_missing_table_file(tmp_path):

@@ -64,6 +64,11 @@ def finger(width):
     return row([neighbour, Unit("finger", "", "", 1), neighbour], width)[1]
 
 
+def alone(one):
+    """The junctions of one netlist device of a transistor group drawn alone in a row of its own, without dummies."""
+    return row([Unit(one.group, "", "", one.unit_fingers)], one.finger_width)[0]
+
+
 def drawn(drawings):
     """The junctions of each group summed over every row of the drawings, as {group: (Junction, fingers)}."""
     totals = {}

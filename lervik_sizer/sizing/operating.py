@@ -194,13 +194,13 @@ class Model:
                 side = 1
         return gate
 
-    def switch(self, condition, node, device="nfet"):
-        """On-conductance per um of a switch at a node voltage, with its gate at vdd; between the swept drives the
-        conductance is interpolated linearly."""
+    def switch(self, condition, node, finger, device="nfet"):
+        """On-conductance per um of a switch of one finger width at a node voltage, with its gate at vdd; between
+        the swept drives the conductance is interpolated linearly."""
         low, high = SWITCH_DRIVES
         drive = min(max(condition.vdd, low), high)
         share = (drive - low) / (high - low)
-        values = [self.tables.switch(condition.corner, condition.temperature, one, min(node, one))[device]
+        values = [self.tables.switch(condition.corner, condition.temperature, one, min(node, one), finger)[device]
                   for one in (low, high)]
         return values[0] * (1 - share) + values[1] * share
 
@@ -255,7 +255,8 @@ class Model:
             if abs(new - source) < STEP / 2:
                 break
             source = min(max(new, 0.0), VSB[-1])
-        conductance = self.switch(condition, source) * self.sizes["chopper_output"].width
+        chopper = self.sizes["chopper_output"]
+        conductance = self.switch(condition, source, chopper.finger_width) * chopper.width
         resistance = 1.0 / conductance
         fold = source - current * resistance
         pmos_width, nmos_width = self.sizes["pmos_cascode"].width, self.sizes["nmos_cascode"].width

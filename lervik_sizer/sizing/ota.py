@@ -8,13 +8,14 @@ from ..devices import OTA
 from ..sizes import Capacitor, SizeError, Sizes, Transistor, check_choice
 from ..tables.lookup import TableError, pick_worst
 from ..tables.sweep import CORNERS, FINGER_SPANS, LENGTHS, SWITCH_DRIVES
+from . import network as input_network
+from . import switches as switch_sizing
 from .operating import Condition, Model, OperatingError
 
 GRID = 0.005
 NARROW = FINGER_SPANS[0][0]
 WIDE = FINGER_SPANS[1]
 SWITCH_LENGTH = 0.15
-SMALLEST_SWITCH = 0.42
 TWO_PI = 2 * math.pi
 
 # Design points of each group at tt and 27 C: gm/ID, length and the drain-source voltage that the width is taken
@@ -98,6 +99,8 @@ class Sizing:
     predictions: tuple[Prediction, ...]
     window: tuple[float, float, str, str]
     nominal_gm_id: dict
+    network: input_network.Network | None = None
+    switches: tuple[switch_sizing.Switch, ...] = ()
 
 
 SCALES = {"V": (1.0, "V", 3), "A": (1e6, "uA", 1), "Hz": (1e-6, "MHz", 2), "s": (1e9, "ns", 1), "dB": (1.0, "dB", 1),
@@ -168,6 +171,7 @@ class Sizer:
         self.cm_error = limits["cm_error"].si(limits["cm_error"].maximum)
         self.current_limit = specification.current_limit
         self.memo = {}
+        self._network = None
         unit_side = mim.square_side(specification.cmfb_unit)
         self.cmfb_unit = (unit_side, mim.capacitance(unit_side, unit_side))
 
@@ -181,15 +185,11 @@ class Sizer:
         width = current / self._density(device, length, vds, vsb, gm_id)
         return drawn(group, device, width, length, units, current)
 
-    def _weakest_switch(self, node, device="nfet"):
-        """The least on-conductance per um over every corner and temperature, at the lowest drive."""
-        drive = SWITCH_DRIVES[0]
-        return min(self.tables.switch(corner, temperature, drive, min(node, drive))[device]
-                   for corner in self.corners for temperature in self.specification.temperature)
-
-    def _switch(self, group, device, conductance):
-        width = max(_snap(conductance), SMALLEST_SWITCH)
-        return drawn(group, device, width, SWITCH_LENGTH, smallest=SMALLEST_SWITCH)
+    def _switch(self, group, device, conductance, nodes, kind=None):
+        """A switch of one finger row that gives conductance in S at its weakest point over the nodes."""
+        width, fingers, _, _ = switch_sizing.width_for(self.tables, self.specification, self.corners,
+                                                       kind or device[:4], nodes, conductance)
+        return Transistor(group, device, width=width, length=SWITCH_LENGTH, fingers=fingers, units=1)
 
     # sizing
 
@@ -225,7 +225,12 @@ class Sizer:
                                            passes=2)
         except OperatingError as error:
             raise SizingError([f"L = {cascode_length:g} um cascodes: {error}"]) from None
-        return self.evaluate(sizes)
+        model = self.model(sizes)
+        try:
+            operatings = {condition: model.operate(condition) for condition in self.conditions}
+        except (TableError, OperatingError) as error:
+            raise SizingError([f"operating point: {error}"]) from None
+        return self.evaluate(self.complete(sizes, model, operatings))
 
     def _others(self, pair, pair_current, cascode_length, cascode_current, previous):
         specification = self.specification
@@ -268,21 +273,20 @@ class Sizer:
         else:
             bias += [previous["bias_pmos_triode"], previous["bias_nmos_triode"]]
         # choppers: the output chopper for its drop, the input chopper for its pole with the pair's gate
-        chopper_output = self._switch("chopper_output", "nfet_01v8",
-                                      cascode_current / specification.chopper_drop / self._weakest_switch(DESIGN_FOLD))
+        chopper_output = self._switch("chopper_output", "nfet_01v8", cascode_current / specification.chopper_drop,
+                                      {"the folding node": DESIGN_FOLD})
         pair_point = self.tables.lookup("pfet_01v8", "tt", self.design.temperature, pair.length, PAIR_VSD, 0.0,
                                         self._pair_gm_id(pair, pair_current), pair.finger_width)
         resistance = 1 / (TWO_PI * specification.chopper_pole_ratio * self.ugf_target * pair_point.cgg_w * pair.width)
-        chopper_input = self._switch("chopper_input", "nfet_01v8",
-                                     1 / resistance / self._weakest_switch(specification.vcmi))
+        chopper_input = self._switch("chopper_input", "nfet_01v8", 1 / resistance, {"vcmi": specification.vcmi})
         # CMFB switches: each refresh capacitor settles through two transmission gates in a phase
         vcm_low = specification.vcm_fraction * specification.vdd[0]
-        weakest = min(self._weakest_switch(node, "nfet") + self._weakest_switch(node, "pfet")
-                      for node in (0.5, vcm_low - self.swing / 4, vcm_low, vcm_low + self.swing / 4))
+        nodes = {f"node {node:.3f} V": node for node in (0.5, vcm_low - self.swing / 4, vcm_low,
+                                                          vcm_low + self.swing / 4)}
         charged = specification.cmfb_cc + specification.cmfb_cr
-        gate = 2 * specification.cmfb_time_constants * charged / specification.phase / weakest
-        cmfb_n = self._switch("cmfb_switch_n", "nfet_01v8", gate)
-        cmfb_p = self._switch("cmfb_switch_p", "pfet_01v8", gate)
+        gate = 2 * specification.cmfb_time_constants * charged / specification.phase
+        cmfb_n = self._switch("cmfb_switch_n", "nfet_01v8", gate, nodes, "transmission_gate")
+        cmfb_p = self._switch("cmfb_switch_p", "pfet_01v8", gate, nodes, "transmission_gate")
         side, _ = self.cmfb_unit
         capacitors = (Capacitor("cmfb_cc", round(specification.cmfb_cc / specification.cmfb_unit), side, side),
                       Capacitor("cmfb_cr", round(specification.cmfb_cr / specification.cmfb_unit), side, side))
@@ -329,17 +333,59 @@ class Sizer:
         return curve.at_density(current / pair.width).gm_id
 
     def model(self, sizes):
-        cmfb_load = sum(one.units for one in sizes.capacitors) * self.cmfb_unit[1]
+        cmfb_load = sum(sizes[group].units for group in ("cmfb_cc", "cmfb_cr")) * self.cmfb_unit[1]
         return Model(self.tables, self.specification, sizes, cmfb_load, self.swing, self.specification.wiring, self.memo)
 
-    def _settling(self, model, operating, transconductance=None):
-        """The settling time of the plan's budget with Cx and the stray at the top of their ranges."""
+    # the integrator's capacitors and switches
+
+    def first_network(self):
+        """Cref, the balance capacitors and Cdac as the plan has them, the fewest Cicm units that keep vicm off the
+        rails (or the most allowed), and the most Cf units, which the pair search takes."""
+        if self._network is None:
+            base = input_network.first(self.specification)
+            for count in range(1, self.specification.icmfb_most + 1):
+                network = dataclasses.replace(base, icmfb=count)
+                if self._vicm(network).met:
+                    break
+            self._network = network
+        return self._network
+
+    def network_of(self, sizes):
+        try:
+            counts = {group: sizes[group].units for group in ("cref", "dac", "icmfb", "feedback")}
+        except KeyError:
+            return self.first_network()
+        return dataclasses.replace(self.first_network(), reference=counts["cref"], dac=counts["dac"],
+                                   icmfb=counts["icmfb"], feedback=counts["feedback"])
+
+    def _vicm(self, network):
+        return judge("vicm rail distance", "the least distance of vicm from either rail over the supply ends, the "
+                     "capacitance corners, the Cx and stray ranges and the ICMFB residual of either sign",
+                     input_network.vicm_distance(self.specification, network), "min", "V")
+
+    def _switch_junctions(self, sizes, condition):
+        """The drain junction and channel capacitance that the switches put on an input and its sense plates, from
+        the tables' cdd at the strongest inversion that they hold near vcmi, or none when the sizes hold no
+        switches."""
+        groups = ("sample_switch", "transfer_switch", "transfer_switch", "reset_input")
+        try:
+            width = sum(sizes[group].width for group in groups)
+        except KeyError:
+            return 0.0
+        curve = self.tables.curve("nfet_01v8", condition.corner, condition.temperature, SWITCH_LENGTH, 0.05, 0.2,
+                                  NARROW)
+        return width * curve.at_gm_id(curve.low).cdd_w
+
+    def _settling(self, model, operating, transconductance=None, network=None):
+        """The settling time of the plan's budget with Cx and the stray at the top of their ranges, and the switches'
+        junctions on the input and its sense plates."""
         specification = self.specification
-        unit = specification.capacitor_unit
-        feedback = specification.feedback_units * unit
-        inputs = (specification.cx_range[1] + specification.stray[1] + specification.cx_nominal
-                  + (specification.dac_units + specification.icmfb_units) * unit + specification.input_parasitic
-                  + operating.pair_cgg)
+        network = network or self.network_of(model.sizes)
+        unit = network.unit
+        feedback = network.feedback * unit
+        inputs = (specification.cx_range[1] + specification.stray[1]
+                  + (network.reference + network.dac + network.icmfb) * unit + specification.input_parasitic
+                  + operating.pair_cgg + self._switch_junctions(model.sizes, operating.condition))
         factor = feedback / (feedback + inputs)
         load = model.load(operating) + feedback * inputs / (feedback + inputs)
         constant = load / (factor * (transconductance or operating.transconductance))
@@ -632,8 +678,44 @@ class Sizer:
               {c: (abs(o.cmfb_offset), self.cm_error) for c, o in every}, "max", "V", binding=False)
         predictions = tuple(self._predict(model, operatings[c]) for c in self.conditions)
         nominal_gm_id = self._nominal_gm_id(sizes, operatings[self.design] if self.design in operatings else None)
+        network = self.network_of(sizes)
+        constraints += self._network_constraints(model, operatings, network)
         refuse(constraints)
-        return Sizing(sizes, tuple(constraints), predictions, window, nominal_gm_id)
+        return Sizing(sizes, tuple(constraints), predictions, window, nominal_gm_id, network,
+                      switch_sizing.size(self.tables, specification, self.corners, network))
+
+    def _network_constraints(self, model, operatings, network):
+        specification = self.specification
+        target = self.settling_limit * (1 - specification.settling_margin)
+        return [
+            judge("feedback use", "the sensor range's share of the feedback full scale 2 Vref Cdac, with Cref and Cdac "
+                  "at each capacitance corner", input_network.feedback_use(specification, network), "max", "%"),
+            self._vicm(network),
+            judge("output step", "the largest differential output step of a period, against half the swing row",
+                  input_network.output_step(specification, network, self.swing), "max", "V"),
+            judge("settling target", "the settling budget with the settling margin under the row, which sets Cf",
+                  {c: (self._settling(model, o, network=network), target) for c, o in operatings.items()}, "max", "s"),
+        ]
+
+    def complete(self, sizes, model, operatings):
+        """The OTA's sizes with the integrator's capacitors and switches. Cf is the fewest units whose output step
+        stays within half the swing row and whose settling meets the target, or the most allowed."""
+        base = self.first_network()
+        for count in range(1, self.specification.feedback_most + 1):
+            network = dataclasses.replace(base, feedback=count)
+            candidate = self._with_network(sizes, network)
+            checks = self._network_constraints(self.model(candidate), operatings, network)
+            if all(one.met for one in checks[2:]):
+                break
+        return candidate
+
+    def _with_network(self, sizes, network):
+        switches = tuple(one.transistor() for one in switch_sizing.size(self.tables, self.specification,
+                                                                         self.corners, network))
+        ours = {one.group for one in network.capacitors()} | {one.group for one in switches}
+        kept = Sizes(tuple(one for one in sizes.transistors if one.group not in ours),
+                     tuple(one for one in sizes.capacitors if one.group not in ours))
+        return Sizes(kept.transistors + switches, kept.capacitors + network.capacitors())
 
     def _predict(self, model, operating):
         """What the predict bench measures on the extracted cells, so the load holds the wiring allowance."""

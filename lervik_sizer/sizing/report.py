@@ -28,6 +28,28 @@ def constraints(sizing):
     return lines
 
 
+def capacitors(sizing):
+    network = sizing.network
+    lines = ["| Capacitor | Units | Typical (pF) | Low corner (pF) | High corner (pF) | Set by |", "|---|---|---|---|---|---|"]
+    reasons = {"cref": "the nominal Cx", "balance_up": "equal to Cref", "balance_down": "equal to Cref",
+               "dac": "the plan's one unit, held to the feedback use", "icmfb": "the vicm rail distance",
+               "feedback": "the output step and the settling target"}
+    for one in network.capacitors():
+        values = [one.units * network.unit * network.spreads[corner] * 1e12 for corner in ("typical", "low", "high")]
+        lines.append(f"| {one.group} | {one.units} | {values[0]:.3f} | {values[1]:.3f} | {values[2]:.3f} | "
+                     f"{reasons[one.group]} |")
+    return lines
+
+
+def switches(sizing):
+    lines = ["| Switch | Device | W (um) | Weakest point | Conductance (uS/um) | Capacitance (pF) | Time constant (ns) | "
+             "Budget (ns) |", "|---|---|---|---|---|---|---|---|"]
+    for one in sizing.switches:
+        lines.append(f"| {one.group} | {one.device} | {one.width:g} | {one.where} | {one.conductance * 1e6:.1f} | "
+                     f"{one.capacitance * 1e12:.3f} | {one.reached * 1e9:.2f} | {one.time_constant * 1e9:.2f} |")
+    return lines
+
+
 def predictions(sizing, temperature=None):
     lines = ["| Corner | VDD (V) | Temperature (C) | Gm (uS) | GBW (MHz) | Supply (uA) | Quartered GBW (MHz) |",
              "|---|---|---|---|---|---|---|"]
@@ -42,11 +64,19 @@ def predictions(sizing, temperature=None):
 
 def markdown(sizing, hot):
     low, high, low_at, high_at = sizing.window
-    parts = ["# OTA sizing", "", "Written by the size step of `python3 -m lervik_sizer` from the specification, the limits "
+    parts = ["# Integrator sizing", "", "Written by the size step of `python3 -m lervik_sizer` from the specification, the limits "
              "and the tables.", "", "## Groups", "", *groups(sizing), "", "## Constraints", "",
              "Each constraint is taken at its worst point over the five corners, both supply ends and the three "
              "temperatures.", "", *constraints(sizing), "",
              f"The budgets allow vcmi from {low:.3f} V (bound at {low_at}) to {high:.3f} V (bound at {high_at}).", "",
+             "## Capacitors", "",
+             f"Every capacitor is a whole number of one MiM unit of {sizing.network.side:g} by {sizing.network.side:g} "
+             "um, at the kit's typical, low and high capacitance corners.", "", *capacitors(sizing), "",
+             "## Switches", "",
+             "Each switch takes the least on-conductance per um of the switch tables over the corners and both "
+             "temperature ends at 1.62 V of gate drive, at the node where it works, and the width at which its "
+             "branch meets its share of the phase's time constant. A transmission gate's conductance is that of "
+             "both halves.", "", *switches(sizing), "",
              "## Predictions at 125 C", "", *predictions(sizing, hot), ""]
     return "\n".join(parts)
 

@@ -204,7 +204,7 @@ class Tables:
             raise TableError(f"{path}: the table is garbled ({error})") from None
         is_switch = kind == "switch"
         needed = (*AXES, *QUANTITIES) if not is_switch else \
-            tuple(f"{part}_{drive:g}" for drive in SWITCH_DRIVES for part in ("node", "nfet", "pfet"))
+            ("width", *(f"{part}_{drive:g}" for drive in SWITCH_DRIVES for part in ("node", "nfet", "pfet")))
         if missing := [key for key in needed if key not in data]:
             raise TableError(f"{path}: the table has no {', '.join(missing)}")
         if not is_switch:
@@ -316,8 +316,9 @@ class Tables:
         (corner, temperature), value = pick_worst(values, sense or WORST[quantity])
         return corner, temperature, value
 
-    def switch(self, corner, temperature, drive, node):
-        """On-conductance per um of width, in S/um, of the nfet, the pfet and the transmission gate at a node voltage."""
+    def switch(self, corner, temperature, drive, node, width):
+        """On-conductance per um of width, in S/um, of the nfet, the pfet and the transmission gate of one finger
+        width in um at a node voltage, interpolated in log width between the swept fingers."""
         if corner not in CORNERS:
             raise RangeError("corner", f"{corner} is not one of {', '.join(CORNERS)}")
         if not any(abs(drive - one) < 1e-9 for one in SWITCH_DRIVES):
@@ -325,11 +326,15 @@ class Tables:
         found = dict.fromkeys(("nfet", "pfet"), 0.0)
         for hot, share in _bracket(TEMPERATURES, temperature, "temperature"):
             data = self.table("switch", corner, TEMPERATURES[hot])
-            nodes = data[f"node_{drive:g}"]
+            nodes, widths = data[f"node_{drive:g}"], data["width"]
             if not nodes[0] - 1e-9 <= node <= nodes[-1] + 1e-9:
                 raise RangeError("node", f"{node:g} V lies outside 0 to {drive:g} V")
+            if not widths[0] - 1e-9 <= width <= widths[-1] + 1e-9:
+                raise RangeError("width", f"a switch finger of {width:g} um lies outside {widths[0]:g} to "
+                                          f"{widths[-1]:g} um")
             for kind in found:
-                found[kind] += share * float(np.interp(node, nodes, data[f"{kind}_{drive:g}"]))
+                at_nodes = [np.interp(node, nodes, row) for row in data[f"{kind}_{drive:g}"]]
+                found[kind] += share * float(np.interp(math.log(width), np.log(widths), at_nodes))
         return {**found, "transmission_gate": found["nfet"] + found["pfet"]}
 
 

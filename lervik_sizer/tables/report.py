@@ -30,18 +30,20 @@ def worst(tables):
 
 
 def switches(tables):
-    lines = ["| Drive | Weakest transmission gate | At node | Corner |", "|---|---|---|---|"]
+    lines = ["| Drive | Weakest transmission gate | Finger | At node | Corner |", "|---|---|---|---|---|"]
     for drive in SWITCH_DRIVES:
         weakest = None
         for corner in CORNERS:
             for temperature in TEMPERATURES:
                 data = tables.table("switch", corner, temperature)
                 conductance = data[f"nfet_{drive:g}"] + data[f"pfet_{drive:g}"]
-                index = int(np.argmin(conductance))
-                found = (conductance[index], data[f"node_{drive:g}"][index], corner, temperature)
+                finger, index = np.unravel_index(int(np.argmin(conductance)), conductance.shape)
+                found = (conductance[finger, index], data["width"][finger], data[f"node_{drive:g}"][index], corner,
+                         temperature)
                 weakest = min(weakest or found, found)
-        value, node, corner, temperature = weakest
-        lines.append(f"| {drive:g} V | {value * 1e6:.3g} uS/um | {node:.2f} V | {corner}, {temperature:g} C |")
+        value, finger, node, corner, temperature = weakest
+        lines.append(f"| {drive:g} V | {value * 1e6:.3g} uS/um | {finger:g} um | {node:.2f} V | "
+                     f"{corner}, {temperature:g} C |")
     return lines
 
 

@@ -33,7 +33,10 @@ NOISE_VGS_STEP = 0.08
 
 SWITCH_DRIVES = (1.62, 1.98)
 SWITCH_STEP = 0.01
-SWITCH_WIDTH = 10.0
+# finger widths of the switch table, in um, from the kit's narrowest to the widest switch finger drawn
+# the drain's step above the node, in V
+SWITCH_STEP_VOLTAGE = 1e-3
+SWITCH_WIDTHS = (0.42, 0.55, 0.75, 1.0, 1.5, 2.0, 3.0, 5.0, 7.0, 10.0)
 SWITCH_LENGTH = 0.15
 
 # quantities of a device table, each of shape (finger, length, vds, vsb, vgs)
@@ -118,7 +121,8 @@ class Sweep:
             frequency=f"{NOISE_FREQUENCY:g}", dc_vectors=vectors["nfet_01v8"][0] + vectors["pfet_01v8"][0],
             noise_vectors=vectors["nfet_01v8"][1] + vectors["pfet_01v8"][1],
             output_sum=" + ".join(f"v(o{kind[0]}{name})" for kind in DEVICES for name, *_ in self.devices()),
-            drives=SWITCH_DRIVES, switch_step=SWITCH_STEP, switch_width=SWITCH_WIDTH, switch_length=SWITCH_LENGTH,
+            drives=SWITCH_DRIVES, switch_step=SWITCH_STEP, switch_widths=SWITCH_WIDTHS, switch_length=SWITCH_LENGTH,
+            switch_vectors=switch_vectors(), switch_step_voltage=f"{SWITCH_STEP_VOLTAGE:g}",
             junction=lambda width: junctions.finger(width).spice())
 
     def digest(self):
@@ -179,18 +183,25 @@ def _raw(path, names, points, plots):
     return result
 
 
+def switch_vectors():
+    """The current of every swept switch, nfets first, in the order of SWITCH_WIDTHS."""
+    return [f"i(vs{kind}{index})" for kind in ("n", "p") for index in range(len(SWITCH_WIDTHS))]
+
+
 def parse(sweep, folder):
     """The tables of a finished run, one for each kind, from the files that its deck wrote."""
     folder = Path(folder)
     points = [int(round(drive / SWITCH_STEP)) + 1 for drive in SWITCH_DRIVES]
-    data = _columns(folder / "switch.txt", sum(points), 3)
-    switch, start = {}, 0
-    for drive, count in zip(SWITCH_DRIVES, points):
-        part = data[start:start + count]
-        start += count
+    count = len(SWITCH_WIDTHS)
+    data = _columns(folder / "switch.txt", sum(points), 1 + 2 * count)
+    widths = np.array(SWITCH_WIDTHS)
+    switch, start = {"width": widths}, 0
+    for drive, rows in zip(SWITCH_DRIVES, points):
+        part = data[start:start + rows]
+        start += rows
         switch[f"node_{drive:g}"] = part[:, 0]
-        switch[f"nfet_{drive:g}"] = np.abs(part[:, 1]) / SWITCH_WIDTH
-        switch[f"pfet_{drive:g}"] = np.abs(part[:, 2]) / SWITCH_WIDTH
+        switch[f"nfet_{drive:g}"] = np.abs(part[:, 1:1 + count].T) / SWITCH_STEP_VOLTAGE / widths[:, None]
+        switch[f"pfet_{drive:g}"] = np.abs(part[:, 1 + count:].T) / SWITCH_STEP_VOLTAGE / widths[:, None]
     tables = {"switch": switch}
     devices, vgs, noise_vgs = sweep.devices(), sweep.vgs, sweep.noise_vgs
     count, shape = len(devices), (len(sweep.fingers), len(sweep.lengths), len(sweep.vsb))

@@ -22,12 +22,19 @@ H{{ letter }}{{ device_name }} o{{ letter }}{{ device_name }} 0 Vm{{ letter }}{{
 {%- endfor %}
 {%- endfor %}
 Esum out 0 vol='{{ output_sum }}'
-* Each switch has drain and source on one node, so its gds is its on-conductance at that node voltage.
+* Each switch has its source on the node and its drain a small step above it, and the current over the step is its
+* on-conductance there. The operating point's gds is not used, because it leaves out the series resistance of the
+* drain and source, about 9 % of a narrow switch's resistance. The kit bins its models by width, so the switches
+* are swept at each finger width that they may be drawn with.
 Vx x 0 0
 Vgate gate 0 {{ drives[0] }}
 Vbulk bulk 0 {{ drives[0] }}
-Xsn x gate x 0 sky130_fd_pr__nfet_01v8 w={{ switch_width }} l={{ switch_length }} nf=1
-Xsp x 0 x bulk sky130_fd_pr__pfet_01v8 w={{ switch_width }} l={{ switch_length }} nf=1
+{%- for width in switch_widths %}
+Vsn{{ loop.index0 }} dn{{ loop.index0 }} x {{ switch_step_voltage }}
+Xsn{{ loop.index0 }} dn{{ loop.index0 }} gate x 0 sky130_fd_pr__nfet_01v8 w={{ width }} l={{ switch_length }} nf=1
+Vsp{{ loop.index0 }} dp{{ loop.index0 }} x {{ switch_step_voltage }}
+Xsp{{ loop.index0 }} dp{{ loop.index0 }} 0 x bulk sky130_fd_pr__pfet_01v8 w={{ width }} l={{ switch_length }} nf=1
+{%- endfor %}
 .control
 set num_threads=1
 set filetype=binary
@@ -44,12 +51,12 @@ destroy all
 {%- endfor %}
 delete all
 alter Vd dc={{ volts(vds[0]) }}
-save @m.xsn.msky130_fd_pr__nfet_01v8[gds] @m.xsp.msky130_fd_pr__pfet_01v8[gds]
+save {{ switch_vectors | join(" ") }}
 {%- for drive in drives %}
 alter Vgate dc={{ drive }}
 alter Vbulk dc={{ drive }}
 dc Vx 0 {{ drive }} {{ switch_step }}
-wrdata switch.txt @m.xsn.msky130_fd_pr__nfet_01v8[gds] @m.xsp.msky130_fd_pr__pfet_01v8[gds]
+wrdata switch.txt {{ switch_vectors | join(" ") }}
 destroy all
 {%- endfor %}
 delete all

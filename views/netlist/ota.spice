@@ -1,15 +1,15 @@
 * ota, written by lervik_sizer from a Sizes instance
 .subckt ota inp inn outp outn cmfb vbn ibias chop chop_b vdd vss
-Xchop_in_pp0 inp chop gate_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1764 as=0.1764 pd=1.68 ps=1.68
-Xchop_in_nn0 inn chop gate_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1764 as=0.1764 pd=1.68 ps=1.68
-Xchop_in_pn0 inp chop_b gate_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1764 as=0.1764 pd=1.68 ps=1.68
-Xchop_in_np0 inn chop_b gate_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1764 as=0.1764 pd=1.68 ps=1.68
+Xchop_in_pp0 inp chop gate_p vss sky130_fd_pr__nfet_01v8 w=0.48 l=0.15 nf=1 ad=0.2016 as=0.2016 pd=1.8 ps=1.8
+Xchop_in_nn0 inn chop gate_n vss sky130_fd_pr__nfet_01v8 w=0.48 l=0.15 nf=1 ad=0.2016 as=0.2016 pd=1.8 ps=1.8
+Xchop_in_pn0 inp chop_b gate_n vss sky130_fd_pr__nfet_01v8 w=0.48 l=0.15 nf=1 ad=0.2016 as=0.2016 pd=1.8 ps=1.8
+Xchop_in_np0 inn chop_b gate_p vss sky130_fd_pr__nfet_01v8 w=0.48 l=0.15 nf=1 ad=0.2016 as=0.2016 pd=1.8 ps=1.8
 Xpair gate_p gate_n fold_p fold_n tail input_pair
 Xsinks fold_p fold_n vbn cmfb vss sink_mirror
-Xchop_out_pp0 fold_p chop csource_p vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=1.26 as=1.26 pd=6.84 ps=6.84
-Xchop_out_nn0 fold_n chop csource_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=1.26 as=1.26 pd=6.84 ps=6.84
-Xchop_out_pn0 fold_p chop_b csource_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=1.26 as=1.26 pd=6.84 ps=6.84
-Xchop_out_np0 fold_n chop_b csource_p vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=1.26 as=1.26 pd=6.84 ps=6.84
+Xchop_out_pp0 fold_p chop csource_p vss sky130_fd_pr__nfet_01v8 w=3.45 l=0.15 nf=1 ad=1.449 as=1.449 pd=7.74 ps=7.74
+Xchop_out_nn0 fold_n chop csource_n vss sky130_fd_pr__nfet_01v8 w=3.45 l=0.15 nf=1 ad=1.449 as=1.449 pd=7.74 ps=7.74
+Xchop_out_pn0 fold_p chop_b csource_n vss sky130_fd_pr__nfet_01v8 w=3.45 l=0.15 nf=1 ad=1.449 as=1.449 pd=7.74 ps=7.74
+Xchop_out_np0 fold_n chop_b csource_p vss sky130_fd_pr__nfet_01v8 w=3.45 l=0.15 nf=1 ad=1.449 as=1.449 pd=7.74 ps=7.74
 * A rise of inp takes current from fold_p, so the cascode from csource_p drives outn.
 Xncas_n0 outn vcn csource_p vss sky130_fd_pr__nfet_01v8 w=7.86 l=0.5 nf=1 ad=3.3012 as=1.6506 pd=16.56 ps=8.28
 Xncas_p0 outp vcn csource_n vss sky130_fd_pr__nfet_01v8 w=7.86 l=0.5 nf=1 ad=3.3012 as=1.6506 pd=16.56 ps=8.28

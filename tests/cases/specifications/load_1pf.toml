@@ -40,10 +40,18 @@ stray = ["0 pF", "1 pF"]
 
 [capacitors]
 unit = "0.25 pF"
-feedback = 20
+# the most units of each Cf, and of each Cicm, that the sizer may choose
+feedback_most = 20
 dac = 1
-icmfb = 2
+icmfb_most = 4
 input_parasitic = "0.2 pF"
+vicm_rail = "0.15 V"
+
+[switches]
+# time constants of each phase 1 branch within a phase, and the time constant of each phase 2 branch, a third
+# of the switching allowance of the settling budget
+sample_time_constants = 10
+transfer_time_constant = "5 ns"
 
 [cmfb]
 unit = "0.1 pF"
@@ -62,6 +70,7 @@ switching = "15 ns"
 
 [margins]
 ugf = "10 %"
+settling = "10 %"
 gain = "2 dB"
 headroom = "50 mV"
 
