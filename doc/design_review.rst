@@ -6,7 +6,8 @@ Findings 1 to 10 come from the review of the plan made before any design work. C
 review of the plan, which read the plan and the specification without simulating. Cases T1 to T4 were found by the
 first device tables. Findings R1 to R4 come from the review of the revised plan, which worked cases by hand and with
 short ngspice runs on the kit's models. Cases S1 to S6 were found by the tables and the sizer. Findings C1, J1, P1,
-P2 and P4 come from the third review of the plan, made after the OTA was drawn. A row whose test does not exist yet
+P2 and P4 come from the third review of the plan, made after the OTA was drawn. Findings W1 and I1 were found by
+the sizing of the integrator's switches and capacitors. A row whose test does not exist yet
 says so and names the step of the plan that adds it. Step numbers are those of the
 plan's order of work.
 
@@ -25,8 +26,9 @@ plan's order of work.
      - serious
      - In reset the OTA inputs go to vcmi through NMOS switches and a transmission gate shorts outp to outn, so
        each Cf takes its working charge Cf (vcmi - vcm). Benches take their step at least 10 periods after release.
-     - Not built yet. The step bench at ss, -40 C and 1.62 V, which prints the tail current in reset and the input
-       common mode of each phase 2, comes with the integrator in step 6.
+     - The reset switches are in the ``switches`` netlist, sized to settle within a tenth of a clock period. The step
+       bench at ss, -40 C and 1.62 V, which prints the tail current in reset and the input common mode of each
+       phase 2, comes with the whole integrator in the second half of step 6.
    * - 2
      - An OTA bench in plain unity-gain feedback puts the inputs at vcm, where the tail is in triode and the loop
        probe reads a false phase margin near 90 degrees. An open-loop bench lets a mismatch offset of a few mV drive
@@ -83,8 +85,10 @@ plan's order of work.
      - major
      - Cf of about 3 pF and a pair gate capacitance near 0.3 pF (L = 0.5 um) raise the feedback factor to about 0.52.
        The budget counts switch resistance and clock delays.
-     - Not built yet. The step bench at ss, 125 C and 1.62 V with Cx = 1.2 pF and the feedback bit adding to the step
-       comes with the integrator in step 6.
+     - The sizer's settling target, which counts Cdac, Cicm, the pair's gate capacitance, the CMFB load and the
+       switches' junctions and sets Cf from them, with test_one_unit_fewer_of_cf_misses_the_settling_target in
+       tests/test_network.py. The step bench at ss, 125 C and 1.62 V with Cx = 1.2 pF and the feedback bit adding to
+       the step comes with the whole integrator in the second half of step 6.
    * - 8
      - On an extracted netlist the devices are renumbered, so a bench that reads a device's gm fails, a plain deck
        can't read the predictions file, and a signed error against a lone maximum fails whenever the prediction is
@@ -120,8 +124,10 @@ plan's order of work.
      - serious
      - Cdac is sized so that the sensor range, widened by Cref's spread at the low and high capacitance corners,
        stays within 80 % of the feedback full scale, about 0.2 pF for a 10 % spread. Cf, noise and settling follow.
-     - Not built yet. Cdac is sized in step 6. A cross\_ row runs the balance bench at the low and high capacitance
-       corners with Cx at both ends of its range, with the balance bench in step 10.
+     - The sizer's feedback use constraint, 74.3 % at the low capacitance corner with Cx = 1.2 pF against 80 %, and
+       test_a_sensor_range_just_past_the_feedback_use_is_refused in tests/test_network.py. A cross\_ row runs the
+       balance bench at the low and high capacitance corners with Cx at both ends of its range, with the balance
+       bench in step 10.
    * - B2
      - The sense pin cx_sense carries the stray capacitance of pad, bond wire and board. Because the OTA inputs move
        with the input common mode in phase 2, a stray there takes charge from inp alone. With 2 pF of stray the gain
@@ -149,8 +155,9 @@ plan's order of work.
      - serious
      - fb_bit is latched inside the block at the start of phase 1, with the clock polarity and the setup and hold times
        stated. The balance bench adds cases with D = +1, D = -1 and a changing bit.
-     - Not built yet. The latch comes with the clock generator in step 6 and the balance cases with the balance bench
-       in step 10.
+     - The latch is in the ``clock_generator`` netlist, and the clocks bench holds its setup and hold times to the
+       rows clock_setup and clock_hold. The case of a bit that changes between the phases of one period is
+       tests/test_clocks.py. The balance cases come with the balance bench in step 10.
    * - B5
      - The OTA benches hold the inputs at vcmi, which gives the tail more headroom than use leaves when the input common
        mode rises with Cx = 1.2 pF. The step bench's 0.6 V step can't arise from any Cx in range, since at 1.62 V and
@@ -225,9 +232,10 @@ plan's order of work.
        corner and 59 % at the high corner.
      - test_spread_of_the_drawn_units_agrees_with_the_kit in tests/test_mim.py, which draws a unit of 0.25 pF and one
        of the cmfb's 0.1 pF, measures them from the written GDS and holds an ngspice run of them at the kit's tt, ll
-       and hh sections against mim.spread within 1 %. The sizing of Cdac with the spread comes in step 6, and the
-       cross\_ balance rows at both capacitance corners with Cx at both ends of its range come with the balance bench
-       in step 10.
+       and hh sections against mim.spread within 1 %. The sizer takes the drawn unit of 11.03 um, which spreads by
+       -12.5 and +13.4 %, and the sensor takes 74.3 % of the full scale at the low corner (tests/test_network.py).
+       The cross\_ balance rows at both capacitance corners with Cx at both ends of its range come with the balance
+       bench in step 10.
    * - R3
      - The phase 1 sense switch samples its noise onto Cx and the stray on cx_sense together, and phase 2 moves that
        charge to Cf, so the noise charge is kT (Cx + Cs). At Cx = 1.2 pF and 1 pF of stray SumC is 6.65 pF, not
@@ -339,3 +347,23 @@ plan's order of work.
      - The locked pending list holds ``first_integrator:faults:*``. The input_width fault is caught at 16.82 MHz, so
        the project's list names no fault row.
      - The faults step of the sign-off, which prints the figure that each fault reached.
+   * - W1
+     - The switch tables took each switch's on-conductance from the operating point's gds of a 10 um finger. The
+       kit bins its models by width, and gds leaves out the series resistance of the drain and source. The sense
+       switch's table resistance lay 17 % under a direct ngspice operating point of the drawn 2.2 um device at its
+       weakest point, and 9 % under it with the table taken at that width.
+     - serious
+     - The switch tables are swept at ten finger widths from 0.42 to 10 um, by the current over a drain 1 mV above
+       the source, and every switch takes the conductance of its drawn finger. A switch wider than 10 um is drawn in
+       fingers of at most 10 um. The choppers and the CMFB switches grew with it, chopper_output from 3 to 3.45 um
+       and the CMFB switches from 1.415 to 2.545 um.
+     - test_the_transfer_switch_resistance_against_a_direct_operating_point in tests/test_switches.py, within 5 %.
+   * - I1
+     - The plan's two units of Cicm left out the charge that the ICMFB's residual leaves on the sense plates. With
+       the 20 mV residual on the 6.1 pF of both sense plates, Cx and the stray at the top of their ranges and the low
+       capacitance corner at 1.62 V, vicm comes within 0.068 V of vdd against the plan's 0.15 V.
+     - serious
+     - The sizer takes the fewest Cicm units that keep vicm 0.15 V inside the rails with the residual of either
+       sign, three units, with vicm 0.308 V from vdd at that point.
+     - test_vicm_by_hand_at_its_worst_point and test_a_vicm_budget_just_past_its_rail_margin_is_refused in
+       tests/test_network.py.
