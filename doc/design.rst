@@ -204,10 +204,10 @@ bias_pmos_cascode   pfet_01v8     25.8    0.5     2        1      10.00         
 bias_vbn_cascode    nfet_01v8     2.5     0.5     1        1      5.00
 bias_pmos_triode    pfet_01v8     2.5     0.805   1        1      10.00
 bias_nmos_triode    nfet_01v8     2.5     4.425   1        1      10.00
-chopper_input       nfet_01v8     0.42    0.15    1        1
-chopper_output      nfet_01v8     3       0.15    1        1
-cmfb_switch_n       nfet_01v8     1.415   0.15    1        1
-cmfb_switch_p       pfet_01v8     1.415   0.15    1        1
+chopper_input       nfet_01v8     0.48    0.15    1        1
+chopper_output      nfet_01v8     3.45    0.15    1        1
+cmfb_switch_n       nfet_01v8     2.545   0.15    1        1
+cmfb_switch_p       pfet_01v8     2.545   0.15    1        1
 input_pair_dummy    pfet_01v8     40.2    0.5     4        4
 sink_dummy          nfet_01v8     28.2    5.6     4        4
 top_source_dummy    pfet_01v8     52.08   4       4        4
@@ -280,13 +280,15 @@ is missed, and one that refuses nothing is only reported.
 The settling budget takes the time constant to 0.1 % and adds 20 ns of slewing and 15 ns of switching. The time
 constant is the load, with Cf and Cin in series added to it, over the feedback factor Cf/(Cf + Cin) times the
 transconductance. Cin counts Cx and the stray at the top of their ranges, Cref, Cdac, Cicm, the input parasitic of
-0.2 pF and the pair's gate capacitance.
+0.2 pF, the pair's gate capacitance and the junctions of the switches on the input and its sense plates. Cf, Cdac and
+Cicm are those that the integrator's sizing chooses (see Integrator capacitors and switches), and the pair search
+takes the most Cf units that the specification allows.
 
 ===========================  ============  ===============  =================  ===========  =======
 Constraint                   Figure        Limit            Worst point        Margin       Refuses
 ===========================  ============  ===============  =================  ===========  =======
 tail headroom                0.280 V       >= 0.191 V       sf, -40 C, 1.62 V  0.088 V      yes
-folding node                 0.183 V       >= 0.179 V       ff, -40 C, 1.62 V  0.005 V      yes
+folding node                 0.182 V       >= 0.179 V       ff, -40 C, 1.62 V  0.003 V      yes
 pair drain                   0.293 V       <= 0.859 V       fs, 125 C, 1.98 V  0.566 V      yes
 top source headroom          0.204 V       >= 0.178 V       sf, -40 C, 1.62 V  0.026 V      yes
 output high                  1.110 V       <= 1.140 V       fs, 125 C, 1.62 V  0.030 V      yes
@@ -299,7 +301,7 @@ supply current               177.9 uA      <= 180.0 uA      fs, 125 C, 1.98 V  2
 unity-gain frequency         23.88 MHz     >= 22.00 MHz     ss, 125 C, 1.62 V  1.88 MHz     yes
 quartered-width UGF          18.63 MHz     <= 20.00 MHz     ff, 125 C, 1.98 V  1.37 MHz     no
 phase margin                 60.2 degrees  >= 55.0 degrees  ff, -40 C, 1.62 V  5.2 degrees  no
-settling                     203.2 ns      <= 250.0 ns      ss, 125 C, 1.62 V  46.8 ns      yes
+settling                     224.5 ns      <= 250.0 ns      ss, 125 C, 1.62 V  25.5 ns      yes
 DC gain                      70.2 dB       >= 62.0 dB       ff, 125 C, 1.62 V  8.2 dB       yes
 gain at the swing ends       67.7 dB       >= 56.0 dB       ff, 125 C, 1.62 V  11.7 dB      yes
 CMFB fixed part              51.3 %        <= 100.0 %       sf, -40 C, 1.62 V  48.7 %       yes
@@ -307,7 +309,7 @@ output common-mode offset    0.003 V       <= 0.020 V       sf, -40 C, 1.62 V  0
 ===========================  ============  ===============  =================  ===========  =======
 
 The budgets allow vcmi from -0.416 V, bound at fs, 125 C and 1.98 V, to 0.238 V, bound at sf, -40 C and 1.62 V. The
-folding node has the least margin of the budgets, 5 mV over its 50 mV of headroom margin.
+folding node has the least margin of the budgets, 3 mV over its 50 mV of headroom margin.
 
 Predictions
 ~~~~~~~~~~~
@@ -328,13 +330,13 @@ gm_us, gbw_mhz, supply_ua and quartered_gbw_mhz. They predict what the predict b
 Corner  VDD (V)  Temperature (C)  Gm (uS)  GBW (MHz)  Supply (uA)  Quartered GBW (MHz)
 ======  =======  ===============  =======  =========  ===========  ===================
 tt      1.62     125              362.4    23.99      151.3        18.13
-tt      1.98     125              370.2    24.51      153.6        18.46
+tt      1.98     125              370.1    24.51      153.6        18.45
 ss      1.62     125              361.0    23.88      151.1        17.96
-ss      1.98     125              368.9    24.42      153.5        18.29
-ff      1.62     125              362.8    24.03      151.5        18.26
+ss      1.98     125              368.9    24.41      153.5        18.29
+ff      1.62     125              362.9    24.03      151.5        18.26
 ff      1.98     125              371.6    24.62      153.9        18.63
-sf      1.62     125              361.2    23.90      151.0        18.07
-sf      1.98     125              369.2    24.44      153.4        18.40
+sf      1.62     125              361.2    23.90      151.0        18.06
+sf      1.98     125              369.1    24.44      153.4        18.39
 fs      1.62     125              363.7    24.08      151.6        18.20
 fs      1.98     125              371.2    24.59      153.9        18.51
 ======  =======  ===============  =======  =========  ===========  ===================
@@ -364,6 +366,151 @@ Refusal and speed
 A refused sizing prints every missed constraint with its figure, limit, worst point and margin, removes any earlier
 report and predictions, writes nothing and exits with status 1. ``make bench-size`` runs the sizing step five times
 on one core from built tables and prints the median, 3.74 s in its last run, with single runs of 3.67 to 3.91 s.
+
+Integrator capacitors and switches
+----------------------------------
+
+The same run of ``python3 -m lervik_sizer size`` sizes the capacitors and switches of the integrator around the OTA,
+and ``python3 -m lervik_sizer netlist`` writes them as the cells ``capacitor_array`` and ``switches``. The figures in
+this section are copied from ``build/sizing/report.md`` of that run. Neither cell is drawn yet, so each device of
+``switches`` takes the junctions of a row of its own, and the ICMFB that sets ``vicm`` comes with the whole
+integrator.
+
+Circuit
+~~~~~~~
+
+Both plates of every input capacitor are switched. All sense plates of one input are joined, on inp as ``sense_p``,
+which is the pin ``cx_sense``, and on inn as ``sense_n``. In phase 1 the sense plates sit at vcmi and the drive plates
+at their phase 1 levels. In phase 2 the sense plates join the OTA inputs and the drive plates move. The sense-plate
+switches take the early phases, so that they open before the drive switches (bottom-plate sampling).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - Plates, top and bottom
+     - Drive plate in phase 1 and phase 2
+   * - Cx (off the chip)
+     - sense_p, cx_drive
+     - vrefn through drive_down on phi1, vrefp through drive_up on phi2_b
+   * - Cref
+     - sense_p, cref_drive
+     - vrefp through drive_up on phi1_b, vrefn through drive_down on phi2
+   * - Cbal_up
+     - sense_n, bal_up_drive
+     - as Cx
+   * - Cbal_down
+     - sense_n, bal_down_drive
+     - as Cref
+   * - Cdac, one on each input
+     - sense_p or sense_n, dac_p_drive or dac_n_drive
+     - vrefp through dac_up or vrefn through dac_down, on the four lines that the clock generator sets from the
+       latched bit
+   * - Cicm, one on each input
+     - sense_p or sense_n, icm_p_drive or icm_n_drive
+     - vicm through a transmission gate on phi1, vcm through one on phi2
+   * - Cf, one on each side
+     - inp and outn, inn and outp
+     - none
+
+Each unit's top plate faces the sense plate or the OTA input, and its bottom plate, with the larger parasitic to the
+substrate, a driven node. ``sample_switch`` holds each sense plate at vcmi on phi1e, and ``transfer_switch`` joins it
+to its input on phi2e. While ``reset`` is high, ``reset_input`` holds both inputs at vcmi and the ``reset_output``
+transmission gate shorts outp to outn, so that each Cf takes its working charge Cf (vcmi - vcm) (finding 1).
+
+Capacitors
+~~~~~~~~~~
+
+Every capacitor is a whole number of one MiM unit of 11.03 by 11.03 um, 0.2500 pF at the kit's typical corner. The
+kit's model of the unit gives -12.5 % at its low capacitance corner and +13.4 % at its high one (R2). Cref and both
+balance capacitors equal the nominal Cx, four units. Cdac is the plan's one unit. Cicm is the fewest units, up to
+``capacitors.icmfb_most``, that keep vicm at least ``capacitors.vicm_rail`` inside the rails. Cf is the fewest units,
+up to ``capacitors.feedback_most``, that meet both the output step and the settling target.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Figure and limit
+   * - feedback use
+     - the sensor range's share of the feedback full scale, \|Cx - Cref\| / (2 Cdac), at each end of the Cx range and
+       each capacitance corner, where Cref and Cdac spread together and Cx does not, against
+       ``sensor.feedback_use``
+   * - vicm rail distance
+     - the least distance of vicm from either rail. The ICMFB balances the charge Vref (Cx - Cref) that Cx and Cref
+       inject, and the charge that its residual of either sign leaves on every capacitor of the sense plates with the
+       stray, by 2 Cicm (vicm - vcm). It is taken at both supply ends, each capacitance corner and both ends of the Cx
+       and stray ranges, against ``capacitors.vicm_rail``
+   * - output step
+     - the largest differential output step of a period, Vref (\|Cx - Cref\| + 2 Cdac) / Cf, against half the swing
+       row. A bit that follows the output's sign keeps the output within one such step of zero (finding L1)
+   * - settling target
+     - the settling budget of the OTA sizing with these capacitors, the switches' junctions on the input and its
+       sense plates, and Cx and the stray at the top of their ranges, against the settling row less
+       ``margins.settling``
+
+============  =====  ============  ===============  ================  =============================================
+Capacitor     Units  Typical (pF)  Low corner (pF)  High corner (pF)  Set by
+============  =====  ============  ===============  ================  =============================================
+cref          4      1.000         0.875            1.134             the nominal Cx
+balance_up    4      1.000         0.875            1.134             equal to Cref
+balance_down  4      1.000         0.875            1.134             equal to Cref
+dac           1      0.250         0.219            0.283             the plan's one unit, held to the feedback use
+icmfb         3      0.750         0.656            0.850             the vicm rail distance
+feedback      15     3.750         3.281            4.252             the output step and the settling target
+============  =====  ============  ===============  ================  =============================================
+
+==================  ========  ===========  ================================================  =======  =======
+Constraint          Figure    Limit        Worst point                                       Margin   Refuses
+==================  ========  ===========  ================================================  =======  =======
+feedback use        74.3 %    <= 80.0 %    low capacitance, Cx = 1.2 pF                      5.7 %    yes
+vicm rail distance  0.308 V   >= 0.150 V   1.62 V, low capacitance, Cx = 1.2 pF, stray 1 pF  0.158 V  yes
+output step         0.460 V   <= 0.600 V   1.98 V, low capacitance                           0.140 V  yes
+settling target     224.5 ns  <= 225.0 ns  ss, 125 C, 1.62 V                                 0.5 ns   yes
+==================  ========  ===========  ================================================  =======  =======
+
+Two results differ from the plan. Cicm takes three units, not two, because the plan left out the charge that the
+ICMFB's residual of 20 mV leaves on the 6.1 pF of the sense plates at the top of the Cx and stray ranges. With two
+units vicm comes within 0.068 V of vdd at 1.62 V and the low capacitance corner. Cf takes 15 units, not 20, because
+the sized OTA's gm of 361 uS at ss, 125 C and 1.62 V meets the settling target with 3.75 pF. With 14 units the
+budget misses it.
+
+Switches
+~~~~~~~~
+
+Each switch takes the least on-conductance per um of the switch tables over the five corners and both temperature
+ends, at 1.62 V of gate drive, at the node where it works and at its drawn finger width. Its width is the least at
+which its branch meets its share of the phase's time constant, found again from the finger of each width for up to
+eight rounds. A switch wider than 10 um is drawn in equal fingers of at most 10 um, the widest finger of the tables.
+Every capacitance is taken at the high capacitance corner, with Cx and the stray at the top of their ranges.
+
+* A phase 2 branch settles through its sense-plate switch and its drive switch, each of which takes half of the
+  transfer time constant of 5 ns, a third of the settling budget's switching allowance.
+* A phase 1 branch takes half of a tenth of a phase (``switches.sample_time_constants``), 24 ns.
+* The Cicm drive carries common-mode charge alone, which the differential settling does not wait for, so it takes
+  the phase 1 share in both phases.
+* The reset switches settle within a tenth of a clock period, since a reset lasts at least one period. The output
+  short carries the differential charge of the load and Cf.
+
+===============  =========  ======  =========================================  ===================  ================  ==================  ===========
+Switch           Device     W (um)  Weakest point                              Conductance (uS/um)  Capacitance (pF)  Time constant (ns)  Budget (ns)
+===============  =========  ======  =========================================  ===================  ================  ==================  ===========
+sample_switch    nfet_01v8  0.42    ss, 125 C, 1.62 V, vcmi                    496.1                4.468             21.44               24.00
+transfer_switch  nfet_01v8  2.65    ss, 125 C, 1.62 V, vcmi plus the residual  675.1                4.468             2.50                2.50
+drive_up         pfet_01v8  2.145   sf, -40 C, 1.62 V, vrefp                   224.0                1.200             2.50                2.50
+drive_down       nfet_01v8  0.725   ss, 125 C, 1.62 V, vrefn                   667.4                1.200             2.48                2.50
+dac_up           pfet_01v8  0.6     sf, -40 C, 1.62 V, vrefp                   190.6                0.283             2.48                2.50
+dac_down         nfet_01v8  0.42    ss, 125 C, 1.62 V, vrefn                   587.7                0.283             1.15                2.50
+icmfb_switch_n   nfet_01v8  34.22   ss, -40 C, 1.62 V, node 0.891 V            1.0                  0.850             24.00               24.00
+icmfb_switch_p   pfet_01v8  34.22   ss, -40 C, 1.62 V, node 0.891 V            1.0                  0.850             24.00               24.00
+reset_input      nfet_01v8  0.42    ss, 125 C, 1.62 V, vcmi                    496.1                4.452             21.37               100.00
+reset_output_n   nfet_01v8  5.315   ss, -40 C, 1.62 V, vcm                     6.6                  3.126             89.58               100.00
+reset_output_p   pfet_01v8  5.315   ss, -40 C, 1.62 V, vcm                     6.6                  3.126             89.58               100.00
+===============  =========  ======  =========================================  ===================  ================  ==================  ===========
+
+``tests/test_switches.py`` compares the table's on-resistance of the transfer switch at its weakest point, ss, 125 C
+and 1.62 V at vcmi plus the residual, with a direct ngspice operating point of the drawn device, 1 mV across it,
+against a bound of 5 %. In its last run the table gave 559.0 ohm and the operating point 558.3 ohm.
 
 OTA benches
 -----------
