@@ -365,7 +365,8 @@ Refusal and speed
 
 A refused sizing prints every missed constraint with its figure, limit, worst point and margin, removes any earlier
 report and predictions, writes nothing and exits with status 1. ``make bench-size`` runs the sizing step five times
-on one core from built tables and prints the median, 3.74 s in its last run, with single runs of 3.67 to 3.91 s.
+on one core from built tables and prints the median, 5.44 s in its last run with the integrator's capacitors and
+switches, with single runs of 4.34 to 6.02 s.
 
 Integrator capacitors and switches
 ----------------------------------
