@@ -40,10 +40,10 @@ def test_input_pair_devices():
     assert len(found) == 2 * pair.units + FIRST_CUT["input_pair_dummy"].units
 
 
-def test_no_multiplier_on_any_instance(ota_sizes):
-    # The clock generator's sizes need the switch groups, and tests/test_clock_generator.py checks its netlist.
-    for cell in set(netlist.CELLS) - {"clock_generator"}:
-        assert not re.search(r"\bm\s*=", netlist.render(cell, ota_sizes))
+def test_no_multiplier_on_any_instance(ota_sizes, sized):
+    for cell in netlist.CELLS:
+        sizes = sized if cell in netlist.PLANNED + ("capacitor_array",) else ota_sizes
+        assert not re.search(r"\bm\s*=", netlist.render(cell, sizes))
 
 
 @pytest.mark.parametrize("cell", sorted(cells.ARRAYS))

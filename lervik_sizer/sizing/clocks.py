@@ -1,27 +1,8 @@
 import dataclasses
 import math
 
-from ..sizes import SHORTEST_UM, SMALLEST_FINGER_UM, MissingGroup, SizeError
-from .ota import drawn
-
-# Each gate line of the clock generator and the switch groups on it, with the devices of each group that it drives.
-# This copy stands until lervik_sizer/sizing/switches.py holds the same table.
-GATE_LINES = {
-    "phi1e": (("sample_switch", 2),),
-    "phi2e": (("transfer_switch", 2),),
-    "phi1": (("drive_down", 2), ("icmfb_switch_n", 2), ("cmfb_switch_n", 4)),
-    "phi1_b": (("drive_up", 2), ("icmfb_switch_p", 2), ("cmfb_switch_p", 4)),
-    "phi2": (("drive_down", 2), ("icmfb_switch_n", 2), ("cmfb_switch_n", 4)),
-    "phi2_b": (("drive_up", 2), ("icmfb_switch_p", 2), ("cmfb_switch_p", 4)),
-    "dac_p_up_b": (("dac_up", 1),),
-    "dac_n_up_b": (("dac_up", 1),),
-    "dac_p_down": (("dac_down", 1),),
-    "dac_n_down": (("dac_down", 1),),
-    "reset": (("reset_input", 2), ("reset_output_n", 1)),
-    "reset_b": (("reset_output_p", 1),),
-    "chop": (("chopper_input", 2), ("chopper_output", 2)),
-    "chop_b": (("chopper_input", 2), ("chopper_output", 2)),
-}
+from ..sizes import GRID_NM, SHORTEST_UM, SMALLEST_FINGER_UM, MissingGroup, SizeError, Transistor
+from .switches import GATE_LINES
 
 PORTS = ("clk", "rst", "fb_en", "fb_bit", "phi1", "phi1_b", "phi2", "phi2_b", "phi1e", "phi2e", "dac_p_up_b",
          "dac_p_down", "dac_n_up_b", "dac_n_down", "reset", "reset_b", "chop", "chop_b", "vdd", "vss")
@@ -217,6 +198,13 @@ def strengths(loads, gates=GATES):
     raise SizeError(f"the clock generator's gate sizes do not settle in {ROUNDS} rounds")
 
 
+def device(group, kind, width, length):
+    """A device of width um as repeated one-finger instances, none wider than WIDEST_FINGER."""
+    units = max(1, math.ceil(width / WIDEST_FINGER - 1e-9))
+    finger = max(round(width / units * 1000 / GRID_NM) * GRID_NM / 1000, SMALLEST_FINGER_UM)
+    return Transistor(group, kind, width=round(finger * units, 3), length=length, fingers=units, units=units)
+
+
 def size(sizes, specification, gates=GATES, lines=GATE_LINES):
     """The clock generator's groups, each gate sized for the switch gates and the gates that it drives."""
     beyond = [f"{name} of {getattr(specification, name) * 1e9:g} ns" for name, checked in CHECKED.items()
@@ -231,11 +219,9 @@ def size(sizes, specification, gates=GATES, lines=GATE_LINES):
     strength = strengths(loads, gates)
     found = []
     for gate in gates:
-        for group, device, width in zip(groups_of(gate), ("nfet_01v8", "pfet_01v8"), SMALLEST[gate.kind]):
-            width *= strength[gate.name]
-            found.append(drawn(group, device, width, gate.length, units=math.ceil(width / WIDEST_FINGER - 1e-9),
-                               smallest=SMALLEST_FINGER_UM, largest=WIDEST_FINGER))
+        for group, kind, width in zip(groups_of(gate), ("nfet_01v8", "pfet_01v8"), SMALLEST[gate.kind]):
+            found.append(device(group, kind, width * strength[gate.name], gate.length))
     return tuple(found)
 
 
-__all__ = ["CHECKED", "FANOUT", "GATES", "GATE_LINES", "Gate", "PORTS", "groups_of", "line_loads", "size", "strengths"]
+__all__ = ["CHECKED", "FANOUT", "GATES", "Gate", "PORTS", "device", "groups_of", "line_loads", "size", "strengths"]
