@@ -513,6 +513,180 @@ reset_output_p   pfet_01v8  5.315   ss, -40 C, 1.62 V, vcm                     6
 and 1.62 V at vcmi plus the residual, with a direct ngspice operating point of the drawn device, 1 mV across it,
 against a bound of 5 %. In its last run the table gave 559.0 ohm and the operating point 558.3 ohm.
 
+Clock generator
+---------------
+
+The same run of ``python3 -m lervik_sizer size`` sizes the clock generator for the switch gates that it drives
+(``lervik_sizer/sizing/clocks.py``), and ``python3 -m lervik_sizer netlist`` writes it as the cell
+``clock_generator`` from ``lervik_sizer/templates/clock_generator.spice.j2``. The cell is not drawn yet, so each device
+takes the junctions of a row of its own. Every gate is a static CMOS inverter, a two-input NAND gate or a
+transmission gate of the kit's nfet_01v8 and pfet_01v8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - clk
+     - phase 1 follows its rising edge and phase 2 its falling edge
+   * - rst
+     - held high, it gives D = 0 from the next rising edge of clk and clears chop low there
+   * - fb_en, fb_bit
+     - taken at the rising edge of clk, and setting the Cdac drive of that period's phase 1 and phase 2
+   * - phi1, phi1_b, phi2, phi2_b
+     - the late lines of each phase and their complements
+   * - phi1e, phi2e
+     - the early lines, which turn off before the late lines of their phase
+   * - dac_p_up_b, dac_p_down, dac_n_up_b, dac_n_down
+     - the gates of the Cdac drive switches, the up lines low when on
+   * - chop, chop_b
+     - the chopper phases, which toggle inside every phase 1
+   * - reset, reset_b
+     - rst buffered for the reset switches
+   * - vdd, vss
+     - supply
+
+Circuit
+~~~~~~~
+
+Each phase starts from a NAND gate, phase 1's of clk and the end of phase 2, and phase 2's of the complement of clk
+and the end of phase 1. Two inverters after the NAND gate drive the early line. Two inverters 2.8 um long, then two
+short ones, give the phase's late node, which drives the late line through two inverters, its complement through one
+and the gates of the four drive lines. Three inverters from the late node, the first two 4 um long, give the end of
+the phase, which opens the other phase's NAND gate. A phase therefore starts only after every line of the other phase
+is off. The long inverters are slow only in the edge that ends a phase, because each first stage is loaded by the gate
+of the long stage after it.
+
+The latch holds D in two master-slave flip-flops, one for D = +1 (fb_en high, rst low and fb_bit high) and one for
+D = -1 (fb_en high, rst low and fb_bit low). Each latch is a pass gate into an inverter, with a keeper 1 um long and a
+clocked pass gate closing the loop. The master is open while clk is low and closes on clk through four inverters. The
+slave opens when phase 1's NAND gate starts phase 1, and closes at the falling edge of clk through that NAND gate,
+before the master opens again. D thus changes only after every line of phase 2 is off and before the late lines of
+phase 1 turn on, and holds until the next phase 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - D
+     - Phase 1
+     - Phase 2
+   * - +1
+     - dac_p at vrefp (dac_p_up_b low), dac_n at vrefn (dac_n_down high)
+     - dac_p at vrefn, dac_n at vrefp
+   * - -1
+     - dac_p at vrefn, dac_n at vrefp
+     - dac_p at vrefp, dac_n at vrefn
+   * - 0
+     - both at vrefn
+     - both at vrefn
+
+Each drive line is a NAND gate of the NAND gates of the latched values with each phase's late node, with an
+inverter after it on the up lines. Between the phases every drive switch is off. The divider is a third flip-flop,
+whose input is high when chop and rst are both low. Its slave opens two inverters after phi1 and closes with clk, so
+that chop and chop_b toggle once all lines of phase 1 are on. ``reset_b`` is rst inverted, and ``reset`` is
+``reset_b`` inverted.
+
+Every pfet is at least 0.18 um long. At ff, 125 C and 1.98 V the kit's pfet leaks 224 nA per um of width when off at
+0.15 um and 8.2 nA at 0.18 um, and with 0.15 um pfets the generator drew 17.4 uA at that point. A device wider than
+2 um is drawn as repeated instances of one finger, because the kit's pfet of 3 to 5 um in fingers near 1.4 um stops
+ngspice at ff and -40 C (Vsat at current temperature is not positive).
+
+Sizing
+~~~~~~
+
+The gate area on each output line is that of the switch devices that ``switches.GATE_LINES`` lists for it, each the
+width of its group (all its instances) times its length. Every gate drives at most four times its own input gate
+area, and is at least the smallest gate of its kind (nfet 0.42 um, pfet 0.84 um, both nfets of a NAND gate 0.84 um).
+The sizes are found backwards from the lines in a few rounds. The delay inverters, the keepers and the pass gates keep
+their smallest size. The delay chains are fixed, and the sizer refuses a specification that asks for more than the
+5 ns of non-overlap and 2 ns of early lead that the clocks bench holds them to.
+
+============  ==================  ======================  ==========
+Line          Switch gate (um2)   Driver nfet, pfet (um)  Instances
+============  ==================  ======================  ==========
+phi1, phi2    12.01               5.985, 11.97            3, 6
+phi1_b        12.44               6.1, 12.18              4, 7
+phi1e         0.13                0.42, 0.84              1, 1
+phi2e         0.79                0.42, 0.84              1, 1
+chop, chop_b  1.18                0.58, 1.155             1, 1
+reset         0.92                0.455, 0.905            1, 1
+reset_b       0.80                0.775, 1.55             1, 1
+============  ==================  ======================  ==========
+
+The Cicm transmission gates, 34.22 um each, set the load of the late lines. The cell holds 267 instances and 238.6 um
+of gate width.
+
+Clocks bench
+~~~~~~~~~~~~
+
+``benches/clocks.sp`` runs the generator from its own supply under the real switch gates, ``switches``, ``cmfb`` and
+the ``ota`` with its choppers, all three on a bench supply of their own. Bench sources hold every analog terminal of
+the loads, and bench capacitors of the plates' size hold the drive plates. The main run has six periods of 1 MHz from
+a first rising edge at 500 ns, with rst high at that edge, and fb_bit and fb_en patterns that give D = 0, +1, -1, +1,
+0 and -1. fb_bit changes in mid phase 1, 2 ns after a falling edge of clk and 20 ns after a rising one, and fb_en in
+mid phase 2 and 20 ns before a rising edge. The deck prints supply_ua, the generator's mean current over the five
+whole periods after rst, and writes every line with wrdata.
+
+``benches/clocks.py`` reads that file and takes each crossing of half the run's vdd, interpolated between points. It
+gives each line's on time to the half period of clk in which it starts. nonoverlap_ns is the least time, over the
+run, from the last line of one phase turning off to the first line of the next turning on, with complements and
+drive lines counted in their phase. early_ns is the least time by which an early line turns off before each late line
+of its phase, complement and drive lines included. The script fails the run when a line expected in a half period
+has no edge there, when a drive line does not follow the D latched at that period's edge, when chop or chop_b does
+not toggle exactly once inside phase 1 (or, with rst high at the edge, does not go low), and when the file is
+missing, empty or garbled.
+
+A setup or hold figure is the time before or after the rising edge of clk for which fb_bit must be stable. The plan's
+5 ns means that a bit stable from 5 ns before to 5 ns after the edge is taken, so each figure must be at most 5 ns,
+and a figure below zero is a margin beyond the edge, listed in the bench's ``as_printed``. The deck finds them with
+``alter`` on the sources and one short transient for each step, with rst low, fb_en high and the edge 20 ns after
+the operating point. For a rising and a falling bit it halves the interval from 6 ns before to 6 ns after the edge
+seven times, to 0.094 ns. The setup figure is the larger of the two boundaries before the edge, and the hold figure
+the larger after it.
+
+The deck integrates with the Gear method at steps of up to 2 ns. At ff, -40 C and 1.98 V that gave the non-overlap
+within 0.05 ns of Gear at 0.5 ns and of the trapezoidal rule at 0.1 ns, where the trapezoidal rule at 1 ns moved it
+by 0.6 ns.
+
+``signoff sim signoff/first_integrator.toml clocks --schematic -j 2`` at the 20 points of the rows gave, on two cores
+in 5 min, 28 core-seconds a run:
+
+================  ====================  =====================  =====  ======
+Row               Worst                 Point                  Best   Limit
+================  ====================  =====================  =====  ======
+clock_nonoverlap  7.19 ns               fs, -40 C, 1.98 V      15.68  >= 5
+clock_early       4.09 ns               ff, -40 C, 1.98 V      8.62   >= 2
+clock_setup       0.23 ns               sf, -40 C, 1.98 V      -0.14  <= 5
+clock_hold        0.23 ns               ss, -40 C, 1.62 V      0.05   <= 5
+supply_ua         2.99 uA               ff, 125 C, 1.98 V      1.37   5
+================  ====================  =====================  =====  ======
+
+No row judges supply_ua, and its least margin against the plan's allowance of 5 uA is 2.0 uA. The fastest point of
+the phases is -40 C at 1.98 V, at fs and ff, and not 125 C, because the long delay pfets are
+slower when hot. The slowest, sf at -40 C and 1.62 V, keeps phases of about 484 ns. No row is signed off until the
+generator is drawn and extracted, and ``signoff/pending`` lists the four rows until then.
+
+``tests/test_clocks.py`` holds the post script to synthetic edges written by the test: a gap and a lead 0.01 ns on
+either side of each row's limit, unequal gaps in both orders, a complement that turns off late or early, a missing
+edge, a wrong drive line, a chop that misses a toggle or moves before phase 1, and a missing, empty, short or garbled
+file. ``tests/test_clock_generator.py`` checks the sizing and the netlist, and runs two decks at tt, 27 C and 1.8 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Compares
+     - Last run
+   * - test_the_latch_search_agrees_with_a_direct_sweep
+     - the bench's boundaries against one run of four edges, with fb_bit changing 0.25 ns inside and outside each
+       boundary, which must be taken, taken, missed and missed
+     - both boundaries 0.047 ns after the edge, D of +1, -1, -1, +1 as expected
+   * - test_the_feedback_charge_follows_the_latched_bit (case B4)
+     - the charge into a virtual ground through each Cdac of 0.25 pF, driven by ``switches``, in phase 2 of four
+       periods, against D times Cdac (vrefp - vrefn), within 1 %. fb_bit falls between phase 1 and phase 2 of the
+       first period, rises 20 ns before the third edge, and fb_en is low in the fourth period
+     - -1.002, +0.997, -1.002 and 0.000 on dac_p for D = +1, -1, +1 and 0
+
 OTA benches
 -----------
 
@@ -1057,7 +1231,6 @@ These rules come from the design review and bind the parts when they are built.
   sense plates at vcmi.
 * The flicker noise that the OTA's choppers leave, that of the top sources and the cascodes, is part of the noise
   budget.
-* fb_bit is latched inside the block at the start of phase 1, with the clock polarity and the setup and hold times
-  stated in the datasheet.
+* The setup and hold times of fb_bit against the rising edge of clk are stated in the datasheet.
 * Settling and balance benches start from steady state at Cx of 0.8 and 1.2 pF, and the balance bench drives the
   feedback branch with D = +1, D = -1 and a changing bit.

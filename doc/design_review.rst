@@ -156,8 +156,10 @@ plan's order of work.
      - fb_bit is latched inside the block at the start of phase 1, with the clock polarity and the setup and hold times
        stated. The balance bench adds cases with D = +1, D = -1 and a changing bit.
      - The latch is in the ``clock_generator`` netlist, and the clocks bench holds its setup and hold times to the
-       rows clock_setup and clock_hold. The case of a bit that changes between the phases of one period is
-       tests/test_clocks.py. The balance cases come with the balance bench in step 10.
+       rows clock_setup and clock_hold, at most 0.23 ns over the 20 points on the schematic. With a bit that falls
+       between phase 1 and phase 2 of one period, each Cdac still delivers the charge of the latched D = +1 in that
+       period, within 0.3 % (test_the_feedback_charge_follows_the_latched_bit in tests/test_clock_generator.py). The
+       balance cases come with the balance bench in step 10.
    * - B5
      - The OTA benches hold the inputs at vcmi, which gives the tail more headroom than use leaves when the input common
        mode rises with Cx = 1.2 pF. The step bench's 0.6 V step can't arise from any Cx in range, since at 1.62 V and

@@ -13,7 +13,8 @@ from .tables import plots, runner, sweep
 from .tables.lookup import TableError, Tables
 
 # cells whose netlist the sizer writes, and those of them that are drawn
-NETLISTS = ("input_pair", "sink_mirror", "source_mirror", "ota", "cmfb", "capacitor_array", "switches")
+NETLISTS = ("input_pair", "sink_mirror", "source_mirror", "ota", "cmfb", "capacitor_array", "switches",
+            "clock_generator")
 DRAWN = ("input_pair", "sink_mirror", "source_mirror", "ota", "cmfb")
 
 

@@ -1,5 +1,7 @@
 import dataclasses
 
+from .sizing.clocks import GATES, groups_of
+
 KIT = "sky130_fd_pr__"
 
 
@@ -74,4 +76,7 @@ OTA = DeviceChoice((
     Choice("reset_input", "nfet_01v8", None, (0.15, 0.15)),
     Choice("reset_output_n", "nfet_01v8", None, (0.15, 0.15)),
     Choice("reset_output_p", "pfet_01v8", None, (0.15, 0.15)),
+    # the clock generator's gates, each with its nfet and pfet at their lengths
+    *(Choice(group, device, None, (length, length)) for gate in GATES
+      for group, device, length in zip(groups_of(gate), ("nfet_01v8", "pfet_01v8"), gate.lengths)),
 ))

@@ -86,6 +86,12 @@ def test_the_groups_are_one_finger_instances_named_clock(generator):
         assert one.unit_fingers == 1 and 0.42 <= one.unit_width <= clocks.WIDEST_FINGER
 
 
+def test_the_sizer_adds_the_generator_for_its_own_switches(sized, specification):
+    assert clocks.size(sized, specification) == tuple(one for one in sized.transistors if one.group.startswith("clock_"))
+    assert "clock_generator" in netlist.CELLS and all(group in {one.group for one in sized.transistors}
+                                                       for group in netlist.CELLS["clock_generator"].values())
+
+
 def test_a_missing_switch_group_is_refused(loaded, specification):
     with pytest.raises(SizeError, match="dac_up"):
         clocks.size(loaded.without("dac_up"), specification)

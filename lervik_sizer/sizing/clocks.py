@@ -23,6 +23,9 @@ WIDEST_FINGER = 2.0
 # leads its late line, or how long both phases stay off between them.
 EARLY_LENGTHS = (2.8, 2.8)
 FEEDBACK_LENGTHS = (4.0, 4.0, SHORTEST_UM)
+# Every pfet is at least 0.18 um long. At ff, 125 C and 1.98 V the kit's pfet leaks 224 nA per um of width when off at
+# 0.15 um and 8.2 nA at 0.18 um, and at 0.15 um the generator drew 17 uA there, almost all of it leakage.
+SHORTEST_PFET_UM = 0.18
 # A latch's keeper is long, so that the gate driving the latch wins against it when the latch opens. With keepers as
 # strong as the forward inverters, the slave's keeper at sf and -40 C flipped the closed master through the
 # opening pass gate.
@@ -52,6 +55,11 @@ class Gate:
         return self.inputs, self.inputs
 
     @property
+    def lengths(self):
+        """The lengths in um of its nfets and its pfets."""
+        return self.length, max(self.length, SHORTEST_PFET_UM)
+
+    @property
     def input_unit(self):
         """The gate area in um2 on its first input at its smallest size."""
         return self.input_area(1.0, self.inputs[0])
@@ -59,8 +67,9 @@ class Gate:
     def input_area(self, strength, net):
         """The gate area in um2 that the gate puts on one of its input nets at a strength."""
         width_n, width_p = SMALLEST[self.kind]
+        length_n, length_p = self.lengths
         gates_n, gates_p = self.gates
-        return strength * self.length * (width_n * gates_n.count(net) + width_p * gates_p.count(net))
+        return strength * (width_n * length_n * gates_n.count(net) + width_p * length_p * gates_p.count(net))
 
 
 def _inverter(name, source, output, **options):
@@ -219,8 +228,9 @@ def size(sizes, specification, gates=GATES, lines=GATE_LINES):
     strength = strengths(loads, gates)
     found = []
     for gate in gates:
-        for group, kind, width in zip(groups_of(gate), ("nfet_01v8", "pfet_01v8"), SMALLEST[gate.kind]):
-            found.append(device(group, kind, width * strength[gate.name], gate.length))
+        for group, kind, width, length in zip(groups_of(gate), ("nfet_01v8", "pfet_01v8"), SMALLEST[gate.kind],
+                                              gate.lengths):
+            found.append(device(group, kind, width * strength[gate.name], length))
     return tuple(found)
 
 

@@ -8,6 +8,7 @@ from ..devices import OTA
 from ..sizes import Capacitor, SizeError, Sizes, Transistor, check_choice
 from ..tables.lookup import TableError, pick_worst
 from ..tables.sweep import CORNERS, FINGER_SPANS, LENGTHS, SWITCH_DRIVES
+from . import clocks
 from . import network as input_network
 from . import switches as switch_sizing
 from .operating import Condition, Model, OperatingError
@@ -698,8 +699,8 @@ class Sizer:
         ]
 
     def complete(self, sizes, model, operatings):
-        """The OTA's sizes with the integrator's capacitors and switches. Cf is the fewest units whose output step
-        stays within half the swing row and whose settling meets the target, or the most allowed."""
+        """The OTA's sizes with the integrator's capacitors, switches and clock generator. Cf is the fewest units
+        whose output step stays within half the swing row and whose settling meets the target, or the most allowed."""
         base = self.first_network()
         for count in range(1, self.specification.feedback_most + 1):
             network = dataclasses.replace(base, feedback=count)
@@ -707,7 +708,12 @@ class Sizer:
             checks = self._network_constraints(self.model(candidate), operatings, network)
             if all(one.met for one in checks[2:]):
                 break
-        return candidate
+        try:
+            generator = clocks.size(candidate, self.specification)
+        except SizeError as error:
+            raise SizingError([str(error)]) from None
+        return Sizes(tuple(one for one in candidate.transistors if not one.group.startswith("clock_")) + generator,
+                     candidate.capacitors)
 
     def _with_network(self, sizes, network):
         switches = tuple(one.transistor() for one in switch_sizing.size(self.tables, self.specification,
