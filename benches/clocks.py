@@ -8,7 +8,8 @@ INPUTS = ("clk", "rst", "fb_en", "fb_bit")
 # each switched line with its phase and whether it is on when high; the drive lines belong to the phase they are on in
 LINES = {"phi1": (1, True), "phi1_b": (1, False), "phi1e": (1, True),
          "phi2": (2, True), "phi2_b": (2, False), "phi2e": (2, True),
-         "dac_p_up_b": (None, False), "dac_p_down": (None, True), "dac_n_up_b": (None, False), "dac_n_down": (None, True)}
+         "dac_p_up_b": (None, False), "dac_p_down": (None, True),
+         "dac_n_up_b": (None, False), "dac_n_down": (None, True)}
 CHOPS = ("chop", "chop_b")
 EARLY = {1: "phi1e", 2: "phi2e"}
 # the drive lines that are on in each phase for each latched value D: with D = +1 dac_p's plate is at vrefp in phase 1
@@ -35,7 +36,8 @@ def read(path):
     needed = ("time", *INPUTS, *LINES, *CHOPS)
     missing = [name for name in needed if name not in names]
     if names[0] != "time" or missing:
-        raise ClocksError(f"{path}: the header is not time and the lines{'' if not missing else ': no ' + ', '.join(missing)}")
+        lacking = f": no {', '.join(missing)}" if missing else ""
+        raise ClocksError(f"{path}: the header is not time and the lines{lacking}")
     if len(rows) < 2:
         raise ClocksError(f"{path}: fewer than two rows of data")
     columns = {name: [] for name in names}
@@ -167,7 +169,8 @@ def measure(columns, threshold):
             edges = [at for at, _ in crossings(time, columns[name], threshold) if start <= at < stop]
             held = level(time, columns[name], end) > threshold
             toggles = 1 if (level(time, columns[name], start) > threshold) != held else 0
-            if held != (wanted != inverted) or len(edges) != toggles or any(not after_start <= at < end for at in edges):
+            outside = any(not after_start <= at < end for at in edges)
+            if held != (wanted != inverted) or len(edges) != toggles or outside:
                 chop_errors.append(f"{name} in period {period}: {len(edges)} edges, {'high' if held else 'low'} "
                                    f"at the falling edge of clk")
     return gaps, leads, drive_errors, chop_errors

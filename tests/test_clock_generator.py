@@ -6,8 +6,6 @@ from pathlib import Path
 import pytest
 
 from lervik_sizer import netlist, spec
-from lervik_sizer.layout import junctions
-from lervik_sizer.layout.primitives import Unit
 from lervik_sizer.sizes import SizeError, Sizes, Transistor
 from lervik_sizer.sizing import clocks
 
@@ -51,12 +49,6 @@ def generator(loaded, specification):
     return Sizes(loaded.transistors + clocks.size(loaded, specification), loaded.capacitors)
 
 
-def alone(sizes):
-    """Each group's junctions as one device drawn alone in its own row."""
-    return {one.group: junctions.row([Unit(one.group, "", "", one.unit_fingers)], one.finger_width)[0]
-            for one in sizes.transistors}
-
-
 def test_each_line_carries_the_gate_area_of_its_switches(loaded):
     loads = clocks.line_loads(loaded)
     assert loads["phi1_b"] == pytest.approx(2 * 6.0 * 0.15 + 2 * 2.0 * 0.15 + 4 * 1.415 * 0.15)
@@ -87,7 +79,8 @@ def test_the_groups_are_one_finger_instances_named_clock(generator):
 
 
 def test_the_sizer_adds_the_generator_for_its_own_switches(sized, specification):
-    assert clocks.size(sized, specification) == tuple(one for one in sized.transistors if one.group.startswith("clock_"))
+    ours = tuple(one for one in sized.transistors if one.group.startswith("clock_"))
+    assert clocks.size(sized, specification) == ours
     assert "clock_generator" in netlist.CELLS and all(group in {one.group for one in sized.transistors}
                                                        for group in netlist.CELLS["clock_generator"].values())
 
@@ -108,7 +101,7 @@ def test_a_specification_beyond_the_checked_delays_is_refused(loaded, specificat
 
 
 def test_the_netlist_drives_every_net_it_reads(generator):
-    text = netlist.render("clock_generator", generator, alone(generator))
+    text = netlist.render("clock_generator", generator)
     ports = re.search(r"^\.subckt clock_generator (.*)$", text, re.M).group(1).split()
     assert tuple(ports) == clocks.PORTS
     devices = [line.split() for line in text.splitlines() if line.startswith("X")]
