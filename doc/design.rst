@@ -666,6 +666,14 @@ the phases is -40 C at 1.98 V, at fs and ff, and not 125 C, because the long del
 slower when hot. The slowest, sf at -40 C and 1.62 V, keeps phases of about 484 ns. No row is signed off until the
 generator is drawn and extracted, and ``signoff/pending`` lists the four rows until then.
 
+The configuration names no layout for ``switches`` and ``clock_generator`` until they are drawn, so that
+``signoff run`` holds the schematic to the four rows as ROW/schematic items. In ``signoff run`` on commit 714b52a
+with that configuration, on four cores, they gave 7.22 ns of non-overlap at fs, -40 C and 1.98 V, 4.10 ns of early
+lead at ff, -40 C and 1.98 V, and 0.23 ns of setup and of hold, all met. The row runs hold the extracted ``ota`` and
+``cmfb`` as the chopper and phase loads, and drew at most 3.26 uA at ff, 125 C and 1.98 V. They cost about 128
+core-seconds each, because the extracted ``ota`` is solved at every time step, and took 2553 of the 3673
+core-seconds of the spec step, against 356 for loop and 344 for swing, the next largest.
+
 ``tests/test_clocks.py`` holds the post script to synthetic edges written by the test: a gap and a lead 0.01 ns on
 either side of each row's limit, unequal gaps in both orders, a complement that turns off late or early, a missing
 edge, a wrong drive line, a chop that misses a toggle or moves before phase 1, and a missing, empty, short or garbled
@@ -795,51 +803,37 @@ Results on the extracted cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table gives the worst figure of each row over its points, from ``signoff run signoff/first_integrator.toml`` on
-commit bf68966 on two cores, on the ``ota`` and ``cmfb`` extracted with wire resistance and capacitance. Its spec
-step took 679 s of wall time and its faults 153 s, against 1446 s and 332 s in the CI run of the drawn OTA before
-KLU. ``python3 -m lervik_sizer.ci``, which ``.ci/run`` calls, gave each bench's core-seconds in that run.
-
-=========  ====  ============  ===================
-Bench      Runs  Core-seconds  Share of wall time
-=========  ====  ============  ===================
-swing      20    434           64 %
-loop       20    420           62 %
-offset     30    128           19 %
-noise      20    122           18 %
-psrr       30    82            12 %
-ac         20    79            12 %
-predict    20    57            8 %
-=========  ====  ============  ===================
- The schematic column is
-the worst figure of ``signoff sim signoff/first_integrator.toml BENCH --schematic`` of each bench on the same sizes.
-The margins are those of the extracted figures.
+commit 714b52a on four cores, on the ``ota`` and ``cmfb`` extracted with wire resistance and capacitance, after the
+switches of the OTA and the CMFB were sized at their drawn fingers (review row W1). The schematic column is the worst
+figure of ``signoff sim signoff/first_integrator.toml BENCH --schematic`` of each bench on commit bf68966, before that
+change, and was not run again. The margins are those of the extracted figures.
 
 ===================  ===================  ===================  ===============  ===================  ==============
 Row                  Extracted            Schematic            Limit            Extracted point      Margin
 ===================  ===================  ===================  ===============  ===================  ==============
-dc_gain              70.07 dB             70.32 dB             at least 60      ff, 125 C, 1.62 V    10.07 dB
-ugf                  21.95 MHz            23.93 MHz            at least 20      ss, 125 C, 1.62 V    1.95 MHz
-phase_margin         57.5 deg             65.5 deg             at least 55      fs, -40 C, 1.62 V    2.5 deg
-cm_phase_margin      81.9 deg             82.2 deg             at least 45      fs, -40 C, 1.62 V    36.9 deg
-swing                1.511 Vpp            1.536 Vpp            at least 1.2     ss, 125 C, 1.62 V    0.311 Vpp
-swing_gain           64.17 dB             64.75 dB             at least 54      fs, 125 C, 1.62 V    10.17 dB
+dc_gain              70.17 dB             70.32 dB             at least 60      ff, 125 C, 1.62 V    10.17 dB
+ugf                  22.03 MHz            23.93 MHz            at least 20      ss, 125 C, 1.62 V    2.03 MHz
+phase_margin         58.9 deg             65.5 deg             at least 55      fs, -40 C, 1.62 V    3.9 deg
+cm_phase_margin      84.3 deg             82.2 deg             at least 45      fs, -40 C, 1.62 V    39.3 deg
+swing                1.514 Vpp            1.536 Vpp            at least 1.2     ss, 125 C, 1.62 V    0.314 Vpp
+swing_gain           64.29 dB             64.75 dB             at least 54      fs, 125 C, 1.62 V    10.29 dB
 ota_current          153.6 uA             153.9 uA             at most 200      fs, 125 C, 1.98 V    46.4 uA
-gm_prediction        1.78 %               1.61 %               at most 25       ss, -40 C, 1.62 V    23.2 %
-gbw_prediction       2.53 %               4.35 %               at most 25       ss, -40 C, 1.98 V    22.5 %
+gm_prediction        1.77 %               1.61 %               at most 25       sf, -40 C, 1.62 V    23.2 %
+gbw_prediction       2.79 %               4.35 %               at most 25       sf, -40 C, 1.62 V    22.2 %
 current_prediction   0.56 %               0.37 %               at most 25       sf, -40 C, 1.62 V    24.4 %
-input_noise          30.99 nV/rtHz        30.39 nV/rtHz        at most 25       ss, 125 C, 1.62 V    missed (stretch)
-offset               4.47 mV              5.15 mV              -6 to 6          3 sigma at tt        1.53 mV (stretch)
-psrr                 90.6 dB              87.3 dB              at least 60      tt, sample 22        30.6 dB (stretch)
+input_noise          30.46 nV/rtHz        30.39 nV/rtHz        at most 25       ss, 125 C, 1.62 V    missed (stretch)
+offset               5.78 mV              5.15 mV              -6 to 6          3 sigma at tt        0.22 mV (stretch)
+psrr                 88.4 dB              87.3 dB              at least 60      tt, sample 2         28.4 dB (stretch)
 ===================  ===================  ===================  ===============  ===================  ==============
 
-Every binding row holds on the extracted cells. The GBW prediction, which now holds the junctions and the wiring
-allowance, errs by 2.5 % on the extracted cells, and by 4.3 % on the schematic, which has no wiring. Extraction still
-costs 8 degrees of phase margin and 2 MHz of unity-gain frequency. The junctions are in both netlists now, so the
-cost is the wiring, above all the 145 fF on each folding node, which lowers the folding pole. The sizer's phase
-margin estimate gives 60.2 degrees at ff, -40 C and 1.62 V against 57.5 extracted at fs, -40 C and 1.62 V.
+Every binding row holds on the extracted cells. The GBW prediction, which holds the junctions and the wiring
+allowance, errs by 2.8 % on the extracted cells. Extraction still costs about 6.6 degrees of phase margin and 2 MHz
+of unity-gain frequency against the schematic of bf68966. The junctions are in both netlists, so the cost is the
+wiring, above all the 145 fF on each folding node, which lowers the folding pole. The sizer's phase margin estimate
+gives 60.2 degrees at ff, -40 C and 1.62 V against 58.9 extracted at fs, -40 C and 1.62 V.
 
-The input_width fault reaches 16.82 MHz at ss, 125 C and 1.62 V and is caught by the ugf row, and cascode_length
-reaches 55.46 dB at ff, 125 C and 1.62 V and is caught by the dc_gain row.
+In the same run the input_width fault reaches 16.79 MHz at ss, 125 C and 1.62 V and is caught by the ugf row, and
+cascode_length reaches 55.48 dB at ff, 125 C and 1.62 V and is caught by the dc_gain row.
 
 The input noise row misses at each of the ten 125 C points on both netlists, and stays in ``signoff/pending`` as a
 comment line with its figure. The offset row holds at 3 sigma of the 30 samples on both netlists since the pair grew
