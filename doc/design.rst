@@ -667,7 +667,7 @@ slower when hot. The slowest, sf at -40 C and 1.62 V, keeps phases of about 484 
 generator is drawn and extracted, and ``signoff/pending`` lists the four rows until then.
 
 The configuration names no layout for ``switches`` and ``clock_generator`` until they are drawn, so that
-``signoff run`` holds the schematic to the four rows as ROW/schematic items. In ``signoff run`` on commit 714b52a
+``signoff run`` holds the schematic to the four rows as ROW/schematic items. In ``signoff run`` on commit 15a061c
 with that configuration, on four cores, they gave 7.22 ns of non-overlap at fs, -40 C and 1.98 V, 4.10 ns of early
 lead at ff, -40 C and 1.98 V, and 0.23 ns of setup and of hold, all met. The row runs hold the extracted ``ota`` and
 ``cmfb`` as the chopper and phase loads, and drew at most 3.26 uA at ff, 125 C and 1.98 V. They cost about 128
