@@ -24,11 +24,6 @@ class Network:
             ("cref", self.reference), ("balance_up", self.reference), ("balance_down", self.reference),
             ("dac", self.dac), ("icmfb", self.icmfb), ("feedback", self.feedback)))
 
-    def switched(self, specification, spread=1.0):
-        """The capacitance that the sense plates of both inputs hold with Cx and the stray at the top of their ranges."""
-        units = 3 * self.reference + 2 * self.dac + 2 * self.icmfb
-        return specification.cx_range[1] + specification.stray[1] + units * self.unit * spread
-
 
 def unit(specification):
     """The drawn unit's side in um, its typical capacitance and its spread at each capacitance corner."""

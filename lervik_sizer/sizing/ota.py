@@ -706,7 +706,7 @@ class Sizer:
             network = dataclasses.replace(base, feedback=count)
             candidate = self._with_network(sizes, network)
             checks = self._network_constraints(self.model(candidate), operatings, network)
-            if all(one.met for one in checks[2:]):
+            if all(one.met for one in checks if one.name in ("output step", "settling target")):
                 break
         try:
             generator = clocks.size(candidate, self.specification)
