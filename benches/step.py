@@ -1,0 +1,219 @@
+"""Figures of the step bench from the traces that benches/step.sp writes in its run folder."""
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+TRACES = "step.txt"
+SETTINGS = re.compile(r"^step setting (\w+) ([-+0-9.eE]+)\s*$")
+NEEDED = ("vdd", "vcm", "vcmi", "period", "first", "release", "search_from", "output_range", "accuracy",
+          "residual_limit")
+COLUMNS = {"clk": "v(clk)", "phase": "v(xdut.phi2e)", "outp": "v(outp)", "outn": "v(outn)", "inp": "v(xdut.inp)",
+           "inn": "v(xdut.inn)", "bit": "v(fb_bit)", "vicm": "v(xdut.vicm)", "supply": "i(vdd)",
+           "reference": "i(vrefp)"}
+
+
+class StepError(Exception):
+    pass
+
+
+def read_settings(text):
+    settings = {}
+    for line in text.splitlines():
+        found = SETTINGS.match(line.strip())
+        if found:
+            settings[found.group(1)] = float(found.group(2))
+    missing = [name for name in NEEDED if name not in settings]
+    if missing:
+        raise StepError(f"the run log gives no setting {', '.join(missing)}")
+    return settings
+
+
+def read_traces(path):
+    try:
+        with open(path) as source:
+            header = source.readline().split()
+    except OSError as error:
+        raise StepError(f"no traces: {error}") from None
+    lowered = [name.lower() for name in header]
+    missing = [column for column in COLUMNS.values() if column not in lowered]
+    if missing or not lowered or lowered[0] != "time":
+        raise StepError(f"{path} lacks the columns {', '.join(missing) or 'time'}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise StepError(f"{path} holds a line that is not numbers: {error}") from None
+    if data.shape[1] != len(header) or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise StepError(f"{path} has {data.shape[1]} columns for {len(header)} names, or too few or unfinite rows")
+    traces = {key: data[:, lowered.index(column)] for key, column in COLUMNS.items()}
+    traces["time"] = data[:, 0]
+    if np.any(np.diff(traces["time"]) <= 0):
+        raise StepError(f"the time column of {path} does not rise")
+    return traces
+
+
+def crossings(time, values, level, rising):
+    """Times at which values cross level in the given direction, by linear interpolation."""
+    above = values > level
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    found = []
+    for index in changes:
+        if bool(above[index + 1]) != rising:
+            continue
+        fraction = (level - values[index]) / (values[index + 1] - values[index])
+        found.append(time[index] + fraction * (time[index + 1] - time[index]))
+    return np.array(found)
+
+
+def sample(time, values, at):
+    return float(np.interp(at, time, values))
+
+
+def periods(traces, settings):
+    """Each period as the falling edge of clk that starts its phase 2 and the falling edge of the early phase 2 line
+    that ends the transfer, from the first rising edge of clk to the end of the traces."""
+    time, half = traces["time"], settings["vdd"] / 2
+    period, first = settings["period"], settings["first"]
+    starts = crossings(time, traces["clk"], half, rising=False)
+    starts = starts[starts > first]
+    ends = crossings(time, traces["phase"], half, rising=False)
+    count = int(math.floor((time[-1] - first) / period + 1e-9))
+    if count < 1:
+        raise StepError("the traces hold no whole period")
+    found = []
+    for index in range(count):
+        start_expected = first + (index + 0.5) * period
+        near = starts[np.abs(starts - start_expected) < period / 4]
+        if len(near) != 1:
+            raise StepError(f"period {index + 1} has {len(near)} falling edges of clk near {start_expected:.4g} s")
+        start = near[0]
+        after = ends[(ends > start) & (ends < start + period / 2 + period / 8)]
+        if len(after) != 1:
+            raise StepError(f"period {index + 1} has {len(after)} ends of phase 2 after its start at {start:.4g} s")
+        found.append((start, after[0]))
+    return found
+
+
+def ends_of_phase(traces, spans, half):
+    rows = []
+    time = traces["time"]
+    for start, end in spans:
+        values = {key: sample(time, traces[key], end) for key in ("outp", "outn", "inp", "inn", "vicm")}
+        rows.append(dict(start=start, end=end, output=values["outp"] - values["outn"],
+                         output_cm=(values["outp"] + values["outn"]) / 2, input_cm=(values["inp"] + values["inn"]) / 2,
+                         vicm=values["vicm"], bit=sample(time, traces["bit"], start - 0.5 * (end - start)) > half))
+    return rows
+
+
+def choose_step(rows, settings):
+    """The first period from search_from on that starts with the output below zero and the bit low, so that the
+    sensor and the bit step the output the same way, towards the far side of the range."""
+    for index in range(int(settings["search_from"]), len(rows)):
+        if rows[index - 1]["output"] < 0 and not rows[index]["bit"]:
+            return index
+    raise StepError(f"no period from {int(settings['search_from']) + 1} on starts below zero with the bit low")
+
+
+def check_range(rows, settings, release_index, step_index):
+    """Finding L1: every end of phase 2 from the release of rst to the step lies within the output range."""
+    for index in range(release_index, step_index):
+        if abs(rows[index]["output"]) > settings["output_range"]:
+            raise StepError(f"the output left the range before the step: {rows[index]['output']:+.4f} V at the end "
+                            f"of phase 2 of period {index + 1}, against +-{settings['output_range']:g} V")
+
+
+def settle_time(traces, rows, index, accuracy):
+    """The time from the falling edge of clk to the last moment that the differential output lies further than
+    accuracy times the step from its value at the end of phase 2."""
+    time = traces["time"]
+    start, end = rows[index]["start"], rows[index]["end"]
+    final = rows[index]["output"]
+    step = final - rows[index - 1]["output"]
+    band = accuracy * abs(step)
+    inside = (time > start) & (time < end)
+    window = np.concatenate(([start], time[inside], [end]))
+    output = np.interp(window, time, traces["outp"] - traces["outn"])
+    error = np.abs(output - final) - band
+    outside = np.nonzero(error > 0)[0]
+    if len(outside) == 0:
+        return 0.0, step
+    last = outside[-1]
+    if last + 1 >= len(window):
+        raise StepError("the output is outside its band at the end of phase 2")
+    fraction = error[last] / (error[last] - error[last + 1])
+    return window[last] + fraction * (window[last + 1] - window[last]) - start, step
+
+
+def average_current(traces, start, stop):
+    time = traces["time"]
+    inside = (time > start) & (time < stop)
+    window = np.concatenate(([start], time[inside], [stop]))
+    current = np.interp(window, time, traces["supply"] + traces["reference"])
+    return -np.trapezoid(current, window) / (stop - start)
+
+
+def measure(traces, settings):
+    spans = periods(traces, settings)
+    rows = ends_of_phase(traces, spans, settings["vdd"] / 2)
+    release = int(math.ceil((settings["release"] - settings["first"]) / settings["period"]))
+    if not 1 <= release < len(rows):
+        raise StepError(f"rst is released at {settings['release']:.4g} s, outside the traces' periods")
+    step_index = choose_step(rows, settings)
+    check_range(rows, settings, release, step_index)
+    settle, step = settle_time(traces, rows, step_index, settings["accuracy"])
+    steady = rows[int(settings["search_from"]):]
+    first, period = settings["first"], settings["period"]
+    whole = len(rows)
+    residual_limit = settings["residual_limit"]
+    settled = release
+    for index in range(release, len(rows)):
+        if abs(rows[index]["input_cm"] - settings["vcmi"]) > residual_limit:
+            settled = index + 1
+    if settled >= len(rows):
+        raise StepError("the input common mode is outside its band at the end of the traces")
+    return dict(
+        rows=rows, release=release, step_index=step_index, step=step,
+        figures=dict(
+            settle_ns=settle * 1e9,
+            supply_ua=average_current(traces, first + int(settings["search_from"]) * period, first + whole * period)
+            * 1e6,
+            reset_supply_ua=average_current(traces, first + period, first + release * period) * 1e6,
+            cm_error_mv=max(abs(row["output_cm"] - settings["vcm"]) for row in steady) * 1e3,
+            icmfb_residual_mv=max(abs(row["input_cm"] - settings["vcmi"]) for row in steady) * 1e3,
+            icmfb_settling=settled - release,
+            reset_input_mv=max(abs(rows[index]["input_cm"] - settings["vcmi"]) for index in range(release)) * 1e3,
+            step_mv=step * 1e3))
+
+
+def report(result):
+    lines = ["period  output (V)  output cm (V)  input cm (V)  vicm (V)  bit"]
+    for index, row in enumerate(result["rows"]):
+        marks = []
+        if index == result["release"]:
+            marks.append("first after release")
+        if index == result["step_index"]:
+            marks.append("step")
+        lines.append(f"{index + 1:6d}  {row['output']:+9.4f}  {row['output_cm']:13.4f}  {row['input_cm']:12.4f}  "
+                     f"{row['vicm']:8.4f}  {'high' if row['bit'] else 'low '}  {' '.join(marks)}".rstrip())
+    return lines
+
+
+def main(folder):
+    try:
+        with open(os.path.join(folder, "run.log")) as log:
+            settings = read_settings(log.read())
+        result = measure(read_traces(os.path.join(folder, TRACES)), settings)
+    except (OSError, StepError) as error:
+        print(f"step: {error}")
+        return 1
+    for line in report(result):
+        print(line)
+    for name, value in result["figures"].items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(os.environ.get("SIGNOFF_DIR", ".")))
