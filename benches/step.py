@@ -157,7 +157,8 @@ def average_current(traces, start, stop):
 def measure(traces, settings):
     spans = periods(traces, settings)
     rows = ends_of_phase(traces, spans, settings["vdd"] / 2)
-    release = int(math.ceil((settings["release"] - settings["first"]) / settings["period"]))
+    # the first period whose phase 2 starts after rst falls
+    release = int(math.ceil((settings["release"] - settings["first"]) / settings["period"] - 0.5))
     if not 1 <= release < len(rows):
         raise StepError(f"rst is released at {settings['release']:.4g} s, outside the traces' periods")
     step_index = choose_step(rows, settings)

@@ -14,7 +14,7 @@ from .tables.lookup import TableError, Tables
 
 # cells whose netlist the sizer writes, and those of them that are drawn
 NETLISTS = ("input_pair", "sink_mirror", "source_mirror", "ota", "cmfb", "capacitor_array", "switches",
-            "clock_generator")
+            "clock_generator", "icmfb", "first_integrator")
 DRAWN = ("input_pair", "sink_mirror", "source_mirror", "ota", "cmfb")
 
 

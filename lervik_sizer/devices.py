@@ -76,6 +76,23 @@ OTA = DeviceChoice((
     Choice("reset_input", "nfet_01v8", None, (0.15, 0.15)),
     Choice("reset_output_n", "nfet_01v8", None, (0.15, 0.15)),
     Choice("reset_output_p", "pfet_01v8", None, (0.15, 0.15)),
+    Choice("reset_cmfb", "nfet_01v8", None, (0.15, 0.15)),
+    # the ICMFB's devices, whose lengths lervik_sizer/sizing/icmfb.py sets
+    Choice("icmfb_bias_sink", "nfet_01v8", None, (0.5, 8.0)),
+    Choice("icmfb_bias_diode", "pfet_01v8", None, (2.0, 2.0)),
+    Choice("icmfb_sense_tail", "pfet_01v8", None, (2.0, 2.0)),
+    Choice("icmfb_sense_pair", "pfet_01v8", None, (2.0, 2.0)),
+    Choice("icmfb_sense_reference", "pfet_01v8", None, (2.0, 2.0)),
+    Choice("icmfb_sense_mirror", "nfet_01v8", None, (4.0, 4.0)),
+    Choice("icmfb_window", "nfet_01v8", None, (0.15, 0.15)),
+    Choice("icmfb_amplifier_tail", "pfet_01v8", None, (2.0, 2.0)),
+    Choice("icmfb_amplifier_pair", "pfet_01v8", None, (1.0, 1.0)),
+    Choice("icmfb_amplifier_mirror", "nfet_01v8", None, (1.0, 1.0)),
+    Choice("icmfb_output_sink", "nfet_01v8", None, (1.0, 1.0)),
+    Choice("icmfb_output_diode", "pfet_01v8", None, (1.0, 1.0)),
+    Choice("icmfb_output_source", "pfet_01v8", None, (1.0, 1.0)),
+    Choice("icmfb_preset_n", "nfet_01v8", None, (0.15, 0.15)),
+    Choice("icmfb_preset_p", "pfet_01v8", None, (0.15, 0.15)),
     # the clock generator's gates, each with its nfet and pfet at their lengths
     *(Choice(group, device, None, (length, length)) for gate in GATES
       for group, device, length in zip(groups_of(gate), ("nfet_01v8", "pfet_01v8"), gate.lengths)),

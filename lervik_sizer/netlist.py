@@ -6,7 +6,7 @@ from . import mim
 from .devices import KIT
 from .layout import junctions
 from .sizes import Capacitor, MissingGroup
-from .sizing import clocks
+from .sizing import clocks, icmfb
 
 # template names of each cell and the groups that it draws
 CELLS = {
@@ -24,13 +24,15 @@ CELLS = {
     "switches": {"sample": "sample_switch", "transfer": "transfer_switch", "drive_up": "drive_up",
                  "drive_down": "drive_down", "dac_up": "dac_up", "dac_down": "dac_down", "icmfb_n": "icmfb_switch_n",
                  "icmfb_p": "icmfb_switch_p", "reset_input": "reset_input", "reset_output_n": "reset_output_n",
-                 "reset_output_p": "reset_output_p"},
+                 "reset_output_p": "reset_output_p", "reset_cmfb": "reset_cmfb"},
     "clock_generator": {name[len("clock_"):]: name for gate in clocks.GATES for name in clocks.groups_of(gate)},
+    "icmfb": {**{name[len("icmfb_"):]: name for name in icmfb.GROUPS}, "integrator": "icmfb_integrator"},
+    "first_integrator": {},
 }
 # what a template takes besides its groups
 CONTEXT = {"clock_generator": {"gates": clocks.GATES, "ports": clocks.PORTS}}
 # Cells not drawn yet take each device's junctions as if it were drawn alone in a row of its own.
-PLANNED = ("switches", "clock_generator")
+PLANNED = ("switches", "clock_generator", "icmfb", "first_integrator")
 
 _ENVIRONMENT = jinja2.Environment(loader=jinja2.PackageLoader("lervik_sizer", "templates"), undefined=jinja2.StrictUndefined,
                                   keep_trailing_newline=True)

@@ -62,6 +62,11 @@ class Specification:
     gain_margin: float
     headroom_margin: float
     icmfb_current: float
+    icmfb_damping_margin: float
+    icmfb_integrator_units: int
+    icmfb_bias: float
+    icmfb_amplifier: float
+    icmfb_output_ratio: int
     drive_current: float
     clock_current: float
     bias_branch: float
@@ -120,6 +125,11 @@ FIELDS = {
     ("noise", "quantization_margin"): ("quantization_margin_db", "dB", 0.0, 100.0, 1),
     ("current", "sizing_limit"): ("current_limit", "A", 1e-9, 1.0, 1),
     ("current", "icmfb"): ("icmfb_current", "A", 0.0, 1.0, 1),
+    ("icmfb", "damping_margin"): ("icmfb_damping_margin", "%", 0.0, 1000.0, 1),
+    ("icmfb", "integrator_units"): ("icmfb_integrator_units", None, 1, 100, 1),
+    ("icmfb", "bias"): ("icmfb_bias", "A", 1e-9, 1e-3, 1),
+    ("icmfb", "amplifier"): ("icmfb_amplifier", "A", 1e-9, 1e-3, 1),
+    ("icmfb", "output_ratio"): ("icmfb_output_ratio", None, 1, 20, 1),
     ("current", "drive"): ("drive_current", "A", 0.0, 1.0, 1),
     ("current", "clock"): ("clock_current", "A", 0.0, 1.0, 1),
     ("current", "bias_branch"): ("bias_branch", "A", 1e-9, 1e-3, 1),
@@ -128,7 +138,7 @@ FIELDS = {
     ("current", "pair"): ("pair_current", "A", 1e-9, 1e-3, 2),
 }
 # written in % and held as fractions
-PERCENT = ("vcm_fraction", "feedback_use", "settling_accuracy", "ugf_margin", "settling_margin")
+PERCENT = ("vcm_fraction", "feedback_use", "settling_accuracy", "ugf_margin", "settling_margin", "icmfb_damping_margin")
 
 
 def read_toml(path, error=SpecificationError):

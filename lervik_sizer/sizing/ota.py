@@ -9,6 +9,7 @@ from ..sizes import Capacitor, SizeError, Sizes, Transistor, check_choice
 from ..tables.lookup import TableError, pick_worst
 from ..tables.sweep import CORNERS, FINGER_SPANS, LENGTHS, SWITCH_DRIVES
 from . import clocks
+from . import icmfb as icmfb_sizing
 from . import network as input_network
 from . import switches as switch_sizing
 from .operating import Condition, Model, OperatingError
@@ -102,6 +103,7 @@ class Sizing:
     nominal_gm_id: dict
     network: input_network.Network | None = None
     switches: tuple[switch_sizing.Switch, ...] = ()
+    icmfb: icmfb_sizing.Design | None = None
 
 
 SCALES = {"V": (1.0, "V", 3), "A": (1e6, "uA", 1), "Hz": (1e-6, "MHz", 2), "s": (1e9, "ns", 1), "dB": (1.0, "dB", 1),
@@ -681,9 +683,22 @@ class Sizer:
         nominal_gm_id = self._nominal_gm_id(sizes, operatings[self.design] if self.design in operatings else None)
         network = self.network_of(sizes)
         constraints += self._network_constraints(model, operatings, network)
+        loop = None
+        if "icmfb_sense_tail" in {one.group for one in sizes.transistors}:
+            loop = icmfb_sizing.design(self.tables, specification, self.corners, network)
+            loops = icmfb_sizing.loop_gains(self.tables, specification, self.corners, network, loop.sense,
+                                            loop.integrator_units)
+            worst("ICMFB loop gain", "the loop gain per period against the gain at which the loop's poles turn "
+                  "complex, with the damping margin (printed only)",
+                  {where: (one.gain, (1 + specification.icmfb_damping_margin) * (1 - math.sqrt(one.memory)) ** 2)
+                   for where, one in loops.items()}, "min", "%", binding=False)
+            worst("ICMFB decay", "the factor by which the input common-mode error falls per period (printed only)",
+                  {where: (one.decay, 1.0) for where, one in loops.items()}, "max", "%", binding=False)
+            worst("ICMFB current", "bias, sense pair, amplifier and output branches at the tables' currents",
+                  {"all points": (loop.supply, specification.icmfb_current)}, "max", "A")
         refuse(constraints)
         return Sizing(sizes, tuple(constraints), predictions, window, nominal_gm_id, network,
-                      switch_sizing.size(self.tables, specification, self.corners, network))
+                      switch_sizing.size(self.tables, specification, self.corners, network), loop)
 
     def _network_constraints(self, model, operatings, network):
         specification = self.specification
@@ -709,6 +724,12 @@ class Sizer:
             if all(one.met for one in checks if one.name in ("output step", "settling target")):
                 break
         try:
+            _, devices, capacitors = icmfb_sizing.size(self.tables, self.specification, self.corners, network,
+                                                       candidate["bias_reference"])
+            candidate = Sizes(tuple(one for one in candidate.transistors if one.group not in icmfb_sizing.GROUPS)
+                              + devices,
+                              tuple(one for one in candidate.capacitors if one.group != "icmfb_integrator")
+                              + capacitors)
             generator = clocks.size(candidate, self.specification)
         except SizeError as error:
             raise SizingError([str(error)]) from None

@@ -14,23 +14,24 @@ MID_RAIL = tuple(index / 20 for index in range(1, 20))
 
 # the groups of the switches cell
 GROUPS = ("sample_switch", "transfer_switch", "drive_up", "drive_down", "dac_up", "dac_down", "icmfb_switch_n",
-          "icmfb_switch_p", "reset_input", "reset_output_n", "reset_output_p")
+          "icmfb_switch_p", "reset_input", "reset_output_n", "reset_output_p", "reset_cmfb")
 # Each gate line of the clock generator and the switch groups on it, with the devices of each group that it drives.
 # phi1 and phi2 also drive the four transmission gates of the cmfb cell on each phase, and chop and chop_b the
 # choppers of the ota cell.
 GATE_LINES = {
     "phi1e": (("sample_switch", 2),),
     "phi2e": (("transfer_switch", 2),),
-    "phi1": (("drive_down", 2), ("icmfb_switch_n", 2), ("cmfb_switch_n", 4)),
+    "phi1": (("drive_down", 2), ("icmfb_switch_n", 2), ("cmfb_switch_n", 4), ("icmfb_window", 1)),
     "phi1_b": (("drive_up", 2), ("icmfb_switch_p", 2), ("cmfb_switch_p", 4)),
-    "phi2": (("drive_down", 2), ("icmfb_switch_n", 2), ("cmfb_switch_n", 4)),
+    "phi2": (("drive_down", 2), ("icmfb_switch_n", 2), ("cmfb_switch_n", 4), ("icmfb_window", 1)),
     "phi2_b": (("drive_up", 2), ("icmfb_switch_p", 2), ("cmfb_switch_p", 4)),
     "dac_p_up_b": (("dac_up", 1),),
     "dac_n_up_b": (("dac_up", 1),),
     "dac_p_down": (("dac_down", 1),),
     "dac_n_down": (("dac_down", 1),),
-    "reset": (("reset_input", 2), ("reset_output_n", 1)),
-    "reset_b": (("reset_output_p", 1),),
+    "reset": (("reset_input", 2), ("reset_output_n", 2), ("reset_cmfb", 1), ("icmfb_window", 1),
+              ("icmfb_preset_n", 1)),
+    "reset_b": (("reset_output_p", 2), ("icmfb_preset_p", 1)),
     "chop": (("chopper_input", 2), ("chopper_output", 2)),
     "chop_b": (("chopper_input", 2), ("chopper_output", 2)),
 }
@@ -111,8 +112,8 @@ def size(tables, specification, corners, network):
     switch and its drive switch, each taking half of the transfer time constant, and a phase 1 branch likewise
     within the sample time constants of a phase. The Cicm drive carries common-mode charge alone, which the
     differential settling does not wait for, so it takes the sample time constants in both phases. The reset
-    switches settle within one clock period, the shortest reset, and the output short carries the differential
-    charge of the load and Cf."""
+    switches settle within one clock period, the shortest reset. Each output's gate to vcm carries the charge of its
+    load and Cf, and the CMFB's gate to vbn that of its capacitors, whose node lies under vcm."""
     vdd = SWITCH_DRIVES[0]
     vcmi = specification.vcmi
     residual = specification.icmfb_residual
@@ -139,7 +140,8 @@ def size(tables, specification, corners, network):
         ("dac_down", "nfet_01v8", "nfet", {"vrefn": 0.0}, network.dac * unit, transfer),
         ("icmfb_switch", None, "transmission_gate", mid, network.icmfb * unit, sample),
         ("reset_input", "nfet_01v8", "nfet", {"vcmi": vcmi}, feedback + specification.input_parasitic, reset),
-        ("reset_output", None, "transmission_gate", {"vcm": vcm}, (specification.cload + feedback) / 2, reset),
+        ("reset_output", None, "transmission_gate", {"vcm": vcm}, specification.cload + feedback, reset),
+        ("reset_cmfb", "nfet_01v8", "nfet", {"vcm": vcm}, 2 * (specification.cmfb_cc + specification.cmfb_cr), reset),
     )
     found = []
     for group, device, kind, nodes, capacitance, constant in branches:

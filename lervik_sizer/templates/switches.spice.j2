@@ -8,7 +8,7 @@ X{{ name }}{{ index }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ model(o
 {{- devices(name ~ "_n", n, a, phase, b, "vss") }}
 {{- devices(name ~ "_p", p, a, phase_b, b, "vdd") }}
 {%- endmacro %}
-.subckt switches inp inn outp outn sense_p sense_n cx_drive cref_drive bal_up_drive bal_down_drive dac_p_drive dac_n_drive icm_p_drive icm_n_drive vcmi vicm vcm vrefp vrefn phi1 phi1_b phi2 phi2_b phi1e phi2e dac_p_up_b dac_p_down dac_n_up_b dac_n_down reset reset_b vdd vss
+.subckt switches inp inn outp outn sense_p sense_n cx_drive cref_drive bal_up_drive bal_down_drive dac_p_drive dac_n_drive icm_p_drive icm_n_drive vcmi vicm vcm cmfb vbn vrefp vrefn phi1 phi1_b phi2 phi2_b phi1e phi2e dac_p_up_b dac_p_down dac_n_up_b dac_n_down reset reset_b vdd vss
 {{- devices("sample_p", sample, "sense_p", "phi1e", "vcmi", "vss") }}
 {{- devices("sample_n", sample, "sense_n", "phi1e", "vcmi", "vss") }}
 {{- devices("transfer_p", transfer, "sense_p", "phi2e", "inp", "vss") }}
@@ -31,5 +31,7 @@ X{{ name }}{{ index }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ model(o
 {{- gate("icm_n_vcm", icmfb_n, icmfb_p, "icm_n_drive", "vcm", "phi2", "phi2_b") }}
 {{- devices("reset_p", reset_input, "inp", "reset", "vcmi", "vss") }}
 {{- devices("reset_n", reset_input, "inn", "reset", "vcmi", "vss") }}
-{{- gate("reset_out", reset_output_n, reset_output_p, "outp", "outn", "reset", "reset_b") }}
+{{- gate("reset_outp", reset_output_n, reset_output_p, "outp", "vcm", "reset", "reset_b") }}
+{{- gate("reset_outn", reset_output_n, reset_output_p, "outn", "vcm", "reset", "reset_b") }}
+{{- devices("reset_cmfb", reset_cmfb, "cmfb", "reset", "vbn", "vss") }}
 .ends switches
