@@ -116,10 +116,11 @@ def choose_step(rows, settings):
     raise StepError(f"no period from {int(settings['search_from']) + 1} on starts below zero with the bit low")
 
 
-def check_range(rows, settings, release_index, step_index):
-    """Finding L1: every end of phase 2 from the release of rst to the step lies within the output range."""
-    for index in range(release_index, step_index):
-        if abs(rows[index]["output"]) > settings["output_range"]:
+def check_range(rows, settings, step_index):
+    """Finding L1: every end of phase 2 after the release of rst and before the step lies within the output range,
+    that of the period in which rst is released too."""
+    for index in range(step_index):
+        if rows[index]["end"] > settings["release"] and abs(rows[index]["output"]) > settings["output_range"]:
             raise StepError(f"the output left the range before the step: {rows[index]['output']:+.4f} V at the end "
                             f"of phase 2 of period {index + 1}, against +-{settings['output_range']:g} V")
 
@@ -149,6 +150,8 @@ def settle_time(traces, rows, index, accuracy):
 def average_current(traces, start, stop):
     time = traces["time"]
     inside = (time > start) & (time < stop)
+    if stop <= start:
+        raise StepError(f"no whole period to average the supply current over from {start:.4g} s to {stop:.4g} s")
     window = np.concatenate(([start], time[inside], [stop]))
     current = np.interp(window, time, traces["supply"] + traces["reference"])
     return -np.trapezoid(current, window) / (stop - start)
@@ -160,8 +163,13 @@ def measure(traces, settings):
     release = int(math.ceil((settings["release"] - settings["first"]) / settings["period"]))
     if not 1 <= release < len(rows):
         raise StepError(f"rst is released at {settings['release']:.4g} s, outside the traces' periods")
+    # a search from before the release would take reset periods as steady ones, and from period 1 the step's
+    # previous period would wrap round to the last one
+    if int(settings["search_from"]) < release:
+        raise StepError(f"the search for the step starts in period {int(settings['search_from']) + 1}, before the "
+                        f"first whole period after the release of rst, {release + 1}")
     step_index = choose_step(rows, settings)
-    check_range(rows, settings, release, step_index)
+    check_range(rows, settings, step_index)
     settle, step = settle_time(traces, rows, step_index, settings["accuracy"])
     steady = rows[int(settings["search_from"]):]
     first, period = settings["first"], settings["period"]
