@@ -47,12 +47,14 @@ Ven fb_en 0 pwl(0 {vdd} {t1 + 2.75u} {vdd} {t1 + 2.75u + edge} 0 {t1 + 3.98u} 0 
 Xclock clk rst fb_en fb_bit phi1 phi1_b phi2 phi2_b phi1e phi2e dac_p_up_b dac_p_down dac_n_up_b dac_n_down reset
 + reset_b chop chop_b vdd vss clock_generator
 
-* the loads: every switch gate of the integrator, each analog terminal held by a bench source or a plate capacitor
+* the loads: every switch gate of the integrator, each analog terminal held by a bench source or a plate capacitor,
+* and the ICMFB's output on a node of its own
 Xswitches inp inn outp outn sense_p sense_n cx_drive cref_drive bal_up_drive bal_down_drive dac_p_drive dac_n_drive
-+ icm_p_drive icm_n_drive vcmi vicm vcm vrefp vrefn phi1 phi1_b phi2 phi2_b phi1e phi2e dac_p_up_b dac_p_down
++ icm_p_drive icm_n_drive vcmi vicm vcm cmfb vbn vrefp vrefn phi1 phi1_b phi2 phi2_b phi1e phi2e dac_p_up_b dac_p_down
 + dac_n_up_b dac_n_down reset reset_b vdd_loads vss switches
 Xcmfb outp outn cmfb vcm vbn phi1 phi1_b phi2 phi2_b vdd_loads vss cmfb
 Xota inp inn outp outn cmfb ota_vbn ibias chop chop_b vdd_loads vss ota
+Xicmfb inp inn vcmi vcm icmfb_vicm ibias phi1 phi1_b phi2 phi2_b reset reset_b vdd_loads vss icmfb
 Vinp inp 0 {vcmi}
 Vinn inn 0 {vcmi}
 Vsense_p sense_p 0 {vcmi}

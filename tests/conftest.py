@@ -34,16 +34,23 @@ def built_netlists(*names):
 TROUBLE = re.compile(r"\b(error|warning|singular|abort\w*|failed)\b|converge", re.I)
 
 
-def simulate(deck, folder, name="deck.sp", text=False):
+# the kit's parameter checks, which ngspice prints for each device when a run starts without an operating point
+MODEL_CHECK = re.compile(r"^(Checking parameters for BSIM|Warning: \w+ = \S+ (is negative|is not positive|"
+                         r"is larger than 1|may be too small))")
+
+
+def simulate(deck, folder, name="deck.sp", text=False, checks=False):
     """Run one ngspice deck in batch and return the figures that it echoes as name = number, and with text=True its
     standard output as well.
 
-    ngspice returns 0 even when an operating point fails, and says so only in warnings, so any warning fails."""
+    ngspice returns 0 even when an operating point fails, and says so only in warnings, so any warning fails, but for
+    the kit's parameter checks where checks is true."""
     path = Path(folder) / name
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=120)
     output = done.stdout + done.stderr
-    trouble = [line for line in output.splitlines() if TROUBLE.search(line)]
+    trouble = [line for line in output.splitlines()
+               if TROUBLE.search(line) and not (checks and MODEL_CHECK.search(line))]
     assert done.returncode == 0 and not trouble, "\n".join(trouble) or output[-2000:]
     values = {key: float(value) for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)$", done.stdout, re.M)}
     return (values, done.stdout) if text else values

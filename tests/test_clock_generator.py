@@ -13,7 +13,7 @@ from bench_runs import BENCHES, OTA_CELLS, deck
 from conftest import ROOT, TROUBLE, built_netlists, simulate
 
 CASES = ROOT / "tests" / "cases" / "clocks"
-CELLS = (*OTA_CELLS, "switches", "clock_generator")
+CELLS = (*OTA_CELLS, "switches", "icmfb", "clock_generator")
 # hand-written widths of the switch groups, for the loads of the sizing
 SWITCHES = (
     Transistor("sample_switch", "nfet_01v8", width=0.5, length=0.15, fingers=1, units=1),
@@ -27,6 +27,10 @@ SWITCHES = (
     Transistor("reset_input", "nfet_01v8", width=0.5, length=0.15, fingers=1, units=1),
     Transistor("reset_output_n", "nfet_01v8", width=1.0, length=0.15, fingers=1, units=1),
     Transistor("reset_output_p", "pfet_01v8", width=1.0, length=0.15, fingers=1, units=1),
+    Transistor("reset_cmfb", "nfet_01v8", width=0.5, length=0.15, fingers=1, units=1),
+    Transistor("icmfb_window", "nfet_01v8", width=0.42, length=0.15, fingers=1, units=1),
+    Transistor("icmfb_preset_n", "nfet_01v8", width=1.0, length=0.15, fingers=1, units=1),
+    Transistor("icmfb_preset_p", "pfet_01v8", width=1.0, length=0.15, fingers=1, units=1),
 )
 # the kit's parameter checks, which ngspice prints again for each analysis after an alter
 MODEL_CHECK = re.compile(r"^(Checking parameters for BSIM|Warning: \w+ = \S+ (is negative|is larger than 1|"
@@ -52,6 +56,8 @@ def generator(loaded, specification):
 def test_each_line_carries_the_gate_area_of_its_switches(loaded):
     loads = clocks.line_loads(loaded)
     assert loads["phi1_b"] == pytest.approx(2 * 6.0 * 0.15 + 2 * 2.0 * 0.15 + 4 * 1.415 * 0.15)
+    assert loads["phi1"] == pytest.approx(2 * 2.4 * 0.15 + 2 * 2.0 * 0.15 + 4 * 1.415 * 0.15 + 0.42 * 0.15)
+    assert loads["reset_b"] == pytest.approx(2 * 1.0 * 0.15 + 1.0 * 0.15)
     assert loads["chop"] == pytest.approx(2 * 0.42 * 0.15 + 2 * 3 * 0.15)
     assert loads["phi1"] == pytest.approx(loads["phi2"])
     assert set(loads) == set(clocks.GATE_LINES)

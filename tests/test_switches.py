@@ -19,7 +19,7 @@ def sizing():
 
 
 def test_every_switch_meets_its_share_of_the_phase(sizing):
-    assert len(sizing.switches) == 11
+    assert len(sizing.switches) == 12
     for one in sizing.switches:
         assert one.reached <= one.time_constant * (1 + 1e-9), one.group
         assert one.width == sizing.sizes[one.group].width

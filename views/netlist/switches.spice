@@ -1,5 +1,5 @@
 * switches, written by lervik_sizer from a Sizes instance
-.subckt switches inp inn outp outn sense_p sense_n cx_drive cref_drive bal_up_drive bal_down_drive dac_p_drive dac_n_drive icm_p_drive icm_n_drive vcmi vicm vcm vrefp vrefn phi1 phi1_b phi2 phi2_b phi1e phi2e dac_p_up_b dac_p_down dac_n_up_b dac_n_down reset reset_b vdd vss
+.subckt switches inp inn outp outn sense_p sense_n cx_drive cref_drive bal_up_drive bal_down_drive dac_p_drive dac_n_drive icm_p_drive icm_n_drive vcmi vicm vcm cmfb vbn vrefp vrefn phi1 phi1_b phi2 phi2_b phi1e phi2e dac_p_up_b dac_p_down dac_n_up_b dac_n_down reset reset_b vdd vss
 Xsample_p0 sense_p phi1e vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1764 as=0.1764 pd=1.68 ps=1.68
 Xsample_n0 sense_n phi1e vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1764 as=0.1764 pd=1.68 ps=1.68
 Xtransfer_p0 sense_p phi2e inp vss sky130_fd_pr__nfet_01v8 w=2.65 l=0.15 nf=1 ad=1.113 as=1.113 pd=6.14 ps=6.14
@@ -26,6 +26,9 @@ Xicm_n_vcm_n0 icm_n_drive phi2 vcm vss sky130_fd_pr__nfet_01v8 w=34.22 l=0.15 nf
 Xicm_n_vcm_p0 icm_n_drive phi2_b vcm vdd sky130_fd_pr__pfet_01v8 w=34.22 l=0.15 nf=4 ad=7.1862 as=10.7793 pd=35.9 ps=53.85
 Xreset_p0 inp reset vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1764 as=0.1764 pd=1.68 ps=1.68
 Xreset_n0 inn reset vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1764 as=0.1764 pd=1.68 ps=1.68
-Xreset_out_n0 outp reset outn vss sky130_fd_pr__nfet_01v8 w=5.315 l=0.15 nf=1 ad=2.2323 as=2.2323 pd=11.47 ps=11.47
-Xreset_out_p0 outp reset_b outn vdd sky130_fd_pr__pfet_01v8 w=5.315 l=0.15 nf=1 ad=2.2323 as=2.2323 pd=11.47 ps=11.47
+Xreset_outp_n0 outp reset vcm vss sky130_fd_pr__nfet_01v8 w=6.965 l=0.15 nf=1 ad=2.9253 as=2.9253 pd=14.77 ps=14.77
+Xreset_outp_p0 outp reset_b vcm vdd sky130_fd_pr__pfet_01v8 w=6.965 l=0.15 nf=1 ad=2.9253 as=2.9253 pd=14.77 ps=14.77
+Xreset_outn_n0 outn reset vcm vss sky130_fd_pr__nfet_01v8 w=6.965 l=0.15 nf=1 ad=2.9253 as=2.9253 pd=14.77 ps=14.77
+Xreset_outn_p0 outn reset_b vcm vdd sky130_fd_pr__pfet_01v8 w=6.965 l=0.15 nf=1 ad=2.9253 as=2.9253 pd=14.77 ps=14.77
+Xreset_cmfb0 cmfb reset vbn vss sky130_fd_pr__nfet_01v8 w=2.94 l=0.15 nf=1 ad=1.2348 as=1.2348 pd=6.72 ps=6.72
 .ends switches

@@ -19,7 +19,7 @@ Ven fb_en 0 pwl(0 {vdd} {first + 2.75 * period} {vdd} {first + 2.75 * period + e
 Xclock clk rst fb_en fb_bit phi1 phi1_b phi2 phi2_b phi1e phi2e dac_p_up_b dac_p_down dac_n_up_b dac_n_down reset
 + reset_b chop chop_b vdd vss clock_generator
 Xswitches inp inn outp outn sense_p sense_n cx_drive cref_drive bal_up_drive bal_down_drive dac_p_drive dac_n_drive
-+ icm_p_drive icm_n_drive vcmi vicm vcm vrefp vrefn phi1 phi1_b phi2 phi2_b phi1e phi2e dac_p_up_b dac_p_down
++ icm_p_drive icm_n_drive vcmi vicm vcm cmfb vbn vrefp vrefn phi1 phi1_b phi2 phi2_b phi1e phi2e dac_p_up_b dac_p_down
 + dac_n_up_b dac_n_down reset reset_b vdd vss switches
 * each Cdac onto a virtual ground, whose source measures the charge
 Cdac_p dac_p_drive ground_p {cdac}
