@@ -22,6 +22,9 @@ PORTS = ("inp", "inn", "outp", "outn", "cmfb", "vbn", "ibias", "chop", "chop_b",
 MIRROR = {"inp": "inn", "gate_p": "gate_n", "fold_p": "fold_n", "csource_p": "csource_n", "outn": "outp", "top_n": "top_p"}
 MIRROR.update({right: left for left, right in MIRROR.items()})
 LEFT = {"inp", "gate_p", "fold_p", "csource_p", "outn", "top_n"}
+# The chopper clocks take the outermost trunks, beyond vss. Beside the cmfb trunk, chop_b coupled 12.9 fF into that
+# floating node and chop 0.05 fF, and each toggle moved the integrator's output common mode by about 47 mV.
+CLOCKS = ("chop", "chop_b")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -115,7 +118,7 @@ def draw(sizes, stack=STACK, ports=PORTS, name="ota"):
     for port in ports:
         if not any(net == port for net, _ in needed):
             raise LayoutError(f"{name}: the port {port} reaches no column, so it can't be labelled")
-    order = sorted({_canonical(net) for net, _ in needed})
+    order = sorted({_canonical(net) for net, _ in needed}, key=lambda net: (net in CLOCKS, net))
     top = max(stop for _, _, stop in spans)
     trunks = {}
     for (net, side) in sorted(needed):
