@@ -416,8 +416,10 @@ switches take the early phases, so that they open before the drive switches (bot
 
 Each unit's top plate faces the sense plate or the OTA input, and its bottom plate, with the larger parasitic to the
 substrate, a driven node. ``sample_switch`` holds each sense plate at vcmi on phi1e, and ``transfer_switch`` joins it
-to its input on phi2e. While ``reset`` is high, ``reset_input`` holds both inputs at vcmi and the ``reset_output``
-transmission gate shorts outp to outn, so that each Cf takes its working charge Cf (vcmi - vcm) (finding 1).
+to its input on phi2e. While ``reset`` is high, ``reset_input`` holds both inputs at vcmi, a ``reset_output``
+transmission gate holds each output at vcm and ``reset_cmfb`` holds the CMFB's gate at vbn, so that each Cf takes its
+working charge Cf (vcmi - vcm) (finding 1) and the CMFB starts at its working point (finding G1 of the design
+review).
 
 Capacitors
 ~~~~~~~~~~
@@ -490,8 +492,9 @@ Every capacitance is taken at the high capacitance corner, with Cx and the stray
 * A phase 1 branch takes half of a tenth of a phase (``switches.sample_time_constants``), 24 ns.
 * The Cicm drive carries common-mode charge alone, which the differential settling does not wait for, so it takes
   the phase 1 share in both phases.
-* The reset switches settle within a tenth of a clock period, since a reset lasts at least one period. The output
-  short carries the differential charge of the load and Cf.
+* The reset switches settle within a tenth of a clock period, since a reset lasts at least one period. Each output's
+  gate to vcm carries the charge of its load and Cf, and the gate of the CMFB node that of Cc and Cr, judged at vcm,
+  which lies over vbn.
 
 ===============  =========  ======  =========================================  ===================  ================  ==================  ===========
 Switch           Device     W (um)  Weakest point                              Conductance (uS/um)  Capacitance (pF)  Time constant (ns)  Budget (ns)
@@ -505,8 +508,9 @@ dac_down         nfet_01v8  0.42    ss, 125 C, 1.62 V, vrefn                   5
 icmfb_switch_n   nfet_01v8  34.22   ss, -40 C, 1.62 V, node 0.891 V            1.0                  0.850             24.00               24.00
 icmfb_switch_p   pfet_01v8  34.22   ss, -40 C, 1.62 V, node 0.891 V            1.0                  0.850             24.00               24.00
 reset_input      nfet_01v8  0.42    ss, 125 C, 1.62 V, vcmi                    496.1                4.452             21.37               100.00
-reset_output_n   nfet_01v8  5.315   ss, -40 C, 1.62 V, vcm                     6.6                  3.126             89.58               100.00
-reset_output_p   pfet_01v8  5.315   ss, -40 C, 1.62 V, vcm                     6.6                  3.126             89.58               100.00
+reset_output_n   nfet_01v8  6.965   fs, -40 C, 1.62 V, vcm                     9.1                  6.252             98.91               100.00
+reset_output_p   pfet_01v8  6.965   fs, -40 C, 1.62 V, vcm                     9.1                  6.252             98.91               100.00
+reset_cmfb       nfet_01v8  2.94    fs, -40 C, 1.62 V, vcm                     4.3                  0.600             48.00               100.00
 ===============  =========  ======  =========================================  ===================  ================  ==================  ===========
 
 ``tests/test_switches.py`` compares the table's on-resistance of the transfer switch at its weakest point, ss, 125 C
@@ -694,6 +698,177 @@ file. ``tests/test_clock_generator.py`` checks the sizing and the netlist, and r
        periods, against D times Cdac (vrefp - vrefn), within 1 %. fb_bit falls between phase 1 and phase 2 of the
        first period, rises 20 ns before the third edge, and fb_en is low in the fourth period
      - -1.002, +0.997, -1.002 and 0.000 on dac_p for D = +1, -1, +1 and 0
+
+Input common-mode feedback
+--------------------------
+
+The same run of ``python3 -m lervik_sizer size`` sizes the ICMFB (``lervik_sizer/sizing/icmfb.py``), and
+``python3 -m lervik_sizer netlist`` writes it as the cell ``icmfb`` from ``lervik_sizer/templates/icmfb.spice.j2``. The
+cell is not drawn yet, so each device takes the junctions of a row of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - inp, inn
+     - the OTA inputs, whose mean the ICMFB holds at vcmi at the end of each phase 2
+   * - vcmi, vcm
+     - the input common-mode level, and the level that vicm takes in reset
+   * - vicm
+     - the level of the Cicm drive plates in phase 1
+   * - ibias
+     - the gate of the OTA's reference device, which the bias sink mirrors
+   * - phi1, phi2
+     - the window of the sense pair's current, phase 2, and its dump, phase 1
+   * - phi1_b, phi2_b
+     - not used inside the cell, kept for the phase lines of the plan's port list
+   * - reset, reset_b
+     - the preset of the integrator while rst is high
+   * - vdd, vss
+     - supply
+
+Circuit
+~~~~~~~
+
+A PMOS sense pair compares the mean of inp and inn with vcmi. One side has a device on inp and one on inn, the other
+two devices on vcmi, all of 2.5 um by 2 um with their wells at vdd. An NMOS mirror 4 um long turns the difference of
+the two sides into one current. In phase 2 that current flows through the window switch into the summing node x of
+an integrator, and in phase 1 into vcmi. The integrator's amplifier is a symmetrical OTA: a PMOS pair on x and vcmi,
+NMOS diodes under it, and output mirrors of ratio 4 that drive vicm, with Cint of four MiM units from vicm to x. The
+amplifier holds x at vcmi, because the kit's pfet needs about 1.2 V from gate to source at -40 C. A first form held x
+at the mirror's diode voltage, near 0.65 V, and its pair starved its tail at 1.62 V and -40 C. A pfet diode carries
+the bias current from an nfet that mirrors the OTA's reference device, and every current source mirrors that diode.
+While rst is high, x is held at vcmi and vicm at vcm, so that the ICMFB starts where Cx equals Cref. Without the
+preset, vicm came out of power-up near 0.16 V and the input common mode rose 167 mV over vcmi after the release.
+
+A rising input common mode lowers the current of the inp and inn side, so the summing node loses charge in phase 2
+and vicm rises. In the next phase 2 the Cicm drive plates then step from a higher vicm to vcm and take charge off the
+inputs, which lowers the input common mode.
+
+Loop
+~~~~
+
+An error e of the input common mode at the end of phase 2 moves vicm by gm e T / Cint in the next phase 2, where gm is
+the sense pair's transconductance and T the phase. That moves the next error by 2 Cicm / C times the step, where C
+is the common-mode capacitance of both input nodes and both sense plates. The input nodes also keep their share m of
+the error from one phase 2 to the next, because they float in phase 1 while the sense plates are reset. With g the
+loop gain per period, the error follows e(k) = (1 + m - g) e(k - 1) - m e(k - 2). Its poles are complex once g passes
+(1 - sqrt(m))^2, and from there on the error falls by sqrt(m) per period whatever the gain, which is the fastest that
+the input nodes' memory allows. With m near 0.58, sqrt(m) is about 0.76, so a common-mode error falls to a tenth in
+about 8 periods after a change of Cx.
+
+The sizer takes the sense pair's tail current at which g at every corner, temperature end, capacitance corner and end
+of the Cx and stray ranges lies at least ``icmfb.damping_margin`` (20 %) over that point's (1 - sqrt(m))^2. Below
+about 20 nA/um the pfet's gm/ID curve folds back in the tables, and there the curve's highest gm/ID stands in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Point
+   * - sense pair's tail current
+     - 0.29 uA
+     -
+   * - loop gain against its least, (1.2) (1 - sqrt(m))^2
+     - 8.8 %, at its least
+     - ss, 125 C, high capacitance, Cx = 1.2 pF, stray 1 pF
+   * - slowest fall of the error per period
+     - 0.761
+     - tt, -40 C, high capacitance, Cx = 0.8 pF, stray 0 pF
+   * - current of bias, sense pair, amplifier and output branches
+     - 4.3 uA, against 10 uA
+     - at the tables' currents
+
+``tests/test_icmfb.py`` compares the loop gain with a hand calculation at one point, the fall per period with the
+roots worked by hand on both sides of (1 - sqrt(m))^2, and the device widths with the mirror ratios. It checks that
+the weakest point sets the current whichever corner comes first, that a current just over the allowance is refused
+and that a missing or garbled key is refused.
+
+Integrator netlist and step bench
+---------------------------------
+
+``python3 -m lervik_sizer netlist`` writes the whole integrator as ``first_integrator``, which joins ``ota``,
+``cmfb``, ``icmfb``, ``switches``, ``capacitor_array`` and ``clock_generator`` and holds no element but theirs. Its
+ports are those of the plan's Ports table. Cx lies off the chip between cx_drive and cx_sense, so cx_sense is the sense
+plate of inp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - vdd, vss
+     - supply, 1.62 to 1.98 V
+   * - ibias
+     - 10 uA into the pin
+   * - vcm, vcmi
+     - output and input common-mode levels, vdd/2 and 0.15 V
+   * - vrefp, vrefn
+     - excitation levels, vdd and vss
+   * - clk, rst
+     - sampling clock, and the reset, high
+   * - fb_en, fb_bit
+     - feedback enable and bit, latched on the rising edge of clk
+   * - cx_drive, cx_sense
+     - the sensor capacitor, with its stray on cx_sense
+   * - outp, outn
+     - the integrator's output
+
+Reset
+~~~~~
+
+While rst is high, the inputs sit at vcmi, each output at vcm, the CMFB's gate at vbn and the ICMFB is preset. The
+plan shorted outp to outn instead. On the first runs of the step bench the output common mode then stayed between
+1.5 and 1.8 V through reset and took about 20 periods to come down, because the CMFB's capacitors start empty after
+power-up and its refresh moves them by a third of their error per period. With the outputs at vcm and the gate at vbn,
+each Cc holds its working charge when rst falls, and the output common mode lies within 2 mV of vcm from the second
+period (finding G1 of the design review).
+
+Step bench
+~~~~~~~~~~
+
+``benches/step.sp`` runs the integrator with a load of {cload} on each output, Cx of 1.2 pF and 1 pF of stray on
+cx_sense. Every source rises from zero in 100 ns and the run skips the operating point, so it shows the bias, the
+CMFB, the ICMFB and the integrator starting from power-up. rst falls in phase 1 of the third period. A comparator of
+the bench, an ideal switch and capacitor with a tanh of the held voltage, samples the sign of the output 20 ns before
+each rising edge of clk and gives fb_bit, so that the output stays within about +-0.3 V (finding L1). From period 11
+on, the first period that starts with the output below zero and the bit low is the step: the sensor and the bit then
+both step the output up, by about 0.30 V at 1.62 V and 0.37 V at 1.98 V. The run holds 14 periods.
+
+``benches/step.py`` finds each phase 2 from the falling edge of clk to the falling edge of phi2e, which ends the
+transfer, and reads the output and input common modes there. It refuses a run whose output left +-0.6 V at an end of
+phase 2 between the release and the step, or that misses a phase edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - settle_ns
+     - time from the falling edge of clk in the step period to the last moment that the differential output lies
+       further than 0.1 % of the step from its value at the end of phase 2
+   * - supply_ua
+     - average current from vdd and vrefp, ibias included, over the whole periods from period 11 on
+   * - cm_error_mv
+     - largest distance of the output common mode from vcm at the ends of phase 2 from period 11 on
+   * - icmfb_residual_mv
+     - largest distance of the input common mode from vcmi at the ends of phase 2 from period 11 on
+   * - icmfb_settling
+     - periods from the release of rst until the input common mode stays within 20 mV of vcmi
+   * - reset_supply_ua, reset_input_mv
+     - the supply current over the second period, in reset, and the largest input common-mode distance in reset
+   * - step_mv
+     - the step of the measured period
+
+``tests/test_step.py`` holds the post script to synthetic traces: a settling just inside and just past 0.1 % at
+250 ns against tau ln(1000) by hand, a missing edge of clk or phi2e, an output that leaves the range before the step
+and one that leaves it after, unequal errors in both orders, the supply current against a hand average, and missing,
+short or garbled files and settings. ``tests/test_step_bench.py`` runs the bench on the schematic at ss, -40 C and
+1.62 V.
+
+@@RESULTS@@
 
 OTA benches
 -----------
@@ -1074,6 +1249,8 @@ pattern that draws more or fewer fingers of a device or dummy than the sizes giv
 Every block's columns sit in mirrored pairs. Over each block one metal 4 track is taken for each pair, and joins the
 left column to a metal 3 trunk of its net beside the stack on the left and the right column to one on the right. The
 right lane of trunks is the mirror of the left. A net shared by both halves has a trunk on each side that needs one.
+The trunks lie in the order of their nets' names, with chop and chop_b outermost, beyond vss. In that order chop_b ran
+beside cmfb, coupled 12.9 fF into it and moved the integrator's output common mode with each toggle (finding G2).
 The ports are labelled on their trunks at the top edge. The blocks inside the ``ota`` carry no labels, so that only
 the ports name nets. The writer refuses a port that reaches no column, and a net of one half whose column lies in
 the other.
@@ -1214,7 +1391,8 @@ Rules for the parts not built yet
 
 These rules come from the design review and bind the parts when they are built.
 
-* Reset holds the OTA inputs at vcmi through NMOS switches and shorts outp to outn through a transmission gate.
+* Reset holds the OTA inputs at vcmi through NMOS switches, each output at vcm through a transmission gate and the
+  CMFB's gate at vbn, and presets the ICMFB.
 * Every OTA bench biases the inputs at vcmi through a level shift of vcm - vcmi, and runs also at vcmi plus and minus
   the budgeted input common-mode shift, printing the worst figure.
 * The loop bench shows the common-mode phase margin and the CMFB's settling with the gate capacitance of the sinks'

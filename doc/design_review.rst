@@ -6,8 +6,9 @@ Findings 1 to 10 come from the review of the plan made before any design work. C
 review of the plan, which read the plan and the specification without simulating. Cases T1 to T4 were found by the
 first device tables. Findings R1 to R4 come from the review of the revised plan, which worked cases by hand and with
 short ngspice runs on the kit's models. Cases S1 to S6 were found by the tables and the sizer. Findings C1, J1, P1,
-P2 and P4 come from the third review of the plan, made after the OTA was drawn. Findings W1 and I1 were found by
-the sizing of the integrator's switches and capacitors. A row whose test does not exist yet
+P2 and P4 come from the third review of the plan, made after the OTA was drawn, and L1 and P3 from the review of its
+changes. Findings W1 and I1 were found by the sizing of the integrator's switches and capacitors, and G1 to G3 by the
+step bench on the whole integrator. A row whose test does not exist yet
 says so and names the step of the plan that adds it. Step numbers are those of the
 plan's order of work.
 
@@ -26,9 +27,11 @@ plan's order of work.
      - serious
      - In reset the OTA inputs go to vcmi through NMOS switches and a transmission gate shorts outp to outn, so
        each Cf takes its working charge Cf (vcmi - vcm). Benches take their step at least 10 periods after release.
-     - The reset switches are in the ``switches`` netlist, sized to settle within a tenth of a clock period. The step
-       bench at ss, -40 C and 1.62 V, which prints the tail current in reset and the input common mode of each
-       phase 2, comes with the whole integrator in the second half of step 6.
+     - test_reset_keeps_the_tail_current_and_the_inputs_at_vcmi in tests/test_step_bench.py runs the step bench at
+       ss, -40 C and 1.62 V on the schematic: both inputs lie within 4 mV of vcmi at each end of phase 2 in reset, and
+       the tail keeps all of its 54.6 uA from the second period. At the end of the first phase 2, 1.2 us after the
+       supplies ramp up, the bias has reached 46 % of it, and test_the_tail_current_is_there_in_the_first_period
+       stays as a listed miss (xfail). Reset now also holds each output at vcm (finding G1).
    * - 2
      - An OTA bench in plain unity-gain feedback puts the inputs at vcm, where the tail is in triode and the loop
        probe reads a false phase margin near 90 degrees. An open-loop bench lets a mismatch offset of a few mV drive
@@ -87,8 +90,10 @@ plan's order of work.
        The budget counts switch resistance and clock delays.
      - The sizer's settling target, which counts Cdac, Cicm, the pair's gate capacitance, the CMFB load and the
        switches' junctions and sets Cf from them, with test_one_unit_fewer_of_cf_misses_the_settling_target in
-       tests/test_network.py. The step bench at ss, 125 C and 1.62 V with Cx = 1.2 pF and the feedback bit adding to
-       the step comes with the whole integrator in the second half of step 6.
+       tests/test_network.py. The step bench runs at all 20 points with Cx = 1.2 pF, 1 pF of stray and the bit
+       adding to the step. At its worst point on the schematic, ss, -40 C and 1.62 V, it settles in 313 ns against
+       the sizer's 167 ns there, so test_the_predicted_settling_lies_within_20_percent_of_the_bench stays as a listed
+       miss (xfail) and the settling row stays in signoff/pending (finding G3).
    * - 8
      - On an extracted netlist the devices are renumbered, so a bench that reads a device's gm fails, a plain deck
        can't read the predictions file, and a signed error against a lone maximum fails whenever the prediction is
@@ -137,8 +142,10 @@ plan's order of work.
      - A stray range for cx_sense is stated in the specification, and the input common-mode feedback that holds the
        sense plates at vcmi is built in this release of the integrator. The balance and step benches run at both ends
        of the stray range.
-     - Not built yet. The stray range is a key of the specification. The input common-mode feedback comes with the
-       integrator in step 6, and the step and balance benches at both ends of the range in steps 6 and 10.
+     - The stray range is a key of the specification, and the ICMFB is built. The step bench runs at 1 pF in the
+       sign-off, and test_the_bench_runs_with_no_stray_and_settles_sooner in tests/test_step_bench.py runs it at 0 pF
+       at ss, -40 C and 1.62 V: 203.6 ns against 313.1 ns with 1 pF (finding G3). The balance bench at both ends of
+       the range comes in step 10.
    * - B3
      - The OTA's input noise is sampled in every phase 2 and not cancelled, because phase 1 samples vcmi and not the
        OTA input. Its flicker part, scaled from 25 nV/rtHz at 100 kHz, gives about 22 uV rms in a 2 kHz band, about
@@ -338,11 +345,26 @@ plan's order of work.
        stepping. On two cores the spec step took 679 s and the faults 153 s, against 1446 s and 332 s before.
      - tests/test_solver.py, which runs each bench at tt, 27 C and 1.8 V on the schematic with and without the
        options line, and the per-bench core-seconds that ``.ci/run`` prints.
+   * - L1
+     - With a fixed bit the integrator leaves its output range within 2 to 9 periods, long before the ICMFB settles,
+       so step and balance benches with a fixed bit measure a clipped integrator.
+     - serious
+     - The step bench takes fb_bit from a comparator of the bench that samples the sign of the output before each
+       rising edge of clk, and takes its step in a chosen period from the far side of the range.
+     - benches/step.py refuses a run whose output left +-0.6 V at an end of phase 2 between the release of rst and
+       the step, tested on synthetic traces in tests/test_step.py. The balance bench comes in step 10.
    * - P2
      - ngspice 45 refuses ``.noise`` under KLU.
      - serious
      - The noise deck keeps the default solver, and the configuration's ``[spice] options`` sets none.
      - tests/test_solver.py runs the noise deck under the configuration's options.
+   * - P3
+     - The integrator's benches at the plan's run times would need 37 to 60 minutes of the spec step on two cores.
+     - serious
+     - The step bench's time per period was measured before its length was fixed: 0.83 s on the schematic and
+       3.5 s (2.75 to 4.6 s) with the extracted ``ota`` and ``cmfb`` at three points, with about 1.7 s to load the
+       netlist. The bench runs 14 periods from power-up, once per point.
+     - The step bench's core-seconds, which ``.ci/run`` prints.
    * - P4
      - An escaped width fault could not be listed.
      - serious once the pair passes about 170 um
@@ -369,3 +391,33 @@ plan's order of work.
        sign, three units, with vicm 0.308 V from vdd at that point.
      - test_vicm_by_hand_at_its_worst_point and test_a_vicm_budget_just_past_its_rail_margin_is_refused in
        tests/test_network.py.
+   * - G1
+     - With outp shorted to outn in reset, as the plan has it, the output common mode stayed between 1.5 and 1.8 V
+       through reset and took about 20 periods after power-up to reach vcm, because the CMFB's capacitors start
+       empty and its refresh moves them by a third of their error per period.
+     - serious
+     - In reset each output goes to vcm through a transmission gate and the CMFB's gate to vbn through an NMOS
+       switch, so each Cc holds its working charge when rst falls. The ICMFB is preset with vicm at vcm.
+     - The step bench from power-up at all 20 points, whose table of the ends of phase 2 shows the output common
+       mode within 2 mV of vcm from the second period on the schematic.
+   * - G2
+     - In the drawn ``ota`` the chop_b trunk ran beside the cmfb trunk and coupled 12.9 fF into that floating node,
+       against 0.05 fF from chop. Each toggle of the chopper then moved the integrator's output common mode by about
+       47 mV, alternating from period to period, and the ICMFB's residual passed 20 mV on the extracted cells.
+     - serious
+     - The chopper clocks take the outermost trunks of the ``ota``, beyond vss.
+     - The step bench on the extracted ``ota`` and ``cmfb`` in the sign-off, whose cm_error and icmfb_residual show
+       the output and input common modes.
+   * - G3
+     - The CMFB's refresh in phase 2 kicks the output common mode, which the OTA's common-mode loop restores with a
+       time constant near 100 ns, because Cc of 0.2 pF per side drives about 4 pF of CMFB sink gates. The input
+       common mode follows through Cf, and the stray on cx_sense, which only inp carries, turns that drift into
+       differential error of 0.3 to 0.5 mV late in phase 2. At ss, -40 C and 1.62 V the step then settles in 313 ns.
+     - serious
+     - None yet. The settling row stays in signoff/pending with its worst figure. Three changes were run at that
+       point on the schematic: CMFB switches four times wider gave 292 ns, the refresh moved to phase 1 gave 142 ns
+       there but 305 ns at sf, -40 C and 1.98 V, where the common-mode loop then lacked Cr in phase 2, and wider
+       Cicm gates gave 320 ns. With no stray the same run settles in 203.6 ns. The fix lies in the OTA's CMFB, a
+       larger Cc against the sink gates, which the OTA's sizing must then carry.
+     - The settling row of the step bench, and test_the_bench_runs_with_no_stray_and_settles_sooner in
+       tests/test_step_bench.py.

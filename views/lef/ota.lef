@@ -13,8 +13,8 @@ MACRO ota
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 17.400 55.410 17.800 231.275 ;
-        RECT 133.200 55.410 133.600 231.275 ;
+        RECT 1.400 55.410 1.800 231.275 ;
+        RECT 149.200 55.410 149.600 231.275 ;
     END
   END chop
   PIN chop_b
@@ -22,8 +22,8 @@ MACRO ota
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 16.400 56.610 16.800 231.275 ;
-        RECT 134.200 56.610 134.600 231.275 ;
+        RECT 0.400 56.610 0.800 231.275 ;
+        RECT 150.200 56.610 150.600 231.275 ;
     END
   END chop_b
   PIN cmfb
@@ -31,7 +31,7 @@ MACRO ota
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 135.200 28.840 135.600 231.275 ;
+        RECT 133.200 28.840 133.600 231.275 ;
     END
   END cmfb
   PIN ibias
@@ -39,8 +39,8 @@ MACRO ota
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 11.400 1.100 11.800 231.275 ;
-        RECT 139.200 1.100 139.600 231.275 ;
+        RECT 13.400 1.100 13.800 231.275 ;
+        RECT 137.200 1.100 137.600 231.275 ;
     END
   END ibias
   PIN inn
@@ -48,7 +48,7 @@ MACRO ota
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 140.200 50.610 140.600 231.275 ;
+        RECT 138.200 50.610 138.600 231.275 ;
     END
   END inn
   PIN inp
@@ -56,7 +56,7 @@ MACRO ota
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 10.400 50.610 10.800 231.275 ;
+        RECT 12.400 50.610 12.800 231.275 ;
     END
   END inp
   PIN outn
@@ -64,7 +64,7 @@ MACRO ota
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 9.400 66.360 9.800 231.275 ;
+        RECT 11.400 66.360 11.800 231.275 ;
     END
   END outn
   PIN outp
@@ -72,7 +72,7 @@ MACRO ota
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 141.200 66.360 141.600 231.275 ;
+        RECT 139.200 66.360 139.600 231.275 ;
     END
   END outp
   PIN vbn
@@ -80,8 +80,8 @@ MACRO ota
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 6.400 5.900 6.800 231.275 ;
-        RECT 144.200 5.900 144.600 231.275 ;
+        RECT 8.400 5.900 8.800 231.275 ;
+        RECT 142.200 5.900 142.600 231.275 ;
     END
   END vbn
   PIN vdd
@@ -89,8 +89,8 @@ MACRO ota
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 1.400 112.760 1.800 231.275 ;
-        RECT 149.200 131.630 149.600 231.275 ;
+        RECT 3.400 112.760 3.800 231.275 ;
+        RECT 147.200 131.630 147.600 231.275 ;
     END
   END vdd
   PIN vss
@@ -98,8 +98,8 @@ MACRO ota
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 0.400 8.300 0.800 231.275 ;
-        RECT 150.200 8.300 150.600 231.275 ;
+        RECT 2.400 8.300 2.800 231.275 ;
+        RECT 148.200 8.300 148.600 231.275 ;
     END
   END vss
   OBS
@@ -929,8 +929,8 @@ MACRO ota
       RECT 79.300 49.910 79.700 63.660 ;
       RECT 80.300 49.910 80.700 63.660 ;
       RECT 81.300 49.910 81.700 63.660 ;
-      RECT 14.400 54.210 14.800 68.160 ;
-      RECT 136.200 54.210 136.600 68.160 ;
+      RECT 16.400 54.210 16.800 68.160 ;
+      RECT 134.200 54.210 134.600 68.160 ;
       RECT 72.300 65.660 72.700 77.490 ;
       RECT 73.300 65.660 73.700 77.490 ;
       RECT 74.300 65.660 74.700 77.490 ;
@@ -938,10 +938,10 @@ MACRO ota
       RECT 76.300 65.660 76.700 77.490 ;
       RECT 77.300 65.660 77.700 77.490 ;
       RECT 78.300 65.660 78.700 77.490 ;
-      RECT 13.400 27.640 13.800 80.790 ;
-      RECT 137.200 27.640 137.600 80.790 ;
-      RECT 12.400 53.010 12.800 81.990 ;
-      RECT 138.200 53.010 138.600 81.990 ;
+      RECT 15.400 27.640 15.800 80.790 ;
+      RECT 135.200 27.640 135.600 80.790 ;
+      RECT 14.400 53.010 14.800 81.990 ;
+      RECT 136.200 53.010 136.600 81.990 ;
       RECT 71.450 79.490 71.850 106.460 ;
       RECT 73.375 79.490 73.775 106.460 ;
       RECT 75.300 79.490 75.700 106.460 ;
@@ -954,10 +954,10 @@ MACRO ota
       RECT 77.110 108.460 77.510 125.330 ;
       RECT 78.920 108.460 79.320 125.330 ;
       RECT 80.730 108.460 81.130 125.330 ;
-      RECT 7.400 110.360 7.800 128.630 ;
-      RECT 143.200 110.360 143.600 128.630 ;
-      RECT 8.400 82.590 8.800 133.430 ;
-      RECT 142.200 82.590 142.600 133.430 ;
+      RECT 9.400 110.360 9.800 128.630 ;
+      RECT 141.200 110.360 141.600 128.630 ;
+      RECT 10.400 82.590 10.800 133.430 ;
+      RECT 140.200 82.590 140.600 133.430 ;
       RECT 47.610 127.330 48.010 175.240 ;
       RECT 54.530 127.330 54.930 175.240 ;
       RECT 61.455 127.330 61.855 175.240 ;
@@ -967,14 +967,14 @@ MACRO ota
       RECT 89.140 127.330 89.540 175.240 ;
       RECT 96.065 127.330 96.465 175.240 ;
       RECT 102.985 127.330 103.385 175.240 ;
-      RECT 5.400 2.300 5.800 178.540 ;
-      RECT 145.200 2.300 145.600 178.540 ;
-      RECT 3.400 7.100 3.800 179.740 ;
-      RECT 147.200 7.100 147.600 179.740 ;
-      RECT 4.400 3.500 4.800 182.140 ;
-      RECT 146.200 3.500 146.600 182.140 ;
-      RECT 2.400 4.700 2.800 183.340 ;
-      RECT 148.200 4.700 148.600 183.340 ;
+      RECT 7.400 2.300 7.800 178.540 ;
+      RECT 143.200 2.300 143.600 178.540 ;
+      RECT 5.400 7.100 5.800 179.740 ;
+      RECT 145.200 7.100 145.600 179.740 ;
+      RECT 6.400 3.500 6.800 182.140 ;
+      RECT 144.200 3.500 144.600 182.140 ;
+      RECT 4.400 4.700 4.800 183.340 ;
+      RECT 146.200 4.700 146.600 183.340 ;
       RECT 39.960 177.240 40.360 230.875 ;
       RECT 45.850 177.240 46.250 230.875 ;
       RECT 51.740 177.240 52.140 230.875 ;
@@ -989,76 +989,76 @@ MACRO ota
       RECT 104.750 177.240 105.150 230.875 ;
       RECT 110.640 177.240 111.040 230.875 ;
     LAYER met4 ;
-      RECT 11.400 1.100 43.860 1.700 ;
-      RECT 107.140 1.100 139.600 1.700 ;
-      RECT 5.400 2.300 47.840 2.900 ;
-      RECT 103.160 2.300 145.600 2.900 ;
-      RECT 4.400 3.500 51.820 4.100 ;
-      RECT 99.180 3.500 146.600 4.100 ;
-      RECT 2.400 4.700 55.800 5.300 ;
-      RECT 95.200 4.700 148.600 5.300 ;
-      RECT 6.400 5.900 59.780 6.500 ;
-      RECT 91.220 5.900 144.600 6.500 ;
-      RECT 3.400 7.100 63.760 7.700 ;
-      RECT 87.240 7.100 147.600 7.700 ;
-      RECT 0.400 8.300 150.600 8.900 ;
-      RECT 13.400 27.640 32.185 28.240 ;
-      RECT 118.810 27.640 137.600 28.240 ;
-      RECT 6.400 28.840 53.940 29.440 ;
-      RECT 97.055 28.840 135.600 29.440 ;
-      RECT 0.400 30.040 150.600 30.640 ;
-      RECT 10.400 50.610 69.700 51.210 ;
-      RECT 81.300 50.610 140.600 51.210 ;
-      RECT 13.400 51.810 70.700 52.410 ;
-      RECT 80.300 51.810 137.600 52.410 ;
-      RECT 12.400 53.010 71.700 53.610 ;
-      RECT 79.300 53.010 138.600 53.610 ;
-      RECT 14.400 54.210 72.700 54.810 ;
-      RECT 78.300 54.210 136.600 54.810 ;
-      RECT 17.400 55.410 73.700 56.010 ;
-      RECT 77.300 55.410 133.600 56.010 ;
-      RECT 16.400 56.610 74.700 57.210 ;
-      RECT 76.300 56.610 134.600 57.210 ;
-      RECT 0.400 57.810 150.600 58.410 ;
-      RECT 9.400 66.360 72.700 66.960 ;
-      RECT 78.300 66.360 141.600 66.960 ;
-      RECT 14.400 67.560 73.700 68.160 ;
-      RECT 77.300 67.560 136.600 68.160 ;
-      RECT 3.400 68.760 74.700 69.360 ;
-      RECT 76.300 68.760 147.600 69.360 ;
-      RECT 0.400 69.960 150.600 70.560 ;
-      RECT 13.400 80.190 71.850 80.790 ;
-      RECT 79.145 80.190 137.600 80.790 ;
-      RECT 12.400 81.390 73.775 81.990 ;
-      RECT 77.220 81.390 138.600 81.990 ;
-      RECT 8.400 82.590 142.600 83.190 ;
-      RECT 9.400 109.160 70.265 109.760 ;
-      RECT 80.730 109.160 141.600 109.760 ;
-      RECT 7.400 110.360 72.075 110.960 ;
-      RECT 78.920 110.360 143.600 110.960 ;
-      RECT 2.400 111.560 73.885 112.160 ;
-      RECT 77.110 111.560 148.600 112.160 ;
-      RECT 1.400 112.760 75.695 113.360 ;
-      RECT 7.400 128.030 48.010 128.630 ;
-      RECT 102.985 128.030 143.600 128.630 ;
-      RECT 5.400 129.230 54.930 129.830 ;
-      RECT 96.065 129.230 145.600 129.830 ;
-      RECT 4.400 130.430 61.855 131.030 ;
-      RECT 89.140 130.430 146.600 131.030 ;
-      RECT 1.400 131.630 68.775 132.230 ;
-      RECT 82.220 131.630 149.600 132.230 ;
-      RECT 8.400 132.830 142.600 133.430 ;
-      RECT 5.400 177.940 40.360 178.540 ;
-      RECT 110.640 177.940 145.600 178.540 ;
-      RECT 3.400 179.140 46.250 179.740 ;
-      RECT 104.750 179.140 147.600 179.740 ;
-      RECT 6.400 180.340 52.140 180.940 ;
-      RECT 98.860 180.340 144.600 180.940 ;
-      RECT 4.400 181.540 58.030 182.140 ;
-      RECT 92.970 181.540 146.600 182.140 ;
-      RECT 2.400 182.740 63.920 183.340 ;
-      RECT 87.080 182.740 148.600 183.340 ;
-      RECT 1.400 183.940 149.600 184.540 ;
+      RECT 13.400 1.100 43.860 1.700 ;
+      RECT 107.140 1.100 137.600 1.700 ;
+      RECT 7.400 2.300 47.840 2.900 ;
+      RECT 103.160 2.300 143.600 2.900 ;
+      RECT 6.400 3.500 51.820 4.100 ;
+      RECT 99.180 3.500 144.600 4.100 ;
+      RECT 4.400 4.700 55.800 5.300 ;
+      RECT 95.200 4.700 146.600 5.300 ;
+      RECT 8.400 5.900 59.780 6.500 ;
+      RECT 91.220 5.900 142.600 6.500 ;
+      RECT 5.400 7.100 63.760 7.700 ;
+      RECT 87.240 7.100 145.600 7.700 ;
+      RECT 2.400 8.300 148.600 8.900 ;
+      RECT 15.400 27.640 32.185 28.240 ;
+      RECT 118.810 27.640 135.600 28.240 ;
+      RECT 8.400 28.840 53.940 29.440 ;
+      RECT 97.055 28.840 133.600 29.440 ;
+      RECT 2.400 30.040 148.600 30.640 ;
+      RECT 12.400 50.610 69.700 51.210 ;
+      RECT 81.300 50.610 138.600 51.210 ;
+      RECT 15.400 51.810 70.700 52.410 ;
+      RECT 80.300 51.810 135.600 52.410 ;
+      RECT 14.400 53.010 71.700 53.610 ;
+      RECT 79.300 53.010 136.600 53.610 ;
+      RECT 16.400 54.210 72.700 54.810 ;
+      RECT 78.300 54.210 134.600 54.810 ;
+      RECT 1.400 55.410 73.700 56.010 ;
+      RECT 77.300 55.410 149.600 56.010 ;
+      RECT 0.400 56.610 74.700 57.210 ;
+      RECT 76.300 56.610 150.600 57.210 ;
+      RECT 2.400 57.810 148.600 58.410 ;
+      RECT 11.400 66.360 72.700 66.960 ;
+      RECT 78.300 66.360 139.600 66.960 ;
+      RECT 16.400 67.560 73.700 68.160 ;
+      RECT 77.300 67.560 134.600 68.160 ;
+      RECT 5.400 68.760 74.700 69.360 ;
+      RECT 76.300 68.760 145.600 69.360 ;
+      RECT 2.400 69.960 148.600 70.560 ;
+      RECT 15.400 80.190 71.850 80.790 ;
+      RECT 79.145 80.190 135.600 80.790 ;
+      RECT 14.400 81.390 73.775 81.990 ;
+      RECT 77.220 81.390 136.600 81.990 ;
+      RECT 10.400 82.590 140.600 83.190 ;
+      RECT 11.400 109.160 70.265 109.760 ;
+      RECT 80.730 109.160 139.600 109.760 ;
+      RECT 9.400 110.360 72.075 110.960 ;
+      RECT 78.920 110.360 141.600 110.960 ;
+      RECT 4.400 111.560 73.885 112.160 ;
+      RECT 77.110 111.560 146.600 112.160 ;
+      RECT 3.400 112.760 75.695 113.360 ;
+      RECT 9.400 128.030 48.010 128.630 ;
+      RECT 102.985 128.030 141.600 128.630 ;
+      RECT 7.400 129.230 54.930 129.830 ;
+      RECT 96.065 129.230 143.600 129.830 ;
+      RECT 6.400 130.430 61.855 131.030 ;
+      RECT 89.140 130.430 144.600 131.030 ;
+      RECT 3.400 131.630 68.775 132.230 ;
+      RECT 82.220 131.630 147.600 132.230 ;
+      RECT 10.400 132.830 140.600 133.430 ;
+      RECT 7.400 177.940 40.360 178.540 ;
+      RECT 110.640 177.940 143.600 178.540 ;
+      RECT 5.400 179.140 46.250 179.740 ;
+      RECT 104.750 179.140 145.600 179.740 ;
+      RECT 8.400 180.340 52.140 180.940 ;
+      RECT 98.860 180.340 142.600 180.940 ;
+      RECT 6.400 181.540 58.030 182.140 ;
+      RECT 92.970 181.540 144.600 182.140 ;
+      RECT 4.400 182.740 63.920 183.340 ;
+      RECT 87.080 182.740 146.600 183.340 ;
+      RECT 3.400 183.940 147.600 184.540 ;
   END
 END ota
 
