@@ -9,8 +9,8 @@ step: start-up, settling and supply current of the first integrator under the be
 * rst falls inside phase 1 of the third period
 .param release = {first + 2 * period + period / 4}
 * the step is taken in the first period from search_from on that starts below zero with the bit low
-.param search_from = 10
-.param periods = 14
+.param search_from = 9
+.param periods = 13
 * the comparator samples the output this long before each rising edge of clk
 .param sample_lead = 20n
 .param cx = 1.2p

@@ -66,7 +66,7 @@ input_pole = 10
 [icmfb]
 # The least loop gain per period over the gain at which the loop's poles turn complex. From there on the input common-
 # mode error falls per period by the square root of the input nodes' share of its capacitance.
-damping_margin = "20 %"
+damping_margin = "100 %"
 integrator_units = 4
 bias = "0.5 uA"
 amplifier = "1 uA"
