@@ -759,7 +759,7 @@ the input nodes' memory allows. With m near 0.58, sqrt(m) is about 0.76, so a co
 about 8 periods after a change of Cx.
 
 The sizer takes the sense pair's tail current at which g at every corner, temperature end, capacitance corner and end
-of the Cx and stray ranges lies at least ``icmfb.damping_margin`` (20 %) over that point's (1 - sqrt(m))^2. Below
+of the Cx and stray ranges lies at least ``icmfb.damping_margin`` (100 %) over that point's (1 - sqrt(m))^2. Below
 about 20 nA/um the pfet's gm/ID curve folds back in the tables, and there the curve's highest gm/ID stands in.
 
 .. list-table::
@@ -769,16 +769,16 @@ about 20 nA/um the pfet's gm/ID curve folds back in the tables, and there the cu
      - Value
      - Point
    * - sense pair's tail current
-     - 0.29 uA
+     - 0.49 uA
      -
-   * - loop gain against its least, (1.2) (1 - sqrt(m))^2
-     - 8.8 %, at its least
+   * - loop gain against its least, 2 (1 - sqrt(m))^2
+     - 14.7 %, at its least
      - ss, 125 C, high capacitance, Cx = 1.2 pF, stray 1 pF
    * - slowest fall of the error per period
      - 0.761
      - tt, -40 C, high capacitance, Cx = 0.8 pF, stray 0 pF
    * - current of bias, sense pair, amplifier and output branches
-     - 4.3 uA, against 10 uA
+     - 4.5 uA, against 10 uA
      - at the tables' currents
 
 ``tests/test_icmfb.py`` compares the loop gain with a hand calculation at one point, the fall per period with the
@@ -823,8 +823,10 @@ While rst is high, the inputs sit at vcmi, each output at vcm, the CMFB's gate a
 plan shorted outp to outn instead. On the first runs of the step bench the output common mode then stayed between
 1.5 and 1.8 V through reset and took about 20 periods to come down, because the CMFB's capacitors start empty after
 power-up and its refresh moves them by a third of their error per period. With the outputs at vcm and the gate at vbn,
-each Cc holds its working charge when rst falls, and the output common mode lies within 2 mV of vcm from the second
-period (finding G1 of the design review).
+each Cc holds its working charge when rst falls (finding G1 of the design review). In the run of the results below, the
+output common mode lies within 1 mV of vcm at the end of the second period of reset at 18 of the 20 points, and within
+12.8 mV at fs and 64 mV at ss, -40 C and 1.62 V, where the gates to vcm conduct least. After the release it moves by
+at most 21 mV and falls from there by about a third per period.
 
 Step bench
 ~~~~~~~~~~
@@ -833,9 +835,9 @@ Step bench
 cx_sense. Every source rises from zero in 100 ns and the run skips the operating point, so it shows the bias, the
 CMFB, the ICMFB and the integrator starting from power-up. rst falls in phase 1 of the third period. A comparator of
 the bench, an ideal switch and capacitor with a tanh of the held voltage, samples the sign of the output 20 ns before
-each rising edge of clk and gives fb_bit, so that the output stays within about +-0.3 V (finding L1). From period 11
+each rising edge of clk and gives fb_bit, so that the output stays within about +-0.3 V (finding L1). From period 10
 on, the first period that starts with the output below zero and the bit low is the step: the sensor and the bit then
-both step the output up, by about 0.30 V at 1.62 V and 0.37 V at 1.98 V. The run holds 14 periods.
+both step the output up, by about 0.30 V at 1.62 V and 0.37 V at 1.98 V. The run holds 13 periods.
 
 ``benches/step.py`` finds each phase 2 from the falling edge of clk to the falling edge of phi2e, which ends the
 transfer, and reads the output and input common modes there. It refuses a run whose output left +-0.6 V at an end of
@@ -850,11 +852,11 @@ phase 2 between the release and the step, or that misses a phase edge.
      - time from the falling edge of clk in the step period to the last moment that the differential output lies
        further than 0.1 % of the step from its value at the end of phase 2
    * - supply_ua
-     - average current from vdd and vrefp, ibias included, over the whole periods from period 11 on
+     - average current from vdd and vrefp, ibias included, over the whole periods from period 10 on
    * - cm_error_mv
-     - largest distance of the output common mode from vcm at the ends of phase 2 from period 11 on
+     - largest distance of the output common mode from vcm at the ends of phase 2 from period 10 on
    * - icmfb_residual_mv
-     - largest distance of the input common mode from vcmi at the ends of phase 2 from period 11 on
+     - largest distance of the input common mode from vcmi at the ends of phase 2 from period 10 on
    * - icmfb_settling
      - periods from the release of rst until the input common mode stays within 20 mV of vcmi
    * - reset_supply_ua, reset_input_mv
@@ -868,7 +870,104 @@ and one that leaves it after, unequal errors in both orders, the supply current 
 short or garbled files and settings. ``tests/test_step_bench.py`` runs the bench on the schematic at ss, -40 C and
 1.62 V.
 
-@@RESULTS@@
+Results
+~~~~~~~
+
+``signoff run`` holds the schematic of ``first_integrator`` to the rows as ROW/schematic items until the integrator is
+drawn, and the step bench then runs every cell on its schematic, the ``ota`` and ``cmfb`` too. The figures below are
+from ``signoff sim signoff/first_integrator.toml step --schematic`` at all 20 points on commit e59ae93, which the
+sign-off's step bench runs alike.
+
+================  ==========  =====================  ========  =========
+Row               Worst       Point                  Margin    Limit
+================  ==========  =====================  ========  =========
+settling          299.8 ns    ss, -40 C, 1.62 V      -49.8     <= 250
+supply_current    170.5 uA    ff, 125 C, 1.98 V      29.5      <= 200
+icmfb_residual    14.5 mV     ss, 125 C, 1.98 V      5.5       <= 20
+icmfb_settling    6 periods   tt, 125 C, 1.62 V      14        <= 20
+cm_error          5.7 mV      tt, -40 C, 1.98 V      14.3      <= 20, stretch
+================  ==========  =====================  ========  =========
+
+Settling misses at three points: 299.8 ns at ss, -40 C and 1.62 V, 287.1 ns at sf, -40 C and 1.62 V and 259.2 ns at
+sf, 125 C and 1.62 V. The other 17 lie between 128.5 and 241.9 ns. The miss comes from the output common mode, not
+from the OTA's differential settling (finding G3 of the design review). The CMFB's refresh in phase 2 kicks the output
+common mode, and the OTA's common-mode loop restores it with a time constant near 100 ns, because Cc of 0.2 pF per side
+drives about 4 pF of CMFB sink gates. The input common mode follows through Cf, and the stray on cx_sense, which only
+inp carries, turns its drift into 0.3 to 0.5 mV of differential error late in phase 2. At 1.62 V and -40 C the CMFB's
+mid-rail gates barely conduct, and the refresh reaches the two outputs unevenly. ``signoff/pending`` lists the
+settling row with these figures.
+
+The ICMFB's residual is its largest distance at the ends of phase 2 from period 10 on, where at 125 C it is still
+falling by about 2 mV per period. Its settling is 4 to 6 periods after the release of rst. The supply current in
+reset is higher, at most 198.8 uA at ff, 125 C and 1.98 V, because the outputs are then held at vcm. No row judges
+it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test, tests/test_step_bench.py
+     - Result in its last run, ss, -40 C and 1.62 V, on the schematic
+   * - the tail current and the inputs in reset (finding 1)
+     - both inputs within 4 mV of vcmi at each end of phase 2 in reset. The tail carries 54.6 uA once the integrator
+       runs and all of it from the second period, but 46 % at the end of the first phase 2, 1.2 us after the supplies
+       ramp up, which stays as a listed miss
+   * - the predicted settling against the bench (finding 7)
+     - 167.1 ns from the sizer against 304.7 ns from the bench, a listed miss
+   * - the bench with no stray (case B2)
+     - 194.1 ns with no stray against 304.7 ns with 1 pF
+   * - the output range and the ICMFB at the worst point (finding L1)
+     - every end of phase 2 after the release within +-0.6 V, the ICMFB settled and its residual under 20 mV
+
+The test runs ngspice without the sign-off's start-up file, so its 304.7 ns differs from the sign-off's 299.8 ns at
+the same point.
+
+Bench budget
+~~~~~~~~~~~~
+
+The step bench's length was chosen from its time per period (finding P3), measured on single runs with ngspice's
+own timing. On the schematic a period takes about 0.83 s. With the ``ota`` and ``cmfb`` of an earlier sign-off run, extracted before the chopper clocks moved
+(finding G2), in place of their schematics, at ss, -40 C and 1.62 V, ss, 125 C and 1.62 V and tt, 125 C and 1.98 V,
+a period took 2.75 to 4.6 s, median 3.5 s, in three repeats, and loading the netlist about 1.7 s. The bench therefore
+runs 13 periods from power-up, once per point. On the extracted cells of the sign-off run of commit b8b84b2, with
+five runs at once on five cores, one run took 42.2 to 60.5 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point, extracted ``ota`` and ``cmfb``
+     - settle_ns
+     - icmfb_residual_mv
+     - cm_error_mv
+     - Wall time (s)
+   * - ss, -40 C, 1.62 V
+     - 326.3
+     - 9.6
+     - 2.0
+     - 54.8
+   * - sf, -40 C, 1.62 V
+     - 288.2
+     - 3.8
+     - 3.9
+     - 59.4
+   * - ss, 125 C, 1.62 V
+     - 234.6
+     - 12.9
+     - 2.0
+     - 42.2
+   * - ss, 125 C, 1.98 V
+     - 216.9
+     - 13.7
+     - 3.5
+     - 60.5
+   * - tt, 125 C, 1.98 V
+     - 220.9
+     - 12.4
+     - 2.5
+     - 52.3
+
+On the extracted cells the slowest point settles 26.5 ns later than on the schematic. Before the chopper clocks moved
+to the outermost trunks of the ``ota`` (finding G2), the output common mode alternated by about 47 mV from period to
+period on the extracted cells, the ICMFB's residual passed 20 mV and one point's run was refused.
 
 OTA benches
 -----------

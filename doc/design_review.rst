@@ -91,9 +91,10 @@ plan's order of work.
      - The sizer's settling target, which counts Cdac, Cicm, the pair's gate capacitance, the CMFB load and the
        switches' junctions and sets Cf from them, with test_one_unit_fewer_of_cf_misses_the_settling_target in
        tests/test_network.py. The step bench runs at all 20 points with Cx = 1.2 pF, 1 pF of stray and the bit
-       adding to the step. At its worst point on the schematic, ss, -40 C and 1.62 V, it settles in 313 ns against
-       the sizer's 167 ns there, so test_the_predicted_settling_lies_within_20_percent_of_the_bench stays as a listed
-       miss (xfail) and the settling row stays in signoff/pending (finding G3).
+       adding to the step. At its worst point on the schematic, ss, -40 C and 1.62 V, it settles in 304.7 ns in
+       tests/test_step_bench.py against the sizer's 167.1 ns there, so
+       test_the_predicted_settling_lies_within_20_percent_of_the_bench stays as a listed miss (xfail) and the settling
+       row stays in signoff/pending (finding G3).
    * - 8
      - On an extracted netlist the devices are renumbered, so a bench that reads a device's gm fails, a plain deck
        can't read the predictions file, and a signed error against a lone maximum fails whenever the prediction is
@@ -144,7 +145,7 @@ plan's order of work.
        of the stray range.
      - The stray range is a key of the specification, and the ICMFB is built. The step bench runs at 1 pF in the
        sign-off, and test_the_bench_runs_with_no_stray_and_settles_sooner in tests/test_step_bench.py runs it at 0 pF
-       at ss, -40 C and 1.62 V: 203.6 ns against 313.1 ns with 1 pF (finding G3). The balance bench at both ends of
+       at ss, -40 C and 1.62 V: 194.1 ns against 304.7 ns with 1 pF (finding G3). The balance bench at both ends of
        the range comes in step 10.
    * - B3
      - The OTA's input noise is sampled in every phase 2 and not cancelled, because phase 1 samples vcmi and not the
@@ -363,7 +364,7 @@ plan's order of work.
      - serious
      - The step bench's time per period was measured before its length was fixed: 0.83 s on the schematic and
        3.5 s (2.75 to 4.6 s) with the extracted ``ota`` and ``cmfb`` at three points, with about 1.7 s to load the
-       netlist. The bench runs 14 periods from power-up, once per point.
+       netlist. The bench runs 13 periods from power-up, once per point.
      - The step bench's core-seconds, which ``.ci/run`` prints.
    * - P4
      - An escaped width fault could not be listed.
@@ -399,7 +400,8 @@ plan's order of work.
      - In reset each output goes to vcm through a transmission gate and the CMFB's gate to vbn through an NMOS
        switch, so each Cc holds its working charge when rst falls. The ICMFB is preset with vicm at vcm.
      - The step bench from power-up at all 20 points, whose table of the ends of phase 2 shows the output common
-       mode within 2 mV of vcm from the second period on the schematic.
+       mode within 1 mV of vcm at the end of the second period of reset at 18 points on the schematic, and within
+       64 mV at ss, -40 C and 1.62 V.
    * - G2
      - In the drawn ``ota`` the chop_b trunk ran beside the cmfb trunk and coupled 12.9 fF into that floating node,
        against 0.05 fF from chop. Each toggle of the chopper then moved the integrator's output common mode by about
@@ -412,12 +414,14 @@ plan's order of work.
      - The CMFB's refresh in phase 2 kicks the output common mode, which the OTA's common-mode loop restores with a
        time constant near 100 ns, because Cc of 0.2 pF per side drives about 4 pF of CMFB sink gates. The input
        common mode follows through Cf, and the stray on cx_sense, which only inp carries, turns that drift into
-       differential error of 0.3 to 0.5 mV late in phase 2. At ss, -40 C and 1.62 V the step then settles in 313 ns.
+       differential error of 0.3 to 0.5 mV late in phase 2. At ss, -40 C and 1.62 V the step then settles in
+       299.8 ns on the schematic and 326.3 ns with the extracted ``ota`` and ``cmfb``.
      - serious
-     - None yet. The settling row stays in signoff/pending with its worst figure. Three changes were run at that
-       point on the schematic: CMFB switches four times wider gave 292 ns, the refresh moved to phase 1 gave 142 ns
-       there but 305 ns at sf, -40 C and 1.98 V, where the common-mode loop then lacked Cr in phase 2, and wider
-       Cicm gates gave 320 ns. With no stray the same run settles in 203.6 ns. The fix lies in the OTA's CMFB, a
-       larger Cc against the sink gates, which the OTA's sizing must then carry.
+     - None yet. The settling row stays in signoff/pending with its worst figure. Three changes were run on the
+       schematic with the bench's first form of 18 periods, which settled in 313 ns at ss, -40 C and 1.62 V: CMFB
+       switches four times wider gave 292 ns, the refresh moved to phase 1 gave 142 ns there but 305 ns at sf, -40 C
+       and 1.98 V, where the common-mode loop then lacked Cr in phase 2, and Cicm gates four times wider gave 320 ns.
+       With no stray the same run settled in 203.6 ns. The fix lies in the OTA's CMFB, a larger Cc against the sink
+       gates, which the OTA's sizing must then carry.
      - The settling row of the step bench, and test_the_bench_runs_with_no_stray_and_settles_sooner in
        tests/test_step_bench.py.

@@ -94,7 +94,7 @@ def test_the_worst_point_keeps_the_output_in_range_and_settles_the_icmfb(worst):
     assert all(abs(row["output"]) <= settings["output_range"] for row in result["rows"][result["release"]:])
 
 
-@pytest.mark.xfail(reason="the bench settles in about 313 ns at ss, -40 C and 1.62 V, from the slow recovery of the "
+@pytest.mark.xfail(reason="the bench settles in about 305 ns at ss, -40 C and 1.62 V, from the slow recovery of the "
                           "output common mode after the CMFB's refresh, which the sizer's settling budget leaves out",
                    strict=True)
 def test_the_predicted_settling_lies_within_20_percent_of_the_bench(worst):
