@@ -1,4 +1,3 @@
-"""Figures of the step bench from the traces that benches/step.sp writes in its run folder."""
 import math
 import os
 import re

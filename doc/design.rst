@@ -374,8 +374,7 @@ Integrator capacitors and switches
 The same run of ``python3 -m lervik_sizer size`` sizes the capacitors and switches of the integrator around the OTA,
 and ``python3 -m lervik_sizer netlist`` writes them as the cells ``capacitor_array`` and ``switches``. The figures in
 this section are copied from ``build/sizing/report.md`` of that run. Neither cell is drawn yet, so each device of
-``switches`` takes the junctions of a row of its own, and the ICMFB that sets ``vicm`` comes with the whole
-integrator.
+``switches`` takes the junctions of a row of its own. The ICMFB that sets ``vicm`` has a section of its own below.
 
 Circuit
 ~~~~~~~
@@ -1503,5 +1502,5 @@ These rules come from the design review and bind the parts when they are built.
 * The flicker noise that the OTA's choppers leave, that of the top sources and the cascodes, is part of the noise
   budget.
 * The setup and hold times of fb_bit against the rising edge of clk are stated in the datasheet.
-* Settling and balance benches start from steady state at Cx of 0.8 and 1.2 pF, and the balance bench drives the
+* The step bench starts from power-up. The balance bench starts from steady state at Cx of 0.8 and 1.2 pF and drives the
   feedback branch with D = +1, D = -1 and a changing bit.

@@ -422,6 +422,9 @@ plan's order of work.
        switches four times wider gave 292 ns, the refresh moved to phase 1 gave 142 ns there but 305 ns at sf, -40 C
        and 1.98 V, where the common-mode loop then lacked Cr in phase 2, and Cicm gates four times wider gave 320 ns.
        With no stray the same run settled in 203.6 ns. The fix lies in the OTA's CMFB, a larger Cc against the sink
-       gates, which the OTA's sizing must then carry.
+       gates, which the OTA's sizing must then carry. A probe with Cc of 0.4 pF per side, in a copy of the project,
+       sized the pair to 80.4 um and Cf to 18 units, and the bench of 13 periods settled there in 249.7 ns at ss,
+       -40 C and 1.62 V, 243.3 ns at sf, -40 C and 1.62 V and 252.7 ns at sf, 125 C and 1.62 V on the schematic, so
+       that change alone does not meet the row either.
      - The settling row of the step bench, and test_the_bench_runs_with_no_stray_and_settles_sooner in
        tests/test_step_bench.py.

@@ -5,14 +5,13 @@ from ..sizes import Capacitor, SizeError, Transistor
 from ..tables.lookup import RangeError, TableError
 from ..tables.sweep import FINGERS
 
-PORTS = ("inp", "inn", "vcmi", "vcm", "vicm", "ibias", "phi1", "phi1_b", "phi2", "phi2_b", "reset", "reset_b", "vdd",
-         "vss")
 # the pfet diode that carries the bias current, and every current source that mirrors it
 BIAS_DIODE_WIDTH = 4.0
 BIAS_LENGTH = 2.0
 SENSE_WIDTH = FINGERS[0]
 SENSE_LENGTH = 2.0
-# The pair's sources sit about a gate voltage over vcmi and its well at vdd.
+# The pair's sources sit about 1.2 V up at -40 C, some 0.4 V under vdd and its well, and its drains at least 0.4 V
+# under them.
 SENSE_VSD = 0.4
 SENSE_VSB = 0.4
 AMPLIFIER_LENGTH = 1.0
@@ -185,4 +184,4 @@ GROUPS = ("icmfb_bias_sink", "icmfb_bias_diode", "icmfb_sense_tail", "icmfb_sens
           "icmfb_amplifier_mirror", "icmfb_output_sink", "icmfb_output_diode", "icmfb_output_source",
           "icmfb_preset_n", "icmfb_preset_p")
 
-__all__ = ["Design", "GROUPS", "Loop", "PORTS", "design", "loop_gains", "size"]
+__all__ = ["Design", "GROUPS", "Loop", "design", "loop_gains", "size"]
