@@ -6,7 +6,7 @@ clocks: phases, feedback drive, chopping, supply current and bit latch of the cl
 * first rising edge of clk in the main run, and in each run of the latch search
 .param first = 500n
 .param first_search = 20n
-.param periods = 6
+.param periods = 5
 .param t1 = {first + period}
 .csparam supply = {vdd}
 .csparam stop_main = {first + periods * period + period / 20}
@@ -35,12 +35,12 @@ Vss vss 0 0
 Vclk clk 0 pulse(0 {vdd} {first - edge / 2} {edge} {edge} {period / 2 - edge} {period})
 Vrst rst 0 pwl(0 {vdd} {first + 3 * period / 4} {vdd} {first + 3 * period / 4 + edge} 0)
 
-* The patterns give D = 0, +1, -1, +1, 0, -1 in the periods from the first edge, with changes of fb_bit in mid
+* The patterns give D = 0, +1, 0, -1, +1 in the periods from the first edge, with changes of fb_bit in mid
 * phase 1, just after a falling edge of clk and 20 ns after a rising one, and of fb_en in mid phase 2 and 20 ns
 * before a rising edge.
-Vbit fb_bit 0 pwl(0 {vdd} {t1 + 250n} {vdd} {t1 + 250n + edge} 0 {t1 + 1.502u} 0 {t1 + 1.502u + edge} {vdd}
-+ {t1 + 2.02u} {vdd} {t1 + 2.02u + edge} 0)
-Ven fb_en 0 pwl(0 {vdd} {t1 + 2.75u} {vdd} {t1 + 2.75u + edge} 0 {t1 + 3.98u} 0 {t1 + 3.98u + edge} {vdd})
+Vbit fb_bit 0 pwl(0 {vdd} {t1 + 250n} {vdd} {t1 + 250n + edge} 0 {t1 + 2.502u} 0 {t1 + 2.502u + edge} {vdd}
++ {t1 + 3.02u} {vdd} {t1 + 3.02u + edge} 0)
+Ven fb_en 0 pwl(0 {vdd} {t1 + 750n} {vdd} {t1 + 750n + edge} 0 {t1 + 1.98u} 0 {t1 + 1.98u + edge} {vdd})
 
 * The slaves of the latches start from a chosen state, so that no run starts metastable.
 .ic v(xclock.plus_slave)=0 v(xclock.minus_slave)=0 v(xclock.chop_slave)=0

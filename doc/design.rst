@@ -624,11 +624,13 @@ Clocks bench
 
 ``benches/clocks.sp`` runs the generator from its own supply under the real switch gates, ``switches``, ``cmfb`` and
 the ``ota`` with its choppers, all three on a bench supply of their own. Bench sources hold every analog terminal of
-the loads, and bench capacitors of the plates' size hold the drive plates. The main run has six periods of 1 MHz from
-a first rising edge at 500 ns, with rst high at that edge, and fb_bit and fb_en patterns that give D = 0, +1, -1, +1,
-0 and -1. fb_bit changes in mid phase 1, 2 ns after a falling edge of clk and 20 ns after a rising one, and fb_en in
-mid phase 2 and 20 ns before a rising edge. The deck prints supply_ua, the generator's mean current over the five
-whole periods after rst, and writes every line with wrdata.
+the loads, and bench capacitors of the plates' size hold the drive plates. The main run has five periods of 1 MHz from
+a first rising edge at 500 ns, with rst high at that edge, and fb_bit and fb_en patterns that give D = 0, +1, 0, -1
+and +1. fb_bit changes in mid phase 1, 2 ns after a falling edge of clk and 20 ns after a rising one, and fb_en in
+mid phase 2 and 20 ns before a rising edge. The deck prints supply_ua, the generator's mean current over the four
+whole periods after rst, and writes every line with wrdata. The run had six periods until the whole integrator's
+CI run took 50.6 minutes on two cores, past the plan's 50, and the clocks bench 3044 of its 4522 core-seconds of the
+spec step.
 
 ``benches/clocks.py`` reads that file and takes each crossing of half the run's vdd, interpolated between points. It
 gives each line's on time to the half period of clk in which it starts. nonoverlap_ns is the least time, over the

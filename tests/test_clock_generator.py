@@ -163,7 +163,7 @@ def sweep(text, bits):
 
 
 def test_the_latch_search_agrees_with_a_direct_sweep(tmp_path):
-    text = (BENCHES / "clocks.sp").read_text().replace(".param periods = 6", ".param periods = 2")
+    text = (BENCHES / "clocks.sp").read_text().replace(".param periods = 5", ".param periods = 2")
     output = bench_run(tmp_path, body=text)
     found = {direction: float(value) * 1e9 for direction, value in SEARCH.findall(output)}
     figures = {key: float(value) for key, value in re.findall(r"^(setup_ns|hold_ns) = (\S+)$", output, re.M)}
