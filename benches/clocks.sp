@@ -93,7 +93,7 @@ let supply_ua = -supply_average * 1e6
 wrdata clocks.txt v(clk) v(rst) v(fb_en) v(fb_bit) v(phi1) v(phi1_b) v(phi1e) v(phi2) v(phi2_b) v(phi2e)
 + v(dac_p_up_b) v(dac_p_down) v(dac_n_up_b) v(dac_n_down) v(chop) v(chop_b)
 echo supply_ua = $&supply_ua
-set iterations = 7
+set iterations = 5
 set level = $&supply
 set edge = $&clock_edge
 set stop = $&stop_search

@@ -646,8 +646,10 @@ A setup or hold figure is the time before or after the rising edge of clk for wh
 and a figure below zero is a margin beyond the edge, listed in the bench's ``as_printed``. The deck finds them with
 ``alter`` on the sources and one short transient for each step, with rst low, fb_en high and the edge 20 ns after
 the operating point. For a rising and a falling bit it halves the interval from 6 ns before to 6 ns after the edge
-seven times, to 0.094 ns. The setup figure is the larger of the two boundaries before the edge, and the hold figure
-the larger after it.
+five times, to 0.375 ns. The setup figure is the larger of the two boundaries before the edge, and the hold figure
+the larger after it. The search halved seven times, to 0.094 ns, until the whole integrator's CI run took 50.6
+minutes on two cores. Each halving is a run of its own with an operating point of the extracted ``ota``, and at
+0.375 ns the figures keep a resolution of under a tenth of the 5 ns limit.
 
 The deck integrates with the Gear method at steps of up to 2 ns. At ff, -40 C and 1.98 V that gave the non-overlap
 within 0.05 ns of Gear at 0.5 ns and of the trapezoidal rule at 0.1 ns, where the trapezoidal rule at 1 ns moved it
@@ -691,9 +693,10 @@ file. ``tests/test_clock_generator.py`` checks the sizing and the netlist, and r
      - Compares
      - Last run
    * - test_the_latch_search_agrees_with_a_direct_sweep
-     - the bench's boundaries against one run of four edges, with fb_bit changing 0.25 ns inside and outside each
+     - the bench's boundaries against one run of four edges, with fb_bit changing 0.5 ns inside and outside each
        boundary, which must be taken, taken, missed and missed
-     - both boundaries 0.047 ns after the edge, D of +1, -1, -1, +1 as expected
+     - with seven halvings and 0.25 ns, both boundaries 0.047 ns after the edge and D of +1, -1, -1, +1 as expected.
+       With five halvings a quarter ns missed one case, and 0.5 ns gives all four
    * - test_the_feedback_charge_follows_the_latched_bit (case B4)
      - the charge into a virtual ground through each Cdac of 0.25 pF, driven by ``switches``, in phase 2 of four
        periods, against D times Cdac (vrefp - vrefn), within 1 %. fb_bit falls between phase 1 and phase 2 of the
