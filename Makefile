@@ -9,8 +9,10 @@ build:
 tables size netlist layout lef spec:
 	$(PYTHON) -m lervik_sizer $@ --build $(BUILD)
 
+# one pytest worker on each core that the process may use, each module on one worker so that its fixtures run once
+JOBS ?= $(shell nproc)
 test:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadscope --durations=10
 
 # The committed views are copies of the built ones, which signoff compares in [[rebuilt]].
 views: build

@@ -1,14 +1,8 @@
 loop: differential and common-mode phase margin of the ota with its cmfb in unity-gain feedback, in both clock phases
-.param vcmi = 0.15
-.param ibias = 10u
-.param bench_shift = 0.05
+.include harness.inc
 .csparam level_nominal = {vdd/2 - vcmi}
 .csparam level_step = {bench_shift}
 .csparam supply = {vdd}
-
-* KLU runs only with rshunt, because without it KLU aborted on a node that only a B source and an inductor touch
-* and elsewhere ended with status 0 and wrong figures.
-.options klu rshunt=1e12
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

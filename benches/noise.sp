@@ -1,11 +1,10 @@
 noise: input-referred noise of the ota with its cmfb at 100 kHz
-.param vcmi = 0.15
-.param ibias = 10u
-.param bench_shift = 0.05
+.include harness.inc
 .csparam level_nominal = {vdd/2 - vcmi}
 .csparam level_step = {bench_shift}
 
-* The default solver stays, because ngspice 45 refuses .noise under KLU.
+* This deck goes back to the default solver, because ngspice 45 refuses .noise under KLU.
+.options sparse
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

@@ -4,6 +4,9 @@ import re
 import sys
 from pathlib import Path
 
+import harness
+from harness import BenchError
+
 DEVICE = re.compile(r"^onoise\.m\.(\S+?)\.m\w+\s*=\s*(\S+)\s*$")
 RESISTOR = re.compile(r"^onoise_r(\.?)(\S+?)\s*=\s*(\S+)\s*$")
 TOTAL = re.compile(r"^onoise_spectrum\s*=\s*(\S+)\s*$")
@@ -246,12 +249,10 @@ def ranked(folder, netlist, schematics):
 
 def main(environment=os.environ, schematics=SCHEMATICS):
     try:
-        if not environment.get("SIGNOFF_DIR"):
-            raise ContributionsError("SIGNOFF_DIR not set")
-        folder = Path(environment["SIGNOFF_DIR"])
+        folder = harness.folder(environment)
         netlist = Path(environment.get("SIGNOFF_NETLIST") or folder / "cells.spice")
         result = ranked(folder, netlist, Path(schematics))
-    except ContributionsError as error:
+    except (ContributionsError, BenchError) as error:
         print(f"noise contributors: {error}", file=sys.stderr)
         return 1
     for name, share in result[:SHOWN]:

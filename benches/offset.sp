@@ -1,13 +1,12 @@
 offset: input offset of the ota with its cmfb in unity-gain feedback, in both chopper states
-.param vcmi = 0.15
-.param ibias = 10u
-.param bench_shift = 0.05
+.include harness.inc
 .csparam level_nominal = {vdd/2 - vcmi}
 .csparam level_step = {bench_shift}
 .csparam supply = {vdd}
 
-* The default solver stays, because on the extracted cells KLU sent 29 of 30 mismatch samples to gmin stepping and
-* took 1058 s against 144 s.
+* This deck goes back to the default solver, because on the extracted cells KLU sent 29 of 30 mismatch samples to
+* gmin stepping and took 1058 s against 144 s.
+.options sparse
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

@@ -1,73 +1,24 @@
 import math
 import os
-import re
 import sys
 
 import numpy as np
 
+import harness
+from harness import BenchError
+
 TRACES = "step.txt"
-SETTINGS = re.compile(r"^step setting (\w+) ([-+0-9.eE]+)\s*$")
 NEEDED = ("vdd", "vcm", "vcmi", "period", "first", "release", "search_from", "output_range", "accuracy",
           "residual_limit")
-COLUMNS = {"clk": "v(clk)", "phase": "v(xdut.phi2e)", "outp": "v(outp)", "outn": "v(outn)", "inp": "v(xdut.inp)",
-           "inn": "v(xdut.inn)", "bit": "v(fb_bit)", "vicm": "v(xdut.vicm)", "supply": "i(vdd)",
-           "reference": "i(vrefp)"}
-
-
-class StepError(Exception):
-    pass
-
-
-def read_settings(text):
-    settings = {}
-    for line in text.splitlines():
-        found = SETTINGS.match(line.strip())
-        if found:
-            settings[found.group(1)] = float(found.group(2))
-    missing = [name for name in NEEDED if name not in settings]
-    if missing:
-        raise StepError(f"the run log gives no setting {', '.join(missing)}")
-    return settings
+COLUMNS = {"clk": "clk", "phase": "xdut.phi2e", "outp": "outp", "outn": "outn", "inp": "xdut.inp", "inn": "xdut.inn",
+           "bit": "fb_bit", "vicm": "xdut.vicm", "supply": "i(vdd)", "reference": "i(vrefp)"}
 
 
 def read_traces(path):
-    try:
-        with open(path) as source:
-            header = source.readline().split()
-    except OSError as error:
-        raise StepError(f"no traces: {error}") from None
-    lowered = [name.lower() for name in header]
-    missing = [column for column in COLUMNS.values() if column not in lowered]
-    if missing or not lowered or lowered[0] != "time":
-        raise StepError(f"{path} lacks the columns {', '.join(missing) or 'time'}")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise StepError(f"{path} holds a line that is not numbers: {error}") from None
-    if data.shape[1] != len(header) or data.shape[0] < 2 or not np.all(np.isfinite(data)):
-        raise StepError(f"{path} has {data.shape[1]} columns for {len(header)} names, or too few or unfinite rows")
-    traces = {key: data[:, lowered.index(column)] for key, column in COLUMNS.items()}
-    traces["time"] = data[:, 0]
-    if np.any(np.diff(traces["time"]) <= 0):
-        raise StepError(f"the time column of {path} does not rise")
+    columns = harness.read_traces(path, tuple(COLUMNS.values()))
+    traces = {key: columns[name] for key, name in COLUMNS.items()}
+    traces["time"] = columns["time"]
     return traces
-
-
-def crossings(time, values, level, rising):
-    """Times at which values cross level in the given direction, by linear interpolation."""
-    above = values > level
-    changes = np.nonzero(above[1:] != above[:-1])[0]
-    found = []
-    for index in changes:
-        if bool(above[index + 1]) != rising:
-            continue
-        fraction = (level - values[index]) / (values[index + 1] - values[index])
-        found.append(time[index] + fraction * (time[index + 1] - time[index]))
-    return np.array(found)
-
-
-def sample(time, values, at):
-    return float(np.interp(at, time, values))
 
 
 def periods(traces, settings):
@@ -75,22 +26,22 @@ def periods(traces, settings):
     that ends the transfer, from the first rising edge of clk to the end of the traces."""
     time, half = traces["time"], settings["vdd"] / 2
     period, first = settings["period"], settings["first"]
-    starts = crossings(time, traces["clk"], half, rising=False)
+    starts = harness.edges(time, traces["clk"], half, rising=False)
     starts = starts[starts > first]
-    ends = crossings(time, traces["phase"], half, rising=False)
+    ends = harness.edges(time, traces["phase"], half, rising=False)
     count = int(math.floor((time[-1] - first) / period + 1e-9))
     if count < 1:
-        raise StepError("the traces hold no whole period")
+        raise BenchError("the traces hold no whole period")
     found = []
     for index in range(count):
         start_expected = first + (index + 0.5) * period
         near = starts[np.abs(starts - start_expected) < period / 4]
         if len(near) != 1:
-            raise StepError(f"period {index + 1} has {len(near)} falling edges of clk near {start_expected:.4g} s")
+            raise BenchError(f"period {index + 1} has {len(near)} falling edges of clk near {start_expected:.4g} s")
         start = near[0]
         after = ends[(ends > start) & (ends < start + period / 2 + period / 8)]
         if len(after) != 1:
-            raise StepError(f"period {index + 1} has {len(after)} ends of phase 2 after its start at {start:.4g} s")
+            raise BenchError(f"period {index + 1} has {len(after)} ends of phase 2 after its start at {start:.4g} s")
         found.append((start, after[0]))
     return found
 
@@ -99,10 +50,11 @@ def ends_of_phase(traces, spans, half):
     rows = []
     time = traces["time"]
     for start, end in spans:
-        values = {key: sample(time, traces[key], end) for key in ("outp", "outn", "inp", "inn", "vicm")}
+        values = {key: harness.value_at(time, traces[key], end) for key in ("outp", "outn", "inp", "inn", "vicm")}
+        bit = harness.value_at(time, traces["bit"], start - 0.5 * (end - start)) > half
         rows.append(dict(start=start, end=end, output=values["outp"] - values["outn"],
                          output_cm=(values["outp"] + values["outn"]) / 2, input_cm=(values["inp"] + values["inn"]) / 2,
-                         vicm=values["vicm"], bit=sample(time, traces["bit"], start - 0.5 * (end - start)) > half))
+                         vicm=values["vicm"], bit=bit))
     return rows
 
 
@@ -112,7 +64,7 @@ def choose_step(rows, settings):
     for index in range(int(settings["search_from"]), len(rows)):
         if rows[index - 1]["output"] < 0 and not rows[index]["bit"]:
             return index
-    raise StepError(f"no period from {int(settings['search_from']) + 1} on starts below zero with the bit low")
+    raise BenchError(f"no period from {int(settings['search_from']) + 1} on starts below zero with the bit low")
 
 
 def check_range(rows, settings, step_index):
@@ -120,7 +72,7 @@ def check_range(rows, settings, step_index):
     that of the period in which rst is released too."""
     for index in range(step_index):
         if rows[index]["end"] > settings["release"] and abs(rows[index]["output"]) > settings["output_range"]:
-            raise StepError(f"the output left the range before the step: {rows[index]['output']:+.4f} V at the end "
+            raise BenchError(f"the output left the range before the step: {rows[index]['output']:+.4f} V at the end "
                             f"of phase 2 of period {index + 1}, against +-{settings['output_range']:g} V")
 
 
@@ -141,7 +93,7 @@ def settle_time(traces, rows, index, accuracy):
         return 0.0, step
     last = outside[-1]
     if last + 1 >= len(window):
-        raise StepError("the output is outside its band at the end of phase 2")
+        raise BenchError("the output is outside its band at the end of phase 2")
     fraction = error[last] / (error[last] - error[last + 1])
     return window[last] + fraction * (window[last + 1] - window[last]) - start, step
 
@@ -150,7 +102,7 @@ def average_current(traces, start, stop):
     time = traces["time"]
     inside = (time > start) & (time < stop)
     if stop <= start:
-        raise StepError(f"no whole period to average the supply current over from {start:.4g} s to {stop:.4g} s")
+        raise BenchError(f"no whole period to average the supply current over from {start:.4g} s to {stop:.4g} s")
     window = np.concatenate(([start], time[inside], [stop]))
     current = np.interp(window, time, traces["supply"] + traces["reference"])
     return -np.trapezoid(current, window) / (stop - start)
@@ -162,11 +114,11 @@ def measure(traces, settings):
     # the first period whose phase 2 starts after rst falls
     release = int(math.ceil((settings["release"] - settings["first"]) / settings["period"] - 0.5))
     if not 1 <= release < len(rows):
-        raise StepError(f"rst is released at {settings['release']:.4g} s, outside the traces' periods")
+        raise BenchError(f"rst is released at {settings['release']:.4g} s, outside the traces' periods")
     # a search from before the release would take reset periods as steady ones, and from period 1 the step's
     # previous period would wrap round to the last one
     if int(settings["search_from"]) < release:
-        raise StepError(f"the search for the step starts in period {int(settings['search_from']) + 1}, before the "
+        raise BenchError(f"the search for the step starts in period {int(settings['search_from']) + 1}, before the "
                         f"first whole period after the release of rst, {release + 1}")
     step_index = choose_step(rows, settings)
     check_range(rows, settings, step_index)
@@ -180,7 +132,7 @@ def measure(traces, settings):
         if abs(rows[index]["input_cm"] - settings["vcmi"]) > residual_limit:
             settled = index + 1
     if settled >= len(rows):
-        raise StepError("the input common mode is outside its band at the end of the traces")
+        raise BenchError("the input common mode is outside its band at the end of the traces")
     return dict(
         rows=rows, release=release, step_index=step_index, step=step,
         figures=dict(
@@ -208,12 +160,11 @@ def report(result):
     return lines
 
 
-def main(folder):
+def main(environment=os.environ):
     try:
-        with open(os.path.join(folder, "run.log")) as log:
-            settings = read_settings(log.read())
-        result = measure(read_traces(os.path.join(folder, TRACES)), settings)
-    except (OSError, StepError) as error:
+        settings = harness.settings(NEEDED, environment)
+        result = measure(read_traces(harness.folder(environment) / TRACES), settings)
+    except BenchError as error:
         print(f"step: {error}")
         return 1
     for line in report(result):
@@ -224,4 +175,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    sys.exit(main(os.environ.get("SIGNOFF_DIR", ".")))
+    sys.exit(main())

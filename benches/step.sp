@@ -1,9 +1,7 @@
 step: start-up, settling and supply current of the first integrator under the bench's comparator
-.param period = 1u
-.param edge = 1n
+.include harness.inc
 .param ramp = 100n
-.param vcmi = 0.15
-.param ibias = 10u
+.param vcm = {vdd / 2}
 * first rising edge of clk, after the supplies have ramped up
 .param first = 300n
 * rst falls inside phase 1 of the third period
@@ -19,19 +17,6 @@ step: start-up, settling and supply current of the first integrator under the be
 .param accuracy = 1e-3
 .param residual_limit = 20m
 .csparam stop = {first + periods * period + period / 20}
-.csparam setting_vdd = {vdd}
-.csparam setting_vcmi = {vcmi}
-.csparam setting_period = {period}
-.csparam setting_first = {first}
-.csparam setting_release = {release}
-.csparam setting_search_from = {search_from}
-.csparam setting_output_range = {output_range}
-.csparam setting_accuracy = {accuracy}
-.csparam setting_residual_limit = {residual_limit}
-
-* KLU runs only with rshunt, because without it KLU aborted on a node that only a B source and an inductor touch
-* and elsewhere ended with status 0 and wrong figures.
-.options klu rshunt=1e12
 
 * Every source rises from zero with the supply, and the run skips the operating point, so that it shows the bias,
 * the CMFB, the ICMFB and the integrator starting from power-up.
@@ -39,7 +24,7 @@ Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 Vss vss 0 0
 Vrefp vrefp 0 pwl(0 0 {ramp} {vdd})
 Vrefn vrefn 0 0
-Vcm vcm 0 pwl(0 0 {ramp} {vdd / 2})
+Vcm vcm 0 pwl(0 0 {ramp} {vcm})
 Vcmi vcmi 0 pwl(0 0 {ramp} {vcmi})
 Ibias vdd ibias pwl(0 0 {ramp} {ibias})
 Vclk clk 0 pulse(0 {vdd} {first - edge / 2} {edge} {edge} {period / 2 - edge} {period})
@@ -67,16 +52,6 @@ set wr_vecnames
 tran 10n $&stop uic
 wrdata step.txt v(clk) v(xdut.phi2e) v(outp) v(outn) v(xdut.inp) v(xdut.inn) v(fb_bit) v(xdut.vicm) i(vdd)
 + i(vrefp)
-echo step setting vdd $&setting_vdd
-let vcm = $&setting_vdd / 2
-echo step setting vcm $&vcm
-echo step setting vcmi $&setting_vcmi
-echo step setting period $&setting_period
-echo step setting first $&setting_first
-echo step setting release $&setting_release
-echo step setting search_from $&setting_search_from
-echo step setting output_range $&setting_output_range
-echo step setting accuracy $&setting_accuracy
-echo step setting residual_limit $&setting_residual_limit
+listing param
 .endc
 .end

@@ -1,7 +1,5 @@
 swing: differential output swing at 54 dB of gain, and the gain at 1.2 Vpp, of the ota with its cmfb
-.param vcmi = 0.15
-.param ibias = 10u
-.param bench_shift = 0.05
+.include harness.inc
 .csparam gain_floor = 54
 .csparam swing_target = 1.2
 * the largest output offset read on each side
@@ -10,10 +8,6 @@ swing: differential output swing at 54 dB of gain, and the gain at 1.2 Vpp, of t
 * the input common-mode shift and half the output offset of the point being run
 .param shift = 0
 .param split = 0
-
-* KLU runs only with rshunt, because without it KLU aborted on a node that only a B source and an inductor touch
-* and elsewhere ended with status 0 and wrong figures.
-.options klu rshunt=1e12
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

@@ -50,6 +50,7 @@ def _netlists(context):
     drawn = junctions.of_sizes(sizes)
     for cell in NETLISTS:
         print(netlist.write(cell, sizes, context.build / "netlist", drawn))
+    print(netlist.write_loads(sizes, context.specification.chop_wiring, context.build / "netlist", drawn))
 
 
 def _layouts(context):
@@ -68,7 +69,8 @@ def _abstracts(context):
 
 def _symmetry(context):
     netlist = context.netlist or context.build / "signoff" / "first_integrator" / "netlists" / "ota.spice"
-    print(symmetry.report(netlist, context.build / "sizing" / "symmetry.md"))
+    cmfb = context.cmfb or Path(netlist).with_name("cmfb.spice")
+    print(symmetry.report(netlist, context.build / "sizing" / "symmetry.md", context.specification, cmfb))
 
 
 def _tables(context):
@@ -87,7 +89,8 @@ STEPS = {
     "lef": ("write the LEF of each drawn cell from its GDS", [_abstracts]),
     "build": ("build the tables, size the OTA and write every netlist, GDS and LEF",
               [_tables, _size, _netlists, _layouts, _abstracts]),
-    "symmetry": ("report the parasitic capacitance of the OTA's matched nets in its extracted netlist", [_symmetry]),
+    "symmetry": ("report the parasitic capacitance of the OTA's matched nets in its extracted netlist, and hold the "
+                 "wiring allowances against it", [_symmetry]),
 }
 # what a refused sizing removes, so that no later step or bench reads a stale one
 SIZED_OUTPUTS = ("sizing/report.md", "predictions.csv")
@@ -107,6 +110,8 @@ def main(argv=None):
         if name == "symmetry":
             command.add_argument("--netlist", type=Path, default=None,
                                  help="the extracted ota (default: that of the last signoff run in the build folder)")
+            command.add_argument("--cmfb", type=Path, default=None,
+                                 help="the extracted cmfb (default: cmfb.spice beside the extracted ota)")
     arguments = parser.parse_args(argv)
     try:
         specification = spec.load(arguments.spec)
@@ -114,7 +119,8 @@ def main(argv=None):
         if arguments.step == "spec":
             print(f"{arguments.spec}: {specification.block}; {arguments.limits}: {len(rows)} rows")
         context = argparse.Namespace(specification=specification, rows=rows, build=arguments.build, jobs=arguments.jobs,
-                                     sizing=None, netlist=getattr(arguments, "netlist", None))
+                                     sizing=None, netlist=getattr(arguments, "netlist", None),
+                                     cmfb=getattr(arguments, "cmfb", None))
         for step in STEPS[arguments.step][1]:
             step(context)
     # a LimitsError is a SpecificationError, so it is caught first

@@ -37,6 +37,10 @@ PLANNED = ("switches", "clock_generator", "icmfb", "first_integrator")
 _ENVIRONMENT = jinja2.Environment(loader=jinja2.PackageLoader("lervik_sizer", "templates"), undefined=jinja2.StrictUndefined,
                                   keep_trailing_newline=True)
 _ENVIRONMENT.filters["um"] = lambda value: f"{value:g}"
+_ENVIRONMENT.filters["farad"] = lambda value: f"{value:.6g}"
+# the loads of the clock benches, each group with the cell that holds it
+LOADS = {"input": ("chopper_input", "ota"), "output": ("chopper_output", "ota"), "up": ("dac_up", "switches"),
+         "down": ("dac_down", "switches")}
 
 
 def _model(one):
@@ -58,6 +62,30 @@ def render(cell, sizes, drawn=None):
                                                                  **CONTEXT.get(cell, {}), **groups)
 
 
+def render_loads(sizes, chop_wiring, drawn=None):
+    """The chop and drive line loads of the clock benches. Each switch takes the junctions that it has in the cell
+    that holds it, and each Cdac the capacitance of its MiM units at the typical corner."""
+    drawn = drawn or junctions.of_sizes(sizes)
+    groups = {name: sizes[group] for name, (group, _) in LOADS.items()}
+    owners = {sizes[group].group: cell for group, cell in LOADS.values()}
+
+    def junction(one):
+        return (junctions.alone(one) if owners[one.group] in PLANNED else drawn[one.group]).spice()
+
+    dac = sizes["dac"]
+    return _ENVIRONMENT.get_template("clock_loads.spice.j2").render(
+        model=_model, junction=junction, chop_wiring=chop_wiring,
+        dac=dac.units * mim.capacitance(dac.width, dac.length), **groups)
+
+
+def write_loads(sizes, chop_wiring, folder, drawn=None):
+    path = Path(folder) / "clock_loads.spice"
+    text = render_loads(sizes, chop_wiring, drawn)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
 def write(cell, sizes, folder, drawn=None):
     path = Path(folder) / f"{cell}.spice"
     text = render(cell, sizes, drawn)
@@ -66,4 +94,4 @@ def write(cell, sizes, folder, drawn=None):
     return path
 
 
-__all__ = ["CELLS", "MissingGroup", "render", "write"]
+__all__ = ["CELLS", "LOADS", "MissingGroup", "render", "render_loads", "write", "write_loads"]

@@ -23,6 +23,7 @@ class Specification:
     wiring: float
     fold_wiring: float
     top_wiring: float
+    chop_wiring: float
     vcm_fraction: float
     vcmi: float
     ibias: float
@@ -86,6 +87,7 @@ FIELDS = {
     ("load", "wiring"): ("wiring", "F", 0.0, 1e-9, 1),
     ("load", "fold_wiring"): ("fold_wiring", "F", 0.0, 1e-9, 1),
     ("load", "top_wiring"): ("top_wiring", "F", 0.0, 1e-9, 1),
+    ("load", "chop_wiring"): ("chop_wiring", "F", 0.0, 1e-9, 1),
     ("levels", "vcm_fraction"): ("vcm_fraction", "%", 0.0, 100.0, 1),
     ("levels", "vcmi"): ("vcmi", "V", 0.0, 5.0, 1),
     ("levels", "ibias"): ("ibias", "A", 1e-9, 1e-3, 1),

@@ -1,5 +1,8 @@
+import os
 import re
 import subprocess
+import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -12,6 +15,14 @@ from lervik_sizer.sizing.ota import Sizer
 from lervik_sizer.tables.lookup import Tables
 
 ROOT = Path(__file__).resolve().parent.parent
+# The post scripts import their shared module from benches/, as they do when signoff runs them.
+sys.path.insert(0, str(ROOT / "benches"))
+# Every ngspice run of the tests takes one thread, whatever its deck sets, because the tests run on every core at once.
+_INIT = Path(tempfile.mkdtemp(prefix="lervik_spiceinit_"))
+(_INIT / ".spiceinit").write_text("set num_threads=1\n")
+os.environ["SPICE_USERINIT_DIR"] = str(_INIT)
+for _name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
 BUILT_TABLES = ROOT / "build" / "tables"
 BUILT_NETLISTS = ROOT / "build" / "netlist"
 
@@ -39,7 +50,7 @@ MODEL_CHECK = re.compile(r"^(Checking parameters for BSIM|Warning: \w+ = \S+ (is
                          r"is larger than 1|may be too small))")
 
 
-def simulate(deck, folder, name="deck.sp", text=False, checks=False):
+def simulate(deck, folder, name="deck.sp", text=False, checks=False, timeout=120):
     """Run one ngspice deck in batch and return the figures that it echoes as name = number, and with text=True its
     standard output as well.
 
@@ -47,7 +58,7 @@ def simulate(deck, folder, name="deck.sp", text=False, checks=False):
     the kit's parameter checks where checks is true."""
     path = Path(folder) / name
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
     output = done.stdout + done.stderr
     trouble = [line for line in output.splitlines()
                if TROUBLE.search(line) and not (checks and MODEL_CHECK.search(line))]

@@ -40,13 +40,21 @@ def parameter(text, name):
     return float(number) * PREFIXES[prefix]
 
 
-@pytest.mark.parametrize("name", DECKS)
-def test_each_bench_takes_its_levels_from_the_specification(name):
+def test_the_harness_holds_the_levels_and_the_clock_of_the_specification():
     specification = spec.load(SPECIFICATION)
-    text = (BENCHES / f"{name}.sp").read_text()
+    text = (BENCHES / "harness.inc").read_text()
     assert parameter(text, "vcmi") == pytest.approx(specification.vcmi)
     assert parameter(text, "ibias") == pytest.approx(specification.ibias)
     assert parameter(text, "bench_shift") == pytest.approx(specification.bench_shift)
+    assert parameter(text, "period") == pytest.approx(1 / specification.clock)
+
+
+@pytest.mark.parametrize("name", (*DECKS, "clocks", "latch", "step"))
+def test_each_bench_takes_its_levels_from_the_harness(name):
+    text = (BENCHES / f"{name}.sp").read_text()
+    assert ".include harness.inc" in text.splitlines()
+    for level in ("vcmi", "ibias", "bench_shift", "period", "edge"):
+        assert not re.search(rf"^\.param\s+{level}\s*=", text, re.M), f"{name} sets {level} itself"
 
 
 def test_swing_bench_holds_the_rows_of_the_limits():
@@ -66,8 +74,9 @@ def measured_log(folder, gm=(344.0, 343.5, 344.5), gbw=(23.5, 23.4, 23.6), suppl
     lines = [f"measured {shift} {name} = {value}" for name, values in (("gm_us", gm), ("gbw_mhz", gbw),
                                                                           ("supply_ua", supply))
              for shift, value in zip(predict.SHIFTS, values)]
-    (folder / "run.log").write_text("\n".join(["Circuit: predict", *lines, ""]))
-    return {"SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.62", "SIGNOFF_TEMP": "125", "SIGNOFF_DIR": str(folder)}
+    listed = [" global symbol definitions:", "       ---> vdd = 1.62"]
+    (folder / "run.log").write_text("\n".join(["Circuit: predict", *lines, *listed, ""]))
+    return {"SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "125", "SIGNOFF_DIR": str(folder)}
 
 
 def test_predict_prints_the_worst_error_of_each_figure(tmp_path, capsys):
@@ -386,3 +395,30 @@ def test_tail_vsd_against_the_tail_devices_vds(tmp_path):
     values = run("offset", tmp_path, body=body, **HOT)
     assert 0.1 < values["tail_vsd_v"] < 1.0
     assert values["tail_vsd_v"] == pytest.approx(values["device_vsd_v"], abs=1e-3)
+
+
+# the largest distance of the middle input common mode's Gm from the line through its neighbours, in percent
+LINE_BAND_PCT = 0.2
+
+
+def off_line_pct(below, middle, above):
+    """How far the middle of three figures at equally spaced conditions lies from the line through the outer two,
+    in percent of the middle."""
+    return abs(middle - (below + above) / 2) / middle * 100
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("middle, within", [(440.0 * (1 + 0.00199), True), (440.0 * (1 + 0.00201), False),
+                                            (440.0 * (1 - 0.00199), True), (440.0 * (1 - 0.00201), False)])
+def test_the_line_band_just_inside_and_just_past(order, middle, within):
+    below, above = (439.0, 441.0)[::order]
+    assert (off_line_pct(below, middle, above) <= LINE_BAND_PCT) == within
+
+
+def test_gm_at_three_neighbouring_input_common_modes_lies_on_a_line(tmp_path):
+    """Finding T1: at sf, -40 C and 1.62 V, where the default tolerances put the middle Gm 1 % off the line through
+    its neighbours 50 mV away, the harness's tolerances keep it within 0.2 %."""
+    _, output = run("predict", tmp_path, text=True, corner="sf", temp=-40.0, vdd=1.62)
+    gm = {shift: float(value) for shift, value in re.findall(r"^measured (\S+) gm_us = (\S+)$", output, re.M)}
+    assert set(gm) == {"-1", "0", "1"}
+    assert off_line_pct(gm["-1"], gm["0"], gm["1"]) <= LINE_BAND_PCT, gm

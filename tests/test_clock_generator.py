@@ -9,11 +9,10 @@ from lervik_sizer import netlist, spec
 from lervik_sizer.sizes import SizeError, Sizes, Transistor
 from lervik_sizer.sizing import clocks
 
-from bench_runs import BENCHES, OTA_CELLS, deck
+from bench_runs import BENCHES, deck
 from conftest import ROOT, TROUBLE, built_netlists, simulate
 
 CASES = ROOT / "tests" / "cases" / "clocks"
-CELLS = (*OTA_CELLS, "switches", "icmfb", "clock_generator")
 # hand-written widths of the switch groups, for the loads of the sizing
 SWITCHES = (
     Transistor("sample_switch", "nfet_01v8", width=0.5, length=0.15, fingers=1, units=1),
@@ -122,11 +121,11 @@ def test_the_netlist_drives_every_net_it_reads(generator):
     assert set(clocks.GATE_LINES) <= drains
 
 
-def bench_run(folder, corner="tt", temp=27.0, vdd=1.8, body=None, name="clocks.sp"):
-    """One run of the clocks bench or another deck on its circuit. ngspice prints the kit's parameter checks again
-    after each alter, and only those warnings are let through."""
-    path = Path(folder) / name
-    path.write_text(deck("clocks", built_netlists(*CELLS), corner, temp, vdd, body=body))
+def bench_run(folder, name, cells, corner="tt", temp=27.0, vdd=1.8, body=None):
+    """One run of a bench or another deck on its circuit. ngspice prints the kit's parameter checks again after each
+    alter, and only those warnings are let through."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck(name, built_netlists(*cells), corner, temp, vdd, body=body))
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=300)
     output = done.stdout + done.stderr
     trouble = [line for line in output.splitlines() if TROUBLE.search(line) and not MODEL_CHECK.search(line)]
@@ -134,48 +133,79 @@ def bench_run(folder, corner="tt", temp=27.0, vdd=1.8, body=None, name="clocks.s
     return done.stdout
 
 
-def sweep(text, bits):
-    """The bench's circuit with rst low, fb_en high, clk at a 200 ns period and fb_bit changing at each offset in ns
-    after the rising edges 1 to 4; it prints each period's D from dac_p's up line in mid phase 1."""
-    kept = []
-    lines = iter(text.split(".control")[0].splitlines())
-    skip = False
-    for line in lines:
-        if line.startswith(("Vclk", "Vrst", "Vbit", "Ven")):
-            skip = True
+# the direct sweep: one short run of the latch bench's circuit for each change of fb_bit, rising and then falling, at
+# each offset in ns from SWEEP_FROM to SWEEP_TO in steps of SWEEP_STEP after the rising edge of clk
+SWEEP_FROM, SWEEP_TO, SWEEP_STEP = -0.5, 0.5, 0.1
+# the interval left by seven halvings of 6 ns on either side of the edge
+RESOLUTION = 12.0 / 2 ** 7
+
+
+def sweep(text, changes):
+    """The latch bench's deck with its search replaced by one run for each change, given as (offset in ns, rising),
+    each written out in full. Each run prints plus = 1 where phase 1 drives dac_p's up line, as for D = +1."""
+    control = [".control", "set num_threads=1"]
+    for index, (offset, rising) in enumerate(changes, start=1):
+        start, end = ("0", "$&supply") if rising else ("$&supply", "0")
+        control += [f"let before = search_edge + {offset:.4f}e-9 - clock_edge / 2",
+                    f"let after = search_edge + {offset:.4f}e-9 + clock_edge / 2",
+                    f"alter @Vbit[pwl] = [ 0 {start} $&before {start} $&after {end} $&stop {end} ]",
+                    "tran 1n $&stop",
+                    f"meas tran level{index} find v(dac_p_up_b) at=$&observe_at",
+                    f"let plus = level{index} lt supply / 2",
+                    f"echo run{index} = $&plus"]
+    return "\n".join([text.split(".control")[0].rstrip(), *control, ".endc", ".end", ""])
+
+
+def boundaries(values):
+    """For each direction, the last offset whose change was taken and the first whose change was missed, or None
+    where the changes taken and missed do not fall on the two sides of one boundary."""
+    found = {}
+    for direction, taken_plus in (("1", 1.0), ("0", 0.0)):
+        taken = sorted((offset, value == taken_plus) for offset, value, rising in values
+                       if rising == (direction == "1"))
+        kinds = [kind for _, kind in taken]
+        if not any(kinds) or all(kinds) or kinds != sorted(kinds, reverse=True):
+            found[direction] = None
             continue
-        if skip and line.startswith("+"):
-            continue
-        skip = False
-        kept.append(line)
-    level, points = 0.0, ["0 0"]
-    for index, offset in enumerate(bits, start=1):
-        at = 100.0 + 200.0 * index + offset
-        level = 1.0 - level
-        points += [f"{at - 0.5:.4f}n {{vdd * {1.0 - level:g}}}", f"{at + 0.5:.4f}n {{vdd * {level:g}}}"]
-    sources = ["Vclk clk 0 pulse(0 {vdd} 99.5n 1n 1n 99n 200n)", "Vrst rst 0 0", "Ven fb_en 0 {vdd}",
-               f"Vbit fb_bit 0 pwl({' '.join(points)})"]
-    control = [".control", "set num_threads=1", "tran 0.5n 1000n"]
-    for index in range(1, len(bits) + 1):
-        control += [f"meas tran level{index} find v(dac_p_up_b) at={100 + 200 * index + 50}n",
-                    f"let plus = level{index} lt 0.9", f"echo period{index} = $&plus"]
-    return "\n".join(kept + sources + control + [".endc", ".end", ""])
+        found[direction] = (max(offset for offset, kind in taken if kind), min(offset for offset, kind in taken
+                                                                               if not kind))
+    return found
 
 
 def test_the_latch_search_agrees_with_a_direct_sweep(tmp_path):
-    text = (BENCHES / "clocks.sp").read_text().replace(".param periods = 5", ".param periods = 2")
-    output = bench_run(tmp_path, body=text)
+    """The bisection's boundaries against a sweep of the change in 0.1 ns steps across the edge: each boundary's
+    interval of 0.094 ns must meet the sweep's interval between its last change taken and its first missed."""
+    output = bench_run(tmp_path, "latch", ("clock_generator",))
     found = {direction: float(value) * 1e9 for direction, value in SEARCH.findall(output)}
     figures = {key: float(value) for key, value in re.findall(r"^(setup_ns|hold_ns) = (\S+)$", output, re.M)}
     assert set(found) == {"0", "1"} and set(figures) == {"setup_ns", "hold_ns"}
     assert figures["setup_ns"] == pytest.approx(max(-found["1"], -found["0"]), abs=1e-4)
     assert figures["hold_ns"] == pytest.approx(max(found["1"], found["0"]), abs=1e-4)
-    # A rising and a falling bit each half a ns inside and outside its boundary: taken, taken, missed, missed. The
-    # search ends within 0.19 ns of the boundary, and a quarter ns missed one case of four at that resolution.
-    margin = 0.5
-    offsets = (found["1"] - margin, found["0"] - margin, found["1"] + margin, found["0"] + margin)
-    values = simulate(sweep(deck("clocks", built_netlists(*CELLS), body=text), offsets), tmp_path, "sweep.sp")
-    assert [values[f"period{index}"] for index in range(1, 5)] == [1.0, 0.0, 0.0, 1.0]
+    steps = round((SWEEP_TO - SWEEP_FROM) / SWEEP_STEP)
+    offsets = [round(SWEEP_FROM + index * SWEEP_STEP, 6) for index in range(steps + 1)]
+    changes = [(offset, rising) for offset in offsets for rising in (True, False)]
+    text = (BENCHES / "latch.sp").read_text()
+    values = simulate(sweep(deck("latch", built_netlists("clock_generator"), body=text), changes), tmp_path,
+                      "sweep.sp", checks=True, timeout=600)
+    read = [(offset, values[f"run{index}"], rising) for index, (offset, rising) in enumerate(changes, start=1)]
+    swept = boundaries(read)
+    for direction, boundary in found.items():
+        assert swept[direction] is not None, f"direction {direction}: {read}"
+        last_taken, first_missed = swept[direction]
+        assert boundary + RESOLUTION / 2 >= last_taken - 1e-9 and boundary - RESOLUTION / 2 <= first_missed + 1e-9, \
+            f"direction {direction}: bisection {boundary:.4f} ns, sweep {last_taken:.1f} to {first_missed:.1f} ns"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_sweep_boundaries_of_changes_taken_and_missed(order):
+    """Changes taken before 0.1 ns and missed after it for a rising bit, and before -0.2 ns for a falling one, read in
+    either order of offsets; a change taken after one missed gives no boundary."""
+    offsets = [-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3][::order]
+    read = [(offset, 1.0 if offset <= 0.1 else 0.0, True) for offset in offsets]
+    read += [(offset, 0.0 if offset <= -0.2 else 1.0, False) for offset in offsets]
+    assert boundaries(read) == {"1": (0.1, 0.2), "0": (-0.2, -0.1)}
+    read[0] = (read[0][0], 1.0 - read[0][1], True)
+    assert boundaries(read)["1"] is None
 
 
 def test_the_feedback_charge_follows_the_latched_bit(tmp_path):

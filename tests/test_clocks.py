@@ -92,7 +92,8 @@ def write(folder, windows, stop, text=None):
         lines.append(" ".join(f"{value:.9e}" for value in (at * NS, *values)))
     path = folder / clocks.DATA
     path.write_text(text if text is not None else "\n".join(lines) + "\n")
-    return {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD)}
+    (folder / "run.log").write_text(f"Circuit: clocks\n global symbol definitions:\n       ---> vdd = {VDD}\n")
+    return {"SIGNOFF_DIR": str(folder)}
 
 
 def figures(output):
@@ -194,10 +195,14 @@ def test_an_empty_short_or_garbled_file_fails(tmp_path, capsys, text):
 
 
 def test_a_missing_file_or_supply_fails(tmp_path, capsys):
-    assert clocks.main({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"}) == 1
     environment = write(tmp_path, *waveforms())
-    assert clocks.main({"SIGNOFF_DIR": environment["SIGNOFF_DIR"]}) == 1
-    assert "SIGNOFF_VDD not set" in capsys.readouterr().err
+    (tmp_path / clocks.DATA).unlink()
+    assert clocks.main(environment) == 1
+    assert "No such file" in capsys.readouterr().err
+    environment = write(tmp_path, *waveforms())
+    (tmp_path / "run.log").write_text("Circuit: clocks\n global symbol definitions:\n       ---> period = 1e-06\n")
+    assert clocks.main(environment) == 1
+    assert "no parameter vdd" in capsys.readouterr().err
 
 
 def test_a_chop_that_moves_before_phase_one_fails(tmp_path, capsys):

@@ -201,3 +201,35 @@ def test_cmfb_netlist_simulates_in_both_phases(ota_sizes, tmp_path):
     values = simulate(deck, tmp_path)
     assert values["phi1_top"] == pytest.approx(0.9, abs=1e-3)
     assert values["phi2_top"] == pytest.approx(0.95, abs=1e-3)
+
+
+def test_the_clock_loads_follow_the_chopper_width(sized):
+    """A sizing with a wider input chopper writes wider load devices on chop and chop_b, and the chop wiring
+    allowance goes onto both lines."""
+    text = netlist.render_loads(sized, 96e-15)
+    wider = netlist.render_loads(sized.replaced("chopper_input", width=0.96, fingers=1, units=1), 96e-15)
+    width = sized["chopper_input"].unit_width
+
+    def inputs(netlist_text):
+        return re.findall(r"^Xinput_\w+ input (chop_b|chop) input vss \S+ w=(\S+) ", netlist_text, re.M)
+
+    assert sorted(inputs(text)) == [("chop", f"{width:g}")] * 2 + [("chop_b", f"{width:g}")] * 2
+    assert sorted(inputs(wider)) == [("chop", "0.96")] * 2 + [("chop_b", "0.96")] * 2
+    assert re.findall(r"^Cwiring\w* (\w+) vss (\S+)$", text, re.M) == [("chop", "9.6e-14"), ("chop_b", "9.6e-14")]
+
+
+def test_the_clock_loads_carry_the_devices_of_their_cells(sized):
+    """Each load device is the line of the ota or the switches that it stands for, with its nets renamed."""
+    text = netlist.render_loads(sized, 96e-15)
+    ota = netlist.render("ota", sized)
+    switches = netlist.render("switches", sized)
+    for load, cell, original in (("Xinput_pp0", ota, "Xchop_in_pp0"), ("Xoutput_np0", ota, "Xchop_out_np0"),
+                                 ("Xdac_p_up0", switches, "Xdac_p_up0"), ("Xdac_n_down0", switches, "Xdac_n_down0")):
+        found = re.search(rf"^{load} (?:\S+ ){{4}}(.*)$", text, re.M)[1]
+        assert found == re.search(rf"^{original} (?:\S+ ){{4}}(.*)$", cell, re.M)[1], load
+    assert "Xoutput_np0 fold chop_b fold vss" in text
+
+
+def test_the_clock_loads_need_their_groups(sized):
+    with pytest.raises(MissingGroup):
+        netlist.render_loads(sized.without("chopper_output"), 96e-15)

@@ -4,6 +4,7 @@ import time
 import tomllib
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
@@ -14,6 +15,8 @@ from conftest import ROOT, built_netlists, simulate
 
 CONFIGURATION = ROOT / "signoff" / "first_integrator.toml"
 SOLVER = ".options klu rshunt=1e12"
+HARNESS = ROOT / "benches" / "harness.inc"
+INCLUDE = ".include harness.inc"
 KLU_BENCHES = ("ac", "loop", "swing", "predict", "psrr")
 # decks on the default solver: noise, which KLU refuses, and offset, which KLU slows on the extracted cells
 DEFAULT_BENCHES = ("noise", "offset")
@@ -84,10 +87,13 @@ def largest_differences(reference, other, tolerance=TOLERANCE, floors=FLOORS):
     return relative, absolute
 
 
-def without_solver(name):
-    text = (BENCHES / f"{name}.sp").read_text()
-    assert text.count(SOLVER + "\n") == 1, f"{name}.sp holds '{SOLVER}' {text.count(SOLVER)} times"
-    return text.replace(SOLVER + "\n", "")
+def harness_without_solver(folder):
+    """A copy of the benches' include without its solver line."""
+    text = HARNESS.read_text()
+    assert text.count(SOLVER + "\n") == 1, f"{HARNESS} holds '{SOLVER}' {text.count(SOLVER)} times"
+    path = Path(folder) / "harness.inc"
+    path.write_text(text.replace(SOLVER + "\n", ""))
+    return path
 
 
 def spice_options():
@@ -116,8 +122,8 @@ def sample_models(seed):
     return "\n".join([*lines, f".option seed={seed}"])
 
 
-def timed_run(name, folder, body=None):
-    text = deck(name, built_netlists(*OTA_CELLS), body=body)
+def timed_run(name, folder, body=None, harness=None):
+    text = deck(name, built_netlists(*OTA_CELLS), body=body, harness=harness)
     if name in SAMPLED:
         text = text.replace(f".lib {library()} tt\n", sample_models(SEED) + "\n")
     start = time.perf_counter()
@@ -130,23 +136,29 @@ def runs(tmp_path_factory):
     """Each bench at tt, 27 C and 1.8 V on the schematic, two runs at a time, the slowest first: the six solver
     benches as committed and without their solver line, and noise under the configuration's options. The sampled
     benches run with mismatch, since without it their figures are rounding residue of a symmetric circuit."""
-    jobs = {name: (name, with_options(name, spice_options())) for name in DEFAULT_BENCHES}
+    plain = harness_without_solver(tmp_path_factory.mktemp("harness"))
+    jobs = {name: (name, with_options(name, spice_options()), None) for name in DEFAULT_BENCHES}
     for name in KLU_BENCHES:
-        jobs[f"{name} klu"] = (name, None)
-        jobs[f"{name} default"] = (name, without_solver(name))
+        jobs[f"{name} klu"] = (name, None, None)
+        jobs[f"{name} default"] = (name, None, plain)
     order = sorted(jobs, key=lambda job: job.split()[0] not in ("swing", "loop"))
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {job: pool.submit(timed_run, jobs[job][0], tmp_path_factory.mktemp(job.replace(" ", "_")),
-                                    jobs[job][1]) for job in order}
+                                    *jobs[job][1:]) for job in order}
         return {job: future.result() for job, future in futures.items()}
 
 
-def test_solver_line_only_on_the_ac_dc_and_transient_decks():
-    for name in KLU_BENCHES:
-        lines = [line for line in (BENCHES / f"{name}.sp").read_text().splitlines() if re.search(r"\bklu\b", line, re.I)]
-        assert [line for line in lines if line.startswith(".")] == [SOLVER], name
-    for name in DEFAULT_BENCHES:
-        assert not re.search(r"^\.options.*\bklu\b", (BENCHES / f"{name}.sp").read_text(), re.I | re.M), name
+def test_solver_line_only_in_the_include_and_the_default_solver_decks_set_it_back():
+    lines = [line for line in HARNESS.read_text().splitlines() if re.search(r"\bklu\b", line, re.I)]
+    assert [line for line in lines if line.startswith(".")] == [SOLVER]
+    for path in sorted(BENCHES.glob("*.sp")):
+        text = path.read_text()
+        if path.stem == "first_cut":
+            continue
+        assert INCLUDE in text.splitlines(), path.name
+        assert not re.search(r"^\.options.*\bklu\b", text, re.I | re.M), path.name
+        own = re.findall(r"^\.options.*\bsparse\b", text, re.I | re.M)
+        assert len(own) == (1 if path.stem in DEFAULT_BENCHES else 0), path.name
 
 
 def test_configuration_sets_no_solver():

@@ -169,6 +169,7 @@ DESIGN_INPUTS = {
     "load.wiring": "87 fV",
     "load.fold_wiring": "145 fA",
     "load.top_wiring": 146,
+    "load.chop_wiring": "96 fH",
     "capacitors.icmfb_most": "4 units",
     "capacitors.vicm_rail": "0.15 A",
     "switches.sample_time_constants": 10.0,

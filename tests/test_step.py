@@ -1,6 +1,7 @@
 import importlib.util
 import math
 
+import harness
 import numpy as np
 import pytest
 
@@ -99,14 +100,19 @@ def write(folder, columns=None, **changes):
     names = list(columns)
     np.savetxt(folder / step.TRACES, np.column_stack([columns[name] for name in names]), fmt="%.12e",
                header=" ".join(names), comments="")
-    settings = {**SETTINGS, **changes}
-    lines = ["Circuit: step bench", *(f"step setting {name} {value:.12g}" for name, value in settings.items())]
-    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text(listing({**SETTINGS, **changes}))
     return folder
 
 
+def listing(settings):
+    """The run log's parameters as ngspice's 'listing param' prints them."""
+    lines = ["Circuit: step bench", " global symbol definitions:",
+             *(f"       ---> {name} = {value:.12g}" for name, value in settings.items())]
+    return "\n".join(lines) + "\n"
+
+
 def run(folder, capsys):
-    code = step.main(str(folder))
+    code = step.main({"SIGNOFF_DIR": str(folder)})
     return code, capsys.readouterr().out
 
 
@@ -115,7 +121,7 @@ def figures(output):
 
 
 def measured(folder):
-    settings = step.read_settings((folder / "run.log").read_text())
+    settings = harness.settings(step.NEEDED, {"SIGNOFF_DIR": str(folder)})
     return step.measure(step.read_traces(folder / step.TRACES), settings)
 
 
@@ -191,14 +197,14 @@ def spoil_line(folder, change):
 
 @pytest.mark.filterwarnings("ignore:loadtxt")
 @pytest.mark.parametrize("spoil, message", [
-    (spoil_column, "lacks the columns v(xdut.vicm)"),
-    (lambda folder: spoil_line(folder, lambda line: line.replace("e-", "x-", 1)), "not numbers"),
-    (lambda folder: spoil_line(folder, lambda line: line.rsplit(" ", 1)[0]), "not numbers"),
-    (lambda folder: spoil_line(folder, lambda line: line.replace(line.split()[3], "nan")), "unfinite"),
+    (spoil_column, "no xdut.vicm"),
+    (lambda folder: spoil_line(folder, lambda line: line.replace("e-", "x-", 1)), "is not a number"),
+    (lambda folder: spoil_line(folder, lambda line: line.rsplit(" ", 1)[0]), "fields where the header names"),
+    (lambda folder: spoil_line(folder, lambda line: line.replace(line.split()[3], "nan")), "not a finite number"),
     (lambda folder: spoil_line(folder, lambda line: line.replace(line.split()[0], "0.0")), "does not rise"),
-    (lambda folder: (folder / step.TRACES).read_text().splitlines()[0] + "\n", "columns"),
-    (lambda folder: "", "lacks the columns"),
-    (None, "no traces")])
+    (lambda folder: (folder / step.TRACES).read_text().splitlines()[0] + "\n", "fewer than two rows"),
+    (lambda folder: "", "the file is empty"),
+    (None, "No such file")])
 def test_a_missing_or_garbled_trace_fails(tmp_path, capsys, spoil, message):
     write(tmp_path)
     if spoil:
@@ -211,12 +217,15 @@ def test_a_missing_or_garbled_trace_fails(tmp_path, capsys, spoil, message):
 
 
 @pytest.mark.parametrize("name", step.NEEDED)
-def test_a_missing_or_garbled_setting_fails(name):
-    lines = [f"step setting {key} {value:g}" for key, value in SETTINGS.items() if key != name]
-    with pytest.raises(step.StepError, match=f"no setting {name}$"):
-        step.read_settings("\n".join(lines))
-    with pytest.raises(step.StepError, match=f"no setting {name}$"):
-        step.read_settings("\n".join(lines + [f"step setting {name} 1.8V"]))
+def test_a_missing_or_garbled_setting_fails(tmp_path, capsys, name):
+    write(tmp_path)
+    (tmp_path / "run.log").write_text(listing({key: value for key, value in SETTINGS.items() if key != name}))
+    code, output = run(tmp_path, capsys)
+    assert code == 1 and f"no parameter {name}" in output
+    garbled = listing(SETTINGS).replace(f"---> {name} = ", f"---> {name} = x")
+    (tmp_path / "run.log").write_text(garbled)
+    code, output = run(tmp_path, capsys)
+    assert code == 1 and "is not a number" in output
 
 
 def test_a_missing_run_log_fails(tmp_path, capsys):
@@ -258,7 +267,7 @@ def test_the_step_is_the_first_period_from_search_from_below_zero_with_the_bit_l
             outputs[key] = value
     write(tmp_path, traces(outputs, bits))
     if index is None:
-        with pytest.raises(step.StepError, match="no period from 6 on"):
+        with pytest.raises(harness.BenchError, match="no period from 6 on"):
             measured(tmp_path)
         return
     result = measured(tmp_path)

@@ -1,5 +1,7 @@
 import importlib.util
+from pathlib import Path
 
+import harness
 import numpy as np
 import pytest
 
@@ -36,11 +38,13 @@ def step_run(folder, stray=None, probe=False):
         text = text.replace(".param stray = 1p", f".param stray = {stray}")
     if probe:
         text = text.replace("tran 10n $&stop uic", f"save all {' '.join(TAIL)}\ntran 10n $&stop uic")
-        text = text.replace("echo step setting vdd", f"wrdata tail.txt {' '.join(TAIL)}\necho step setting vdd")
+        text = text.replace("listing param", f"wrdata tail.txt {' '.join(TAIL)}\nlisting param")
+    # A run of the whole integrator takes minutes, so it is stopped as hung only after 15.
     _, output = simulate(deck("step", built_netlists(*CELLS), body=text, **WORST), folder, "step.sp", text=True,
-                         checks=True)
+                         checks=True, timeout=900)
+    (Path(folder) / "run.log").write_text(output)
     post = post_script()
-    settings = post.read_settings(output)
+    settings = harness.settings(post.NEEDED, {"SIGNOFF_DIR": str(folder)})
     traces = post.read_traces(folder / post.TRACES)
     return post, settings, traces, post.measure(traces, settings)
 
@@ -72,7 +76,7 @@ def test_reset_keeps_the_tail_current_and_the_inputs_at_vcmi(worst):
     assert all(value >= 0.8 * running for value in resets[1:])
     for row in result["rows"][:result["release"]]:
         for name in ("inp", "inn"):
-            assert abs(post.sample(traces["time"], traces[name], row["end"]) - settings["vcmi"]) < 0.1
+            assert abs(harness.value_at(traces["time"], traces[name], row["end"]) - settings["vcmi"]) < 0.1
 
 
 @pytest.mark.xfail(reason="at ss, -40 C and 1.62 V the OTA's bias carries 46 % of its tail current at the end of "

@@ -1,9 +1,10 @@
+import dataclasses
 import re
 import subprocess
 
 import pytest
 
-from lervik_sizer import cli
+from lervik_sizer import cli, spec
 from lervik_sizer.sizing import symmetry
 
 from conftest import ROOT, simulate
@@ -121,6 +122,7 @@ def test_symmetry_step_reads_the_signoff_runs_ota_by_default(tmp_path):
     netlists = build / "signoff" / "first_integrator" / "netlists"
     netlists.mkdir(parents=True)
     (netlists / "ota.spice").write_text((CASES / "ota_inp_raised.spice").read_text())
+    (netlists / "cmfb.spice").write_text((CASES / "cmfb.spice").read_text())
     # a pair outside the band is reported, and fails the step
     assert cli.main(["symmetry", "--build", str(build)]) == 1
     assert "| inp, inn | 4.175 | 4.000 | 4.192 | no |" in (build / "sizing" / "symmetry.md").read_text()
@@ -141,6 +143,84 @@ def test_symmetry_step_passes_pairs_inside_the_band(tmp_path, capsys):
     build = tmp_path / "build"
     assert cli.main(["symmetry", "--netlist", str(CASES / "ota_outn_inside.spice"), "--build", str(build)]) == 0
     assert (build / "sizing" / "symmetry.md").read_text() in capsys.readouterr().out
+
+
+ALLOWANCE_NETS = {"wiring": ("outp", "outn"), "fold_wiring": ("fold_p", "fold_n"), "top_wiring": ("top_p", "top_n"),
+                  "chop_wiring": ("chop", "chop_b")}
+
+
+def figures(extracted, cmfb):
+    """The larger side of each allowance's nets in the hand-written cases, worked out from their capacitors: the
+    outputs carry 20 fF to vss and 4 fF to cmfb in the ota and 3 fF and 1 fF in the cmfb."""
+    found = {}
+    for field, (first, second) in ALLOWANCE_NETS.items():
+        sides = [symmetry.capacitance(extracted, first), symmetry.capacitance(extracted, second)]
+        if field == "wiring":
+            sides = [side + symmetry.capacitance(cmfb, name) for side, name in zip(sides, (first, second))]
+        found[field] = max(sides)
+    return found
+
+
+def specification_with(**allowances):
+    return dataclasses.replace(spec.load(ROOT / "specs" / "first_integrator.toml"), **allowances)
+
+
+def test_the_allowances_of_the_cases_against_a_hand_sum():
+    cmfb = symmetry.read(CASES / "cmfb.spice", "cmfb")
+    assert symmetry.capacitance(cmfb, "outp") == pytest.approx(4e-15, abs=0)
+    extracted = symmetry.read(CASES / "ota_equal.spice")
+    worked = {"wiring": 28e-15, "fold_wiring": 16e-15, "top_wiring": 12e-15, "chop_wiring": 1.5e-15}
+    assert figures(extracted, cmfb) == pytest.approx(worked, abs=1e-21)
+    held = symmetry.allowances(specification_with(**worked), {"ota": extracted, "cmfb": cmfb})
+    assert [one.extracted_f for one in held] == pytest.approx(list(worked.values()), abs=1e-21)
+
+
+@pytest.mark.parametrize("field", list(ALLOWANCE_NETS))
+@pytest.mark.parametrize("share, within", [(0.899, False), (0.901, True)])
+def test_an_allowance_just_past_and_just_inside_ten_percent_under_the_extraction(tmp_path, field, share, within):
+    extracted, cmfb = symmetry.read(CASES / "ota_equal.spice"), symmetry.read(CASES / "cmfb.spice", "cmfb")
+    allowance = figures(extracted, cmfb)[field] * share
+    held = {one.key: one for one in symmetry.allowances(specification_with(**{field: allowance}),
+                                                         {"ota": extracted, "cmfb": cmfb})}
+    assert held[f"load.{field}"].within == within
+    build = tmp_path / "build"
+    arguments = ["symmetry", "--netlist", str(CASES / "ota_equal.spice"), "--build", str(build)]
+    specification = tmp_path / "specification.toml"
+    text = (ROOT / "specs" / "first_integrator.toml").read_text()
+    line = re.search(rf"^{field} = .*$", text, re.M)[0]
+    specification.write_text(text.replace(line, f'{field} = "{allowance * 1e15:.6f} fF"'))
+    assert cli.main([*arguments, "--spec", str(specification)]) == (0 if within else 1)
+    assert (build / "sizing" / "symmetry.md").exists()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_larger_side_of_an_allowance_in_both_orders(tmp_path, order):
+    """chop carries 1.5 fF and chop_b 2.5 fF once raised, or the other way round."""
+    copy = tmp_path / "ota.spice"
+    copy.write_text((CASES / "ota_equal.spice").read_text())
+    raised(copy, "chop_b" if order == 1 else "chop", 2.5 / 1.5)
+    extracted = symmetry.read(copy)
+    chop = [one for one in symmetry.ALLOWANCES if one[0] == "chop_wiring"]
+    (held,) = symmetry.allowances(specification_with(chop_wiring=2.3e-15), {"ota": extracted}, chop)
+    assert held.extracted_f == pytest.approx(2.5e-15, abs=1e-21) and held.within
+    (held,) = symmetry.allowances(specification_with(chop_wiring=2.2e-15), {"ota": extracted}, chop)
+    assert not held.within
+
+
+def test_a_net_missing_from_the_extraction_fails(tmp_path, capsys):
+    copy = tmp_path / "ota.spice"
+    copy.write_text("".join(line for line in (CASES / "ota_equal.spice").read_text().splitlines(True)
+                            if "top_n" not in line))
+    (tmp_path / "cmfb.spice").write_text((CASES / "cmfb.spice").read_text())
+    assert cli.main(["symmetry", "--netlist", str(copy), "--build", str(tmp_path / "build")]) == 1
+    assert "no net top_n" in capsys.readouterr().err
+
+
+def test_a_missing_cmfb_netlist_fails(tmp_path, capsys):
+    copy = tmp_path / "ota.spice"
+    copy.write_text((CASES / "ota_equal.spice").read_text())
+    assert cli.main(["symmetry", "--netlist", str(copy), "--build", str(tmp_path / "build")]) == 1
+    assert "cmfb.spice" in capsys.readouterr().err
 
 
 def extracted_ota(tmp_path):

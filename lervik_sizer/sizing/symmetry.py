@@ -6,6 +6,15 @@ from pathlib import Path
 # the matched nets of the ota, each pair as its p side and its n side
 PAIRS = (("inp", "inn"), ("fold_p", "fold_n"), ("outp", "outn"))
 BAND_PCT = 2.0
+# Each wiring allowance of the specification with the nets of each side in the extracted cells that it stands for.
+# An allowance may lie at most STALE_PCT under the larger side's figure.
+ALLOWANCES = (
+    ("wiring", "load.wiring", {"ota": ("outp", "outn"), "cmfb": ("outp", "outn")}),
+    ("fold_wiring", "load.fold_wiring", {"ota": ("fold_p", "fold_n")}),
+    ("top_wiring", "load.top_wiring", {"ota": ("top_p", "top_n")}),
+    ("chop_wiring", "load.chop_wiring", {"ota": ("chop", "chop_b")}),
+)
+STALE_PCT = 10.0
 # SPICE scale factors, in lower case, where m is milli
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 _VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt]?)")
@@ -144,15 +153,49 @@ def capacitance(extracted, name):
     return total
 
 
+@dataclasses.dataclass(frozen=True)
+class Allowance:
+    key: str
+    allowance_f: float
+    sides_f: tuple
+
+    @property
+    def extracted_f(self):
+        return max(self.sides_f)
+
+    @property
+    def under_pct(self):
+        """How far the allowance lies under the larger side's figure, in percent of that figure."""
+        return 100 * (self.extracted_f - self.allowance_f) / self.extracted_f
+
+    @property
+    def within(self):
+        return self.under_pct <= STALE_PCT
+
+
+def allowances(specification, cells, held=ALLOWANCES):
+    """Each wiring allowance against its nets in the extracted cells, each side summed over the cells."""
+    found = []
+    for field, key, nets in held:
+        sides = [0.0, 0.0]
+        for cell, names in nets.items():
+            if cell not in cells:
+                raise MissingNetlist(f"the allowance {key} needs the extracted {cell}")
+            for side, name in enumerate(names):
+                sides[side] += capacitance(cells[cell], name)
+        found.append(Allowance(key, getattr(specification, field), tuple(sides)))
+    return found
+
+
 def pairs(extracted, names=PAIRS):
     return [Pair(first, second, capacitance(extracted, first), capacitance(extracted, second))
             for first, second in names]
 
 
-def markdown(extracted, measured):
+def markdown(extracted, measured, held=()):
     rows = [f"| {pair.first}, {pair.second} | {pair.first_f * 1e15:.3f} | {pair.second_f * 1e15:.3f} | "
             f"{pair.difference_pct:.3f} | {'yes' if pair.within else 'no'} |" for pair in measured]
-    return "\n".join([
+    lines = [
         "# Symmetry of the OTA's matched nets",
         "",
         f"Parasitic capacitance of each net of the pairs in `{extracted.path}`, summed over every capacitor on the net "
@@ -163,21 +206,45 @@ def markdown(extracted, measured):
         "|---|---|---|---|---|",
         *rows,
         "",
-    ])
+    ]
+    if held:
+        lines += [
+            "# Wiring allowances against the extraction",
+            "",
+            "Each wiring allowance of the specification against the parasitic capacitance of the nets that it stands "
+            "for, each side summed over the extracted cells. The allowance may lie at most "
+            f"{STALE_PCT:g} % under the larger side.",
+            "",
+            f"| Allowance | Allowance (fF) | First side (fF) | Second side (fF) | Under the larger side (%) | "
+            f"Within {STALE_PCT:g} % |",
+            "|---|---|---|---|---|---|",
+            *(f"| {one.key} | {one.allowance_f * 1e15:.3f} | {one.sides_f[0] * 1e15:.3f} | {one.sides_f[1] * 1e15:.3f} "
+              f"| {one.under_pct:.3f} | {'yes' if one.within else 'no'} |" for one in held),
+            "",
+        ]
+    return "\n".join(lines)
 
 
-def report(path, output):
-    """Write the symmetry report of an extracted ota to output, and return its text. An earlier report is removed
-    first, so that a netlist that can't be read leaves none. A pair outside the band raises OutOfBand once the
+def report(path, output, specification=None, cmfb=None):
+    """Write the symmetry report of an extracted ota to output, and return its text. With a specification it holds
+    the wiring allowances too, against the ota and the extracted cmfb. An earlier report is removed first, so that a
+    netlist that can't be read leaves none. A pair outside the band or a stale allowance raises OutOfBand once the
     report is written."""
     output = Path(output)
     output.unlink(missing_ok=True)
     extracted = read(path)
     measured = pairs(extracted)
-    text = markdown(extracted, measured)
+    held = ()
+    if specification is not None:
+        cells = {"ota": extracted}
+        if cmfb is not None:
+            cells["cmfb"] = read(cmfb, "cmfb")
+        held = allowances(specification, cells)
+    text = markdown(extracted, measured, held)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)
-    outside = [f"{pair.first}/{pair.second}" for pair in measured if not pair.within]
+    outside = [f"{pair.first}/{pair.second} differ by more than {BAND_PCT:g} %" for pair in measured if not pair.within]
+    outside += [f"{one.key} lies more than {STALE_PCT:g} % under the extraction" for one in held if not one.within]
     if outside:
-        raise OutOfBand(f"{', '.join(outside)} differ by more than {BAND_PCT:g} %\n{text}")
+        raise OutOfBand(f"{'; '.join(outside)}\n{text}")
     return text

@@ -17,6 +17,9 @@ wiring = "87 fF"
 # fold_p and top_p in the same run, on the folding nodes and the PMOS cascodes' sources
 fold_wiring = "145 fF"
 top_wiring = "146 fF"
+# chop and chop_b in the extracted ota, 95.4 fF and 84.3 fF, from the pex step of signoff run on commit ddbd823; the
+# clock benches load each chop line with it
+chop_wiring = "96 fF"
 
 [levels]
 vcm_fraction = "50 %"

@@ -33,5 +33,7 @@ Cw11 outp__1 cmfb 4.0e-15
 Cw12 outn vss 2.0e-14
 Cw13 outn__1 cmfb 4.0e-15
 Cw14 tail__1 vdd 7.4e-15
+Cw16 top_p vdd 1.2e-14
+Cw17 top_n vdd 1.2e-14
 Cw15 outp_sense vss 9.0e-15
 .ends ota

@@ -12,9 +12,9 @@ The specification in `specs/first_integrator.toml` holds the design inputs and i
 | `make tables` | builds only the tables in `build/tables` and their plots in `build/plots` |
 | `make size` | sizes the OTA, the capacitors, the switches, the clock generator and the ICMFB from the built tables, writes `build/sizing/report.md` and `build/predictions.csv`, and prints the report |
 | `make bench-size` | runs the sizing step five times on one core from the built tables and prints each time and the median |
-| `make test` | runs the tests (pytest) |
+| `make test` | runs the tests (pytest) on every core that the process may use, one worker a core, and prints the ten slowest |
 | `make datasheet-plots` | runs the ac and noise benches with `signoff sim` at their worst point and plots the Bode plot and the noise spectrum into `doc/` |
-| `make symmetry` | after `signoff run`, writes `build/sizing/symmetry.md` with the parasitic capacitance of inp and inn, of the folding nodes and of outp and outn in the extracted `ota`, and fails when a pair differs by more than 2 % |
+| `make symmetry` | after `signoff run`, writes `build/sizing/symmetry.md` with the parasitic capacitance of inp and inn, of the folding nodes and of outp and outn in the extracted `ota`, and each wiring allowance of the specification against the nets that it stands for in the extracted `ota` and `cmfb`, and fails when a pair differs by more than 2 % or an allowance lies more than 10 % under its extracted figure |
 | `make layout-png` | renders the built `ota` into `doc/ota_layout.png` with the kit's layer colours |
 | `make views` | copies the built LEF and netlists into `views/`, which sign-off compares with each new build |
 | `make signoff` | builds, then runs the sign-off |
@@ -27,19 +27,30 @@ The command line behind `make` is `python3 -m lervik_sizer STEP [--spec FILE] [-
 | `spec` | reads and checks the specification and the limits |
 | `tables` | sweeps the gm/ID and switch tables and plots them |
 | `size` | sizes the OTA, the capacitors, the switches, the clock generator and the ICMFB, and writes the report and predictions |
-| `netlist` | writes the SPICE subcircuits of every sized cell |
+| `netlist` | writes the SPICE subcircuits of every sized cell, and `clock_loads.spice` with the chop and drive line loads of the clock benches |
 | `layout` | writes the GDS of each drawn cell |
 | `lef` | writes the LEF of each drawn cell from its GDS |
 | `build` | all of the above in that order |
-| `symmetry` | reads an extracted `ota` (`--netlist FILE`, by default that of the last `signoff run`) and writes the symmetry report |
+| `symmetry` | reads an extracted `ota` (`--netlist FILE`, by default that of the last `signoff run`) and `cmfb` (`--cmfb FILE`, by default beside the `ota`), and writes the symmetry report |
 
 `--limits` names the file of row limits, `--build` the output folder, and `--jobs` the number of ngspice runs at once, by default the number of cores that the process may use. A specification or limits file that can't be read, or that has an unknown or missing key, a value in the wrong unit or one outside its physical range, stops the tool with a message that names the key and exit status 2, before anything is written. A refused sizing prints every missed constraint with its figure, limit, worst point and margin, removes any earlier report and predictions, writes nothing and exits with status 1.
 
 ## Tools
 
-The project needs Python 3.11 with numpy, scipy, sympy, pandas, jinja2, klayout, matplotlib and pytest, all installed from PyPI by `.ci/run`. It also needs ngspice, KLayout, Magic and netgen with the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`.
+The project needs Python 3.11 with numpy, scipy, sympy, pandas, jinja2, klayout, matplotlib, pytest and pytest-xdist, all installed from PyPI by `.ci/run`. It also needs ngspice, KLayout, Magic and netgen with the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`.
 
-`signoff run signoff/first_integrator.toml` is the project's sign-off. It runs the kit's DRC decks, LVS, extraction and the LEF checks on every cell, compares the committed views and holds the benches in `benches/` against the locked specification in `signoff/first_integrator.limits.toml`. The OTA benches are ac, loop, swing, predict, noise, offset and psrr, each a plain ngspice deck, with the post scripts `benches/predict.py` and `benches/noise_contributors.py`. They run on the `ota` and `cmfb` extracted with wire resistance and capacitance. The clocks bench, with the post script `benches/clocks.py`, holds the `clock_generator` under the real switch gates to the rows clock_nonoverlap, clock_early, clock_setup and clock_hold. The step bench, with the post script `benches/step.py`, runs the whole `first_integrator` from power-up under a comparator of the bench and holds it to the rows settling, supply_current, icmfb_residual and icmfb_settling, and prints cm_error. The ac, loop, swing, predict, psrr, clocks and step decks set ngspice's KLU solver with `rshunt=1e12` in their own options line, and noise and offset keep the default solver. `.ci/run` prints the spec step's wall time and each bench's core-seconds after the sign-off. `signoff sim signoff/first_integrator.toml BENCH` runs one bench while designing, and with `--schematic` on the netlists. Two planted faults, `cascode_length` and `input_width`, are patches in `tests/faults/` that signoff applies to a copy of the project and must see caught by the dc_gain and ugf rows. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and that list is printed by the CI.
+`signoff run signoff/first_integrator.toml` is the project's sign-off. It runs the kit's DRC decks, LVS, extraction and the LEF checks on every cell, compares the committed views and holds the benches in `benches/` against the locked specification in `signoff/first_integrator.limits.toml`. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and that list is printed by the CI.
+
+Every bench is a plain ngspice deck that includes `benches/harness.inc`, which holds the bench levels `vcmi`, `ibias` and `bench_shift`, the clock period and edge, the operating-point tolerance (reltol of 1e-4) and the KLU solver with `rshunt=1e12`. The noise and offset decks set the default solver back in their own line. The post scripts share `benches/harness.py`, which reads wrdata files, finds crossings and takes a run's settings from the parameters that its deck lists with `listing param`, and the process, temperature and corner from signoff's environment.
+
+| Bench | Cells | Rows |
+|---|---|---|
+| ac, loop, swing, predict, noise, offset, psrr | `ota` and `cmfb`, extracted with wire resistance and capacitance | the OTA's rows, with the post scripts `benches/predict.py` and `benches/noise_contributors.py` |
+| clocks | `clock_generator` under `switches`, `cmfb`, `icmfb` and the chop load of `build/netlist/clock_loads.spice` | clock_nonoverlap and clock_early, with the post script `benches/clocks.py` |
+| latch | `clock_generator` under the drive load of `build/netlist/clock_loads.spice` | clock_setup and clock_hold |
+| step | the whole `first_integrator` from power-up under a comparator of the bench | settling, supply_current, icmfb_residual and icmfb_settling, and cm_error, with the post script `benches/step.py` |
+
+The chop load holds the `ota`'s chopper switches as kit devices at their sized widths and drawn junctions, with the specification's chop wiring allowance on each chop line, so the clock benches never solve the `ota`. `.ci/run` prints each step's wall time and each bench's core-seconds after the sign-off. `signoff sim signoff/first_integrator.toml BENCH` runs one bench while designing, and with `--schematic` on the netlists. Two planted faults, `cascode_length` and `input_width`, are patches in `tests/faults/` that signoff applies to a copy of the project and must see caught by the dc_gain and ugf rows.
 
 ## Cells
 
