@@ -169,7 +169,15 @@ Allowance      Net               Extracted   Specification
 wiring         outp, ota + cmfb  86.7 fF     87 fF
 fold_wiring    fold_p            145.2 fF    145 fF
 top_wiring     top_p             145.7 fF    146 fF
+chop_wiring    chop              95.4 fF     96 fF
 =============  ================  ==========  ==============
+
+chop_wiring is the larger of chop (95.4 fF) and chop_b (84.3 fF) in the extracted ``ota`` of the ``signoff run`` on
+commit ddbd823, and loads the chop lines of the clock benches. ``python3 -m lervik_sizer symmetry`` holds every
+allowance against the extraction of the last ``signoff run``: each side of its nets summed over the extracted ``ota``
+and, for the outputs, the ``cmfb``, and it fails where an allowance lies more than 10 % under the larger side, so
+that an allowance measured once cannot go stale unnoticed (finding O1 of the fourth review). The figures of the final
+CI run are in the section on the OTA layout.
 
 Sizes
 ~~~~~
@@ -623,14 +631,30 @@ Clocks bench
 ~~~~~~~~~~~~
 
 ``benches/clocks.sp`` runs the generator from its own supply under the real switch gates, ``switches``, ``cmfb`` and
-the ``ota`` with its choppers, all three on a bench supply of their own. Bench sources hold every analog terminal of
-the loads, and bench capacitors of the plates' size hold the drive plates. The main run has five periods of 1 MHz from
-a first rising edge at 500 ns, with rst high at that edge, and fb_bit and fb_en patterns that give D = 0, +1, 0, -1
-and +1. fb_bit changes in mid phase 1, 2 ns after a falling edge of clk and 20 ns after a rising one, and fb_en in
+``icmfb``, all three on a bench supply of their own, and under ``chop_load`` on chop and chop_b. Bench sources hold
+every analog terminal of the loads, and bench capacitors of the plates' size hold the drive plates. A source of 0.7 V
+stands for the gate of the ``ota``'s reference diode, which biases the ICMFB. The main run has five periods of 1 MHz
+from a first rising edge at 500 ns, with rst high at that edge, and fb_bit and fb_en patterns that give D = 0, +1, 0,
+-1 and +1. fb_bit changes in mid phase 1, 2 ns after a falling edge of clk and 20 ns after a rising one, and fb_en in
 mid phase 2 and 20 ns before a rising edge. The deck prints supply_ua, the generator's mean current over the four
-whole periods after rst, and writes every line with wrdata. The run had six periods until the whole integrator's
-CI run took 50.6 minutes on two cores, past the plan's 50, and the clocks bench 3044 of its 4522 core-seconds of the
-spec step.
+whole periods after rst, and writes every line with wrdata.
+
+The bench never holds the ``ota``. ``python3 -m lervik_sizer netlist`` writes ``build/netlist/clock_loads.spice``
+from the sizes (template ``lervik_sizer/templates/clock_loads.spice.j2``), beside the cells' netlists and committed
+with them in ``views/netlist``. Its ``chop_load`` holds the ``ota``'s eight chopper switches as kit devices at their
+widths, fingers and drawn junctions, the input chopper's with both ends at vcmi and the output chopper's at a bench
+level of 0.24 V for the folding nodes (0.19 V at -40 C and 0.29 V at 125 C in the offset bench's operating point), and
+the specification's ``load.chop_wiring`` of 96 fF from each chop line to vss. That allowance is the larger of chop
+(95.4 fF) and chop_b (84.3 fF) in the extracted ``ota`` of the ``signoff run`` on commit ddbd823, summed over every
+capacitor on the net, and ``make symmetry`` holds it against each new extraction. Its ``drive_load`` holds the Cdac
+switches of ``switches`` on the four drive lines, each plate with the capacitance of its Cdac.
+
+With the extracted ``ota`` as the chop load, each clocks run solved about 1800 equations at every time step, and the
+bench took 3552 of the spec step's 5400 core-seconds in the CI run of commit ddbd823 (finding P5 of the design review).
+At fs, -40 C and 1.98 V, the point of the least non-overlap in that run, the generator under ``chop_load`` gave
+7.2704 ns of non-overlap and 4.1502 ns of early lead against 7.2702 and 4.1502 ns under the extracted ``ota`` of that
+run, both at ngspice's default tolerance, and 7.6035 and 4.2215 ns against 7.6031 and 4.2208 ns at the harness's
+tolerance. The change of the rows' figures since that run therefore comes from the tolerance, not the load.
 
 ``benches/clocks.py`` reads that file and takes each crossing of half the run's vdd, interpolated between points. It
 gives each line's on time to the half period of clk in which it starts. nonoverlap_ns is the least time, over the
@@ -641,50 +665,34 @@ has no edge there, when a drive line does not follow the D latched at that perio
 not toggle exactly once inside phase 1 (or, with rst high at the edge, does not go low), and when the file is
 missing, empty or garbled.
 
-A setup or hold figure is the time before or after the rising edge of clk for which fb_bit must be stable. The plan's
-5 ns means that a bit stable from 5 ns before to 5 ns after the edge is taken, so each figure must be at most 5 ns,
-and a figure below zero is a margin beyond the edge, listed in the bench's ``as_printed``. The deck finds them with
-``alter`` on the sources and one short transient for each step, with rst low, fb_en high and the edge 20 ns after
-the operating point. For a rising and a falling bit it halves the interval from 6 ns before to 6 ns after the edge
-five times, to 0.375 ns. The setup figure is the larger of the two boundaries before the edge, and the hold figure
-the larger after it. The search halved seven times, to 0.094 ns, until the whole integrator's CI run took 50.6
-minutes on two cores. Each halving is a run of its own with an operating point of the extracted ``ota``, and at
-0.375 ns the figures keep a resolution of under a tenth of the 5 ns limit.
-
 The deck integrates with the Gear method at steps of up to 2 ns. At ff, -40 C and 1.98 V that gave the non-overlap
 within 0.05 ns of Gear at 0.5 ns and of the trapezoidal rule at 0.1 ns, where the trapezoidal rule at 1 ns moved it
 by 0.6 ns.
 
-``signoff sim signoff/first_integrator.toml clocks --schematic -j 2`` at the 20 points of the rows gave, on two cores
-in 5 min, 28 core-seconds a run:
+Latch bench
+~~~~~~~~~~~
 
-================  ====================  =====================  =====  ======
-Row               Worst                 Point                  Best   Limit
-================  ====================  =====================  =====  ======
-clock_nonoverlap  7.19 ns               fs, -40 C, 1.98 V      15.68  >= 5
-clock_early       4.09 ns               ff, -40 C, 1.98 V      8.62   >= 2
-clock_setup       0.23 ns               sf, -40 C, 1.98 V      -0.14  <= 5
-clock_hold        0.23 ns               ss, -40 C, 1.62 V      0.05   <= 5
-supply_ua         2.99 uA               ff, 125 C, 1.98 V      1.37   5
-================  ====================  =====================  =====  ======
+A setup or hold figure is the time before or after the rising edge of clk for which fb_bit must be stable. The plan's
+5 ns means that a bit stable from 5 ns before to 5 ns after the edge is taken, so each figure must be at most 5 ns,
+and a figure below zero is a margin beyond the edge, listed in the bench's ``as_printed``.
 
-No row judges supply_ua, and its least margin against the plan's allowance of 5 uA is 2.0 uA. The fastest point of
-the phases is -40 C at 1.98 V, at fs and ff, and not 125 C, because the long delay pfets are
-slower when hot. The slowest, sf at -40 C and 1.62 V, keeps phases of about 484 ns. No row is signed off until the
-generator is drawn and extracted, and ``signoff/pending`` lists the four rows until then.
+``benches/latch.sp`` holds the generator under ``drive_load`` alone, with rst low, fb_en high and the rising edge of
+clk 10 ns after the operating point. For a rising and a falling bit it moves one change of fb_bit against that edge,
+runs one transient of 65 ns for each step, reads the drive line that phase 1 drives 50 ns after the edge, and halves
+the interval from 6 ns before to 6 ns after the edge seven times, to 0.094 ns. At the slowest points, sf and ss at
+-40 C and 1.62 V, the last drive line moves 32 ns after the edge. The setup figure is the larger of the two boundaries
+before the edge, and the hold figure the larger after it. The search halved only five times, to 0.375 ns, while it
+ran inside the clocks bench with the extracted ``ota``, where each halving took an operating point of that cell.
 
-The configuration names no layout for ``switches`` and ``clock_generator`` until they are drawn, so that
-``signoff run`` holds the schematic to the four rows as ROW/schematic items. In ``signoff run`` on commit 15a061c
-with that configuration, on four cores, they gave 7.22 ns of non-overlap at fs, -40 C and 1.98 V, 4.10 ns of early
-lead at ff, -40 C and 1.98 V, and 0.23 ns of setup and of hold, all met. The row runs hold the extracted ``ota`` and
-``cmfb`` as the chopper and phase loads, and drew at most 3.26 uA at ff, 125 C and 1.98 V. They cost about 128
-core-seconds each, because the extracted ``ota`` is solved at every time step, and took 2553 of the 3673
-core-seconds of the spec step, against 356 for loop and 344 for swing, the next largest.
+{{CLOCK_RESULTS}}
 
 ``tests/test_clocks.py`` holds the post script to synthetic edges written by the test: a gap and a lead 0.01 ns on
 either side of each row's limit, unequal gaps in both orders, a complement that turns off late or early, a missing
 edge, a wrong drive line, a chop that misses a toggle or moves before phase 1, and a missing, empty, short or garbled
-file. ``tests/test_clock_generator.py`` checks the sizing and the netlist, and runs two decks at tt, 27 C and 1.8 V.
+file or a run log without vdd. ``tests/test_clock_generator.py`` checks the sizing and the netlist, and runs the latch
+bench and two decks of its own at tt, 27 C and 1.8 V. ``tests/test_netlist.py`` holds the clock loads to the sizes: a
+wider input chopper gives wider load devices, each load device is the device of its cell with its nets renamed, and a
+missing group is refused.
 
 .. list-table::
    :header-rows: 1
@@ -693,10 +701,10 @@ file. ``tests/test_clock_generator.py`` checks the sizing and the netlist, and r
      - Compares
      - Last run
    * - test_the_latch_search_agrees_with_a_direct_sweep
-     - the bench's boundaries against one run of four edges, with fb_bit changing 0.5 ns inside and outside each
-       boundary, which must be taken, taken, missed and missed
-     - with seven halvings and 0.25 ns, both boundaries 0.047 ns after the edge and D of +1, -1, -1, +1 as expected.
-       With five halvings a quarter ns missed one case, and 0.5 ns gives all four
+     - the bench's boundaries against one run of the bench's circuit for each change of fb_bit, rising and then
+       falling, from 0.5 ns before to 0.5 ns after the edge in steps of 0.1 ns. Each boundary's interval of
+       0.094 ns must meet the sweep's interval from its last change taken to its first change missed
+     - {{SWEEP}}
    * - test_the_feedback_charge_follows_the_latched_bit (case B4)
      - the charge into a virtual ground through each Cdac of 0.25 pF, driven by ``switches``, in phase 2 of four
        periods, against D times Cdac (vrefp - vrefn), within 1 %. fb_bit falls between phase 1 and phase 2 of the
@@ -843,8 +851,10 @@ each rising edge of clk and gives fb_bit, so that the output stays within about 
 on, the first period that starts with the output below zero and the bit low is the step: the sensor and the bit then
 both step the output up, by about 0.30 V at 1.62 V and 0.37 V at 1.98 V. The run holds 13 periods.
 
-``benches/step.py`` finds each phase 2 from the falling edge of clk to the falling edge of phi2e, which ends the
-transfer, and reads the output and input common modes there. It refuses a run whose output left +-0.6 V at an end of
+``benches/step.py`` takes the deck's settings (vdd, vcm, vcmi, the period, the first edge, the release, the period
+that the search for the step starts from, the output range, the accuracy and the ICMFB's residual limit) from the
+parameters that the deck lists in its run log. It finds each phase 2 from the falling edge of clk to the falling edge
+of phi2e, which ends the transfer, and reads the output and input common modes there. It refuses a run whose output left +-0.6 V at an end of
 phase 2 between the release and the step, or that misses a phase edge.
 
 .. list-table::
@@ -973,6 +983,44 @@ On the extracted cells the slowest point settles 26.5 ns later than on the schem
 to the outermost trunks of the ``ota`` (finding G2), the output common mode alternated by about 47 mV from period to
 period on the extracted cells, the ICMFB's residual passed 20 mV and one point's run was refused.
 
+Bench harness
+-------------
+
+Every bench deck includes ``benches/harness.inc``, which holds what the decks share.
+
+==================  ==================================================================================================
+Setting             Value
+==================  ==================================================================================================
+vcmi, ibias         0.15 V and 10 uA, the specification's levels
+bench_shift         50 mV, the input common-mode shift of the OTA benches above and below vcmi (case B5)
+period, edge        1 us and 1 ns, the clock of the specification and the edges of the bench's clk
+reltol              1e-4, where ngspice's default is 1e-3
+solver              KLU with rshunt=1e12, never one without the other
+==================  ==================================================================================================
+
+KLU never runs without rshunt here, because without it KLU aborted on a node that only a B source and an inductor
+touch and elsewhere ended with status 0 and wrong figures.
+
+At ngspice's default tolerance a figure moved between neighbouring conditions by more than the conditions moved it
+(finding T1 of the fourth review). The predict bench's Gm at input common modes 50 mV apart lay off the straight line
+through its neighbours by up to 1.0 % at sf, -40 C and 1.62 V, and by 0.19 to 0.73 % at four of the six other points
+run on the schematic. At reltol of 1e-4 it lay within 0.05 % at each of the five points run, and within 0.05 % of its
+value at 1e-6.
+The transient benches needed the same tolerance for their own figures. The step bench's settling at ss, -40 C and
+1.62 V is 299.8 ns at 1e-3, 291.6 ns at 1e-4 and 290.4 ns at 1e-5, because its 0.1 % band of 0.3 mV lies under the
+1e-3 tolerance of about 0.9 mV on each output. The clocks bench's non-overlap at tt, 27 C and 1.8 V is 10.11 ns at 1e-3,
+10.98 ns at 1e-4 and 11.00 ns at 1e-5. The tighter tolerance costs time: one step run took 2.6 times as long, one
+clocks run about twice as long. Each figure above is from single runs of the decks on the schematic, outside the
+sign-off, the Gm figures without the sign-off's ngspice start-up file and the transient figures with it.
+
+The post scripts share ``benches/harness.py``. It reads wrdata files into columns by name, finds crossings of a level
+in either direction by linear interpolation and reads a run's settings. Every deck with a post script ends with
+``listing param``, which prints each parameter of the run with its value into the run log, the corner's vdd and
+cload among them. A post script asks for the settings that it needs by name and takes them from there, and the
+process, temperature and corner from signoff's environment. A missing run log, setting or trace, and a garbled line,
+stop it with status 1. ``tests/test_harness.py`` holds the module to written logs and traces, and the rising and
+falling crossings of a pulse and of its complement.
+
 OTA benches
 -----------
 
@@ -1061,15 +1109,13 @@ Benches
        high levels of chop and the phases follow vdd.
      - psrr_db
 
-The ac, loop, swing, predict and psrr decks set ``.options klu rshunt=1e12`` in their own line. KLU never runs
-without rshunt here, because without it KLU aborted on a node that only a B source and an inductor touch and elsewhere
-ended with status 0 and wrong figures. The noise deck keeps the default solver, because ngspice 45 refuses ``.noise``
-under KLU. The offset deck keeps it too, against the plan, because on the extracted cells KLU sent 29 of its 30
-mismatch samples to gmin stepping and took 1058 s against 144 s without it. The configuration sets no solver in
-``[spice] options``, which reaches every deck.
+The benches take the KLU solver from the harness. The noise deck sets the default solver back with ``.options
+sparse``, because ngspice 45 refuses ``.noise`` under KLU. The offset deck does too, against the plan, because on the
+extracted cells KLU sent 29 of its 30 mismatch samples to gmin stepping and took 1058 s against 144 s without it. The
+configuration sets no solver in ``[spice] options``, which reaches every deck.
 
 ``tests/test_solver.py`` runs each bench at tt, 27 C and 1.8 V on the schematic, the KLU decks once as committed and
-once without their options line, and requires every printed figure to agree within 0.1 %, or within 1 uV for an
+once with a copy of the harness without its solver line, and requires every printed figure to agree within 0.1 %, or within 1 uV for an
 offset or an output difference near zero. The sampled benches run as signoff's first mismatch sample. The largest
 relative differences were 1.4e-6 for ac, 1.9e-6 for loop, 0 for swing, 6.6e-6 for predict and 3.2e-5 for psrr. On the
 extracted cells, in run folders of the sign-off run again outside it with and without the line, ac agreed as closely, while

@@ -8,7 +8,8 @@ first device tables. Findings R1 to R4 come from the review of the revised plan,
 short ngspice runs on the kit's models. Cases S1 to S6 were found by the tables and the sizer. Findings C1, J1, P1,
 P2 and P4 come from the third review of the plan, made after the OTA was drawn, and L1 and P3 from the review of its
 changes. Findings W1 and I1 were found by the sizing of the integrator's switches and capacitors, and G1 to G3 by the
-step bench on the whole integrator. A row whose test does not exist yet
+step bench on the whole integrator. Findings P5, B6, O1 and the fourth review's T1 come from the fourth review of the
+plan; its T1 is a finding of its own, not case T1 of the tables. A row whose test does not exist yet
 says so and names the step of the plan that adds it. Step numbers are those of the
 plan's order of work.
 
@@ -341,8 +342,8 @@ plan's order of work.
    * - P1
      - The extracted benches spent most of their time factoring the tap-ring mesh.
      - serious
-     - The ac, loop, swing, predict and psrr decks set ``.options klu rshunt=1e12`` in their own line. The offset
-       deck keeps the default solver, against the plan, because KLU sent 29 of its 30 extracted samples to gmin
+     - The benches take ``.options klu rshunt=1e12`` from their shared include, ``benches/harness.inc``. The offset
+       deck sets the default solver back, against the plan, because KLU sent 29 of its 30 extracted samples to gmin
        stepping. On two cores the spec step took 679 s and the faults 153 s, against 1446 s and 332 s before.
      - tests/test_solver.py, which runs each bench at tt, 27 C and 1.8 V on the schematic with and without the
        options line, and the per-bench core-seconds that ``.ci/run`` prints.
@@ -357,7 +358,8 @@ plan's order of work.
    * - P2
      - ngspice 45 refuses ``.noise`` under KLU.
      - serious
-     - The noise deck keeps the default solver, and the configuration's ``[spice] options`` sets none.
+     - The noise deck sets the default solver back after the include, and the configuration's ``[spice] options`` sets
+       none.
      - tests/test_solver.py runs the noise deck under the configuration's options.
    * - P3
      - The integrator's benches at the plan's run times would need 37 to 60 minutes of the spec step on two cores.
@@ -428,3 +430,36 @@ plan's order of work.
        that change alone does not meet the row either.
      - The settling row of the step bench, and test_the_bench_runs_with_no_stray_and_settles_sooner in
        tests/test_step_bench.py.
+   * - P5
+     - The clocks bench loaded chop and chop_b with the extracted ``ota``, about 1800 equations at every time step,
+       and each transient of its latch search took an operating point of it. The bench took 3552 of the spec step's
+       core-seconds in the CI run of commit ddbd823, and the search was cut to five halvings to fit.
+     - serious
+     - The clock benches never hold the ``ota``. The tool writes ``clock_loads.spice`` from the sizes, whose
+       ``chop_load`` holds the chopper switches as kit devices at their widths and drawn junctions with the
+       specification's chop wiring allowance of 96 fF on each line, measured from the extraction of that run. The
+       latch search is a bench of its own, ``latch``, under the drive lines' load alone, with seven halvings.
+     - test_the_clock_loads_follow_the_chopper_width in tests/test_netlist.py; test_the_latch_search_agrees_with_a_direct_sweep
+       in tests/test_clock_generator.py; the generator under the extracted ``ota`` and under ``chop_load`` at fs,
+       -40 C and 1.98 V, 7.2702 against 7.2704 ns of non-overlap, in the design document.
+   * - B6
+     - The plan's CI budget did not add up and had no line for Monte Carlo.
+     - serious
+     - The design document's budget table gives the measured figures of one CI run, step by step and bench by bench.
+     - The wall times and core-seconds that ``.ci/run`` prints, and the closing note of each issue.
+   * - T1 (fourth review)
+     - At ngspice's default tolerances a bench figure moved between neighbouring conditions by more than the
+       conditions moved it: the predict bench's Gm lay up to 1.0 % off the line through its neighbours 50 mV apart.
+     - medium
+     - The harness sets reltol to 1e-4 for every deck. The transient figures needed it too: the step bench's settling
+       at ss, -40 C and 1.62 V fell from 299.8 to 291.6 ns, and the clocks bench's non-overlap at fs, -40 C and
+       1.98 V rose from 7.27 to 7.60 ns.
+     - test_gm_at_three_neighbouring_input_common_modes_lies_on_a_line in tests/test_benches.py, within 0.2 %.
+   * - O1
+     - The chop allowance came from one extraction, and nothing held any wiring allowance against a later one.
+     - medium
+     - ``python3 -m lervik_sizer symmetry`` holds every wiring allowance of the specification against the extracted
+       ``ota`` and ``cmfb`` of the last sign-off run, and fails where one lies more than 10 % under the larger side of
+       its nets.
+     - tests/test_symmetry.py, with an allowance 10.1 % and 9.9 % under the figure of written netlists for each
+       allowance, the larger side in both orders, and a missing net or cmfb netlist; ``make symmetry`` in the CI run.
