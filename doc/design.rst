@@ -1009,9 +1009,17 @@ value at 1e-6.
 The transient benches needed the same tolerance for their own figures. The step bench's settling at ss, -40 C and
 1.62 V is 299.8 ns at 1e-3, 291.6 ns at 1e-4 and 290.4 ns at 1e-5, because its 0.1 % band of 0.3 mV lies under the
 1e-3 tolerance of about 0.9 mV on each output. The clocks bench's non-overlap at tt, 27 C and 1.8 V is 10.11 ns at 1e-3,
-10.98 ns at 1e-4 and 11.00 ns at 1e-5. The tighter tolerance costs time: one step run took 2.6 times as long, one
-clocks run about twice as long. Each figure above is from single runs of the decks on the schematic, outside the
-sign-off, the Gm figures without the sign-off's ngspice start-up file and the transient figures with it.
+10.98 ns at 1e-4 and 11.00 ns at 1e-5. Each figure above is from single runs of the decks on the schematic, outside
+the sign-off, the Gm figures without the sign-off's ngspice start-up file and the transient figures with it.
+
+The tighter tolerance costs time in the transient benches, because it tightens the truncation-error tolerance of each
+time step, reltol times trtol, with it. With every deck at 1e-4 the CI run took 64 minutes on two cores, past the 60
+that CI allows, and the step bench took 1927 of the spec step's 5423 core-seconds. The step and latch decks therefore
+set trtol to 70, which keeps that product at ngspice's default of 7e-3 while the operating points and each step's
+iterations converge to 1e-4. A step run then takes about as long as at the default tolerance and reads the settling
+at ss, -40 C and 1.62 V as 300.0 ns, where the tighter steps give 291.6 ns, so its figure errs towards a miss by about
+3 %. A latch run takes half as long with the same boundaries at that point. The clocks deck keeps the full tolerance,
+which cost it about a fifth more time and moves its non-overlap by 0.34 ns at fs, -40 C and 1.98 V.
 
 The post scripts share ``benches/harness.py``. It reads wrdata files into columns by name, finds crossings of a level
 in either direction by linear interpolation and reads a run's settings. Every deck with a post script ends with

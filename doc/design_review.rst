@@ -451,9 +451,10 @@ plan's order of work.
      - At ngspice's default tolerances a bench figure moved between neighbouring conditions by more than the
        conditions moved it: the predict bench's Gm lay up to 1.0 % off the line through its neighbours 50 mV apart.
      - medium
-     - The harness sets reltol to 1e-4 for every deck. The transient figures needed it too: the step bench's settling
-       at ss, -40 C and 1.62 V fell from 299.8 to 291.6 ns, and the clocks bench's non-overlap at fs, -40 C and
-       1.98 V rose from 7.27 to 7.60 ns.
+     - The harness sets reltol to 1e-4 for every deck. The clocks bench's non-overlap at fs, -40 C and 1.98 V rose with
+       it from 7.27 to 7.60 ns. The step and latch decks keep ngspice's default truncation-error tolerance (trtol of
+       70), because the tighter one took the CI run past 60 minutes, so the step bench reads 300.0 ns at ss, -40 C
+       and 1.62 V where the tighter steps give 291.6 ns.
      - test_gm_at_three_neighbouring_input_common_modes_lies_on_a_line in tests/test_benches.py, within 0.2 %.
    * - O1
      - The chop allowance came from one extraction, and nothing held any wiring allowance against a later one.
