@@ -176,8 +176,20 @@ chop_wiring is the larger of chop (95.4 fF) and chop_b (84.3 fF) in the extracte
 commit ddbd823, and loads the chop lines of the clock benches. ``python3 -m lervik_sizer symmetry`` holds every
 allowance against the extraction of the last ``signoff run``: each side of its nets summed over the extracted ``ota``
 and, for the outputs, the ``cmfb``, and it fails where an allowance lies more than 10 % under the larger side, so
-that an allowance measured once cannot go stale unnoticed (finding O1 of the fourth review). The figures of the final
-CI run are in the section on the OTA layout.
+that an allowance measured once cannot go stale unnoticed (finding O1 of the fourth review). In the CI run on commit
+f17c2c4 it gave these figures.
+
+===========  ======================  ===============  =============  ================
+Allowance    Nets                    Extracted        Specification  Under the larger
+===========  ======================  ===============  =============  ================
+wiring       outp, outn, ota + cmfb  87.9, 88.2 fF    87 fF          1.3 %
+fold_wiring  fold_p, fold_n          153.7, 151.7 fF  145 fF         5.7 %
+top_wiring   top_p, top_n            144.8, 145.3 fF  146 fF         0.5 % over
+chop_wiring  chop, chop_b            95.4, 84.3 fF    96 fF          0.6 % over
+===========  ======================  ===============  =============  ================
+
+The folding nodes carry 8.5 fF more than in the extraction of commit 439dfea that set their allowance, which is
+inside the band.
 
 Sizes
 ~~~~~
@@ -684,7 +696,22 @@ the interval from 6 ns before to 6 ns after the edge seven times, to 0.094 ns. A
 before the edge, and the hold figure the larger after it. The search halved only five times, to 0.375 ns, while it
 ran inside the clocks bench with the extracted ``ota``, where each halving took an operating point of that cell.
 
-{{CLOCK_RESULTS}}
+The clock rows' worst figures over their 20 points, on the schematic of the generator and its loads, from the
+``signoff run`` of the CI run on commit f17c2c4, are below. A non-overlap or lead is read from crossings
+interpolated between time steps of up to 2 ns. The generator drew at most 3.22 uA, at ff, 125 C and 1.98 V.
+
+=================  ========  ==================  ===========  ==========
+Row                Worst     Point               Resolution   Limit
+=================  ========  ==================  ===========  ==========
+clock_nonoverlap   7.458 ns  ff, -40 C, 1.98 V   crossing     >= 5 ns
+clock_early        4.107 ns  ff, -40 C, 1.98 V   crossing     >= 2 ns
+clock_setup        0.234 ns  sf, -40 C, 1.98 V   0.094 ns     <= 5 ns
+clock_hold         0.234 ns  ss, -40 C, 1.62 V   0.094 ns     <= 5 ns
+=================  ========  ==================  ===========  ==========
+
+The CI run of commit ddbd823, with the extracted ``ota`` on the chop lines, ngspice's default tolerance and the
+search inside the clocks bench at 0.375 ns, gave 7.270 ns of non-overlap at fs, -40 C and 1.98 V, 4.097 ns of early
+lead, and 0.188 ns for both setup and hold.
 
 ``tests/test_clocks.py`` holds the post script to synthetic edges written by the test: a gap and a lead 0.01 ns on
 either side of each row's limit, unequal gaps in both orders, a complement that turns off late or early, a missing
@@ -704,7 +731,9 @@ missing group is refused.
      - the bench's boundaries against one run of the bench's circuit for each change of fb_bit, rising and then
        falling, from 0.5 ns before to 0.5 ns after the edge in steps of 0.1 ns. Each boundary's interval of
        0.094 ns must meet the sweep's interval from its last change taken to its first change missed
-     - {{SWEEP}}
+     - at tt, 27 C and 1.8 V, a rising bit's boundary 0.047 ns after the edge against a sweep that took it at
+       0.0 ns and missed it at 0.1 ns, and a falling bit's boundary 0.047 ns after the edge against a sweep that
+       took it at -0.1 ns and missed it at 0.0 ns, which the boundary's interval meets at its start
    * - test_the_feedback_charge_follows_the_latched_bit (case B4)
      - the charge into a virtual ground through each Cdac of 0.25 pF, driven by ``switches``, in phase 2 of four
        periods, against D times Cdac (vrefp - vrefn), within 1 %. fb_bit falls between phase 1 and phase 2 of the
@@ -889,21 +918,21 @@ Results
 
 ``signoff run`` holds the schematic of ``first_integrator`` to the rows as ROW/schematic items until the integrator is
 drawn, and the step bench then runs every cell on its schematic, the ``ota`` and ``cmfb`` too. The figures below are
-from ``signoff sim signoff/first_integrator.toml step --schematic`` at all 20 points on commit e59ae93, which the
-sign-off's step bench runs alike.
+from the ``signoff run`` of the CI run on commit f17c2c4 at all 20 points, with the step deck's truncation-error
+tolerance of the Bench harness section.
 
 ================  ==========  =====================  ========  =========
 Row               Worst       Point                  Margin    Limit
 ================  ==========  =====================  ========  =========
-settling          299.8 ns    ss, -40 C, 1.62 V      -49.8     <= 250
+settling          300.0 ns    ss, -40 C, 1.62 V      -50.0     <= 250
 supply_current    170.5 uA    ff, 125 C, 1.98 V      29.5      <= 200
-icmfb_residual    14.5 mV     ss, 125 C, 1.98 V      5.5       <= 20
+icmfb_residual    14.6 mV     ss, 125 C, 1.98 V      5.4       <= 20
 icmfb_settling    6 periods   tt, 125 C, 1.62 V      14        <= 20
-cm_error          5.7 mV      tt, -40 C, 1.98 V      14.3      <= 20, stretch
+cm_error          5.9 mV      sf, -40 C, 1.98 V      14.1      <= 20, stretch
 ================  ==========  =====================  ========  =========
 
-Settling misses at three points: 299.8 ns at ss, -40 C and 1.62 V, 287.1 ns at sf, -40 C and 1.62 V and 259.2 ns at
-sf, 125 C and 1.62 V. The other 17 lie between 128.5 and 241.9 ns. The miss comes from the output common mode, not
+Settling misses at three points: 300.0 ns at ss, -40 C and 1.62 V, 278.7 ns at sf, -40 C and 1.62 V and 256.8 ns at
+sf, 125 C and 1.62 V. The other 17 lie between 125.8 and 242.5 ns. The miss comes from the output common mode, not
 from the OTA's differential settling (finding G3 of the design review). The CMFB's refresh in phase 2 kicks the output
 common mode, and the OTA's common-mode loop restores it with a time constant near 100 ns, because Cc of 0.2 pF per side
 drives about 4 pF of CMFB sink gates. The input common mode follows through Cf, and the stray on cx_sense, which only
@@ -912,7 +941,7 @@ mid-rail gates barely conduct, and the refresh reaches the two outputs unevenly.
 settling row with these figures.
 
 The ICMFB's residual is its largest distance at the ends of phase 2 from period 10 on, where at 125 C it is still
-falling by about 2 mV per period. Its settling is 4 to 6 periods after the release of rst. The supply current in
+falling by about 2 mV per period. Its settling is 5 to 6 periods after the release of rst. The supply current in
 reset is higher, at most 198.8 uA at ff, 125 C and 1.98 V, because the outputs are then held at vcm. No row judges
 it.
 
@@ -926,13 +955,13 @@ it.
        runs and all of it from the second period, but 46 % at the end of the first phase 2, 1.2 us after the supplies
        ramp up, which stays as a listed miss
    * - the predicted settling against the bench (finding 7)
-     - 167.1 ns from the sizer against 304.7 ns from the bench, a listed miss
+     - 167.1 ns from the sizer against 305.5 ns from the bench, a listed miss
    * - the bench with no stray (case B2)
-     - 194.1 ns with no stray against 304.7 ns with 1 pF
+     - 194.2 ns with no stray against 305.5 ns with 1 pF
    * - the output range and the ICMFB at the worst point (finding L1)
      - every end of phase 2 after the release within +-0.6 V, the ICMFB settled and its residual under 20 mV
 
-The test runs ngspice without the sign-off's start-up file, so its 304.7 ns differs from the sign-off's 299.8 ns at
+The test runs ngspice without the sign-off's start-up file, so its 305.5 ns differs from the sign-off's 300.0 ns at
 the same point.
 
 Bench budget
@@ -1028,6 +1057,47 @@ cload among them. A post script asks for the settings that it needs by name and 
 process, temperature and corner from signoff's environment. A missing run log, setting or trace, and a garbled line,
 stop it with status 1. ``tests/test_harness.py`` holds the module to written logs and traces, and the rising and
 falling crossings of a pulse and of its complement.
+
+CI budget
+~~~~~~~~~
+
+``.ci/run`` prints the wall time of each step and, from the run folders of the spec step, each bench's runs and
+core-seconds. A run's span starts when signoff writes its command file and ends with the last file that it or its
+post script writes, and since at most two runs overlap on two cores, that span is its core time. The figures below
+are from ``.ci/run`` on a clean clone of commit f17c2c4, with an empty HOME and held to two cores by
+``taskset -c 0,1``, against the CI run of commit ddbd823 on two cores of a slower host, before the clock benches left
+the ``ota`` out and pytest ran on both cores.
+
+==========================  ============  ============  ==============
+CI step                     ddbd823 (s)   f17c2c4 (s)   Plan's budget
+==========================  ============  ============  ==============
+install and build           302           236           5 min
+pytest                      464           236           4 min
+signoff, all checks         2876          1310
+of which the spec step      2771          1198          35 min
+of which the faults         103           110           5 min
+total                       3643          1783          52 min
+==========================  ============  ============  ==============
+
+=========  ==================  ==================
+Bench      ddbd823 (core-s)    f17c2c4 (core-s)
+=========  ==================  ==================
+clocks     3552                542
+step       468                 436
+loop       388                 365
+swing      484                 302
+latch      in clocks           211
+offset     113                 144
+noise      131                 126
+ac         106                 83
+psrr       76                  78
+predict    56                  60
+=========  ==================  ==================
+
+The clock benches together take 753 core-seconds against the plan's 300 for the whole integrator. A clocks run still
+solves 2060 equations, with the extracted ``cmfb`` on the phase lines and 359 kit MOSFETs in the generator and its
+loads. A single run at ff, -40 C and 1.98 V, outside CI, took 24.4 s of analysis for 7939 time points, 16.7 s of it in
+evaluating the devices, and 53 s without the KLU solver.
 
 OTA benches
 -----------
@@ -1412,8 +1482,8 @@ The ports are labelled on their trunks at the top edge. The blocks inside the ``
 the ports name nets. The writer refuses a port that reaches no column, and a net of one half whose column lies in
 the other.
 
-The cell is 151.0 by 224.8 um, 33940 um2, and passes drc, lvs (with sizes and ports), pex and lef, as does
-``source_mirror`` (3110.3 um2), in the ``signoff run`` of the CI run below. ``make layout-png`` made the picture from
+The cell is 151.0 by 231.3 um, 34923 um2, and passes drc, lvs (with sizes and ports), pex and lef, as does
+``source_mirror`` (3110.3 um2), in the ``signoff run`` of the CI run on commit f17c2c4. ``make layout-png`` made the picture from
 the built GDS with the kit's layer properties, by ``python3 -m lervik_sizer.layout.render``.
 
 .. figure:: ota_layout.png
@@ -1424,13 +1494,14 @@ the built GDS with the kit's layer properties, by ``python3 -m lervik_sizer.layo
 parasitic capacitance of inp and inn, of the folding nodes and of outp and outn in the extracted ``ota`` of that run,
 writes ``build/sizing/symmetry.md`` and exits with status 1 when a pair differs by more than 2 %. The matched cells
 swap the order of the two sides' buses in every other row, which took the folding nodes from 3.1 % apart to 1.4 %.
+The CI run on commit f17c2c4 gave these pairs.
 
 ===============  ==========  ===========  ==========
 Pair             First (fF)  Second (fF)  Difference
 ===============  ==========  ===========  ==========
-inp, inn         43.04       43.64        1.38 %
-fold_p, fold_n   145.25      143.20       1.41 %
-outp, outn       69.22       69.52        0.43 %
+inp, inn         44.10       44.71        1.36 %
+fold_p, fold_n   153.73      151.66       1.35 %
+outp, outn       69.39       69.66        0.38 %
 ===============  ==========  ===========  ==========
 
 Two planted faults guard the layout and the rows. Each is a patch in ``tests/faults/`` that says in its first lines
@@ -1440,9 +1511,9 @@ LEF from the patched sizer, so that the faulted layout is extracted.
 ================  ==============================================  ============  =======================================
 Fault             Patch                                           Caught by     Figure in the CI run
 ================  ==============================================  ============  =======================================
-cascode_length    both cascode groups and their dummies at        spec:dc_gain  55.19 dB at ff, 125 C, 1.62 V, 15 of
+cascode_length    both cascode groups and their dummies at        spec:dc_gain  55.48 dB at ff, 125 C, 1.62 V, 14 of
                   L = 0.15 um after sizing                                      20 points under 60
-input_width       a quarter of each input pair finger and of its  spec:ugf      14.96 MHz at ss, 125 C, 1.62 V, 12 of
+input_width       a quarter of each input pair finger and of its  spec:ugf      16.80 MHz at ss, 125 C, 1.62 V, 10 of
                   dummies after sizing, 1.76 um                                 20 points under 20
 ================  ==============================================  ============  =======================================
 
