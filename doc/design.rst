@@ -229,7 +229,8 @@ chopper_output      nfet_01v8     3.45    0.15    1        1
 cmfb_switch_n       nfet_01v8     2.545   0.15    1        1
 cmfb_switch_p       pfet_01v8     2.545   0.15    1        1
 input_pair_dummy    pfet_01v8     40.2    0.5     4        4
-sink_dummy          nfet_01v8     28.2    5.6     4        4
+sink_dummy          nfet_01v8     14.1    5.6     2        2
+sink_cmfb_dummy     nfet_01v8     14.1    5.6     2        2
 top_source_dummy    pfet_01v8     52.08   4       4        4
 tail_dummy          pfet_01v8     26.98   1       2        2
 pmos_cascode_dummy  pfet_01v8     25.8    0.5     2        2
@@ -1310,11 +1311,12 @@ primitive, a row of fingers on one diffusion (``mosfet_row``), and share one sch
 
 * A unit is an even number of fingers of one device, two in the sized OTA, with its drains between them and its
   sources at both ends, so that neighbouring units share a source. The writer refuses a unit with an odd count.
-* Each row is closed by one dummy finger at each end. A dummy's gate, source and drain are tied to the array's
-  source by the outer diffusion strip.
-* Each row carries its source and drain buses on met2 over the diffusion and its gate buses on met2 above the
-  heads. Every net has one met3 column across the whole cell, tied by via2 to its bus in every row, which is also
-  the cell's port.
+* Each row has one finger width and length, and is closed by one dummy finger of them at each end, from a dummy
+  group of its row. A dummy's gate, source and drain are tied to the array's source by the outer diffusion strip.
+* Each row carries its source and drain buses on met2 over the diffusion and the gate bus of each gate net of its
+  units on met2 above the heads. Each row is centred on the longest. Every net has one met3 column across the whole
+  cell, over the span of the shortest row, tied by via2 to its bus in every row that has one, which is also the
+  cell's port.
 * Every other row swaps the order of the two sides' drain buses and gate buses, so that each side has the same
   neighbours.
 * A tap ring with contacts along its whole length on li and met1 encloses the array, 0.5 um from it. The ring is on
@@ -1332,14 +1334,26 @@ primitive, a row of fingers on one diffusion (``mosfet_row``), and share one sch
      - n-tap on tail, n-well over the whole cell, so that the pair's body is its common source
      - 12.24 by 20.97 um
    * - sink_mirror
-     - ABCDDCBA, DCBAABCD (A and C drive drain_p, B and D drain_n, A and B on vbn, C and D on cmfb), units of two
-       7.05 um fingers at L = 5.6 um
+     - ABBAABBA, CDDCCDDC (A and C drive drain_p, B and D drain_n, A and B on vbn, C and D on cmfb), units of two
+       7.05 um fingers at L = 5.6 um, the dummies of the first row sink_dummy and of the second sink_cmfb_dummy
      - p-tap on vss
-     - 111.4 by 20.97 um
+     - 111.4 by 19.57 um
 
-Each row of the sink array interdigitates the two sides and is symmetric about its middle, and the second row
-mirrors the first, so that every part has its centroid at the centre of the array. The array has two rows, because
-four rows put N-diffusion more than 15 um from a P-tap, which breaks the kit's latch-up rule LU.2 (case S4).
+Each row of the sink array holds one part, the fixed part below and the part on cmfb above, with its two sides
+interdigitated and symmetric about the row's middle, so that the two sides of each part share a centroid. The array
+has two rows, because four rows put N-diffusion more than 15 um from a P-tap, which breaks the kit's latch-up rule
+LU.2 (case S4).
+
+The part on cmfb may be shorter than the fixed part. ``Sizer._others`` takes its length as ``cmfb_length``, the
+fixed part's length when it is not given, and ``controlled`` keeps the fixed part's fingers, units and current
+density, with each finger scaled by the length to the nearest finger width of the tables. A part of 2 um takes
+fingers of 2.5 um for the 2.52 um that the scaling gives, 20 um in all, which the model reads at nf = 1 as the
+tables sweep narrow fingers. The device choice holds sink_cmfb to 4 to 8 um, so a shorter part also needs a wider
+choice. With that part the cell is 111.4 by 15.02 um and the ``ota`` 151.0 by 225.3 um, and both passed
+``signoff run signoff/first_integrator.toml --only drc,lvs,pex,lef``. The folding nodes of the extracted ``ota``
+(``make symmetry``) then carry 129.4 and 127.2 fF, 1.70 % apart, against 153.6 and 151.5 fF, 1.40 % apart, with both
+parts at 5.6 um. The second row swaps the order of the drain buses, and in rows of unequal length the two orders no
+longer run over equal lengths.
 
 The sizes are those of the LEF that ``make`` writes. The netlist writer renders each unit and each dummy as a kit
 device with its W, L and nf, repeated as instances, and never with a multiplier. The layout tests draw both cells
@@ -1459,7 +1473,7 @@ holds inp, gate_p, fold_p, csource_p, outn and top_n, and the right half their m
    * - sink_mirror
      - the matched cell above
      - p-tap on vss
-     - 111.4 by 21.0
+     - 111.4 by 19.6
    * - bias_nmos
      - the reference diode and its three mirrors (BADC) with a dummy at each end, the vbn replica, and the NMOS
        cascode replica with its triode device and the vbn cascode
@@ -1482,9 +1496,11 @@ The ports are labelled on their trunks at the top edge. The blocks inside the ``
 the ports name nets. The writer refuses a port that reaches no column, and a net of one half whose column lies in
 the other.
 
-The cell is 151.0 by 231.3 um, 34923 um2, and passes drc, lvs (with sizes and ports), pex and lef, as does
-``source_mirror`` (3110.3 um2), in the ``signoff run`` of the CI run on commit f17c2c4. ``make layout-png`` made the picture from
-the built GDS with the kit's layer properties, by ``python3 -m lervik_sizer.layout.render``.
+The cell is 151.0 by 229.9 um, 34711 um2, and passes drc, lvs (with sizes and ports), pex and lef in
+``signoff run signoff/first_integrator.toml --only drc,lvs,pex,lef``. In the ``signoff run`` of the CI run on commit
+f17c2c4, with the sinks' earlier pattern of both parts in each row, it was 231.3 um tall and passed them, as did
+``source_mirror`` (3110.3 um2). ``make layout-png`` made the picture from the built GDS with the kit's layer
+properties, by ``python3 -m lervik_sizer.layout.render``.
 
 .. figure:: ota_layout.png
 

@@ -11,7 +11,8 @@ from .sizing import clocks, icmfb
 # template names of each cell and the groups that it draws
 CELLS = {
     "input_pair": {"pair": "input_pair", "dummy": "input_pair_dummy"},
-    "sink_mirror": {"fixed": "sink_fixed", "cmfb": "sink_cmfb", "dummy": "sink_dummy"},
+    "sink_mirror": {"fixed": "sink_fixed", "cmfb": "sink_cmfb", "fixed_dummy": "sink_dummy",
+                    "cmfb_dummy": "sink_cmfb_dummy"},
     "source_mirror": {"top": "top_source", "tail": "tail", "top_dummy": "top_source_dummy", "tail_dummy": "tail_dummy"},
     "ota": {name: name for name in ("chopper_input", "chopper_output", "nmos_cascode", "pmos_cascode",
                                     "bias_reference", "bias_sink_top", "bias_sink_tail", "bias_sink_cascode",

@@ -13,7 +13,8 @@ from lervik_sizer.sizing.first_cut import FIRST_CUT
 # gate nets of each cell and the groups whose fingers they carry
 PLANNED = {
     "input_pair": {"inp": ["input_pair"], "inn": ["input_pair"], "tail": ["input_pair_dummy"]},
-    "sink_mirror": {"vbn": ["sink_fixed", "sink_fixed"], "cmfb": ["sink_cmfb", "sink_cmfb"], "vss": ["sink_dummy"]},
+    "sink_mirror": {"vbn": ["sink_fixed", "sink_fixed"], "cmfb": ["sink_cmfb", "sink_cmfb"],
+                    "vss": ["sink_dummy", "sink_cmfb_dummy"]},
 }
 
 
@@ -47,6 +48,11 @@ def test_dummies_close_every_row(built, name):
 def test_pattern_and_sizes_must_agree():
     with pytest.raises(LayoutError, match="units"):
         cells.draw(cells.INPUT_PAIR, FIRST_CUT.replaced("input_pair", fingers=12, units=6, width=84.0))
+
+
+def test_a_row_whose_dummies_differ_from_its_part_is_refused():
+    with pytest.raises(LayoutError, match="sink_cmfb, sink_cmfb_dummy share the diffusion of a row"):
+        cells.draw(cells.SINK_MIRROR, FIRST_CUT.replaced("sink_cmfb_dummy", width=10.0))
 
 
 def test_odd_fingers_in_a_unit_are_refused():

@@ -58,7 +58,7 @@ def test_netlist_and_layout_carry_the_same_gate_width(built, cell):
 
 
 @pytest.mark.parametrize("cell, group", [("input_pair", "input_pair_dummy"), ("sink_mirror", "sink_cmfb"),
-                                         ("sink_mirror", "sink_dummy")])
+                                         ("sink_mirror", "sink_dummy"), ("sink_mirror", "sink_cmfb_dummy")])
 def test_missing_group_is_refused(cell, group):
     with pytest.raises(MissingGroup, match=group):
         netlist.render(cell, FIRST_CUT.without(group))

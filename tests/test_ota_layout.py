@@ -1,16 +1,21 @@
 import collections
+import dataclasses
 import re
 
 import klayout.db as db
 import pytest
 
 from lervik_sizer import netlist
-from lervik_sizer.layout import blocks, ota
+from lervik_sizer.layout import blocks, cells, ota
 from lervik_sizer.layout.layers import LAYERS, METALS
 from lervik_sizer.layout.measure import gates
 from lervik_sizer.layout.primitives import LayoutError
 
 DEVICE = re.compile(r"^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(nfet|pfet)_01v8 w=(\S+) l=(\S+) nf=(\d+) ad=\S+ as=\S+ pd=\S+ ps=\S+$")
+JUNCTION = re.compile(r"^X(fixed|cmfb)(_dummy)?(?:_[pn])?\d+ .* w=(\S+) l=\S+ nf=(\d+) "
+                      r"ad=(\S+) as=(\S+) pd=(\S+) ps=(\S+)$")
+# the length of the sinks' part on cmfb in the test of a short controlled part, in um
+SHORT = 2.0
 SUBCIRCUIT = re.compile(r"^X\S+ (.+) (\w+)$")
 
 
@@ -155,3 +160,73 @@ def test_dummy_count_that_misses_the_sizes_is_refused(sized):
     fewer = sized.replaced("nmos_cascode_dummy", fingers=1, units=1, width=round(dummy.width / 2, 3))
     with pytest.raises(LayoutError, match="dummy fingers of nmos_cascode_dummy"):
         blocks.draw(blocks.NMOS_CASCODE, fewer)
+
+
+def short_controlled(sizes, length=SHORT):
+    """The sizes with the sinks' part on cmfb and its dummies at length, each finger scaled with the length on the
+    5 nm grid, so that the part keeps the fixed part's current density."""
+    fixed = sizes["sink_fixed"]
+    finger = round(fixed.finger_width * length / fixed.length / 0.005) * 0.005
+    transistors = tuple(dataclasses.replace(one, width=round(finger * one.fingers, 3), length=length)
+                        if one.group in ("sink_cmfb", "sink_cmfb_dummy") else one for one in sizes.transistors)
+    return dataclasses.replace(sizes, transistors=transistors)
+
+
+@pytest.fixture(scope="module")
+def short_sink(sized, tmp_path_factory):
+    sizes = short_controlled(sized)
+    path = tmp_path_factory.mktemp("short_sink") / "sink_mirror.gds"
+    cells.draw(cells.SINK_MIRROR, sizes).write(path)
+    return sizes, path
+
+
+def test_a_short_controlled_part_draws_its_netlist_net_by_net(short_sink):
+    sizes, path = short_sink
+    drawn = drawn_fingers(path, "sink_mirror")
+    assert drawn == schematic_fingers(sizes, "sink_mirror")
+    assert {length for (_, net, _, length) in drawn if net == "cmfb"} == {SHORT}
+    assert {length for (_, net, _, length) in drawn if net == "vbn"} == {sizes["sink_fixed"].length}
+
+
+def test_a_short_controlled_part_lies_in_a_row_of_its_own(short_sink):
+    sizes, path = short_sink
+    rows = collections.defaultdict(list)
+    for gate in gates(path, "sink_mirror"):
+        rows[gate.y].append(gate)
+    assert len(rows) == 2
+    for row in rows.values():
+        row.sort(key=lambda gate: gate.x)
+        assert row[0].net == row[-1].net == "vss"
+        assert len({(gate.width, gate.length) for gate in row}) == 1
+        assert len({gate.net for gate in row[1:-1]}) == 1
+
+
+def test_a_short_controlled_part_keeps_the_netlist_junctions_of_its_rows(short_sink):
+    # Each unit owns the stripe between its fingers and half of each stripe that it shares with a neighbour, and each
+    # dummy its outer stripe and half of its inner one.
+    sizes, path = short_sink
+    groups = {("fixed", None): "sink_fixed", ("cmfb", None): "sink_cmfb", ("fixed", "_dummy"): "sink_dummy",
+              ("cmfb", "_dummy"): "sink_cmfb_dummy"}
+    lines = netlist.render("sink_mirror", sizes).splitlines()
+    devices = [JUNCTION.match(line) for line in lines if line.startswith("X")]
+    assert all(devices)
+    assert len(devices) == sum(2 * sizes[group].units if group in ("sink_fixed", "sink_cmfb") else sizes[group].units
+                               for group in groups.values())
+    total = 0.0
+    for device in devices:
+        part, dummy, width, fingers, *values = device.groups()
+        group = sizes[groups[part, dummy]]
+        finger = float(width) / int(fingers)
+        assert finger == pytest.approx(group.finger_width)
+        stripes = 1.5 if group.dummy_for else int(fingers)
+        area, perimeter = 0.42 * finger, 2 * (finger + 0.42)
+        ad, as_, pd, ps = (float(value) for value in values)
+        assert (ad + as_, pd + ps) == pytest.approx((stripes * area, stripes * perimeter), rel=1e-4), device[0]
+        total += ad + as_
+    # the diffusion that no gate covers, which the netlist holds whole
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell("sink_mirror")
+    diffusion = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["diff"])))
+    poly = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["poly"])))
+    assert total == pytest.approx((diffusion - poly).area() / 1e6, rel=1e-4)

@@ -7,7 +7,7 @@ import pytest
 from lervik_sizer import cli, limits, mim, netlist, spec
 from lervik_sizer.sizes import Transistor
 from lervik_sizer.sizing.operating import Condition
-from lervik_sizer.sizing.ota import (Constraint, Sizer, SizingError, TWO_PI, judge, quartered_ugf, refuse)
+from lervik_sizer.sizing.ota import (Constraint, Sizer, SizingError, TWO_PI, controlled, judge, quartered_ugf, refuse)
 from lervik_sizer.tables.lookup import TableError, Tables
 from lervik_sizer.tables.sweep import library
 
@@ -64,6 +64,18 @@ def test_a_bound_just_past_and_just_inside(sense, figure, limit, met):
     else:
         with pytest.raises(SizingError, match="bound"):
             refuse([constraint])
+
+
+def test_the_part_on_cmfb_scales_its_fingers_with_its_length():
+    fixed = Transistor("sink_fixed", "nfet_01v8", width=56.4, length=5.6, fingers=8, units=4, current=24.37e-6)
+    assert controlled(fixed, fixed.length) == dataclasses.replace(fixed, group="sink_cmfb")
+    longer = controlled(fixed, 8.0)
+    assert (longer.finger_width, longer.fingers, longer.units) == (10.07, 8, 4)
+    # The finger of a 2 um part, 2.52 um, lies under the wide span of the tables and takes their narrow 2.5 um.
+    short = controlled(fixed, 2.0)
+    assert (short.length, short.finger_width, short.fingers, short.units) == (2.0, 2.5, 8, 4)
+    assert short.current == fixed.current
+    assert short.width / short.length == pytest.approx(fixed.width / fixed.length, rel=0.01)
 
 
 def test_a_missed_constraint_that_refuses_nothing_is_only_reported():

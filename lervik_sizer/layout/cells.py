@@ -1,10 +1,11 @@
+import collections
 import dataclasses
 
 import klayout.db as db
 
 from ..sizes import nanometres
-from .primitives import (GRID, RING_CLEARANCE, WELL_OVER, BUS_SPACE, Drawing, LayoutError, Unit, cuts, mosfet_row,
-                         stacked_tie, tap_ring)
+from .primitives import (ENDCAP, GRID, REGION, RING_CLEARANCE, WELL_OVER, BUS_SPACE, Drawing, LayoutError, Unit, cuts,
+                         mosfet_row, row_depth, snap, stacked_tie, tap_ring)
 
 COLUMN = 400
 PIN_LENGTH = 600
@@ -20,13 +21,14 @@ class Device:
 
 @dataclasses.dataclass(frozen=True)
 class Array:
-    """A matched array: rows of unit letters between dummies, in a tap ring of the source's net."""
+    """A matched array: rows of unit letters, each row between dummies of its own group, in a tap ring of the
+    source's net."""
 
     name: str
     ring: str
-    dummies: str
     devices: dict
     rows: tuple
+    dummies: tuple
     source: str
     diffusion_nets: tuple
     gate_nets: tuple
@@ -36,25 +38,25 @@ class Array:
 INPUT_PAIR = Array(
     name="input_pair",
     ring="ntap",
-    dummies="input_pair_dummy",
     devices={"A": Device("input_pair", "inp", "drain_p"), "B": Device("input_pair", "inn", "drain_n")},
     rows=("ABBA", "BAAB"),
+    dummies=("input_pair_dummy", "input_pair_dummy"),
     source="tail",
     diffusion_nets=("tail", "drain_p", "drain_n"),
     gate_nets=("inp", "inn"),
     columns=("drain_p", "inp", "tail", "inn", "drain_n"),
 )
 
-# Each row interdigitates the two sides and is symmetric about its middle, and the second row mirrors the first, so
-# that every part has its centroid at the centre of the array. Two rows keep every diffusion within the latch-up
-# distance of the tap ring.
+# Each row holds one part with its two sides interdigitated and symmetric about the row's middle, so that the two
+# sides of a part share a centroid and the fixed part and the part on cmfb may differ in finger width and length. Two
+# rows keep every diffusion within the latch-up distance of the tap ring.
 SINK_MIRROR = Array(
     name="sink_mirror",
     ring="ptap",
-    dummies="sink_dummy",
     devices={"A": Device("sink_fixed", "vbn", "drain_p"), "B": Device("sink_fixed", "vbn", "drain_n"),
              "C": Device("sink_cmfb", "cmfb", "drain_p"), "D": Device("sink_cmfb", "cmfb", "drain_n")},
-    rows=("ABCDDCBA", "DCBAABCD"),
+    rows=("ABBAABBA", "CDDCCDDC"),
+    dummies=("sink_dummy", "sink_cmfb_dummy"),
     source="vss",
     diffusion_nets=("vss", "drain_p", "drain_n"),
     gate_nets=("vbn", "cmfb"),
@@ -65,38 +67,54 @@ ARRAYS = {array.name: array for array in (INPUT_PAIR, SINK_MIRROR)}
 
 
 def _plan(array, sizes):
-    """The finger width, length and dummy fingers at each row end, checked against the pattern."""
-    groups = {device.group for device in array.devices.values()}
-    shapes = {(sizes[group].finger_width, sizes[group].length) for group in groups | {array.dummies}}
-    if len(shapes) != 1:
-        raise LayoutError(f"{array.name}: its groups share one diffusion per row, and differ in finger width or length")
+    """Each row's finger width, length and dummy fingers at each end, checked against the pattern."""
     for letter, device in array.devices.items():
         drawn = sum(row.count(letter) for row in array.rows)
         if drawn != sizes[device.group].units:
             raise LayoutError(f"{array.name}: the pattern holds {drawn} units of {letter}, and the sizes give "
                               f"{sizes[device.group].units} units to each device of {device.group}")
-    ends = 2 * len(array.rows)
-    dummy = sizes[array.dummies]
-    if dummy.fingers % ends:
-        raise LayoutError(f"{array.name}: {dummy.fingers} dummy fingers do not fill {ends} row ends equally")
-    width, length = (nanometres(value) for value in shapes.pop())
-    return width, length, dummy.fingers // ends
+    closed = collections.Counter(array.dummies)
+    plans = []
+    for pattern, dummy in zip(array.rows, array.dummies, strict=True):
+        groups = {array.devices[letter].group for letter in pattern} | {dummy}
+        shapes = {(sizes[group].finger_width, sizes[group].length) for group in groups}
+        if len(shapes) != 1:
+            raise LayoutError(f"{array.name}: the groups {', '.join(sorted(groups))} share the diffusion of a row, and "
+                              f"differ in finger width or length")
+        ends = 2 * closed[dummy]
+        if sizes[dummy].fingers % ends:
+            raise LayoutError(f"{array.name}: {sizes[dummy].fingers} dummy fingers of {dummy} do not fill {ends} row "
+                              f"ends equally")
+        width, length = (nanometres(value) for value in shapes.pop())
+        plans.append((width, length, sizes[dummy].fingers // ends))
+    return plans
 
 
 def draw(array, sizes, labels=True):
-    width, length, dummies = _plan(array, sizes)
+    plans = _plan(array, sizes)
     drawing = Drawing(array.name)
-    ends = [Unit(array.dummies, array.source, array.source, 1, dummy=True)] * dummies
-    y = 0
-    rows = []
-    for index, pattern in enumerate(array.rows):
-        units = [Unit(array.devices[letter].group, array.devices[letter].gate, array.devices[letter].drain,
-                      sizes[array.devices[letter].group].unit_fingers) for letter in pattern]
+    lines = []
+    for index, (pattern, dummy, (width, length, count)) in enumerate(zip(array.rows, array.dummies, plans)):
+        ends = [Unit(dummy, array.source, array.source, 1, dummy=True)] * count
+        units = ends + [Unit(array.devices[letter].group, array.devices[letter].gate, array.devices[letter].drain,
+                             sizes[array.devices[letter].group].unit_fingers) for letter in pattern] + ends
         # Every other row swaps the order of the two sides' buses, so that each side has the same neighbours.
         source, *drains = array.diffusion_nets
         diffusion = [source, *drains] if index % 2 == 0 else [source, *drains[::-1]]
-        gate_nets = list(array.gate_nets) if index % 2 == 0 else list(array.gate_nets[::-1])
-        row = mosfet_row(drawing, 0, y, ends + units + ends, array.source, width, length, diffusion, gate_nets)
+        order = array.gate_nets if index % 2 == 0 else array.gate_nets[::-1]
+        gate_nets = [net for net in order if any(array.devices[letter].gate == net for letter in pattern)]
+        span = sum(unit.fingers for unit in units) * (length + REGION) + REGION
+        lines.append((units, width, length, diffusion, gate_nets, span))
+
+    # rows from the bottom up, each centred on the longest
+    longest = max(line[-1] for line in lines)
+    y = 0
+    rows = []
+    for units, width, length, diffusion, gate_nets, span in lines:
+        # A row whose buses lie below its diffusion starts higher by their depth.
+        bottom = y + row_depth(width, len(diffusion)) - ENDCAP
+        row = mosfet_row(drawing, snap((longest - span) // 2), bottom, units, array.source, width, length, diffusion,
+                         gate_nets)
         rows.append(row)
         y = row.box.top + BUS_SPACE
     content = drawing.cell.bbox()
@@ -110,8 +128,8 @@ def draw(array, sizes, labels=True):
         drawing.box("nwell", well.left, well.bottom, well.right, well.top)
     boundary = outer.enlarged(MARGIN, MARGIN)
 
-    # met3 columns, one a net
-    left, right = rows[0].box.left, rows[0].box.right
+    # met3 columns, one a net, over the part that every row spans
+    left, right = max(row.box.left for row in rows), min(row.box.right for row in rows)
     share = (right - left) // len(array.columns)
     if share < COLUMN + 300:
         raise LayoutError(f"{array.name}: {len(array.columns)} columns do not fit over a row of {right - left} nm")
@@ -120,10 +138,12 @@ def draw(array, sizes, labels=True):
         middle = (left + index * share + share // 2) // GRID * GRID
         column = drawing.box("met3", middle - COLUMN // 2, boundary.bottom, middle + COLUMN // 2, boundary.top)
         columns.append((net, column))
-        for row in rows:
-            for bus in row.buses[net]:
-                for start in cuts(bus.bottom, bus.top, "via2", 85):
-                    drawing.box("via2", middle - 100, start, middle + 100, start + 200)
+        buses = [bus for row in rows for bus in row.buses.get(net, [])]
+        if not buses:
+            raise LayoutError(f"{array.name}: the column of {net} reaches no bus")
+        for bus in buses:
+            for start in cuts(bus.bottom, bus.top, "via2", 85):
+                drawing.box("via2", middle - 100, start, middle + 100, start + 200)
         if net == array.source:
             stacked_tie(drawing, column, db.Box(outer.left, outer.bottom, outer.right, inner.bottom))
             stacked_tie(drawing, column, db.Box(outer.left, inner.top, outer.right, outer.top))

@@ -9,5 +9,6 @@ FIRST_CUT = Sizes((
     Transistor("input_pair_dummy", "pfet_01v8", width=28.0, length=0.5, fingers=4, units=4, dummy_for="input_pair"),
     Transistor("sink_fixed", "nfet_01v8", width=36.0, length=4.0, fingers=8, units=4, current=23.75e-6),
     Transistor("sink_cmfb", "nfet_01v8", width=36.0, length=4.0, fingers=8, units=4, current=23.75e-6),
-    Transistor("sink_dummy", "nfet_01v8", width=18.0, length=4.0, fingers=4, units=4, dummy_for="sink_fixed"),
+    Transistor("sink_dummy", "nfet_01v8", width=9.0, length=4.0, fingers=2, units=2, dummy_for="sink_fixed"),
+    Transistor("sink_cmfb_dummy", "nfet_01v8", width=9.0, length=4.0, fingers=2, units=2, dummy_for="sink_cmfb"),
 ))

@@ -145,6 +145,15 @@ def dummy(parent, group, fingers):
                       fingers=fingers, units=fingers, dummy_for=parent.group)
 
 
+def controlled(fixed, length):
+    """The sinks' part on cmfb at length, with the fingers and units of the fixed part and its current density: each
+    finger scales with the length, so that W/L stays, to the 5 nm grid and the nearest finger width of the tables."""
+    wanted = fixed.finger_width * length / fixed.length
+    finger = _snap(min((min(max(wanted, low), high) for low, high in FINGER_SPANS), key=lambda one: abs(one - wanted)))
+    # The model reads a narrow finger at nf = 1, as the tables sweep it, and the array draws two to an instance.
+    return dataclasses.replace(fixed, group="sink_cmfb", width=round(finger * fixed.fingers, 3), length=length)
+
+
 def conditions(specification, corners=CORNERS):
     """The 20 ends of the rows and the nominal point of each corner."""
     cold, hot = specification.temperature
@@ -235,14 +244,16 @@ class Sizer:
             raise SizingError([f"operating point: {error}"]) from None
         return self.evaluate(self.complete(sizes, model, operatings))
 
-    def _others(self, pair, pair_current, cascode_length, cascode_current, previous):
+    def _others(self, pair, pair_current, cascode_length, cascode_current, previous, cmfb_length=None):
+        """Every group but the pair, from the pair and the cascodes. The sinks' part on cmfb takes cmfb_length, or
+        without it the fixed part's length."""
         specification = self.specification
         tail_gm_id, tail_length, tail_vds = DESIGN["tail"]
         sink_gm_id, sink_length, sink_vds = DESIGN["sink"]
         top_gm_id, top_length, top_vds = DESIGN["top_source"]
         sink_current = pair_current + cascode_current
         fixed = self._sink(sink_current / 2, sink_gm_id, sink_vds)
-        cmfb = dataclasses.replace(fixed, group="sink_cmfb")
+        cmfb = controlled(fixed, cmfb_length or fixed.length)
         tail = self._group("tail", 2 * pair_current, tail_gm_id, tail_length, tail_vds, units=TAIL_UNITS)
         top = self._group("top_source", cascode_current, top_gm_id, top_length, top_vds, units=TOP_UNITS)
         nmos = self._group("nmos_cascode", cascode_current, DESIGN["nmos_cascode"][0], cascode_length,
@@ -295,9 +306,10 @@ class Sizer:
                       Capacitor("cmfb_cr", round(specification.cmfb_cr / specification.cmfb_unit), side, side))
         # one dummy finger at each end of each row of the matched arrays
         named = {one.group: one for one in bias}
-        dummies = [dummy(pair, "input_pair_dummy", 4), dummy(fixed, "sink_dummy", 4), dummy(top, "top_source_dummy", 4),
-                   dummy(tail, "tail_dummy", 2), dummy(pmos, "pmos_cascode_dummy", 2),
-                   dummy(nmos, "nmos_cascode_dummy", 2), dummy(named["bias_reference"], "bias_mirror_dummy", 2),
+        dummies = [dummy(pair, "input_pair_dummy", 4), dummy(fixed, "sink_dummy", 2), dummy(cmfb, "sink_cmfb_dummy", 2),
+                   dummy(top, "top_source_dummy", 4), dummy(tail, "tail_dummy", 2),
+                   dummy(pmos, "pmos_cascode_dummy", 2), dummy(nmos, "nmos_cascode_dummy", 2),
+                   dummy(named["bias_reference"], "bias_mirror_dummy", 2),
                    dummy(named["bias_top"], "bias_source_dummy", 2)]
         return Sizes((tail, pair, fixed, cmfb, nmos, pmos, top, *bias, chopper_input, chopper_output, cmfb_n, cmfb_p,
                       *dummies), capacitors)

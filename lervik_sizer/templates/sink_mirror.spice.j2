@@ -12,7 +12,10 @@ Xcmfb_p{{ index }} drain_p cmfb vss vss {{ model(cmfb) }} w={{ cmfb.unit_width |
 {%- for index in range(cmfb.units) %}
 Xcmfb_n{{ index }} drain_n cmfb vss vss {{ model(cmfb) }} w={{ cmfb.unit_width | um }} l={{ cmfb.length | um }} nf={{ cmfb.unit_fingers }} {{ junction(cmfb) }}
 {%- endfor %}
-{%- for index in range(dummy.units) %}
-Xdummy{{ index }} vss vss vss vss {{ model(dummy) }} w={{ dummy.unit_width | um }} l={{ dummy.length | um }} nf={{ dummy.unit_fingers }} {{ junction(dummy) }}
+{%- for index in range(fixed_dummy.units) %}
+Xfixed_dummy{{ index }} vss vss vss vss {{ model(fixed_dummy) }} w={{ fixed_dummy.unit_width | um }} l={{ fixed_dummy.length | um }} nf={{ fixed_dummy.unit_fingers }} {{ junction(fixed_dummy) }}
+{%- endfor %}
+{%- for index in range(cmfb_dummy.units) %}
+Xcmfb_dummy{{ index }} vss vss vss vss {{ model(cmfb_dummy) }} w={{ cmfb_dummy.unit_width | um }} l={{ cmfb_dummy.length | um }} nf={{ cmfb_dummy.unit_fingers }} {{ junction(cmfb_dummy) }}
 {%- endfor %}
 .ends sink_mirror

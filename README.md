@@ -57,7 +57,7 @@ The chop load holds the `ota`'s chopper switches as kit devices at their sized w
 | Cell | Ports | Content |
 |---|---|---|
 | `input_pair` | `inp inn drain_p drain_n tail` | PMOS pair, common-centroid in two rows (ABBA over BAAB), one dummy at each row end, in its own n-well tied to `tail` by an n-tap ring |
-| `sink_mirror` | `drain_p drain_n vbn cmfb vss` | the two NMOS folding sinks, each a fixed part on `vbn` and a part on `cmfb`, interdigitated in two rows (ABCDDCBA over DCBAABCD), one dummy at each row end, in a p-tap ring on `vss` |
+| `sink_mirror` | `drain_p drain_n vbn cmfb vss` | the two NMOS folding sinks, each a fixed part on `vbn` and a part on `cmfb`, the fixed parts interdigitated in one row (ABBAABBA) and the parts on `cmfb` in another (CDDCCDDC), each row at its own finger width and length with one dummy at each end, in a p-tap ring on `vss` |
 | `source_mirror` | `top_p top_n tail vbp vbt vdd` | the two PMOS top sources interdigitated in two rows (ABABAB over BABABA) and the tail in a row of its own, one dummy at each row end, in an n-tap ring on `vdd` |
 | `ota` | `inp inn outp outn cmfb vbn ibias chop chop_b vdd vss` | the chopped folded-cascode OTA with its bias from `ibias`: its blocks stacked about one axis, each in a tap ring of its type, joined on met4 to met3 trunks beside the stack, the two halves mirrored |
 | `cmfb` | `outp outn cmfb vcm vbn phi1 phi1_b phi2 phi2_b vdd vss` | the switched-capacitor CMFB, Cr and Cc as MiM units over the 16 switches, the NMOS in a p-tap ring on `vss` and the PMOS in an n-tap ring on `vdd`, the outn half mirroring the outp half |
