@@ -43,7 +43,7 @@ OTA = DeviceChoice((
     Choice("tail", "pfet_01v8", (10.0, 12.0), (1.0, 2.0)),
     Choice("input_pair", "pfet_01v8", (12.0, 16.0), (0.5, 1.0)),
     Choice("sink_fixed", "nfet_01v8", (12.0, 14.0), (4.0, 8.0)),
-    Choice("sink_cmfb", "nfet_01v8", (12.0, 14.0), (4.0, 8.0)),
+    Choice("sink_cmfb", "nfet_01v8", (12.0, 14.0), (2.0, 8.0)),
     Choice("nmos_cascode", "nfet_01v8", (15.0, 17.0), (0.5, 1.0)),
     Choice("pmos_cascode", "pfet_01v8", (15.0, 17.0), (0.5, 1.0)),
     Choice("top_source", "pfet_01v8", (12.0, 14.0), (4.0, 8.0)),

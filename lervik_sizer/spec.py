@@ -53,6 +53,7 @@ class Specification:
     cmfb_unit: float
     cmfb_cc: float
     cmfb_cr: float
+    cmfb_controlled_length: float
     cmfb_time_constants: int
     chopper_drop: float
     chopper_pole_ratio: int
@@ -113,6 +114,7 @@ FIELDS = {
     ("cmfb", "unit"): ("cmfb_unit", "F", 1e-15, 1e-9, 1),
     ("cmfb", "cc"): ("cmfb_cc", "F", 1e-15, 1e-9, 1),
     ("cmfb", "cr"): ("cmfb_cr", "F", 1e-15, 1e-9, 1),
+    ("cmfb", "controlled_length"): ("cmfb_controlled_length", "um", 0.15, 100.0, 1),
     ("cmfb", "time_constants"): ("cmfb_time_constants", None, 1, 100, 1),
     ("chopper", "drop"): ("chopper_drop", "V", 0.0, 1.0, 1),
     ("chopper", "input_pole"): ("chopper_pole_ratio", None, 1, 1000, 1),

@@ -22,7 +22,7 @@ class Device:
 @dataclasses.dataclass(frozen=True)
 class Array:
     """A matched array: rows of unit letters, each row between dummies of its own group, in a tap ring of the
-    source's net."""
+    source's net. Each row's pattern repeats as often as its devices' units ask."""
 
     name: str
     ring: str
@@ -55,7 +55,7 @@ SINK_MIRROR = Array(
     ring="ptap",
     devices={"A": Device("sink_fixed", "vbn", "drain_p"), "B": Device("sink_fixed", "vbn", "drain_n"),
              "C": Device("sink_cmfb", "cmfb", "drain_p"), "D": Device("sink_cmfb", "cmfb", "drain_n")},
-    rows=("ABBAABBA", "CDDCCDDC"),
+    rows=("ABBA", "CDDC"),
     dummies=("sink_dummy", "sink_cmfb_dummy"),
     source="vss",
     diffusion_nets=("vss", "drain_p", "drain_n"),
@@ -66,16 +66,30 @@ SINK_MIRROR = Array(
 ARRAYS = {array.name: array for array in (INPUT_PAIR, SINK_MIRROR)}
 
 
+def patterns(array, sizes):
+    """Each row's pattern, repeated so that every device gets the units that the sizes give it."""
+    counts = collections.Counter(letter for row in array.rows for letter in row)
+    found = []
+    for row in array.rows:
+        repeats = set()
+        for letter in set(row):
+            units = sizes[array.devices[letter].group].units
+            if units % counts[letter]:
+                raise LayoutError(f"{array.name}: the pattern holds {counts[letter]} units of {letter} a repeat, and "
+                                  f"the sizes give {units} units to each device of {array.devices[letter].group}")
+            repeats.add(units // counts[letter])
+        if len(repeats) != 1:
+            raise LayoutError(f"{array.name}: the devices of row {row} ask for different numbers of repeats")
+        found.append(row * repeats.pop())
+    return found
+
+
 def _plan(array, sizes):
-    """Each row's finger width, length and dummy fingers at each end, checked against the pattern."""
-    for letter, device in array.devices.items():
-        drawn = sum(row.count(letter) for row in array.rows)
-        if drawn != sizes[device.group].units:
-            raise LayoutError(f"{array.name}: the pattern holds {drawn} units of {letter}, and the sizes give "
-                              f"{sizes[device.group].units} units to each device of {device.group}")
+    """Each row's pattern, finger width, length and dummy fingers at each end."""
+    rows = patterns(array, sizes)
     closed = collections.Counter(array.dummies)
     plans = []
-    for pattern, dummy in zip(array.rows, array.dummies, strict=True):
+    for pattern, dummy in zip(rows, array.dummies, strict=True):
         groups = {array.devices[letter].group for letter in pattern} | {dummy}
         shapes = {(sizes[group].finger_width, sizes[group].length) for group in groups}
         if len(shapes) != 1:
@@ -86,7 +100,7 @@ def _plan(array, sizes):
             raise LayoutError(f"{array.name}: {sizes[dummy].fingers} dummy fingers of {dummy} do not fill {ends} row "
                               f"ends equally")
         width, length = (nanometres(value) for value in shapes.pop())
-        plans.append((width, length, sizes[dummy].fingers // ends))
+        plans.append((pattern, width, length, sizes[dummy].fingers // ends))
     return plans
 
 
@@ -94,7 +108,7 @@ def draw(array, sizes, labels=True):
     plans = _plan(array, sizes)
     drawing = Drawing(array.name)
     lines = []
-    for index, (pattern, dummy, (width, length, count)) in enumerate(zip(array.rows, array.dummies, plans)):
+    for index, (dummy, (pattern, width, length, count)) in enumerate(zip(array.dummies, plans)):
         ends = [Unit(dummy, array.source, array.source, 1, dummy=True)] * count
         units = ends + [Unit(array.devices[letter].group, array.devices[letter].gate, array.devices[letter].drain,
                              sizes[array.devices[letter].group].unit_fingers) for letter in pattern] + ends

@@ -80,6 +80,8 @@ class Operating:
     pair_vsd: float
     fixed_current: float
     cmfb_offset: float
+    cmfb_gm: float
+    cmfb_cgg: float
     sink_vdsat: float
     outputs: dict
     transconductance: float
@@ -307,10 +309,12 @@ class Model:
             if needed <= 0:
                 cmfb_offset = math.nan
                 sink_conductance = fixed.gds_id * fixed_current
+                cmfb_gm, cmfb_cgg = 0.0, fixed.cgg_w * self.sizes["sink_cmfb"].width
             else:
                 cmfb = self.at_current("sink_cmfb", condition, side.fold, 0.0, needed)
                 cmfb_offset = cmfb.vgs - vbn
                 sink_conductance = fixed.gds_id * fixed_current + cmfb.gds_id * needed
+                cmfb_gm, cmfb_cgg = cmfb.gm_id * needed, cmfb.cgg_w * self.sizes["sink_cmfb"].width
             pair_side = self.at_current("input_pair", condition, tail_node - side.fold, 0.0, pair_current)
             down = side.chopper_resistance + 1.0 / (sink_conductance + pair_side.gds_id * pair_current)
             nmos_gds = nmos.gds_id * side.top_current
@@ -319,6 +323,7 @@ class Model:
             outputs[name] = dataclasses.replace(side, resistance=resistance)
             if name == "nominal":
                 nominal_fixed, nominal_offset, sink_vdsat = fixed_current, cmfb_offset, fixed.vdsat
+                nominal_cmfb = (cmfb_gm, cmfb_cgg)
                 folding_conductance = sink_conductance + pair.gds_id * pair_current
                 # the pair's and sinks' drains with their junctions, the cascode's gate over the chopper, and wiring
                 # a CMFB part that carries no current still has its drain junction, taken at the fixed part's bias
@@ -336,7 +341,8 @@ class Model:
             tail_current=tail_current, tail_vsd=vdd - tail_node, tail_vdsat=tail.vdsat, tail_node=tail_node,
             pair_current=pair_current, pair_vsg=pair.vgs, pair_vth=pair.vth, pair_gm=pair.gm_id * pair_current,
             pair_cgg=pair.cgg_w * self.sizes["input_pair"].width, pair_density=pair.id_w,
-            pair_vsd=tail_node - fold, fixed_current=nominal_fixed, cmfb_offset=nominal_offset, sink_vdsat=sink_vdsat,
+            pair_vsd=tail_node - fold, fixed_current=nominal_fixed, cmfb_offset=nominal_offset, cmfb_gm=nominal_cmfb[0],
+            cmfb_cgg=nominal_cmfb[1], sink_vdsat=sink_vdsat,
             outputs=outputs, transconductance=transconductance, supply=supply, fold_capacitance=fold_capacitance)
 
     @property

@@ -146,12 +146,15 @@ def dummy(parent, group, fingers):
 
 
 def controlled(fixed, length):
-    """The sinks' part on cmfb at length, with the fingers and units of the fixed part and its current density: each
-    finger scales with the length, so that W/L stays, to the 5 nm grid and the nearest finger width of the tables."""
-    wanted = fixed.finger_width * length / fixed.length
-    finger = _snap(min((min(max(wanted, low), high) for low, high in FINGER_SPANS), key=lambda one: abs(one - wanted)))
-    # The model reads a narrow finger at nf = 1, as the tables sweep it, and the array draws two to an instance.
-    return dataclasses.replace(fixed, group="sink_cmfb", width=round(finger * fixed.fingers, 3), length=length)
+    """The sinks' part on cmfb at length, at the fixed part's finger width, fingers per unit and current density: its
+    width scales with its length in whole units, so that W/L stays and its gate area falls with the square of the
+    length."""
+    if length == fixed.length:
+        return dataclasses.replace(fixed, group="sink_cmfb")
+    per_unit = fixed.fingers // fixed.units
+    units = max(1, round(fixed.width * length / fixed.length / (fixed.finger_width * per_unit)))
+    return dataclasses.replace(fixed, group="sink_cmfb", width=round(fixed.finger_width * per_unit * units, 3),
+                               length=length, fingers=per_unit * units, units=units)
 
 
 def conditions(specification, corners=CORNERS):
@@ -244,16 +247,16 @@ class Sizer:
             raise SizingError([f"operating point: {error}"]) from None
         return self.evaluate(self.complete(sizes, model, operatings))
 
-    def _others(self, pair, pair_current, cascode_length, cascode_current, previous, cmfb_length=None):
-        """Every group but the pair, from the pair and the cascodes. The sinks' part on cmfb takes cmfb_length, or
-        without it the fixed part's length."""
+    def _others(self, pair, pair_current, cascode_length, cascode_current, previous):
+        """Every group but the pair, from the pair and the cascodes. The sinks' part on cmfb takes the controlled
+        length of the specification."""
         specification = self.specification
         tail_gm_id, tail_length, tail_vds = DESIGN["tail"]
         sink_gm_id, sink_length, sink_vds = DESIGN["sink"]
         top_gm_id, top_length, top_vds = DESIGN["top_source"]
         sink_current = pair_current + cascode_current
         fixed = self._sink(sink_current / 2, sink_gm_id, sink_vds)
-        cmfb = controlled(fixed, cmfb_length or fixed.length)
+        cmfb = controlled(fixed, specification.cmfb_controlled_length)
         tail = self._group("tail", 2 * pair_current, tail_gm_id, tail_length, tail_vds, units=TAIL_UNITS)
         top = self._group("top_source", cascode_current, top_gm_id, top_length, top_vds, units=TOP_UNITS)
         nmos = self._group("nmos_cascode", cascode_current, DESIGN["nmos_cascode"][0], cascode_length,

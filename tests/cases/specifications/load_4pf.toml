@@ -57,9 +57,12 @@ sample_time_constants = 10
 transfer_time_constant = "5 ns"
 
 [cmfb]
-unit = "0.1 pF"
+# The unit, Cr and the controlled part's length set how far each refresh kicks the output common mode and how fast
+# the loop restores it, which decides the step's last 0.1 % at the cold points (design document, common-mode loop).
+unit = "0.05 pF"
 cc = "0.2 pF"
-cr = "0.1 pF"
+cr = "0.05 pF"
+controlled_length = "2.8 um"
 time_constants = 10
 
 [chopper]
