@@ -1,8 +1,10 @@
 import dataclasses
 
+from .sizes import SWITCH_LENGTH_UM
 from .sizing.clocks import GATES, groups_of
 
 KIT = "sky130_fd_pr__"
+SWITCH_LENGTHS = (SWITCH_LENGTH_UM, SWITCH_LENGTH_UM)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -61,22 +63,22 @@ OTA = DeviceChoice((
     Choice("bias_vbn", "nfet_01v8", (12.0, 14.0), (4.0, 8.0)),
     Choice("bias_vbn_source", "pfet_01v8", (12.0, 14.0), (4.0, 8.0)),
     Choice("bias_vbn_cascode", "nfet_01v8", (12.0, 20.0), (0.5, 1.0)),
-    Choice("chopper_input", "nfet_01v8", None, (0.15, 0.15)),
-    Choice("chopper_output", "nfet_01v8", None, (0.15, 0.15)),
-    Choice("cmfb_switch_n", "nfet_01v8", None, (0.15, 0.15)),
-    Choice("cmfb_switch_p", "pfet_01v8", None, (0.15, 0.15)),
-    Choice("sample_switch", "nfet_01v8", None, (0.15, 0.15)),
-    Choice("transfer_switch", "nfet_01v8", None, (0.15, 0.15)),
-    Choice("drive_up", "pfet_01v8", None, (0.15, 0.15)),
-    Choice("drive_down", "nfet_01v8", None, (0.15, 0.15)),
-    Choice("dac_up", "pfet_01v8", None, (0.15, 0.15)),
-    Choice("dac_down", "nfet_01v8", None, (0.15, 0.15)),
-    Choice("icmfb_switch_n", "nfet_01v8", None, (0.15, 0.15)),
-    Choice("icmfb_switch_p", "pfet_01v8", None, (0.15, 0.15)),
-    Choice("reset_input", "nfet_01v8", None, (0.15, 0.15)),
-    Choice("reset_output_n", "nfet_01v8", None, (0.15, 0.15)),
-    Choice("reset_output_p", "pfet_01v8", None, (0.15, 0.15)),
-    Choice("reset_cmfb", "nfet_01v8", None, (0.15, 0.15)),
+    Choice("chopper_input", "nfet_01v8", None, SWITCH_LENGTHS),
+    Choice("chopper_output", "nfet_01v8", None, SWITCH_LENGTHS),
+    Choice("cmfb_switch_n", "nfet_01v8", None, SWITCH_LENGTHS),
+    Choice("cmfb_switch_p", "pfet_01v8", None, SWITCH_LENGTHS),
+    Choice("sample_switch", "nfet_01v8", None, SWITCH_LENGTHS),
+    Choice("transfer_switch", "nfet_01v8", None, SWITCH_LENGTHS),
+    Choice("drive_up", "pfet_01v8", None, SWITCH_LENGTHS),
+    Choice("drive_down", "nfet_01v8", None, SWITCH_LENGTHS),
+    Choice("dac_up", "pfet_01v8", None, SWITCH_LENGTHS),
+    Choice("dac_down", "nfet_01v8", None, SWITCH_LENGTHS),
+    Choice("icmfb_switch_n", "nfet_01v8", None, SWITCH_LENGTHS),
+    Choice("icmfb_switch_p", "pfet_01v8", None, SWITCH_LENGTHS),
+    Choice("reset_input", "nfet_01v8", None, SWITCH_LENGTHS),
+    Choice("reset_output_n", "nfet_01v8", None, SWITCH_LENGTHS),
+    Choice("reset_output_p", "pfet_01v8", None, SWITCH_LENGTHS),
+    Choice("reset_cmfb", "nfet_01v8", None, SWITCH_LENGTHS),
     # the ICMFB's devices, whose lengths lervik_sizer/sizing/icmfb.py sets
     Choice("icmfb_bias_sink", "nfet_01v8", None, (0.5, 8.0)),
     Choice("icmfb_bias_diode", "pfet_01v8", None, (2.0, 2.0)),
@@ -84,15 +86,15 @@ OTA = DeviceChoice((
     Choice("icmfb_sense_pair", "pfet_01v8", None, (2.0, 2.0)),
     Choice("icmfb_sense_reference", "pfet_01v8", None, (2.0, 2.0)),
     Choice("icmfb_sense_mirror", "nfet_01v8", None, (4.0, 4.0)),
-    Choice("icmfb_window", "nfet_01v8", None, (0.15, 0.15)),
+    Choice("icmfb_window", "nfet_01v8", None, SWITCH_LENGTHS),
     Choice("icmfb_amplifier_tail", "pfet_01v8", None, (2.0, 2.0)),
     Choice("icmfb_amplifier_pair", "pfet_01v8", None, (1.0, 1.0)),
     Choice("icmfb_amplifier_mirror", "nfet_01v8", None, (1.0, 1.0)),
     Choice("icmfb_output_sink", "nfet_01v8", None, (1.0, 1.0)),
     Choice("icmfb_output_diode", "pfet_01v8", None, (1.0, 1.0)),
     Choice("icmfb_output_source", "pfet_01v8", None, (1.0, 1.0)),
-    Choice("icmfb_preset_n", "nfet_01v8", None, (0.15, 0.15)),
-    Choice("icmfb_preset_p", "pfet_01v8", None, (0.15, 0.15)),
+    Choice("icmfb_preset_n", "nfet_01v8", None, SWITCH_LENGTHS),
+    Choice("icmfb_preset_p", "pfet_01v8", None, SWITCH_LENGTHS),
     # the clock generator's gates, each with its nfet and pfet at their lengths
     *(Choice(group, device, None, (length, length)) for gate in GATES
       for group, device, length in zip(groups_of(gate), ("nfet_01v8", "pfet_01v8"), gate.lengths)),

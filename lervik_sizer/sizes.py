@@ -1,8 +1,12 @@
 import dataclasses
+import math
 
 GRID_NM = 5
+GRID_UM = GRID_NM / 1000
 SMALLEST_FINGER_UM = 0.42
 SHORTEST_UM = 0.15
+# every switch takes the shortest length
+SWITCH_LENGTH_UM = SHORTEST_UM
 
 
 class SizeError(ValueError):
@@ -16,6 +20,21 @@ class MissingGroup(KeyError):
 
 def nanometres(value_um):
     return round(value_um * 1000)
+
+
+def snap_nearest(value_um):
+    """The grid point nearest value_um."""
+    return round(value_um / GRID_UM) * GRID_UM
+
+
+def snap_up(width_um):
+    """The width on the grid at or above width_um, and at least the smallest finger."""
+    return max(round(math.ceil(width_um / GRID_UM - 1e-6) * GRID_UM, 3), SMALLEST_FINGER_UM)
+
+
+def snap_down_nm(value_nm):
+    """The grid point at or below value_nm, in whole nanometres, the layout's database unit."""
+    return int(value_nm) // GRID_NM * GRID_NM
 
 
 def _on_grid(value_um):

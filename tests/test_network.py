@@ -4,7 +4,8 @@ import pytest
 
 from lervik_sizer import limits, mim, spec
 from lervik_sizer.sizing import network as input_network
-from lervik_sizer.sizing.ota import Sizer, SizingError, judge
+from lervik_sizer.sizing.constraints import judge
+from lervik_sizer.sizing.ota import Sizer, SizingError
 from lervik_sizer.tables.lookup import Tables
 
 from conftest import ROOT, built_tables

@@ -3,7 +3,8 @@ import dataclasses
 import pytest
 
 from lervik_sizer.devices import OTA
-from lervik_sizer.sizes import MissingGroup, SizeError, Sizes, Transistor, check_choice
+from lervik_sizer.sizes import (MissingGroup, SizeError, Sizes, Transistor, check_choice, snap_down_nm, snap_nearest,
+                                 snap_up)
 from lervik_sizer.sizing.first_cut import FIRST_CUT
 
 
@@ -14,6 +15,21 @@ def pair(**changes):
 
 def test_first_cut_lies_in_the_device_choice():
     assert check_choice(FIRST_CUT, OTA) == []
+
+
+@pytest.mark.parametrize("width, expected", [(1.0, 1.0), (1.0001, 1.005), (0.1, 0.42), (2.2249, 2.225)])
+def test_a_width_is_snapped_up_to_the_grid(width, expected):
+    assert snap_up(width) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("value, expected", [(1.0, 1.0), (1.0024, 1.0), (1.0026, 1.005), (0.1, 0.1)])
+def test_a_value_is_snapped_to_the_nearest_grid_point(value, expected):
+    assert snap_nearest(value) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("value, expected", [(1000, 1000), (1004, 1000), (1004.9, 1000), (-3, -5)])
+def test_a_length_in_nanometres_is_snapped_down_to_the_grid(value, expected):
+    assert snap_down_nm(value) == expected
 
 
 def test_width_on_the_finger_grid_is_taken():

@@ -7,7 +7,8 @@ import pytest
 from lervik_sizer import cli, limits, mim, netlist, spec
 from lervik_sizer.sizes import Transistor
 from lervik_sizer.sizing.operating import Condition
-from lervik_sizer.sizing.ota import (Constraint, Sizer, SizingError, TWO_PI, judge, quartered_ugf, refuse)
+from lervik_sizer.sizing.constraints import TWO_PI, Constraint, judge, quartered_ugf
+from lervik_sizer.sizing.ota import Sizer, SizingError, refuse
 from lervik_sizer.tables.lookup import TableError, Tables
 from lervik_sizer.tables.sweep import library
 

@@ -108,7 +108,7 @@ def test_the_predicted_settling_lies_within_20_percent_of_the_bench(worst):
                   limits.load(ROOT / "signoff" / "first_integrator.limits.toml"), Tables(built_tables()))
     sizing = sizer.size()
     model = sizer.model(sizing.sizes)
-    predicted = sizer._settling(model, model.operate(Condition(WORST["corner"], WORST["temp"], WORST["vdd"]))) * 1e9
+    predicted = sizer.settling(model, model.operate(Condition(WORST["corner"], WORST["temp"], WORST["vdd"]))) * 1e9
     measured = result["figures"]["settle_ns"]
     print(f"settling at ss, -40 C, 1.62 V: predicted {predicted:.1f} ns, step bench {measured:.1f} ns")
     assert predicted == pytest.approx(measured, rel=0.2)

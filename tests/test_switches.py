@@ -37,11 +37,6 @@ def test_a_wider_switch_is_never_drawn_for_a_smaller_load(sizing):
     assert found["dac_up"].width <= found["drive_up"].width
 
 
-@pytest.mark.parametrize("width, expected", [(1.0, 1.0), (1.0001, 1.005), (0.1, 0.42), (2.2249, 2.225)])
-def test_a_width_is_snapped_up_to_the_grid(width, expected):
-    assert switches.snap(width) == pytest.approx(expected, abs=1e-9)
-
-
 @pytest.mark.parametrize("values, worst", [({"a": 2.0, "b": 1.0}, "b"), ({"b": 1.0, "a": 2.0}, "b")])
 def test_the_weakest_point_in_both_orders(values, worst):
     class Fake:

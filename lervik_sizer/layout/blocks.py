@@ -2,9 +2,9 @@ import dataclasses
 
 import klayout.db as db
 
-from ..sizes import nanometres
-from .primitives import (BUS_SPACE, GRID, REGION, RING, RING_CLEARANCE, WELL_OVER, Drawing, LayoutError, Unit, cuts,
-                         mosfet_row, row_depth, snap, stacked_tie, tap_bar, tap_ring)
+from ..sizes import GRID_NM, nanometres, snap_down_nm
+from .primitives import (BUS_SPACE, REGION, RING, RING_CLEARANCE, WELL_OVER, Drawing, LayoutError, Unit, cuts,
+                         mosfet_row, row_depth, stacked_tie, tap_bar, tap_ring)
 
 COLUMN = 400
 COLUMN_PITCH = 1000
@@ -117,7 +117,7 @@ def draw(block, sizes, labels=True):
         span = sum(_island_width(units, length) for _, units in islands) + ISLAND_GAP * (len(islands) - 1)
         plans.append((line, width, length, islands, span))
     content = max(max(plan[4] for plan in plans), len(block.columns) * COLUMN_PITCH)
-    content += content % (2 * GRID)
+    content += content % (2 * GRID_NM)
 
     y = 0
     buses = []
@@ -126,7 +126,7 @@ def draw(block, sizes, labels=True):
         if line.tap_below:
             bars.append(y - BUS_SPACE + RING_CLEARANCE)
             y = bars[-1] + RING + RING_CLEARANCE
-        x = snap((content - span) // 2)
+        x = snap_down_nm((content - span) // 2)
         bottom = y + row_depth(width, len(line.diffusion_nets))
         rows = []
         for (source, units), island in zip(islands, line.islands):
@@ -159,7 +159,7 @@ def draw(block, sizes, labels=True):
     offset = (content - share * len(block.columns)) // 2
     columns = []
     for index, net in enumerate(block.columns):
-        middle = (offset + index * share + share // 2) // GRID * GRID
+        middle = (offset + index * share + share // 2) // GRID_NM * GRID_NM
         column = drawing.box("met3", middle - COLUMN // 2, boundary.bottom, middle + COLUMN // 2, boundary.top)
         columns.append((net, column))
         for name, bus in buses:

@@ -2,11 +2,11 @@ import dataclasses
 
 import klayout.db as db
 
-from ..sizes import nanometres
+from ..sizes import GRID_NM, nanometres
 from .gds import read_cell
 from .layers import LAYERS, METALS
 from .measure import MeasureError
-from .primitives import GRID, LayoutError
+from .primitives import LayoutError
 
 # cap_mim_m3_1 rules of the kit's KLayout deck and Magic rules, in nm
 # The kit's MiM generators in Magic and KLayout take no side under 2 um, which is above the 1 um of capm.1.
@@ -37,7 +37,7 @@ def via3_starts(start, end, margin):
     if count < 1:
         raise LayoutError(f"no via3 fits between {start} and {end} nm")
     span = count * VIA3 + (count - 1) * VIA3_SPACE
-    first = (start + (end - start - span) // 2) // GRID * GRID
+    first = (start + (end - start - span) // 2) // GRID_NM * GRID_NM
     return [first + index * (VIA3 + VIA3_SPACE) for index in range(count)]
 
 

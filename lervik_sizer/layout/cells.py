@@ -2,8 +2,8 @@ import dataclasses
 
 import klayout.db as db
 
-from ..sizes import nanometres
-from .primitives import (GRID, RING_CLEARANCE, WELL_OVER, BUS_SPACE, Drawing, LayoutError, Unit, cuts, mosfet_row,
+from ..sizes import GRID_NM, nanometres
+from .primitives import (RING_CLEARANCE, WELL_OVER, BUS_SPACE, Drawing, LayoutError, Unit, cuts, mosfet_row,
                          stacked_tie, tap_ring)
 
 COLUMN = 400
@@ -117,7 +117,7 @@ def draw(array, sizes, labels=True):
         raise LayoutError(f"{array.name}: {len(array.columns)} columns do not fit over a row of {right - left} nm")
     columns = []
     for index, net in enumerate(array.columns):
-        middle = (left + index * share + share // 2) // GRID * GRID
+        middle = (left + index * share + share // 2) // GRID_NM * GRID_NM
         column = drawing.box("met3", middle - COLUMN // 2, boundary.bottom, middle + COLUMN // 2, boundary.top)
         columns.append((net, column))
         for row in rows:

@@ -2,9 +2,9 @@ import dataclasses
 
 import klayout.db as db
 
-from ..sizes import nanometres
+from ..sizes import GRID_NM, nanometres
 from .capacitors import CAPM_SPACE, PLATE_OVER, PLATE_SPACE, VIA3, VIA3_IN_METAL, WIDE_SPACE, mim_unit, via3_starts
-from .primitives import (CUT, GRID, REGION, RING, RING_CLEARANCE, WELL_OVER, Drawing, LayoutError, Unit,
+from .primitives import (CUT, REGION, RING, RING_CLEARANCE, WELL_OVER, Drawing, LayoutError, Unit,
                          mosfet_row, tap_ring)
 
 NAME = "cmfb"
@@ -116,16 +116,16 @@ def _columns(rows):
     half = REGION // 2
     return {
         "out": first.box.left + half,
-        "top": (first.box.right + second.box.left) // 2 // GRID * GRID,
+        "top": (first.box.right + second.box.left) // 2 // GRID_NM * GRID_NM,
         "vcm": second.box.right - half,
         "vbn": third.box.left + half,
-        "bottom": (third.box.right + fourth.box.left) // 2 // GRID * GRID,
+        "bottom": (third.box.right + fourth.box.left) // 2 // GRID_NM * GRID_NM,
         "cmfb": 0,
     }
 
 
 def _via2(drawing, x, bus):
-    middle = (bus.bottom + bus.top) // 2 // GRID * GRID
+    middle = (bus.bottom + bus.top) // 2 // GRID_NM * GRID_NM
     half = CUT["via2"] // 2
     drawing.box("via2", x - half, middle - half, x + half, middle + half)
 
@@ -183,7 +183,7 @@ def draw(sizes):
     columns = _columns(rows_p)
     bottom = outer_n.bottom - MARGIN
     landing = refresh["p"][0].plate.bottom - PLATE_SPACE - COLUMN // 2
-    join_low = (content_n.top + content_p.bottom - 2 * JOIN - METAL_SPACE) // 2 // GRID * GRID
+    join_low = (content_n.top + content_p.bottom - 2 * JOIN - METAL_SPACE) // 2 // GRID_NM * GRID_NM
     if join_low < content_n.top + METAL_SPACE:
         raise LayoutError(f"{NAME}: the vcm and vbn joins do not fit between the switch rings")
     joins = {"vcm": (join_low, join_low + JOIN), "vbn": (join_low + JOIN + METAL_SPACE, join_low + 2 * JOIN + METAL_SPACE)}
@@ -248,7 +248,7 @@ def draw(sizes):
             bus = row.buses[net][-1]
             drawing.box("met2", boundary.left, bus.bottom, boundary.right, bus.top)
             pins[net] = db.Box(boundary.left, bus.bottom, boundary.left + PIN_LENGTH, bus.top)
-        middle = (ring.bottom + ring.top) // 2 // GRID * GRID
+        middle = (ring.bottom + ring.top) // 2 // GRID_NM * GRID_NM
         drawing.box("met1", boundary.left, middle - PIN_LENGTH // 2, ring.left + RING, middle + PIN_LENGTH // 2)
         pins[supply] = db.Box(boundary.left, middle - PIN_LENGTH // 2, boundary.left + PIN_LENGTH,
                               middle + PIN_LENGTH // 2)

@@ -2,8 +2,9 @@ import dataclasses
 
 import klayout.db as db
 
+from ..sizes import GRID_NM
 from . import blocks, cells
-from .primitives import GRID, Drawing, LayoutError
+from .primitives import Drawing, LayoutError
 
 BLOCK_GAP = 2000
 LANE_GAP = 2000
@@ -72,7 +73,7 @@ def draw(sizes, stack=STACK, ports=PORTS, name="ota"):
     y = 0
     for placed, block in reversed(drawn):
         box = block.cell.bbox()
-        x = -(box.width() // 2) // GRID * GRID
+        x = -(box.width() // 2) // GRID_NM * GRID_NM
         child = drawing.layout.create_cell(placed.name)
         child.copy_tree(block.cell)
         drawing.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(x, y)))
@@ -136,7 +137,7 @@ def draw(sizes, stack=STACK, ports=PORTS, name="ota"):
         left, right = sorted((trunk, column), key=lambda box: box.left)
         drawing.box("met4", left.left, middle - STRAP // 2, right.right, middle + STRAP // 2)
         for box in (trunk, column):
-            centre = box.center().x // GRID * GRID
+            centre = box.center().x // GRID_NM * GRID_NM
             drawing.box("via3", centre - VIA3 // 2, middle - VIA3 // 2, centre + VIA3 // 2, middle + VIA3 // 2)
 
     # ports at the top edge

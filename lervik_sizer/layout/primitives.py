@@ -2,9 +2,8 @@ import dataclasses
 
 import klayout.db as db
 
+from ..sizes import GRID_NM, snap_down_nm
 from .layers import LAYERS, METALS
-
-GRID = 5
 
 # diffusion contacts and gate heads, in nm
 REGION = 420
@@ -32,10 +31,6 @@ class LayoutError(ValueError):
     pass
 
 
-def snap(value):
-    return int(value) // GRID * GRID
-
-
 class Drawing:
     def __init__(self, name):
         self.layout = db.Layout()
@@ -50,8 +45,8 @@ class Drawing:
 
     def box(self, name, x0, y0, x1, y1):
         corners = (x0, y0, x1, y1)
-        if any(value % GRID for value in corners):
-            raise LayoutError(f"{name} box {corners} is off the {GRID} nm grid")
+        if any(value % GRID_NM for value in corners):
+            raise LayoutError(f"{name} box {corners} is off the {GRID_NM} nm grid")
         if x1 <= x0 or y1 <= y0:
             raise LayoutError(f"{name} box {corners} is empty")
         self.cell.shapes(self.layer(name)).insert(db.Box(*corners))
@@ -77,7 +72,7 @@ def cuts(start, end, kind, margin=0):
     if count < 1:
         raise LayoutError(f"no {kind} fits between {start} and {end} nm")
     span = count * size + (count - 1) * space
-    first = snap(start + (end - start - span) // 2)
+    first = snap_down_nm(start + (end - start - span) // 2)
     return [first + index * (size + space) for index in range(count)]
 
 
@@ -112,7 +107,7 @@ def region_nets(units, source):
 
 def buses_below(width, count):
     """A finger too narrow for its buses takes them below the diffusion, where its strips reach down to them."""
-    return snap((width - BUS_SPACE * (count - 1)) // count) < 2 * 85 + CUT["via1"]
+    return snap_down_nm((width - BUS_SPACE * (count - 1)) // count) < 2 * 85 + CUT["via1"]
 
 
 def row_depth(width, count):
@@ -142,7 +137,7 @@ def mosfet_row(drawing, x0, y0, units, source, width, length, diffusion_nets, ga
 
     # source and drain buses
     count = len(diffusion_nets)
-    height = snap((width - BUS_SPACE * (count - 1)) // count)
+    height = snap_down_nm((width - BUS_SPACE * (count - 1)) // count)
     buses = {net: [] for net in [*diffusion_nets, *gate_nets]}
     below = buses_below(width, count)
     for index, net in enumerate(diffusion_nets):
@@ -184,14 +179,14 @@ def mosfet_row(drawing, x0, y0, units, source, width, length, diffusion_nets, ga
     # gate heads
     drawing.box("npc", x0, top + HEAD_BOTTOM, x_end, top + HEAD_TOP)
     # A short gate widens its head so that the head contact keeps its poly enclosure.
-    extension = -(-max(0, 330 - length) // (2 * GRID)) * GRID
+    extension = -(-max(0, 330 - length) // (2 * GRID_NM)) * GRID_NM
     slot = 0
     for position, unit in enumerate(units):
         first, last = slot, slot + unit.fingers - 1
         left = x0 + first * pitch + REGION
         right = x0 + last * pitch + REGION + length
         drawing.box("poly", left - extension, top + HEAD_BOTTOM, right + extension, top + HEAD_TOP)
-        centres = [x0 + finger * pitch + REGION + snap(length // 2) for finger in range(first, last + 1)]
+        centres = [x0 + finger * pitch + REGION + snap_down_nm(length // 2) for finger in range(first, last + 1)]
         for centre in centres:
             drawing.box("licon", centre - 85, top + HEAD_CUT, centre + 85, top + HEAD_CUT + 170)
             drawing.box("mcon", centre - 85, top + HEAD_CUT, centre + 85, top + HEAD_CUT + 170)
@@ -209,7 +204,7 @@ def mosfet_row(drawing, x0, y0, units, source, width, length, diffusion_nets, ga
             middle = x0 + (first + unit.fingers // 2) * pitch + REGION // 2 if unit.fingers > 1 else centres[0]
             # a diode's gate net has a diffusion bus too, and its gate bus comes last
             bus = buses[unit.gate][-1]
-            centre = (bus.bottom + bus.top) // 2 // GRID * GRID
+            centre = (bus.bottom + bus.top) // 2 // GRID_NM * GRID_NM
             drawing.box("met1", middle - STRIP // 2, bar[1], middle + STRIP // 2, centre + 75 + 85)
             drawing.box("via1", middle - 75, centre - 75, middle + 75, centre + 75)
         drawing.box("met1", *bar)
@@ -269,8 +264,8 @@ def tap_bar(drawing, inner, edge, bottom, well):
 
 def stacked_tie(drawing, column, ring_side):
     """Joins a met3 column to the m1 of a ring side that it crosses: via1 beside the column, via2 under it."""
-    middle = (ring_side.bottom + ring_side.top) // 2 // GRID * GRID
+    middle = (ring_side.bottom + ring_side.top) // 2 // GRID_NM * GRID_NM
     drawing.box("met2", column.left - 300, ring_side.bottom, column.right, ring_side.top)
     drawing.box("via1", column.left - 225, middle - 75, column.left - 75, middle + 75)
-    centre = (column.left + column.right) // 2 // GRID * GRID
+    centre = (column.left + column.right) // 2 // GRID_NM * GRID_NM
     drawing.box("via2", centre - 100, middle - 100, centre + 100, middle + 100)

@@ -1,7 +1,7 @@
 import dataclasses
 import math
 
-from ..sizes import Capacitor, SizeError, Transistor
+from ..sizes import SMALLEST_FINGER_UM, SWITCH_LENGTH_UM, Capacitor, SizeError, Transistor, snap_up
 from ..tables.lookup import RangeError, TableError
 from ..tables.sweep import FINGERS
 
@@ -19,12 +19,9 @@ AMPLIFIER_LENGTH = 1.0
 # difference, an offset of the sense pair, small.
 MIRROR_LENGTH = 4.0
 SWITCH_WIDTH = 0.42
-SWITCH_LENGTH = 0.15
 # The preset gate holds vicm at vcm against the amplifier's output while rst is high, where the amplifier's inputs
 # are equal and its output current is its small offset.
 PRESET_WIDTH = 1.0
-GRID = 0.005
-SMALLEST = 0.42
 
 
 @dataclasses.dataclass(frozen=True)
@@ -67,10 +64,6 @@ class Design:
     @property
     def supply(self):
         return self.bias + self.sense + self.amplifier + self.amplifier / 2 + self.output
-
-
-def _snap(width):
-    return max(round(math.ceil(width / GRID - 1e-6) * GRID, 3), SMALLEST)
 
 
 def common_mode_capacitance(specification, network, cx, stray, spread):
@@ -146,22 +139,22 @@ def size(tables, specification, corners, network, reference):
     found = design(tables, specification, corners, network)
     diode = BIAS_DIODE_WIDTH
     ratio = specification.icmfb_output_ratio
-    amplifier_diode = _snap(diode * found.amplifier / 2 / found.bias)
+    amplifier_diode = snap_up(diode * found.amplifier / 2 / found.bias)
 
     def device(group, kind, width, length, units=1, current=0.0):
         return Transistor(group, kind, width=width, length=length, fingers=units, units=units, current=current)
 
     transistors = (
-        device("icmfb_bias_sink", "nfet_01v8", _snap(reference.width * found.bias / specification.ibias),
+        device("icmfb_bias_sink", "nfet_01v8", snap_up(reference.width * found.bias / specification.ibias),
                reference.length, current=found.bias),
         device("icmfb_bias_diode", "pfet_01v8", diode, BIAS_LENGTH, current=found.bias),
-        device("icmfb_sense_tail", "pfet_01v8", _snap(diode * found.sense / found.bias), BIAS_LENGTH,
+        device("icmfb_sense_tail", "pfet_01v8", snap_up(diode * found.sense / found.bias), BIAS_LENGTH,
                current=found.sense),
         device("icmfb_sense_pair", "pfet_01v8", SENSE_WIDTH, SENSE_LENGTH, current=found.sense / 4),
         device("icmfb_sense_reference", "pfet_01v8", SENSE_WIDTH, SENSE_LENGTH, current=found.sense / 4),
-        device("icmfb_sense_mirror", "nfet_01v8", SMALLEST * 2, MIRROR_LENGTH, current=found.sense / 2),
-        device("icmfb_window", "nfet_01v8", SWITCH_WIDTH, SWITCH_LENGTH),
-        device("icmfb_amplifier_tail", "pfet_01v8", _snap(diode * found.amplifier / found.bias), BIAS_LENGTH,
+        device("icmfb_sense_mirror", "nfet_01v8", SMALLEST_FINGER_UM * 2, MIRROR_LENGTH, current=found.sense / 2),
+        device("icmfb_window", "nfet_01v8", SWITCH_WIDTH, SWITCH_LENGTH_UM),
+        device("icmfb_amplifier_tail", "pfet_01v8", snap_up(diode * found.amplifier / found.bias), BIAS_LENGTH,
                current=found.amplifier),
         device("icmfb_amplifier_pair", "pfet_01v8", 2 * SENSE_WIDTH, AMPLIFIER_LENGTH,
                current=found.amplifier / 2),
@@ -172,8 +165,8 @@ def size(tables, specification, corners, network, reference):
         device("icmfb_output_diode", "pfet_01v8", amplifier_diode, AMPLIFIER_LENGTH, current=found.amplifier / 2),
         device("icmfb_output_source", "pfet_01v8", ratio * amplifier_diode, AMPLIFIER_LENGTH, units=ratio,
                current=found.output),
-        device("icmfb_preset_n", "nfet_01v8", PRESET_WIDTH, SWITCH_LENGTH),
-        device("icmfb_preset_p", "pfet_01v8", PRESET_WIDTH, SWITCH_LENGTH),
+        device("icmfb_preset_n", "nfet_01v8", PRESET_WIDTH, SWITCH_LENGTH_UM),
+        device("icmfb_preset_p", "pfet_01v8", PRESET_WIDTH, SWITCH_LENGTH_UM),
     )
     capacitors = (Capacitor("icmfb_integrator", found.integrator_units, network.side, network.side),)
     return found, transistors, capacitors

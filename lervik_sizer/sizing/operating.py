@@ -343,14 +343,6 @@ class Model:
     def swing_peak(self):
         return self.swing / 4
 
-    def phase_margin(self, operating):
-        """The phase margin in unity-gain feedback from the poles at the folding node and the PMOS cascode's source,
-        in degrees."""
-        ugf = operating.transconductance / self.load(operating)
-        nominal = operating.nominal
-        poles = (nominal.cascode_conductance / operating.fold_capacitance, nominal.top_conductance / nominal.top_capacitance)
-        return 90 - sum(math.degrees(math.atan(ugf / pole)) for pole in poles)
-
     def load(self, operating):
         """The capacitance on each output: the bench load, the CMFB capacitors, the cascode drains and the wiring
         allowance."""

@@ -5,20 +5,18 @@ import numpy as np
 
 from .. import mim
 from ..devices import OTA
-from ..sizes import Capacitor, SizeError, Sizes, Transistor, check_choice
-from ..tables.lookup import TableError, pick_worst
-from ..tables.sweep import CORNERS, FINGER_SPANS, LENGTHS, SWITCH_DRIVES
-from . import clocks
+from ..sizes import SWITCH_LENGTH_UM, Capacitor, SizeError, Sizes, Transistor, check_choice, snap_nearest
+from ..tables.lookup import TableError
+from ..tables.sweep import CORNERS, FINGER_SPANS, LENGTHS
+from . import clocks, constraints
 from . import icmfb as icmfb_sizing
 from . import network as input_network
 from . import switches as switch_sizing
+from .constraints import TWO_PI, Constraint, quartered_ugf
 from .operating import Condition, Model, OperatingError
 
-GRID = 0.005
 NARROW = FINGER_SPANS[0][0]
 WIDE = FINGER_SPANS[1]
-SWITCH_LENGTH = 0.15
-TWO_PI = 2 * math.pi
 
 # Design points of each group at tt and 27 C: gm/ID, length and the drain-source voltage that the width is taken
 # at. The gm/ID lie in the OTA table of the architecture, the tail near the top of its range for the cold headroom.
@@ -61,31 +59,6 @@ class SizingError(ValueError):
 
 
 @dataclasses.dataclass(frozen=True)
-class Constraint:
-    name: str
-    about: str
-    figure: float
-    limit: float
-    sense: str
-    unit: str
-    where: str
-    binding: bool = True
-
-    @property
-    def margin(self):
-        return self.figure - self.limit if self.sense == "min" else self.limit - self.figure
-
-    @property
-    def met(self):
-        return self.margin >= 0
-
-    def message(self):
-        bound = "at least" if self.sense == "min" else "at most"
-        return (f"{self.name}: {show(self.figure, self.unit)} at {self.where}, against {bound} "
-                f"{show(self.limit, self.unit)}, margin {show(self.margin, self.unit)}")
-
-
-@dataclasses.dataclass(frozen=True)
 class Prediction:
     condition: Condition
     transconductance: float
@@ -106,19 +79,6 @@ class Sizing:
     icmfb: icmfb_sizing.Design | None = None
 
 
-SCALES = {"V": (1.0, "V", 3), "A": (1e6, "uA", 1), "Hz": (1e-6, "MHz", 2), "s": (1e9, "ns", 1), "dB": (1.0, "dB", 1),
-          "%": (100.0, "%", 1), "F": (1e12, "pF", 3), "deg": (1.0, "degrees", 1)}
-
-
-def show(value, unit):
-    scale, name, digits = SCALES[unit]
-    return f"{value * scale:.{digits}f} {name}"
-
-
-def _snap(value):
-    return round(value / GRID) * GRID
-
-
 def drawn(group, device, width, length, units=1, current=0.0, smallest=WIDE[0], largest=WIDE[1], narrow=False):
     """A group of width um drawn as units repeated instances, each of fingers between smallest and largest um, or
     with narrow, of fingers of the narrow width of the tables."""
@@ -134,7 +94,7 @@ def drawn(group, device, width, length, units=1, current=0.0, smallest=WIDE[0], 
                         f"its table holds")
     fingers = min(range(1, math.ceil(per_unit / smallest) + 1),
                   key=lambda count: abs(min(max(per_unit / count, smallest), largest) - per_unit / count))
-    finger = _snap(min(max(per_unit / fingers, smallest), largest))
+    finger = snap_nearest(min(max(per_unit / fingers, smallest), largest))
     return Transistor(group, device, width=round(finger * fingers * units, 3), length=length, fingers=fingers * units,
                       units=units, current=current)
 
@@ -192,7 +152,7 @@ class Sizer:
         """A switch of one finger row that gives conductance in S at its weakest point over the nodes."""
         width, fingers, _, _ = switch_sizing.width_for(self.tables, self.specification, self.corners,
                                                        kind or device[:4], nodes, conductance)
-        return Transistor(group, device, width=width, length=SWITCH_LENGTH, fingers=fingers, units=1)
+        return Transistor(group, device, width=width, length=SWITCH_LENGTH_UM, fingers=fingers, units=1)
 
     # sizing
 
@@ -323,7 +283,7 @@ class Sizer:
         for length in lengths:
             width = current / self._density(choice.device, length, vds, 0.0, gm_id)
             fingers = SINK_UNIT_FINGERS * max(1, round(width / (SINK_UNITS * SINK_UNIT_FINGERS * WIDE[1])))
-            finger = _snap(min(max(width / (SINK_UNITS * fingers), WIDE[0]), WIDE[1]))
+            finger = snap_nearest(min(max(width / (SINK_UNITS * fingers), WIDE[0]), WIDE[1]))
             drawn_width = round(finger * fingers * SINK_UNITS, 3)
             curve = self.tables.curve(choice.device, "tt", self.design.temperature, length, vds, 0.0, finger)
             if choice.gm_id[0] <= curve.at_density(current / drawn_width).gm_id <= choice.gm_id[1]:
@@ -348,7 +308,7 @@ class Sizer:
             base = input_network.first(self.specification)
             for count in range(1, self.specification.icmfb_most + 1):
                 network = dataclasses.replace(base, icmfb=count)
-                if self._vicm(network).met:
+                if constraints.vicm(self.specification, network).met:
                     break
             self._network = network
         return self._network
@@ -361,11 +321,6 @@ class Sizer:
         return dataclasses.replace(self.first_network(), reference=counts["cref"], dac=counts["dac"],
                                    icmfb=counts["icmfb"], feedback=counts["feedback"])
 
-    def _vicm(self, network):
-        return judge("vicm rail distance", "the least distance of vicm from either rail over the supply ends, the "
-                     "capacitance corners, the Cx and stray ranges and the ICMFB residual of either sign",
-                     input_network.vicm_distance(self.specification, network), "min", "V")
-
     def _switch_junctions(self, sizes, condition):
         """The drain junction and channel capacitance that the switches put on an input and its sense plates, from
         the tables' cdd at the strongest inversion that they hold near vcmi, or none when the sizes hold no
@@ -375,11 +330,11 @@ class Sizer:
             width = sum(sizes[group].width for group in groups)
         except KeyError:
             return 0.0
-        curve = self.tables.curve("nfet_01v8", condition.corner, condition.temperature, SWITCH_LENGTH, 0.05, 0.2,
+        curve = self.tables.curve("nfet_01v8", condition.corner, condition.temperature, SWITCH_LENGTH_UM, 0.05, 0.2,
                                   NARROW)
         return width * curve.at_gm_id(curve.low).cdd_w
 
-    def _settling(self, model, operating, transconductance=None, network=None):
+    def settling(self, model, operating, transconductance=None, network=None):
         """The settling time of the plan's budget with Cx and the stray at the top of their ranges, and the switches'
         junctions on the input and its sense plates."""
         specification = self.specification
@@ -431,7 +386,7 @@ class Sizer:
                             break
                         ratio = operating.transconductance / operating.pair_gm
                         ugf = whole * ratio / TWO_PI / model.load(operating)
-                        settling = self._settling(model, operating, whole * ratio)
+                        settling = self.settling(model, operating, whole * ratio)
                         slowest = min(slowest, ugf)
                         margins += [ugf / self.ugf_target - 1, 1 - settling / self.settling_limit]
                     if margins is None:
@@ -534,7 +489,7 @@ class Sizer:
                 nodes.append(np.interp(current, carried, row) - offset)
             above = min(node - low for node, low in zip(nodes, lows))
             below = min(high - node for node, high in zip(nodes, highs))
-            one = drawn(group, device, width, _snap(length), 1, self.specification.bias_branch, narrow=narrow)
+            one = drawn(group, device, width, snap_nearest(length), 1, self.specification.bias_branch, narrow=narrow)
             return (min(above, below), above - below, one) + ((nodes,) if nodes_too else ())
 
         def attempt(*arguments):
@@ -582,7 +537,7 @@ class Sizer:
             for step in range(1, INTERPOLATION_STEPS):
                 share = step / INTERPOLATION_STEPS
                 nodes = [one + share * (other - one) for one, other in zip(short_nodes, long_nodes)]
-                length = _snap(short * (long / short) ** share)
+                length = snap_nearest(short * (long / short) ** share)
                 above = min(node - low for node, low in zip(nodes, lows))
                 below = min(high - node for node, high in zip(nodes, highs))
                 one = drawn(group, device, NARROW, length, 1, self.specification.bias_branch, narrow=True)
@@ -609,109 +564,20 @@ class Sizer:
             operatings = {condition: model.operate(condition) for condition in self.conditions}
         except (TableError, OperatingError) as error:
             raise SizingError([f"operating point: {error}"]) from None
-        margin = specification.headroom_margin
-        residual = specification.icmfb_residual
-        vcmi = specification.vcmi
-        constraints = []
-
-        def worst(*arguments, **options):
-            constraints.append(judge(*arguments, **options))
-
-        every = operatings.items()
-        worst("tail headroom", "tail VSD with the input common mode at vcmi plus the ICMFB residual, against its "
-              "saturation voltage and the margin",
-              {c: (c.vdd - vcmi - residual - o.pair_vsg, o.tail_vdsat + margin) for c, o in every}, "min", "V")
-        worst("folding node", "folding node after the chopper drop, against the sink's saturation voltage and the "
-              "margin", {c: (o.nominal.fold, o.sink_vdsat + margin) for c, o in every}, "min", "V")
-        worst("pair drain", "folding node, against vcmi minus the ICMFB residual plus the pair's threshold, less "
-              "the margin", {c: (o.nominal.fold, vcmi - residual + o.pair_vth - margin) for c, o in every}, "max", "V")
-        worst("top source headroom", "top source VSD against its saturation voltage and the margin",
-              {c: (o.nominal.top_vsd, o.nominal.top_vdsat + margin) for c, o in every}, "min", "V")
-        worst("output high", "output at vcm plus a quarter of the swing row, against the PMOS cascode source less "
-              "its saturation voltage and the margin",
-              {c: (o.outputs["high"].vout, o.outputs["high"].vout + o.outputs["high"].pmos_vsd
-                   - o.outputs["high"].pmos_vdsat - margin) for c, o in every}, "max", "V")
-        worst("output low", "output at vcm less a quarter of the swing row, against the NMOS cascode source plus "
-              "its saturation voltage and the margin",
-              {c: (o.outputs["low"].vout, o.outputs["low"].vout - o.outputs["low"].nmos_vds
-                   + o.outputs["low"].nmos_vdsat + margin) for c, o in every}, "min", "V")
-        lows = {c: o.nominal.fold + margin + residual - o.pair_vth for c, o in every}
-        highs = {c: c.vdd - o.pair_vsg - o.tail_vdsat - margin - residual for c, o in every}
-        low_at, low = pick_worst(lows, "max")
-        high_at, high = pick_worst(highs, "min")
-        window = (low, high, str(low_at), str(high_at))
-        worst("vcmi window, low end", "vcmi against the lowest vcmi at which the pair's drains stay saturated",
-              {c: (vcmi, lows[c]) for c in operatings}, "min", "V")
-        worst("vcmi window, high end", "vcmi against the highest vcmi at which the tail stays saturated",
-              {c: (vcmi, highs[c]) for c in operatings}, "max", "V")
-        shift = specification.bench_shift
-        worst("bench common mode, low end", "vcmi less the bench shift of case B5 against the window's low end",
-              {c: (vcmi - shift, lows[c]) for c in operatings}, "min", "V", binding=False)
-        worst("bench common mode, high end", "vcmi plus the bench shift of case B5 against the window's high end",
-              {c: (vcmi + shift, highs[c]) for c in operatings}, "max", "V", binding=False)
-        allowances = specification.icmfb_current + specification.drive_current + specification.clock_current
-        worst("supply current", "OTA, bias and ibias, with the ICMFB, drive plate and clock allowances",
-              {c: (o.supply + allowances, self.current_limit) for c, o in every}, "max", "A")
-        hot = [c for c in operatings if c in self.hot]
-        worst("unity-gain frequency", "at the bench load with the wiring allowance, at every 125 C point",
-              {c: (operatings[c].transconductance / TWO_PI / model.load(operatings[c]), self.ugf_target) for c in hot},
-              "min", "Hz")
-        # The quartered-width figure shows whether the input_width fault can be caught by the ugf row, and refuses
-        # nothing, because a design is never made weaker so that a fault gets caught.
-        worst("quartered-width UGF", "with a quarter of the pair's width, at the bench load with the wiring allowance, "
-              "at every 125 C point, against the ugf row (printed only)",
-              {c: (quartered_ugf(self.tables, c, sizes["input_pair"], operatings[c].pair_current,
-                                 operatings[c].pair_vsd, model.load(operatings[c]),
-                                 operatings[c].transconductance / operatings[c].pair_gm), self.ugf_row)
-               for c in hot}, "max", "Hz", binding=False)
-        worst("phase margin", "from the folding node's and the PMOS cascode source's poles, with their junctions and "
-              "wiring, against the row (printed only, see the design review)",
-              {c: (model.phase_margin(o), self.limits["phase_margin"].minimum) for c, o in every}, "min", "deg",
-              binding=False)
-        worst("settling", "the plan's budget with Cx and the stray at the top of their ranges",
-              {c: (self._settling(model, o), self.settling_limit) for c, o in every}, "max", "s")
-        worst("DC gain", "with the gain margin over the row", {c: (o.gain_db, self.gain_limit) for c, o in every},
-              "min", "dB")
-        worst("gain at the swing ends", "with the gain margin over the row",
-              {c: (o.swing_gain_db, self.swing_gain_limit) for c, o in every}, "min", "dB")
-        worst("CMFB fixed part", "the fixed part's share of the current that the pair and top source deliver",
-              {c: (o.fixed_share, 1.0) for c, o in every}, "max", "%")
-        worst("output common-mode offset", "the CMFB gate's distance from vbn, which the switched-capacitor CMFB "
-              "turns into an output common-mode error (stretch row)",
-              {c: (abs(o.cmfb_offset), self.cm_error) for c, o in every}, "max", "V", binding=False)
+        judged = [one for budget in constraints.BUDGETS for one in budget(self, model, operatings)]
         predictions = tuple(self._predict(model, operatings[c]) for c in self.conditions)
         nominal_gm_id = self._nominal_gm_id(sizes, operatings[self.design] if self.design in operatings else None)
         network = self.network_of(sizes)
-        constraints += self._network_constraints(model, operatings, network)
+        judged += constraints.integrator(self, model, operatings, network)
         loop = None
         if "icmfb_sense_tail" in {one.group for one in sizes.transistors}:
             loop = icmfb_sizing.design(self.tables, specification, self.corners, network)
             loops = icmfb_sizing.loop_gains(self.tables, specification, self.corners, network, loop.sense,
                                             loop.integrator_units)
-            worst("ICMFB loop gain", "the loop gain per period against the gain at which the loop's poles turn "
-                  "complex, with the damping margin (printed only)",
-                  {where: (one.gain, (1 + specification.icmfb_damping_margin) * (1 - math.sqrt(one.memory)) ** 2)
-                   for where, one in loops.items()}, "min", "%", binding=False)
-            worst("ICMFB decay", "the factor by which the input common-mode error falls per period (printed only)",
-                  {where: (one.decay, 1.0) for where, one in loops.items()}, "max", "%", binding=False)
-            worst("ICMFB current", "bias, sense pair, amplifier and output branches at the tables' currents",
-                  {"all points": (loop.supply, specification.icmfb_current)}, "max", "A")
-        refuse(constraints)
-        return Sizing(sizes, tuple(constraints), predictions, window, nominal_gm_id, network,
-                      switch_sizing.size(self.tables, specification, self.corners, network), loop)
-
-    def _network_constraints(self, model, operatings, network):
-        specification = self.specification
-        target = self.settling_limit * (1 - specification.settling_margin)
-        return [
-            judge("feedback use", "the sensor range's share of the feedback full scale 2 Vref Cdac, with Cref and Cdac "
-                  "at each capacitance corner", input_network.feedback_use(specification, network), "max", "%"),
-            self._vicm(network),
-            judge("output step", "the largest differential output step of a period, against half the swing row",
-                  input_network.output_step(specification, network, self.swing), "max", "V"),
-            judge("settling target", "the settling budget with the settling margin under the row, which sets Cf",
-                  {c: (self._settling(model, o, network=network), target) for c, o in operatings.items()}, "max", "s"),
-        ]
+            judged += constraints.input_common_mode(specification, loop, loops)
+        refuse(judged)
+        return Sizing(sizes, tuple(judged), predictions, constraints.window(specification, operatings), nominal_gm_id,
+                      network, switch_sizing.size(self.tables, specification, self.corners, network), loop)
 
     def complete(self, sizes, model, operatings):
         """The OTA's sizes with the integrator's capacitors, switches and clock generator. Cf is the fewest units
@@ -720,7 +586,7 @@ class Sizer:
         for count in range(1, self.specification.feedback_most + 1):
             network = dataclasses.replace(base, feedback=count)
             candidate = self._with_network(sizes, network)
-            checks = self._network_constraints(self.model(candidate), operatings, network)
+            checks = constraints.integrator(self, self.model(candidate), operatings, network)
             if all(one.met for one in checks if one.name in ("output step", "settling target")):
                 break
         try:
@@ -794,31 +660,11 @@ class Sizer:
         return found
 
 
-def judge(name, about, values, sense, unit, binding=True):
-    """The constraint at its worst point. values maps each point to (figure, limit), and the worst point is the one
-    of least margin, where the margin is figure less limit for a least bound (sense min) and the reverse for a
-    greatest one (sense max)."""
-    if sense not in ("min", "max"):
-        raise ValueError(f"{name}: the sense of a bound is min or max, not {sense}")
-    margins = {point: (figure - limit if sense == "min" else limit - figure) for point, (figure, limit) in values.items()}
-    point, _ = pick_worst(margins, "min")
-    figure, limit = values[point]
-    return Constraint(name, about, figure, limit, sense, unit, str(point), binding)
-
-
-def refuse(constraints):
+def refuse(judged):
     """Raises SizingError naming every binding constraint that is missed."""
-    failures = [one.message() for one in constraints if one.binding and not one.met]
+    failures = [one.message() for one in judged if one.binding and not one.met]
     if failures:
-        raise SizingError(failures, constraints)
-
-
-def quartered_ugf(tables, condition, pair, current, vsd, load, factor):
-    """The unity-gain frequency with a quarter of the pair's width at the same current: the pair's gm there, times
-    the share of the pair's current that reaches the output, over 2 pi times the load."""
-    curve = tables.curve(pair.device, condition.corner, condition.temperature, pair.length, round(vsd, 2), 0.0,
-                         pair.finger_width)
-    return curve.at_density(current / (pair.width / 4)).gm_id * current * factor / TWO_PI / load
+        raise SizingError(failures, judged)
 
 
 def size(specification, limits, tables, choice=OTA, corners=CORNERS):

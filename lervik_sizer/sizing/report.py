@@ -1,7 +1,7 @@
 import csv
 from pathlib import Path
 
-from .ota import show
+from .constraints import show
 
 PREDICTION_COLUMNS = ("process", "vdd", "temp", "gm_us", "gbw_mhz", "supply_ua", "quartered_gbw_mhz")
 

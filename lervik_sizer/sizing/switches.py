@@ -1,13 +1,10 @@
 import dataclasses
 import math
 
-from ..sizes import SizeError, Transistor
+from ..sizes import SWITCH_LENGTH_UM, SizeError, Transistor, snap_up
 from ..tables.lookup import pick_worst
 from ..tables.sweep import SWITCH_DRIVES, SWITCH_WIDTHS
 
-LENGTH = 0.15
-SMALLEST = 0.42
-GRID = 0.005
 ROUNDS = 8
 # the mid-rail nodes at which a transmission gate is judged, as fractions of the supply
 MID_RAIL = tuple(index / 20 for index in range(1, 20))
@@ -61,18 +58,14 @@ class Switch:
         return self.resistance * self.capacitance
 
     def transistor(self):
-        return Transistor(self.group, self.device, width=self.width, length=LENGTH, fingers=self.fingers, units=1)
-
-
-def snap(width):
-    """The width on the grid at or above width, and at least the smallest finger."""
-    return max(round(math.ceil(width / GRID - 1e-6) * GRID, 3), SMALLEST)
+        return Transistor(self.group, self.device, width=self.width, length=SWITCH_LENGTH_UM, fingers=self.fingers,
+                          units=1)
 
 
 def fingers_of(width):
     """Equal fingers of at most the widest swept switch finger whose sum is at least width, as (count, finger)."""
     count = max(1, math.ceil(width / SWITCH_WIDTHS[-1] - 1e-9))
-    return count, snap(width / count)
+    return count, snap_up(width / count)
 
 
 def weakest(tables, specification, corners, kind, nodes, finger):
@@ -153,4 +146,4 @@ def size(tables, specification, corners, network):
     return tuple(found)
 
 
-__all__ = ["GATE_LINES", "GROUPS", "LENGTH", "Switch", "fingers_of", "size", "weakest", "width_for"]
+__all__ = ["GATE_LINES", "GROUPS", "Switch", "fingers_of", "size", "weakest", "width_for"]

@@ -8,6 +8,7 @@ import numpy as np
 import pandas
 
 from ..layout import junctions
+from ..sizes import SWITCH_LENGTH_UM
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40.0, 27.0, 125.0)
@@ -37,7 +38,6 @@ SWITCH_STEP = 0.01
 # the drain's step above the node, in V
 SWITCH_STEP_VOLTAGE = 1e-3
 SWITCH_WIDTHS = (0.42, 0.55, 0.75, 1.0, 1.5, 2.0, 3.0, 5.0, 7.0, 10.0)
-SWITCH_LENGTH = 0.15
 
 # quantities of a device table, each of shape (finger, length, vds, vsb, vgs)
 QUANTITIES = ("id_w", "gm_id", "gds_id", "gmb_id", "cgg_w", "cdd_w", "vth", "noise_area")
@@ -121,7 +121,7 @@ class Sweep:
             frequency=f"{NOISE_FREQUENCY:g}", dc_vectors=vectors["nfet_01v8"][0] + vectors["pfet_01v8"][0],
             noise_vectors=vectors["nfet_01v8"][1] + vectors["pfet_01v8"][1],
             output_sum=" + ".join(f"v(o{kind[0]}{name})" for kind in DEVICES for name, *_ in self.devices()),
-            drives=SWITCH_DRIVES, switch_step=SWITCH_STEP, switch_widths=SWITCH_WIDTHS, switch_length=SWITCH_LENGTH,
+            drives=SWITCH_DRIVES, switch_step=SWITCH_STEP, switch_widths=SWITCH_WIDTHS, switch_length=SWITCH_LENGTH_UM,
             switch_vectors=switch_vectors(), switch_step_voltage=f"{SWITCH_STEP_VOLTAGE:g}",
             junction=lambda width: junctions.finger(width).spice())
 
