@@ -3,9 +3,9 @@ import dataclasses
 
 import klayout.db as db
 
-from ..sizes import nanometres
-from .primitives import (ENDCAP, GRID, REGION, RING_CLEARANCE, WELL_OVER, BUS_SPACE, Drawing, LayoutError, Unit, cuts,
-                         mosfet_row, row_depth, snap, stacked_tie, tap_ring)
+from ..sizes import GRID_NM, nanometres, snap_down_nm
+from .primitives import (ENDCAP, REGION, RING_CLEARANCE, WELL_OVER, BUS_SPACE, Drawing, LayoutError, Unit, cuts,
+                         mosfet_row, row_depth, stacked_tie, tap_ring)
 
 COLUMN = 400
 PIN_LENGTH = 600
@@ -127,8 +127,8 @@ def draw(array, sizes, labels=True):
     for units, width, length, diffusion, gate_nets, span in lines:
         # A row whose buses lie below its diffusion starts higher by their depth.
         bottom = y + row_depth(width, len(diffusion)) - ENDCAP
-        row = mosfet_row(drawing, snap((longest - span) // 2), bottom, units, array.source, width, length, diffusion,
-                         gate_nets)
+        row = mosfet_row(drawing, snap_down_nm((longest - span) // 2), bottom, units, array.source, width, length,
+                         diffusion, gate_nets)
         rows.append(row)
         y = row.box.top + BUS_SPACE
     content = drawing.cell.bbox()
@@ -149,7 +149,7 @@ def draw(array, sizes, labels=True):
         raise LayoutError(f"{array.name}: {len(array.columns)} columns do not fit over a row of {right - left} nm")
     columns = []
     for index, net in enumerate(array.columns):
-        middle = (left + index * share + share // 2) // GRID * GRID
+        middle = (left + index * share + share // 2) // GRID_NM * GRID_NM
         column = drawing.box("met3", middle - COLUMN // 2, boundary.bottom, middle + COLUMN // 2, boundary.top)
         columns.append((net, column))
         buses = [bus for row in rows for bus in row.buses.get(net, [])]
