@@ -265,18 +265,6 @@ MACRO ota
       RECT 20.200 27.750 20.610 45.700 ;
       RECT 71.090 65.070 71.500 75.280 ;
       RECT 69.780 78.900 70.190 104.250 ;
-      RECT 74.540 59.270 74.870 59.600 ;
-      RECT 47.815 10.170 47.985 21.720 ;
-      RECT 73.065 65.745 73.235 73.555 ;
-      RECT 73.985 65.745 74.155 73.555 ;
-      RECT 74.905 65.745 75.075 73.555 ;
-      RECT 73.445 73.800 73.775 74.130 ;
-      RECT 74.365 73.800 74.695 74.130 ;
-      RECT 53.835 10.170 54.005 21.720 ;
-      RECT 70.815 79.650 70.985 89.500 ;
-      RECT 71.735 79.650 71.905 89.500 ;
-      RECT 72.655 79.650 72.825 89.500 ;
-      RECT 73.575 79.650 73.745 89.500 ;
       RECT 74.495 79.650 74.665 89.500 ;
       RECT 59.855 10.170 60.025 21.720 ;
       RECT 71.195 89.820 71.525 90.150 ;
@@ -312,21 +300,15 @@ MACRO ota
       RECT 42.225 35.670 48.575 36.000 ;
       RECT 54.265 35.670 60.615 36.000 ;
       RECT 66.305 35.670 72.655 36.000 ;
-      RECT 21.235 37.080 21.405 43.870 ;
-      RECT 27.255 37.080 27.425 43.870 ;
-      RECT 33.275 37.080 33.445 43.870 ;
-      RECT 39.295 37.080 39.465 43.870 ;
-      RECT 45.315 37.080 45.485 43.870 ;
-      RECT 51.335 37.080 51.505 43.870 ;
-      RECT 57.355 37.080 57.525 43.870 ;
-      RECT 63.375 37.080 63.545 43.870 ;
-      RECT 69.395 37.080 69.565 43.870 ;
+      RECT 59.315 37.080 59.485 43.870 ;
+      RECT 62.535 37.080 62.705 43.870 ;
+      RECT 65.755 37.080 65.925 43.870 ;
+      RECT 68.975 37.080 69.145 43.870 ;
+      RECT 72.195 37.080 72.365 43.870 ;
       RECT 74.445 1.925 74.615 4.295 ;
-      RECT 24.165 44.220 24.495 44.550 ;
-      RECT 30.185 44.220 36.535 44.550 ;
-      RECT 42.225 44.220 48.575 44.550 ;
-      RECT 54.265 44.220 60.615 44.550 ;
-      RECT 66.305 44.220 72.655 44.550 ;
+      RECT 60.845 44.220 61.175 44.550 ;
+      RECT 64.065 44.220 67.615 44.550 ;
+      RECT 70.505 44.220 74.055 44.550 ;
       RECT 41.795 10.170 41.965 21.720 ;
       RECT 72.745 52.845 72.915 53.175 ;
       RECT 73.315 52.845 73.485 53.175 ;
@@ -339,86 +321,92 @@ MACRO ota
       RECT 74.335 55.630 74.505 59.020 ;
       RECT 74.905 55.630 75.075 59.020 ;
       RECT 72.950 59.270 73.280 59.600 ;
+      RECT 74.540 59.270 74.870 59.600 ;
+      RECT 47.815 10.170 47.985 21.720 ;
+      RECT 73.065 65.745 73.235 73.555 ;
+      RECT 73.985 65.745 74.155 73.555 ;
+      RECT 74.905 65.745 75.075 73.555 ;
+      RECT 73.445 73.800 73.775 74.130 ;
+      RECT 74.365 73.800 74.695 74.130 ;
+      RECT 53.835 10.170 54.005 21.720 ;
+      RECT 70.815 79.650 70.985 89.500 ;
+      RECT 71.735 79.650 71.905 89.500 ;
+      RECT 72.655 79.650 72.825 89.500 ;
+      RECT 73.575 79.650 73.745 89.500 ;
+      RECT 130.390 27.750 130.800 45.700 ;
       RECT 80.810 78.900 81.220 104.250 ;
       RECT 109.830 1.210 110.240 24.130 ;
       RECT 82.500 49.320 82.910 61.450 ;
       RECT 79.500 65.070 79.910 75.280 ;
-      RECT 130.390 27.750 130.800 45.700 ;
-      RECT 76.335 79.650 76.505 89.500 ;
-      RECT 77.255 79.650 77.425 89.500 ;
-      RECT 78.175 79.650 78.345 89.500 ;
-      RECT 79.095 79.650 79.265 89.500 ;
-      RECT 80.015 79.650 80.185 89.500 ;
-      RECT 99.495 37.080 99.665 43.870 ;
-      RECT 105.515 37.080 105.685 43.870 ;
-      RECT 111.535 37.080 111.705 43.870 ;
-      RECT 75.795 89.820 77.045 90.150 ;
-      RECT 77.635 89.820 78.885 90.150 ;
-      RECT 79.475 89.820 79.805 90.150 ;
-      RECT 117.555 37.080 117.725 43.870 ;
-      RECT 123.575 37.080 123.745 43.870 ;
-      RECT 129.595 37.080 129.765 43.870 ;
-      RECT 87.455 28.530 87.625 35.320 ;
-      RECT 93.475 28.530 93.645 35.320 ;
-      RECT 99.495 28.530 99.665 35.320 ;
+      RECT 76.385 1.925 76.555 4.295 ;
+      RECT 76.765 4.580 77.095 4.910 ;
+      RECT 77.305 1.925 77.475 4.295 ;
+      RECT 76.945 44.220 80.495 44.550 ;
+      RECT 83.385 44.220 86.935 44.550 ;
       RECT 76.335 91.900 76.505 101.750 ;
       RECT 77.255 91.900 77.425 101.750 ;
       RECT 78.175 91.900 78.345 101.750 ;
       RECT 79.095 91.900 79.265 101.750 ;
       RECT 80.015 91.900 80.185 101.750 ;
-      RECT 105.515 28.530 105.685 35.320 ;
-      RECT 111.535 28.530 111.705 35.320 ;
-      RECT 78.345 44.220 84.695 44.550 ;
+      RECT 89.825 44.220 90.155 44.550 ;
+      RECT 81.435 28.530 81.605 35.320 ;
+      RECT 87.455 28.530 87.625 35.320 ;
       RECT 75.795 102.070 77.045 102.400 ;
       RECT 77.635 102.070 78.885 102.400 ;
       RECT 79.475 102.070 79.805 102.400 ;
-      RECT 90.385 44.220 96.735 44.550 ;
-      RECT 102.425 44.220 108.775 44.550 ;
-      RECT 114.465 44.220 120.815 44.550 ;
-      RECT 126.505 44.220 126.835 44.550 ;
-      RECT 117.555 28.530 117.725 35.320 ;
-      RECT 123.575 28.530 123.745 35.320 ;
-      RECT 129.595 28.530 129.765 35.320 ;
-      RECT 86.865 21.950 93.215 22.280 ;
-      RECT 98.905 21.950 99.235 22.280 ;
+      RECT 93.475 28.530 93.645 35.320 ;
+      RECT 99.495 28.530 99.665 35.320 ;
+      RECT 105.515 28.530 105.685 35.320 ;
       RECT 75.925 52.845 76.095 53.175 ;
       RECT 76.495 52.845 76.665 53.175 ;
       RECT 77.515 52.845 77.685 53.175 ;
       RECT 78.085 52.845 78.255 53.175 ;
-      RECT 105.945 21.950 106.275 22.280 ;
-      RECT 77.915 10.170 78.085 21.720 ;
+      RECT 111.535 28.530 111.705 35.320 ;
+      RECT 117.555 28.530 117.725 35.320 ;
       RECT 76.130 53.470 76.460 53.800 ;
       RECT 77.720 53.470 78.050 53.800 ;
-      RECT 83.935 10.170 84.105 21.720 ;
-      RECT 78.345 35.670 84.695 36.000 ;
-      RECT 90.385 35.670 96.735 36.000 ;
-      RECT 102.425 35.670 108.775 36.000 ;
+      RECT 123.575 28.530 123.745 35.320 ;
+      RECT 129.595 28.530 129.765 35.320 ;
+      RECT 86.865 21.950 93.215 22.280 ;
+      RECT 98.905 21.950 99.235 22.280 ;
       RECT 75.925 55.630 76.095 59.020 ;
       RECT 76.495 55.630 76.665 59.020 ;
       RECT 77.515 55.630 77.685 59.020 ;
       RECT 78.085 55.630 78.255 59.020 ;
-      RECT 114.465 35.670 120.815 36.000 ;
-      RECT 126.505 35.670 126.835 36.000 ;
+      RECT 105.945 21.950 106.275 22.280 ;
+      RECT 77.915 10.170 78.085 21.720 ;
       RECT 76.130 59.270 76.460 59.600 ;
       RECT 77.720 59.270 78.050 59.600 ;
+      RECT 83.935 10.170 84.105 21.720 ;
+      RECT 78.345 35.670 84.695 36.000 ;
+      RECT 90.385 35.670 96.735 36.000 ;
+      RECT 102.425 35.670 108.775 36.000 ;
+      RECT 75.925 65.745 76.095 73.555 ;
+      RECT 76.845 65.745 77.015 73.555 ;
+      RECT 77.765 65.745 77.935 73.555 ;
+      RECT 114.465 35.670 120.815 36.000 ;
+      RECT 126.505 35.670 126.835 36.000 ;
+      RECT 76.305 73.800 76.635 74.130 ;
+      RECT 77.225 73.800 77.555 74.130 ;
       RECT 89.955 10.170 90.125 21.720 ;
       RECT 95.975 10.170 96.145 21.720 ;
       RECT 101.995 10.170 102.165 21.720 ;
       RECT 103.015 10.170 103.185 21.720 ;
-      RECT 75.925 65.745 76.095 73.555 ;
-      RECT 76.845 65.745 77.015 73.555 ;
-      RECT 77.765 65.745 77.935 73.555 ;
       RECT 109.035 10.170 109.205 21.720 ;
       RECT 77.835 6.075 78.005 8.445 ;
-      RECT 76.305 73.800 76.635 74.130 ;
-      RECT 77.225 73.800 77.555 74.130 ;
-      RECT 76.385 1.925 76.555 4.295 ;
-      RECT 76.765 4.580 77.095 4.910 ;
-      RECT 77.305 1.925 77.475 4.295 ;
-      RECT 81.435 28.530 81.605 35.320 ;
-      RECT 81.435 37.080 81.605 43.870 ;
-      RECT 87.455 37.080 87.625 43.870 ;
-      RECT 93.475 37.080 93.645 43.870 ;
+      RECT 78.635 37.080 78.805 43.870 ;
+      RECT 76.335 79.650 76.505 89.500 ;
+      RECT 77.255 79.650 77.425 89.500 ;
+      RECT 78.175 79.650 78.345 89.500 ;
+      RECT 79.095 79.650 79.265 89.500 ;
+      RECT 80.015 79.650 80.185 89.500 ;
+      RECT 81.855 37.080 82.025 43.870 ;
+      RECT 85.075 37.080 85.245 43.870 ;
+      RECT 88.295 37.080 88.465 43.870 ;
+      RECT 75.795 89.820 77.045 90.150 ;
+      RECT 77.635 89.820 78.885 90.150 ;
+      RECT 79.475 89.820 79.805 90.150 ;
+      RECT 91.515 37.080 91.685 43.870 ;
     LAYER met1 ;
       RECT 75.305 1.885 75.595 4.335 ;
       RECT 75.350 8.780 75.640 9.670 ;
@@ -608,19 +596,6 @@ MACRO ota
       RECT 69.780 78.900 70.190 104.250 ;
       RECT 68.090 49.320 68.500 61.450 ;
       RECT 40.760 1.210 41.170 24.130 ;
-      RECT 72.970 59.320 73.260 60.210 ;
-      RECT 74.560 59.320 74.850 60.910 ;
-      RECT 53.775 10.220 54.065 21.670 ;
-      RECT 73.925 65.725 74.215 73.575 ;
-      RECT 74.845 65.725 75.135 73.575 ;
-      RECT 73.005 65.725 73.295 73.850 ;
-      RECT 73.005 73.850 73.755 74.080 ;
-      RECT 74.385 73.850 74.675 74.740 ;
-      RECT 59.795 10.220 60.085 21.670 ;
-      RECT 71.675 79.750 71.965 89.400 ;
-      RECT 72.595 79.750 72.885 89.400 ;
-      RECT 73.515 79.750 73.805 89.400 ;
-      RECT 74.435 79.750 74.725 89.400 ;
       RECT 65.815 10.220 66.105 21.670 ;
       RECT 70.755 79.750 71.045 89.870 ;
       RECT 70.755 89.870 71.505 90.100 ;
@@ -667,25 +642,17 @@ MACRO ota
       RECT 57.295 35.950 57.585 36.610 ;
       RECT 66.325 35.720 72.635 35.950 ;
       RECT 69.335 35.950 69.625 36.610 ;
-      RECT 27.195 37.090 27.485 43.860 ;
-      RECT 33.215 37.090 33.505 43.860 ;
-      RECT 39.235 37.090 39.525 43.860 ;
-      RECT 45.255 37.090 45.545 43.860 ;
-      RECT 51.275 37.090 51.565 43.860 ;
-      RECT 57.295 37.090 57.585 43.860 ;
-      RECT 63.315 37.090 63.605 43.860 ;
-      RECT 69.335 37.090 69.625 43.860 ;
+      RECT 62.475 37.090 62.765 43.860 ;
+      RECT 65.695 37.090 65.985 43.860 ;
+      RECT 68.915 37.090 69.205 43.860 ;
+      RECT 72.135 37.090 72.425 43.860 ;
       RECT 74.385 1.885 74.675 4.335 ;
-      RECT 21.175 37.090 21.465 44.270 ;
-      RECT 21.175 44.270 24.475 44.500 ;
-      RECT 30.205 44.270 36.515 44.500 ;
-      RECT 33.215 44.500 33.505 45.160 ;
-      RECT 42.245 44.270 48.555 44.500 ;
-      RECT 45.255 44.500 45.545 45.160 ;
-      RECT 54.285 44.270 60.595 44.500 ;
-      RECT 57.295 44.500 57.585 45.160 ;
-      RECT 66.325 44.270 72.635 44.500 ;
-      RECT 69.335 44.500 69.625 45.160 ;
+      RECT 59.255 37.090 59.545 44.270 ;
+      RECT 59.255 44.270 61.155 44.500 ;
+      RECT 64.085 44.270 67.595 44.500 ;
+      RECT 65.695 44.500 65.985 45.160 ;
+      RECT 70.525 44.270 74.035 44.500 ;
+      RECT 72.135 44.500 72.425 45.160 ;
       RECT 47.755 10.220 48.045 21.670 ;
       RECT 72.685 51.220 72.975 53.155 ;
       RECT 73.255 51.920 73.545 53.155 ;
@@ -697,100 +664,105 @@ MACRO ota
       RECT 73.255 55.740 73.545 58.910 ;
       RECT 74.275 55.740 74.565 58.910 ;
       RECT 74.845 55.740 75.135 58.910 ;
+      RECT 72.970 59.320 73.260 60.210 ;
+      RECT 74.560 59.320 74.850 60.910 ;
+      RECT 53.775 10.220 54.065 21.670 ;
+      RECT 73.925 65.725 74.215 73.575 ;
+      RECT 74.845 65.725 75.135 73.575 ;
+      RECT 73.005 65.725 73.295 73.850 ;
+      RECT 73.005 73.850 73.755 74.080 ;
+      RECT 74.385 73.850 74.675 74.740 ;
+      RECT 59.795 10.220 60.085 21.670 ;
+      RECT 71.675 79.750 71.965 89.400 ;
+      RECT 72.595 79.750 72.885 89.400 ;
+      RECT 73.515 79.750 73.805 89.400 ;
+      RECT 74.435 79.750 74.725 89.400 ;
+      RECT 77.855 22.230 78.145 22.890 ;
+      RECT 130.390 27.750 130.800 45.700 ;
       RECT 79.500 65.070 79.910 75.280 ;
       RECT 80.810 78.900 81.220 104.250 ;
       RECT 82.500 49.320 82.910 61.450 ;
       RECT 109.830 1.210 110.240 24.130 ;
-      RECT 77.855 22.230 78.145 22.890 ;
-      RECT 130.390 27.750 130.800 45.700 ;
-      RECT 93.415 37.090 93.705 43.860 ;
-      RECT 76.275 79.750 76.565 89.400 ;
-      RECT 77.195 79.750 77.485 89.400 ;
-      RECT 78.115 79.750 78.405 89.400 ;
-      RECT 79.035 79.750 79.325 89.400 ;
-      RECT 99.435 37.090 99.725 43.860 ;
-      RECT 79.955 79.750 80.245 89.870 ;
-      RECT 79.495 89.870 80.245 90.100 ;
-      RECT 105.455 37.090 105.745 43.860 ;
-      RECT 77.655 89.870 78.865 90.100 ;
-      RECT 78.115 90.100 78.405 90.760 ;
-      RECT 111.475 37.090 111.765 43.860 ;
-      RECT 75.815 89.870 77.025 90.100 ;
-      RECT 76.275 90.100 76.565 91.460 ;
-      RECT 117.495 37.090 117.785 43.860 ;
-      RECT 123.515 37.090 123.805 43.860 ;
-      RECT 87.395 28.540 87.685 35.310 ;
-      RECT 129.535 37.090 129.825 44.270 ;
-      RECT 126.525 44.270 129.825 44.500 ;
-      RECT 93.415 28.540 93.705 35.310 ;
+      RECT 91.455 37.090 91.745 44.270 ;
+      RECT 89.845 44.270 91.745 44.500 ;
+      RECT 77.775 6.035 78.065 8.485 ;
+      RECT 76.325 1.885 76.615 4.335 ;
+      RECT 76.965 44.270 80.475 44.500 ;
+      RECT 78.575 44.500 78.865 45.160 ;
       RECT 76.275 92.000 76.565 101.650 ;
       RECT 77.195 92.000 77.485 101.650 ;
       RECT 78.115 92.000 78.405 101.650 ;
       RECT 79.035 92.000 79.325 101.650 ;
-      RECT 99.435 28.540 99.725 35.310 ;
+      RECT 83.405 44.270 86.915 44.500 ;
+      RECT 85.015 44.500 85.305 45.160 ;
       RECT 79.955 92.000 80.245 102.120 ;
       RECT 79.495 102.120 80.245 102.350 ;
-      RECT 105.455 28.540 105.745 35.310 ;
+      RECT 81.375 28.540 81.665 35.310 ;
       RECT 77.655 102.120 78.865 102.350 ;
       RECT 78.115 102.350 78.405 103.010 ;
-      RECT 111.475 28.540 111.765 35.310 ;
+      RECT 87.395 28.540 87.685 35.310 ;
       RECT 75.815 102.120 77.025 102.350 ;
       RECT 76.275 102.350 76.565 103.710 ;
-      RECT 78.365 44.270 84.675 44.500 ;
-      RECT 81.375 44.500 81.665 45.160 ;
-      RECT 90.405 44.270 96.715 44.500 ;
-      RECT 93.415 44.500 93.705 45.160 ;
-      RECT 102.445 44.270 108.755 44.500 ;
-      RECT 105.455 44.500 105.745 45.160 ;
-      RECT 114.485 44.270 120.795 44.500 ;
-      RECT 117.495 44.500 117.785 45.160 ;
+      RECT 93.415 28.540 93.705 35.310 ;
+      RECT 99.435 28.540 99.725 35.310 ;
+      RECT 105.455 28.540 105.745 35.310 ;
+      RECT 75.865 49.820 76.155 53.155 ;
+      RECT 76.435 51.220 76.725 53.155 ;
+      RECT 77.455 49.820 77.745 53.155 ;
+      RECT 78.025 50.520 78.315 53.155 ;
+      RECT 111.475 28.540 111.765 35.310 ;
+      RECT 77.740 53.520 78.030 54.410 ;
       RECT 117.495 28.540 117.785 35.310 ;
+      RECT 76.150 53.520 76.440 55.110 ;
       RECT 123.515 28.540 123.805 35.310 ;
       RECT 76.785 4.630 77.075 5.520 ;
       RECT 129.535 28.540 129.825 35.720 ;
       RECT 126.525 35.720 129.825 35.950 ;
       RECT 86.885 22.000 93.195 22.230 ;
       RECT 89.895 22.230 90.185 22.890 ;
-      RECT 75.865 49.820 76.155 53.155 ;
-      RECT 76.435 51.220 76.725 53.155 ;
-      RECT 77.455 49.820 77.745 53.155 ;
-      RECT 78.025 50.520 78.315 53.155 ;
+      RECT 75.865 55.740 76.155 58.910 ;
+      RECT 76.435 55.740 76.725 58.910 ;
+      RECT 77.455 55.740 77.745 58.910 ;
+      RECT 78.025 55.740 78.315 58.910 ;
       RECT 105.965 22.000 106.255 23.590 ;
-      RECT 77.740 53.520 78.030 54.410 ;
+      RECT 77.740 59.320 78.030 60.210 ;
       RECT 77.855 10.220 78.145 21.670 ;
-      RECT 76.150 53.520 76.440 55.110 ;
+      RECT 76.150 59.320 76.440 60.910 ;
       RECT 83.875 10.220 84.165 21.670 ;
       RECT 78.365 35.720 84.675 35.950 ;
       RECT 81.375 35.950 81.665 36.610 ;
       RECT 90.405 35.720 96.715 35.950 ;
       RECT 93.415 35.950 93.705 36.610 ;
+      RECT 75.865 65.725 76.155 73.575 ;
+      RECT 76.785 65.725 77.075 73.575 ;
       RECT 102.445 35.720 108.755 35.950 ;
       RECT 105.455 35.950 105.745 36.610 ;
-      RECT 75.865 55.740 76.155 58.910 ;
-      RECT 76.435 55.740 76.725 58.910 ;
-      RECT 77.455 55.740 77.745 58.910 ;
-      RECT 78.025 55.740 78.315 58.910 ;
+      RECT 77.705 65.725 77.995 73.850 ;
+      RECT 77.245 73.850 77.995 74.080 ;
       RECT 114.485 35.720 120.795 35.950 ;
       RECT 117.495 35.950 117.785 36.610 ;
-      RECT 77.740 59.320 78.030 60.210 ;
+      RECT 76.325 73.850 76.615 74.740 ;
       RECT 89.895 10.220 90.185 21.670 ;
-      RECT 76.150 59.320 76.440 60.910 ;
       RECT 95.915 10.220 96.205 21.670 ;
       RECT 102.955 10.220 103.245 21.670 ;
       RECT 108.975 10.220 109.265 21.670 ;
-      RECT 75.865 65.725 76.155 73.575 ;
-      RECT 76.785 65.725 77.075 73.575 ;
       RECT 77.245 1.885 77.535 4.335 ;
-      RECT 77.705 65.725 77.995 73.850 ;
-      RECT 77.245 73.850 77.995 74.080 ;
+      RECT 78.575 37.090 78.865 43.860 ;
+      RECT 76.275 79.750 76.565 89.400 ;
+      RECT 77.195 79.750 77.485 89.400 ;
+      RECT 78.115 79.750 78.405 89.400 ;
+      RECT 79.035 79.750 79.325 89.400 ;
+      RECT 81.795 37.090 82.085 43.860 ;
+      RECT 79.955 79.750 80.245 89.870 ;
+      RECT 79.495 89.870 80.245 90.100 ;
+      RECT 85.015 37.090 85.305 43.860 ;
+      RECT 77.655 89.870 78.865 90.100 ;
+      RECT 78.115 90.100 78.405 90.760 ;
+      RECT 88.235 37.090 88.525 43.860 ;
+      RECT 75.815 89.870 77.025 90.100 ;
+      RECT 76.275 90.100 76.565 91.460 ;
       RECT 101.935 10.220 102.225 22.000 ;
       RECT 98.925 22.000 102.225 22.230 ;
-      RECT 76.325 73.850 76.615 74.740 ;
-      RECT 77.775 6.035 78.065 8.485 ;
-      RECT 76.325 1.885 76.615 4.335 ;
-      RECT 81.375 28.540 81.665 35.310 ;
-      RECT 81.375 37.090 81.665 43.860 ;
-      RECT 87.395 37.090 87.685 43.860 ;
     LAYER met2 ;
       RECT 75.000 0.800 75.700 1.210 ;
       RECT 41.670 1.860 109.330 2.260 ;
@@ -815,10 +787,10 @@ MACRO ota
       RECT 21.110 30.850 129.890 33.000 ;
       RECT 21.110 33.300 129.890 35.450 ;
       RECT 21.110 36.250 129.890 36.650 ;
-      RECT 21.110 36.950 129.890 39.100 ;
-      RECT 21.110 39.400 129.890 41.550 ;
-      RECT 21.110 41.850 129.890 44.000 ;
-      RECT 21.110 44.800 129.890 45.200 ;
+      RECT 59.190 36.950 91.810 39.100 ;
+      RECT 59.190 39.400 91.810 41.550 ;
+      RECT 59.190 41.850 91.810 44.000 ;
+      RECT 59.190 44.800 91.810 45.200 ;
       RECT 75.000 45.700 75.700 46.110 ;
       RECT 75.000 48.910 75.700 49.320 ;
       RECT 69.000 49.820 82.000 50.220 ;
@@ -909,11 +881,11 @@ MACRO ota
       RECT 99.180 0.400 99.580 24.940 ;
       RECT 103.160 0.400 103.560 24.940 ;
       RECT 107.140 0.400 107.540 24.940 ;
-      RECT 31.785 26.940 32.185 46.510 ;
-      RECT 53.540 26.940 53.940 46.510 ;
+      RECT 62.250 26.940 62.650 46.510 ;
+      RECT 68.775 26.940 69.175 46.510 ;
       RECT 75.300 26.940 75.700 46.510 ;
-      RECT 97.055 26.940 97.455 46.510 ;
-      RECT 118.810 26.940 119.210 46.510 ;
+      RECT 81.820 26.940 82.220 46.510 ;
+      RECT 88.345 26.940 88.745 46.510 ;
       RECT 69.300 48.510 69.700 62.260 ;
       RECT 70.300 48.510 70.700 62.260 ;
       RECT 71.300 48.510 71.700 62.260 ;
@@ -1000,10 +972,10 @@ MACRO ota
       RECT 5.400 7.100 63.760 7.700 ;
       RECT 87.240 7.100 145.600 7.700 ;
       RECT 2.400 8.300 148.600 8.900 ;
-      RECT 15.400 27.640 32.185 28.240 ;
-      RECT 118.810 27.640 135.600 28.240 ;
-      RECT 8.400 28.840 53.940 29.440 ;
-      RECT 97.055 28.840 133.600 29.440 ;
+      RECT 15.400 27.640 62.650 28.240 ;
+      RECT 88.345 27.640 135.600 28.240 ;
+      RECT 8.400 28.840 69.175 29.440 ;
+      RECT 81.820 28.840 133.600 29.440 ;
       RECT 2.400 30.040 148.600 30.640 ;
       RECT 12.400 49.210 69.700 49.810 ;
       RECT 81.300 49.210 138.600 49.810 ;

@@ -13,7 +13,7 @@ MACRO sink_mirror
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 77.255 0.000 77.655 19.570 ;
+        RECT 62.020 0.000 62.420 19.570 ;
     END
   END cmfb
   PIN drain_n
@@ -21,7 +21,7 @@ MACRO sink_mirror
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 99.010 0.000 99.410 19.570 ;
+        RECT 68.545 0.000 68.945 19.570 ;
     END
   END drain_n
   PIN drain_p
@@ -29,7 +29,7 @@ MACRO sink_mirror
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 11.985 0.000 12.385 19.570 ;
+        RECT 42.450 0.000 42.850 19.570 ;
     END
   END drain_p
   PIN vbn
@@ -37,7 +37,7 @@ MACRO sink_mirror
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 33.740 0.000 34.140 19.570 ;
+        RECT 48.975 0.000 49.375 19.570 ;
     END
   END vbn
   PIN vss
@@ -79,35 +79,23 @@ MACRO sink_mirror
       RECT 82.625 8.730 88.975 9.060 ;
       RECT 94.665 8.730 101.015 9.060 ;
       RECT 106.705 8.730 107.035 9.060 ;
-      RECT 1.435 10.140 1.605 16.930 ;
-      RECT 7.455 10.140 7.625 16.930 ;
-      RECT 13.475 10.140 13.645 16.930 ;
-      RECT 19.495 10.140 19.665 16.930 ;
-      RECT 25.515 10.140 25.685 16.930 ;
-      RECT 31.535 10.140 31.705 16.930 ;
-      RECT 37.555 10.140 37.725 16.930 ;
-      RECT 43.575 10.140 43.745 16.930 ;
-      RECT 49.595 10.140 49.765 16.930 ;
+      RECT 39.515 10.140 39.685 16.930 ;
+      RECT 42.735 10.140 42.905 16.930 ;
+      RECT 45.955 10.140 46.125 16.930 ;
+      RECT 49.175 10.140 49.345 16.930 ;
+      RECT 52.395 10.140 52.565 16.930 ;
       RECT 55.615 10.140 55.785 16.930 ;
-      RECT 61.635 10.140 61.805 16.930 ;
-      RECT 67.655 10.140 67.825 16.930 ;
-      RECT 73.675 10.140 73.845 16.930 ;
-      RECT 79.695 10.140 79.865 16.930 ;
-      RECT 85.715 10.140 85.885 16.930 ;
-      RECT 91.735 10.140 91.905 16.930 ;
-      RECT 97.755 10.140 97.925 16.930 ;
-      RECT 103.775 10.140 103.945 16.930 ;
-      RECT 109.795 10.140 109.965 16.930 ;
-      RECT 4.365 17.280 4.695 17.610 ;
-      RECT 10.385 17.280 16.735 17.610 ;
-      RECT 22.425 17.280 28.775 17.610 ;
-      RECT 34.465 17.280 40.815 17.610 ;
-      RECT 46.505 17.280 52.855 17.610 ;
-      RECT 58.545 17.280 64.895 17.610 ;
-      RECT 70.585 17.280 76.935 17.610 ;
-      RECT 82.625 17.280 88.975 17.610 ;
-      RECT 94.665 17.280 101.015 17.610 ;
-      RECT 106.705 17.280 107.035 17.610 ;
+      RECT 58.835 10.140 59.005 16.930 ;
+      RECT 62.055 10.140 62.225 16.930 ;
+      RECT 65.275 10.140 65.445 16.930 ;
+      RECT 68.495 10.140 68.665 16.930 ;
+      RECT 71.715 10.140 71.885 16.930 ;
+      RECT 41.045 17.280 41.375 17.610 ;
+      RECT 44.265 17.280 47.815 17.610 ;
+      RECT 50.705 17.280 54.255 17.610 ;
+      RECT 57.145 17.280 60.695 17.610 ;
+      RECT 63.585 17.280 67.135 17.610 ;
+      RECT 70.025 17.280 70.355 17.610 ;
       RECT 0.400 0.400 111.000 0.810 ;
       RECT 0.400 0.810 0.810 18.760 ;
       RECT 110.590 0.810 111.000 18.760 ;
@@ -150,43 +138,27 @@ MACRO sink_mirror
       RECT 85.655 9.010 85.945 9.670 ;
       RECT 94.685 8.780 100.995 9.010 ;
       RECT 97.695 9.010 97.985 9.670 ;
-      RECT 7.395 10.150 7.685 16.920 ;
-      RECT 13.415 10.150 13.705 16.920 ;
-      RECT 19.435 10.150 19.725 16.920 ;
-      RECT 25.455 10.150 25.745 16.920 ;
-      RECT 31.475 10.150 31.765 16.920 ;
-      RECT 37.495 10.150 37.785 16.920 ;
-      RECT 43.515 10.150 43.805 16.920 ;
-      RECT 49.535 10.150 49.825 16.920 ;
+      RECT 42.675 10.150 42.965 16.920 ;
+      RECT 45.895 10.150 46.185 16.920 ;
+      RECT 49.115 10.150 49.405 16.920 ;
+      RECT 52.335 10.150 52.625 16.920 ;
       RECT 55.555 10.150 55.845 16.920 ;
-      RECT 61.575 10.150 61.865 16.920 ;
-      RECT 67.595 10.150 67.885 16.920 ;
-      RECT 73.615 10.150 73.905 16.920 ;
-      RECT 79.635 10.150 79.925 16.920 ;
-      RECT 85.655 10.150 85.945 16.920 ;
-      RECT 91.675 10.150 91.965 16.920 ;
-      RECT 97.695 10.150 97.985 16.920 ;
-      RECT 103.715 10.150 104.005 16.920 ;
-      RECT 1.375 10.150 1.665 17.330 ;
-      RECT 1.375 17.330 4.675 17.560 ;
-      RECT 109.735 10.150 110.025 17.330 ;
-      RECT 106.725 17.330 110.025 17.560 ;
-      RECT 10.405 17.330 16.715 17.560 ;
-      RECT 13.415 17.560 13.705 18.220 ;
-      RECT 22.445 17.330 28.755 17.560 ;
-      RECT 25.455 17.560 25.745 18.220 ;
-      RECT 34.485 17.330 40.795 17.560 ;
-      RECT 37.495 17.560 37.785 18.220 ;
-      RECT 46.525 17.330 52.835 17.560 ;
-      RECT 49.535 17.560 49.825 18.220 ;
-      RECT 58.565 17.330 64.875 17.560 ;
-      RECT 61.575 17.560 61.865 18.220 ;
-      RECT 70.605 17.330 76.915 17.560 ;
-      RECT 73.615 17.560 73.905 18.220 ;
-      RECT 82.645 17.330 88.955 17.560 ;
-      RECT 85.655 17.560 85.945 18.220 ;
-      RECT 94.685 17.330 100.995 17.560 ;
-      RECT 97.695 17.560 97.985 18.220 ;
+      RECT 58.775 10.150 59.065 16.920 ;
+      RECT 61.995 10.150 62.285 16.920 ;
+      RECT 65.215 10.150 65.505 16.920 ;
+      RECT 68.435 10.150 68.725 16.920 ;
+      RECT 39.455 10.150 39.745 17.330 ;
+      RECT 39.455 17.330 41.355 17.560 ;
+      RECT 71.655 10.150 71.945 17.330 ;
+      RECT 70.045 17.330 71.945 17.560 ;
+      RECT 44.285 17.330 47.795 17.560 ;
+      RECT 45.895 17.560 46.185 18.220 ;
+      RECT 50.725 17.330 54.235 17.560 ;
+      RECT 52.335 17.560 52.625 18.220 ;
+      RECT 57.165 17.330 60.675 17.560 ;
+      RECT 58.775 17.560 59.065 18.220 ;
+      RECT 63.605 17.330 67.115 17.560 ;
+      RECT 65.215 17.560 65.505 18.220 ;
       RECT 0.400 0.400 111.000 0.810 ;
       RECT 0.400 0.810 0.810 18.760 ;
       RECT 110.590 0.810 111.000 18.760 ;
@@ -197,10 +169,10 @@ MACRO sink_mirror
       RECT 1.310 3.910 110.090 6.060 ;
       RECT 1.310 6.360 110.090 8.510 ;
       RECT 1.310 9.310 110.090 9.710 ;
-      RECT 1.310 10.010 110.090 12.160 ;
-      RECT 1.310 12.460 110.090 14.610 ;
-      RECT 1.310 14.910 110.090 17.060 ;
-      RECT 1.310 17.860 110.090 18.260 ;
+      RECT 39.390 10.010 72.010 12.160 ;
+      RECT 39.390 12.460 72.010 14.610 ;
+      RECT 39.390 14.910 72.010 17.060 ;
+      RECT 39.390 17.860 72.010 18.260 ;
       RECT 55.200 18.760 55.900 19.170 ;
   END
 END sink_mirror

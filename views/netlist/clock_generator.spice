@@ -27,42 +27,38 @@ Xphase1_delay_1_n0 phase1_delay_1 phase1_on vss vss sky130_fd_pr__nfet_01v8 w=0.
 Xphase1_delay_1_p0 phase1_delay_1 phase1_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.8 nf=1 ad=0.3528 as=0.3528 pd=2.52 ps=2.52
 Xphase1_delay_2_n0 phase1_delayed phase1_delay_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.8 nf=1 ad=0.1764 as=0.1764 pd=1.68 ps=1.68
 Xphase1_delay_2_p0 phase1_delayed phase1_delay_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.8 nf=1 ad=0.3528 as=0.3528 pd=2.52 ps=2.52
-Xphase1_late_buffer_n0 phase1_late_b phase1_delayed vss vss sky130_fd_pr__nfet_01v8 w=1.23 l=0.15 nf=1 ad=0.5166 as=0.5166 pd=3.3 ps=3.3
-Xphase1_late_buffer_p0 phase1_late_b phase1_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1.23 l=0.18 nf=1 ad=0.5166 as=0.5166 pd=3.3 ps=3.3
-Xphase1_late_buffer_p1 phase1_late_b phase1_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1.23 l=0.18 nf=1 ad=0.5166 as=0.5166 pd=3.3 ps=3.3
-Xphase1_late_n0 phase1_late phase1_late_b vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 nf=1 ad=0.6888 as=0.6888 pd=4.12 ps=4.12
-Xphase1_late_n1 phase1_late phase1_late_b vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 nf=1 ad=0.6888 as=0.6888 pd=4.12 ps=4.12
-Xphase1_late_n2 phase1_late phase1_late_b vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 nf=1 ad=0.6888 as=0.6888 pd=4.12 ps=4.12
-Xphase1_late_p0 phase1_late phase1_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.965 l=0.18 nf=1 ad=0.8253 as=0.8253 pd=4.77 ps=4.77
-Xphase1_late_p1 phase1_late phase1_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.965 l=0.18 nf=1 ad=0.8253 as=0.8253 pd=4.77 ps=4.77
-Xphase1_late_p2 phase1_late phase1_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.965 l=0.18 nf=1 ad=0.8253 as=0.8253 pd=4.77 ps=4.77
-Xphase1_late_p3 phase1_late phase1_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.965 l=0.18 nf=1 ad=0.8253 as=0.8253 pd=4.77 ps=4.77
-Xphase1_late_p4 phase1_late phase1_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.965 l=0.18 nf=1 ad=0.8253 as=0.8253 pd=4.77 ps=4.77
-Xphase1_complement_n0 phi1_b phase1_late vss vss sky130_fd_pr__nfet_01v8 w=1.525 l=0.15 nf=1 ad=0.6405 as=0.6405 pd=3.89 ps=3.89
-Xphase1_complement_n1 phi1_b phase1_late vss vss sky130_fd_pr__nfet_01v8 w=1.525 l=0.15 nf=1 ad=0.6405 as=0.6405 pd=3.89 ps=3.89
-Xphase1_complement_n2 phi1_b phase1_late vss vss sky130_fd_pr__nfet_01v8 w=1.525 l=0.15 nf=1 ad=0.6405 as=0.6405 pd=3.89 ps=3.89
-Xphase1_complement_n3 phi1_b phase1_late vss vss sky130_fd_pr__nfet_01v8 w=1.525 l=0.15 nf=1 ad=0.6405 as=0.6405 pd=3.89 ps=3.89
-Xphase1_complement_p0 phi1_b phase1_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.74 l=0.18 nf=1 ad=0.7308 as=0.7308 pd=4.32 ps=4.32
-Xphase1_complement_p1 phi1_b phase1_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.74 l=0.18 nf=1 ad=0.7308 as=0.7308 pd=4.32 ps=4.32
-Xphase1_complement_p2 phi1_b phase1_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.74 l=0.18 nf=1 ad=0.7308 as=0.7308 pd=4.32 ps=4.32
-Xphase1_complement_p3 phi1_b phase1_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.74 l=0.18 nf=1 ad=0.7308 as=0.7308 pd=4.32 ps=4.32
-Xphase1_complement_p4 phi1_b phase1_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.74 l=0.18 nf=1 ad=0.7308 as=0.7308 pd=4.32 ps=4.32
-Xphase1_complement_p5 phi1_b phase1_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.74 l=0.18 nf=1 ad=0.7308 as=0.7308 pd=4.32 ps=4.32
-Xphase1_complement_p6 phi1_b phase1_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.74 l=0.18 nf=1 ad=0.7308 as=0.7308 pd=4.32 ps=4.32
-Xphase1_buffer_n0 phase1_late_buffered phase1_late vss vss sky130_fd_pr__nfet_01v8 w=1.505 l=0.15 nf=1 ad=0.6321 as=0.6321 pd=3.85 ps=3.85
-Xphase1_buffer_p0 phase1_late_buffered phase1_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.505 l=0.18 nf=1 ad=0.6321 as=0.6321 pd=3.85 ps=3.85
-Xphase1_buffer_p1 phase1_late_buffered phase1_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.505 l=0.18 nf=1 ad=0.6321 as=0.6321 pd=3.85 ps=3.85
-Xphase1_true_n0 phi1 phase1_late_buffered vss vss sky130_fd_pr__nfet_01v8 w=1.505 l=0.15 nf=1 ad=0.6321 as=0.6321 pd=3.85 ps=3.85
-Xphase1_true_n1 phi1 phase1_late_buffered vss vss sky130_fd_pr__nfet_01v8 w=1.505 l=0.15 nf=1 ad=0.6321 as=0.6321 pd=3.85 ps=3.85
-Xphase1_true_n2 phi1 phase1_late_buffered vss vss sky130_fd_pr__nfet_01v8 w=1.505 l=0.15 nf=1 ad=0.6321 as=0.6321 pd=3.85 ps=3.85
-Xphase1_true_n3 phi1 phase1_late_buffered vss vss sky130_fd_pr__nfet_01v8 w=1.505 l=0.15 nf=1 ad=0.6321 as=0.6321 pd=3.85 ps=3.85
-Xphase1_true_p0 phi1 phase1_late_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.72 l=0.18 nf=1 ad=0.7224 as=0.7224 pd=4.28 ps=4.28
-Xphase1_true_p1 phi1 phase1_late_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.72 l=0.18 nf=1 ad=0.7224 as=0.7224 pd=4.28 ps=4.28
-Xphase1_true_p2 phi1 phase1_late_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.72 l=0.18 nf=1 ad=0.7224 as=0.7224 pd=4.28 ps=4.28
-Xphase1_true_p3 phi1 phase1_late_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.72 l=0.18 nf=1 ad=0.7224 as=0.7224 pd=4.28 ps=4.28
-Xphase1_true_p4 phi1 phase1_late_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.72 l=0.18 nf=1 ad=0.7224 as=0.7224 pd=4.28 ps=4.28
-Xphase1_true_p5 phi1 phase1_late_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.72 l=0.18 nf=1 ad=0.7224 as=0.7224 pd=4.28 ps=4.28
-Xphase1_true_p6 phi1 phase1_late_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.72 l=0.18 nf=1 ad=0.7224 as=0.7224 pd=4.28 ps=4.28
+Xphase1_late_buffer_n0 phase1_late_b phase1_delayed vss vss sky130_fd_pr__nfet_01v8 w=1.22 l=0.15 nf=1 ad=0.5124 as=0.5124 pd=3.28 ps=3.28
+Xphase1_late_buffer_p0 phase1_late_b phase1_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1.22 l=0.18 nf=1 ad=0.5124 as=0.5124 pd=3.28 ps=3.28
+Xphase1_late_buffer_p1 phase1_late_b phase1_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1.22 l=0.18 nf=1 ad=0.5124 as=0.5124 pd=3.28 ps=3.28
+Xphase1_late_n0 phase1_late phase1_late_b vss vss sky130_fd_pr__nfet_01v8 w=1.63 l=0.15 nf=1 ad=0.6846 as=0.6846 pd=4.1 ps=4.1
+Xphase1_late_n1 phase1_late phase1_late_b vss vss sky130_fd_pr__nfet_01v8 w=1.63 l=0.15 nf=1 ad=0.6846 as=0.6846 pd=4.1 ps=4.1
+Xphase1_late_n2 phase1_late phase1_late_b vss vss sky130_fd_pr__nfet_01v8 w=1.63 l=0.15 nf=1 ad=0.6846 as=0.6846 pd=4.1 ps=4.1
+Xphase1_late_p0 phase1_late phase1_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.955 l=0.18 nf=1 ad=0.8211 as=0.8211 pd=4.75 ps=4.75
+Xphase1_late_p1 phase1_late phase1_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.955 l=0.18 nf=1 ad=0.8211 as=0.8211 pd=4.75 ps=4.75
+Xphase1_late_p2 phase1_late phase1_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.955 l=0.18 nf=1 ad=0.8211 as=0.8211 pd=4.75 ps=4.75
+Xphase1_late_p3 phase1_late phase1_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.955 l=0.18 nf=1 ad=0.8211 as=0.8211 pd=4.75 ps=4.75
+Xphase1_late_p4 phase1_late phase1_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.955 l=0.18 nf=1 ad=0.8211 as=0.8211 pd=4.75 ps=4.75
+Xphase1_complement_n0 phi1_b phase1_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.84 as=0.84 pd=4.84 ps=4.84
+Xphase1_complement_n1 phi1_b phase1_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.84 as=0.84 pd=4.84 ps=4.84
+Xphase1_complement_n2 phi1_b phase1_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.84 as=0.84 pd=4.84 ps=4.84
+Xphase1_complement_p0 phi1_b phase1_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.84 as=0.84 pd=4.84 ps=4.84
+Xphase1_complement_p1 phi1_b phase1_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.84 as=0.84 pd=4.84 ps=4.84
+Xphase1_complement_p2 phi1_b phase1_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.84 as=0.84 pd=4.84 ps=4.84
+Xphase1_complement_p3 phi1_b phase1_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.84 as=0.84 pd=4.84 ps=4.84
+Xphase1_complement_p4 phi1_b phase1_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.84 as=0.84 pd=4.84 ps=4.84
+Xphase1_complement_p5 phi1_b phase1_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.84 as=0.84 pd=4.84 ps=4.84
+Xphase1_buffer_n0 phase1_late_buffered phase1_late vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=0.15 nf=1 ad=0.6216 as=0.6216 pd=3.8 ps=3.8
+Xphase1_buffer_p0 phase1_late_buffered phase1_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.48 l=0.18 nf=1 ad=0.6216 as=0.6216 pd=3.8 ps=3.8
+Xphase1_buffer_p1 phase1_late_buffered phase1_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.48 l=0.18 nf=1 ad=0.6216 as=0.6216 pd=3.8 ps=3.8
+Xphase1_true_n0 phi1 phase1_late_buffered vss vss sky130_fd_pr__nfet_01v8 w=1.975 l=0.15 nf=1 ad=0.8295 as=0.8295 pd=4.79 ps=4.79
+Xphase1_true_n1 phi1 phase1_late_buffered vss vss sky130_fd_pr__nfet_01v8 w=1.975 l=0.15 nf=1 ad=0.8295 as=0.8295 pd=4.79 ps=4.79
+Xphase1_true_n2 phi1 phase1_late_buffered vss vss sky130_fd_pr__nfet_01v8 w=1.975 l=0.15 nf=1 ad=0.8295 as=0.8295 pd=4.79 ps=4.79
+Xphase1_true_p0 phi1 phase1_late_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.975 l=0.18 nf=1 ad=0.8295 as=0.8295 pd=4.79 ps=4.79
+Xphase1_true_p1 phi1 phase1_late_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.975 l=0.18 nf=1 ad=0.8295 as=0.8295 pd=4.79 ps=4.79
+Xphase1_true_p2 phi1 phase1_late_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.975 l=0.18 nf=1 ad=0.8295 as=0.8295 pd=4.79 ps=4.79
+Xphase1_true_p3 phi1 phase1_late_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.975 l=0.18 nf=1 ad=0.8295 as=0.8295 pd=4.79 ps=4.79
+Xphase1_true_p4 phi1 phase1_late_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.975 l=0.18 nf=1 ad=0.8295 as=0.8295 pd=4.79 ps=4.79
+Xphase1_true_p5 phi1 phase1_late_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.975 l=0.18 nf=1 ad=0.8295 as=0.8295 pd=4.79 ps=4.79
 Xphase1_end_1_n0 phase1_end_1 phase1_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1764 as=0.1764 pd=1.68 ps=1.68
 Xphase1_end_1_p0 phase1_end_1 phase1_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 nf=1 ad=0.3528 as=0.3528 pd=2.52 ps=2.52
 Xphase1_end_2_n0 phase1_end_2 phase1_end_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1764 as=0.1764 pd=1.68 ps=1.68
@@ -84,52 +80,50 @@ Xphase2_delay_1_n0 phase2_delay_1 phase2_on vss vss sky130_fd_pr__nfet_01v8 w=0.
 Xphase2_delay_1_p0 phase2_delay_1 phase2_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.8 nf=1 ad=0.3528 as=0.3528 pd=2.52 ps=2.52
 Xphase2_delay_2_n0 phase2_delayed phase2_delay_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.8 nf=1 ad=0.1764 as=0.1764 pd=1.68 ps=1.68
 Xphase2_delay_2_p0 phase2_delayed phase2_delay_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.8 nf=1 ad=0.3528 as=0.3528 pd=2.52 ps=2.52
-Xphase2_late_buffer_n0 phase2_late_b phase2_delayed vss vss sky130_fd_pr__nfet_01v8 w=1.225 l=0.15 nf=1 ad=0.5145 as=0.5145 pd=3.29 ps=3.29
-Xphase2_late_buffer_p0 phase2_late_b phase2_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1.225 l=0.18 nf=1 ad=0.5145 as=0.5145 pd=3.29 ps=3.29
-Xphase2_late_buffer_p1 phase2_late_b phase2_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1.225 l=0.18 nf=1 ad=0.5145 as=0.5145 pd=3.29 ps=3.29
-Xphase2_late_n0 phase2_late phase2_late_b vss vss sky130_fd_pr__nfet_01v8 w=1.635 l=0.15 nf=1 ad=0.6867 as=0.6867 pd=4.11 ps=4.11
-Xphase2_late_n1 phase2_late phase2_late_b vss vss sky130_fd_pr__nfet_01v8 w=1.635 l=0.15 nf=1 ad=0.6867 as=0.6867 pd=4.11 ps=4.11
-Xphase2_late_n2 phase2_late phase2_late_b vss vss sky130_fd_pr__nfet_01v8 w=1.635 l=0.15 nf=1 ad=0.6867 as=0.6867 pd=4.11 ps=4.11
-Xphase2_late_p0 phase2_late phase2_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.965 l=0.18 nf=1 ad=0.8253 as=0.8253 pd=4.77 ps=4.77
-Xphase2_late_p1 phase2_late phase2_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.965 l=0.18 nf=1 ad=0.8253 as=0.8253 pd=4.77 ps=4.77
-Xphase2_late_p2 phase2_late phase2_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.965 l=0.18 nf=1 ad=0.8253 as=0.8253 pd=4.77 ps=4.77
-Xphase2_late_p3 phase2_late phase2_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.965 l=0.18 nf=1 ad=0.8253 as=0.8253 pd=4.77 ps=4.77
-Xphase2_late_p4 phase2_late phase2_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.965 l=0.18 nf=1 ad=0.8253 as=0.8253 pd=4.77 ps=4.77
-Xphase2_complement_n0 phi2_b phase2_late vss vss sky130_fd_pr__nfet_01v8 w=1.525 l=0.15 nf=1 ad=0.6405 as=0.6405 pd=3.89 ps=3.89
-Xphase2_complement_n1 phi2_b phase2_late vss vss sky130_fd_pr__nfet_01v8 w=1.525 l=0.15 nf=1 ad=0.6405 as=0.6405 pd=3.89 ps=3.89
-Xphase2_complement_n2 phi2_b phase2_late vss vss sky130_fd_pr__nfet_01v8 w=1.525 l=0.15 nf=1 ad=0.6405 as=0.6405 pd=3.89 ps=3.89
-Xphase2_complement_n3 phi2_b phase2_late vss vss sky130_fd_pr__nfet_01v8 w=1.525 l=0.15 nf=1 ad=0.6405 as=0.6405 pd=3.89 ps=3.89
-Xphase2_complement_p0 phi2_b phase2_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.74 l=0.18 nf=1 ad=0.7308 as=0.7308 pd=4.32 ps=4.32
-Xphase2_complement_p1 phi2_b phase2_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.74 l=0.18 nf=1 ad=0.7308 as=0.7308 pd=4.32 ps=4.32
-Xphase2_complement_p2 phi2_b phase2_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.74 l=0.18 nf=1 ad=0.7308 as=0.7308 pd=4.32 ps=4.32
-Xphase2_complement_p3 phi2_b phase2_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.74 l=0.18 nf=1 ad=0.7308 as=0.7308 pd=4.32 ps=4.32
-Xphase2_complement_p4 phi2_b phase2_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.74 l=0.18 nf=1 ad=0.7308 as=0.7308 pd=4.32 ps=4.32
-Xphase2_complement_p5 phi2_b phase2_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.74 l=0.18 nf=1 ad=0.7308 as=0.7308 pd=4.32 ps=4.32
-Xphase2_complement_p6 phi2_b phase2_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.74 l=0.18 nf=1 ad=0.7308 as=0.7308 pd=4.32 ps=4.32
-Xphase2_buffer_n0 phase2_late_buffered phase2_late vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=0.15 nf=1 ad=0.6216 as=0.6216 pd=3.8 ps=3.8
-Xphase2_buffer_p0 phase2_late_buffered phase2_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.48 l=0.18 nf=1 ad=0.6216 as=0.6216 pd=3.8 ps=3.8
-Xphase2_buffer_p1 phase2_late_buffered phase2_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.48 l=0.18 nf=1 ad=0.6216 as=0.6216 pd=3.8 ps=3.8
-Xphase2_true_n0 phi2 phase2_late_buffered vss vss sky130_fd_pr__nfet_01v8 w=1.975 l=0.15 nf=1 ad=0.8295 as=0.8295 pd=4.79 ps=4.79
-Xphase2_true_n1 phi2 phase2_late_buffered vss vss sky130_fd_pr__nfet_01v8 w=1.975 l=0.15 nf=1 ad=0.8295 as=0.8295 pd=4.79 ps=4.79
-Xphase2_true_n2 phi2 phase2_late_buffered vss vss sky130_fd_pr__nfet_01v8 w=1.975 l=0.15 nf=1 ad=0.8295 as=0.8295 pd=4.79 ps=4.79
-Xphase2_true_p0 phi2 phase2_late_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.975 l=0.18 nf=1 ad=0.8295 as=0.8295 pd=4.79 ps=4.79
-Xphase2_true_p1 phi2 phase2_late_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.975 l=0.18 nf=1 ad=0.8295 as=0.8295 pd=4.79 ps=4.79
-Xphase2_true_p2 phi2 phase2_late_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.975 l=0.18 nf=1 ad=0.8295 as=0.8295 pd=4.79 ps=4.79
-Xphase2_true_p3 phi2 phase2_late_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.975 l=0.18 nf=1 ad=0.8295 as=0.8295 pd=4.79 ps=4.79
-Xphase2_true_p4 phi2 phase2_late_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.975 l=0.18 nf=1 ad=0.8295 as=0.8295 pd=4.79 ps=4.79
-Xphase2_true_p5 phi2 phase2_late_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.975 l=0.18 nf=1 ad=0.8295 as=0.8295 pd=4.79 ps=4.79
+Xphase2_late_buffer_n0 phase2_late_b phase2_delayed vss vss sky130_fd_pr__nfet_01v8 w=1.22 l=0.15 nf=1 ad=0.5124 as=0.5124 pd=3.28 ps=3.28
+Xphase2_late_buffer_p0 phase2_late_b phase2_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1.22 l=0.18 nf=1 ad=0.5124 as=0.5124 pd=3.28 ps=3.28
+Xphase2_late_buffer_p1 phase2_late_b phase2_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1.22 l=0.18 nf=1 ad=0.5124 as=0.5124 pd=3.28 ps=3.28
+Xphase2_late_n0 phase2_late phase2_late_b vss vss sky130_fd_pr__nfet_01v8 w=1.625 l=0.15 nf=1 ad=0.6825 as=0.6825 pd=4.09 ps=4.09
+Xphase2_late_n1 phase2_late phase2_late_b vss vss sky130_fd_pr__nfet_01v8 w=1.625 l=0.15 nf=1 ad=0.6825 as=0.6825 pd=4.09 ps=4.09
+Xphase2_late_n2 phase2_late phase2_late_b vss vss sky130_fd_pr__nfet_01v8 w=1.625 l=0.15 nf=1 ad=0.6825 as=0.6825 pd=4.09 ps=4.09
+Xphase2_late_p0 phase2_late phase2_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.18 nf=1 ad=0.819 as=0.819 pd=4.74 ps=4.74
+Xphase2_late_p1 phase2_late phase2_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.18 nf=1 ad=0.819 as=0.819 pd=4.74 ps=4.74
+Xphase2_late_p2 phase2_late phase2_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.18 nf=1 ad=0.819 as=0.819 pd=4.74 ps=4.74
+Xphase2_late_p3 phase2_late phase2_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.18 nf=1 ad=0.819 as=0.819 pd=4.74 ps=4.74
+Xphase2_late_p4 phase2_late phase2_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.18 nf=1 ad=0.819 as=0.819 pd=4.74 ps=4.74
+Xphase2_complement_n0 phi2_b phase2_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.84 as=0.84 pd=4.84 ps=4.84
+Xphase2_complement_n1 phi2_b phase2_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.84 as=0.84 pd=4.84 ps=4.84
+Xphase2_complement_n2 phi2_b phase2_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.84 as=0.84 pd=4.84 ps=4.84
+Xphase2_complement_p0 phi2_b phase2_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.84 as=0.84 pd=4.84 ps=4.84
+Xphase2_complement_p1 phi2_b phase2_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.84 as=0.84 pd=4.84 ps=4.84
+Xphase2_complement_p2 phi2_b phase2_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.84 as=0.84 pd=4.84 ps=4.84
+Xphase2_complement_p3 phi2_b phase2_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.84 as=0.84 pd=4.84 ps=4.84
+Xphase2_complement_p4 phi2_b phase2_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.84 as=0.84 pd=4.84 ps=4.84
+Xphase2_complement_p5 phi2_b phase2_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.84 as=0.84 pd=4.84 ps=4.84
+Xphase2_buffer_n0 phase2_late_buffered phase2_late vss vss sky130_fd_pr__nfet_01v8 w=1.455 l=0.15 nf=1 ad=0.6111 as=0.6111 pd=3.75 ps=3.75
+Xphase2_buffer_p0 phase2_late_buffered phase2_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.455 l=0.18 nf=1 ad=0.6111 as=0.6111 pd=3.75 ps=3.75
+Xphase2_buffer_p1 phase2_late_buffered phase2_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.455 l=0.18 nf=1 ad=0.6111 as=0.6111 pd=3.75 ps=3.75
+Xphase2_true_n0 phi2 phase2_late_buffered vss vss sky130_fd_pr__nfet_01v8 w=1.94 l=0.15 nf=1 ad=0.8148 as=0.8148 pd=4.72 ps=4.72
+Xphase2_true_n1 phi2 phase2_late_buffered vss vss sky130_fd_pr__nfet_01v8 w=1.94 l=0.15 nf=1 ad=0.8148 as=0.8148 pd=4.72 ps=4.72
+Xphase2_true_n2 phi2 phase2_late_buffered vss vss sky130_fd_pr__nfet_01v8 w=1.94 l=0.15 nf=1 ad=0.8148 as=0.8148 pd=4.72 ps=4.72
+Xphase2_true_p0 phi2 phase2_late_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.94 l=0.18 nf=1 ad=0.8148 as=0.8148 pd=4.72 ps=4.72
+Xphase2_true_p1 phi2 phase2_late_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.94 l=0.18 nf=1 ad=0.8148 as=0.8148 pd=4.72 ps=4.72
+Xphase2_true_p2 phi2 phase2_late_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.94 l=0.18 nf=1 ad=0.8148 as=0.8148 pd=4.72 ps=4.72
+Xphase2_true_p3 phi2 phase2_late_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.94 l=0.18 nf=1 ad=0.8148 as=0.8148 pd=4.72 ps=4.72
+Xphase2_true_p4 phi2 phase2_late_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.94 l=0.18 nf=1 ad=0.8148 as=0.8148 pd=4.72 ps=4.72
+Xphase2_true_p5 phi2 phase2_late_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1.94 l=0.18 nf=1 ad=0.8148 as=0.8148 pd=4.72 ps=4.72
 Xphase2_end_1_n0 phase2_end_1 phase2_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1764 as=0.1764 pd=1.68 ps=1.68
 Xphase2_end_1_p0 phase2_end_1 phase2_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 nf=1 ad=0.3528 as=0.3528 pd=2.52 ps=2.52
 Xphase2_end_2_n0 phase2_end_2 phase2_end_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1764 as=0.1764 pd=1.68 ps=1.68
 Xphase2_end_2_p0 phase2_end_2 phase2_end_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 nf=1 ad=0.3528 as=0.3528 pd=2.52 ps=2.52
 Xphase2_end_3_n0 phase2_ended phase2_end_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1764 as=0.1764 pd=1.68 ps=1.68
 Xphase2_end_3_p0 phase2_ended phase2_end_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.3528 as=0.3528 pd=2.52 ps=2.52
-Xreset_complement_n0 reset_b rst vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 nf=1 ad=0.7224 as=0.7224 pd=4.28 ps=4.28
-Xreset_complement_p0 reset_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.72 l=0.18 nf=1 ad=0.7224 as=0.7224 pd=4.28 ps=4.28
-Xreset_complement_p1 reset_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.72 l=0.18 nf=1 ad=0.7224 as=0.7224 pd=4.28 ps=4.28
-Xreset_n0 reset reset_b vss vss sky130_fd_pr__nfet_01v8 w=1.405 l=0.15 nf=1 ad=0.5901 as=0.5901 pd=3.65 ps=3.65
-Xreset_p0 reset reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.405 l=0.18 nf=1 ad=0.5901 as=0.5901 pd=3.65 ps=3.65
-Xreset_p1 reset reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.405 l=0.18 nf=1 ad=0.5901 as=0.5901 pd=3.65 ps=3.65
+Xreset_complement_n0 reset_b rst vss vss sky130_fd_pr__nfet_01v8 w=1.845 l=0.15 nf=1 ad=0.7749 as=0.7749 pd=4.53 ps=4.53
+Xreset_complement_p0 reset_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.845 l=0.18 nf=1 ad=0.7749 as=0.7749 pd=4.53 ps=4.53
+Xreset_complement_p1 reset_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.845 l=0.18 nf=1 ad=0.7749 as=0.7749 pd=4.53 ps=4.53
+Xreset_n0 reset reset_b vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 nf=1 ad=0.798 as=0.798 pd=4.64 ps=4.64
+Xreset_p0 reset reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.18 nf=1 ad=0.798 as=0.798 pd=4.64 ps=4.64
+Xreset_p1 reset reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.18 nf=1 ad=0.798 as=0.798 pd=4.64 ps=4.64
 Xenable_input_na0 enable_b fb_en enable_input_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3528 as=0.3528 pd=2.52 ps=2.52
 Xenable_input_nb0 enable_input_stack reset_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3528 as=0.3528 pd=2.52 ps=2.52
 Xenable_input_pa0 enable_b fb_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.3528 as=0.3528 pd=2.52 ps=2.52

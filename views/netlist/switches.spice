@@ -30,5 +30,5 @@ Xreset_outp_n0 outp reset vcm vss sky130_fd_pr__nfet_01v8 w=6.965 l=0.15 nf=1 ad
 Xreset_outp_p0 outp reset_b vcm vdd sky130_fd_pr__pfet_01v8 w=6.965 l=0.15 nf=1 ad=2.9253 as=2.9253 pd=14.77 ps=14.77
 Xreset_outn_n0 outn reset vcm vss sky130_fd_pr__nfet_01v8 w=6.965 l=0.15 nf=1 ad=2.9253 as=2.9253 pd=14.77 ps=14.77
 Xreset_outn_p0 outn reset_b vcm vdd sky130_fd_pr__pfet_01v8 w=6.965 l=0.15 nf=1 ad=2.9253 as=2.9253 pd=14.77 ps=14.77
-Xreset_cmfb0 cmfb reset vbn vss sky130_fd_pr__nfet_01v8 w=2.94 l=0.15 nf=1 ad=1.2348 as=1.2348 pd=6.72 ps=6.72
+Xreset_cmfb0 cmfb reset vbn vss sky130_fd_pr__nfet_01v8 w=9.64 l=0.15 nf=1 ad=4.0488 as=4.0488 pd=20.12 ps=20.12
 .ends switches
