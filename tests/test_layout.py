@@ -50,6 +50,18 @@ def test_pattern_and_sizes_must_agree():
         cells.draw(cells.INPUT_PAIR, FIRST_CUT.replaced("input_pair", fingers=12, units=6, width=84.0))
 
 
+@pytest.mark.parametrize("units, row", [(2, "CDDC"), (4, "CDDCCDDC"), (6, "CDDCCDDCCDDC")])
+def test_a_row_repeats_its_pattern_for_the_units_of_its_part(units, row):
+    sizes = FIRST_CUT.replaced("sink_cmfb", fingers=2 * units, units=units, width=round(7.05 * 2 * units, 3))
+    assert cells.patterns(cells.SINK_MIRROR, sizes) == ["ABBAABBA", row]
+
+
+def test_a_row_whose_devices_ask_for_different_repeats_is_refused():
+    uneven = dataclasses.replace(cells.SINK_MIRROR, rows=("ABBA", "CDDA"))
+    with pytest.raises(LayoutError, match="different numbers of repeats"):
+        cells.patterns(uneven, FIRST_CUT.replaced("sink_cmfb", fingers=4, units=2, width=28.2))
+
+
 def test_a_row_whose_dummies_differ_from_its_part_is_refused():
     with pytest.raises(LayoutError, match="sink_cmfb, sink_cmfb_dummy share the diffusion of a row"):
         cells.draw(cells.SINK_MIRROR, FIRST_CUT.replaced("sink_cmfb_dummy", width=10.0))

@@ -67,16 +67,17 @@ def test_a_bound_just_past_and_just_inside(sense, figure, limit, met):
             refuse([constraint])
 
 
-def test_the_part_on_cmfb_scales_its_fingers_with_its_length():
+def test_the_part_on_cmfb_scales_its_width_with_its_length_in_whole_units():
+    """At 2.8 um the part on cmfb keeps the fixed part's 7.05 um fingers, two to a unit, in two units a side, so that
+    W/L stays at 10.07; at 8 um its 80.6 um round to six units, 84.6 um."""
     fixed = Transistor("sink_fixed", "nfet_01v8", width=56.4, length=5.6, fingers=8, units=4, current=24.37e-6)
     assert controlled(fixed, fixed.length) == dataclasses.replace(fixed, group="sink_cmfb")
-    longer = controlled(fixed, 8.0)
-    assert (longer.finger_width, longer.fingers, longer.units) == (10.07, 8, 4)
-    # The finger of a 2 um part, 2.52 um, lies under the wide span of the tables and takes their narrow 2.5 um.
-    short = controlled(fixed, 2.0)
-    assert (short.length, short.finger_width, short.fingers, short.units) == (2.0, 2.5, 8, 4)
+    short = controlled(fixed, 2.8)
+    assert (short.width, short.length, short.finger_width, short.fingers, short.units) == (28.2, 2.8, 7.05, 4, 2)
     assert short.current == fixed.current
-    assert short.width / short.length == pytest.approx(fixed.width / fixed.length, rel=0.01)
+    assert short.width / short.length == pytest.approx(fixed.width / fixed.length)
+    longer = controlled(fixed, 8.0)
+    assert (longer.width, longer.finger_width, longer.fingers, longer.units) == (84.6, 7.05, 12, 6)
 
 
 def test_a_missed_constraint_that_refuses_nothing_is_only_reported():

@@ -8,7 +8,7 @@ from ..devices import OTA
 from ..sizes import SWITCH_LENGTH_UM, Capacitor, SizeError, Sizes, Transistor, check_choice, snap_nearest
 from ..tables.lookup import TableError
 from ..tables.sweep import CORNERS, FINGER_SPANS, LENGTHS
-from . import clocks, constraints
+from . import clocks, common_mode, constraints
 from . import icmfb as icmfb_sizing
 from . import network as input_network
 from . import switches as switch_sizing
@@ -77,6 +77,7 @@ class Sizing:
     network: input_network.Network | None = None
     switches: tuple[switch_sizing.Switch, ...] = ()
     icmfb: icmfb_sizing.Design | None = None
+    common_mode: dict = dataclasses.field(default_factory=dict)
 
 
 def drawn(group, device, width, length, units=1, current=0.0, smallest=WIDE[0], largest=WIDE[1], narrow=False):
@@ -349,20 +350,34 @@ class Sizer:
                                   NARROW)
         return width * curve.at_gm_id(curve.low).cdd_w
 
+    def _inputs(self, model, operating, network):
+        """The capacitance on the input that carries Cx, with Cx and the stray at the top of their ranges."""
+        specification = self.specification
+        return (specification.cx_range[1] + specification.stray[1]
+                + (network.reference + network.dac + network.icmfb) * network.unit + specification.input_parasitic
+                + operating.pair_cgg + self._switch_junctions(model.sizes, operating.condition))
+
     def settling(self, model, operating, transconductance=None, network=None):
         """The settling time of the plan's budget with Cx and the stray at the top of their ranges, and the switches'
         junctions on the input and its sense plates."""
         specification = self.specification
         network = network or self.network_of(model.sizes)
-        unit = network.unit
-        feedback = network.feedback * unit
-        inputs = (specification.cx_range[1] + specification.stray[1]
-                  + (network.reference + network.dac + network.icmfb) * unit + specification.input_parasitic
-                  + operating.pair_cgg + self._switch_junctions(model.sizes, operating.condition))
+        feedback = network.feedback * network.unit
+        inputs = self._inputs(model, operating, network)
         factor = feedback / (feedback + inputs)
         load = model.load(operating) + feedback * inputs / (feedback + inputs)
         constant = load / (factor * (transconductance or operating.transconductance))
         return constant * math.log(1 / specification.settling_accuracy) + specification.slewing + specification.switching
+
+    def common_mode(self, model, operating, network):
+        """The output common-mode loop in the integrator, in phase 2 with Cr beside Cc and in phase 1 without it.
+        The outputs carry the bench load, the drains and wiring, and Cf in series with the input."""
+        sizes = model.sizes
+        cc, cr = (sizes[group].units * self.cmfb_unit[1] for group in ("cmfb_cc", "cmfb_cr"))
+        feedback = network.feedback * network.unit
+        inputs = self._inputs(model, operating, network)
+        output = model.load(operating) - model.cmfb_load + feedback * inputs / (feedback + inputs)
+        return common_mode.loop(operating, cc + cr, output), common_mode.loop(operating, cc, output)
 
     def _pair(self, sizes):
         """The pair's current and width with the best least margin of the unity-gain target and the settling need
@@ -591,8 +606,9 @@ class Sizer:
                                             loop.integrator_units)
             judged += constraints.input_common_mode(specification, loop, loops)
         refuse(judged)
+        common = {condition: self.common_mode(model, operating, network) for condition, operating in operatings.items()}
         return Sizing(sizes, tuple(judged), predictions, constraints.window(specification, operatings), nominal_gm_id,
-                      network, switch_sizing.size(self.tables, specification, self.corners, network), loop)
+                      network, switch_sizing.size(self.tables, specification, self.corners, network), loop, common)
 
     def complete(self, sizes, model, operatings):
         """The OTA's sizes with the integrator's capacitors, switches and clock generator. Cf is the fewest units

@@ -62,6 +62,20 @@ def predictions(sizing, temperature=None):
     return lines
 
 
+def common_mode(sizing):
+    """The slowest point of the output common-mode loop in each phase."""
+    if not sizing.common_mode:
+        return []
+    lines = ["| Phase | Time constant (ns) | Divider | Controlled gm (uS) | Coupling (pF) | Gates (pF) | Output (pF) | "
+             "Point |", "|---|---|---|---|---|---|---|---|"]
+    for index, phase in ((0, "2, Cr beside Cc"), (1, "1, Cc alone")):
+        point, loops = max(sizing.common_mode.items(), key=lambda item: (item[1][index].time_constant, str(item[0])))
+        one = loops[index]
+        lines.append(f"| {phase} | {one.time_constant * 1e9:.1f} | {one.divider:.3f} | {one.transconductance * 1e6:.1f} | "
+                     f"{one.coupling * 1e12:.3f} | {one.gate * 1e12:.3f} | {one.output * 1e12:.3f} | {point} |")
+    return lines
+
+
 def markdown(sizing, hot):
     low, high, low_at, high_at = sizing.window
     parts = ["# Integrator sizing", "", "Written by the size step of `python3 -m lervik_sizer` from the specification, the limits "
@@ -77,6 +91,11 @@ def markdown(sizing, hot):
              "temperature ends at 1.62 V of gate drive, at the node where it works, and the width at which its "
              "branch meets its share of the phase's time constant. A transmission gate's conductance is that of "
              "both halves.", "", *switches(sizing), "",
+             "## Common-mode loop", "",
+             "The output common-mode loop of one side in the integrator: the controlled part's gm over the output's "
+             "capacitance, with the coupling capacitors in series with the controlled gates, times their divider. "
+             "The slowest point over the corners, supplies and temperatures is given for each phase.", "",
+             *common_mode(sizing), "",
              "## Predictions at 125 C", "", *predictions(sizing, hot), ""]
     return "\n".join(parts)
 
