@@ -156,8 +156,8 @@ odd unit ends on its drain.
 every cell of the sizes and gives each group its drawn drain and source areas and perimeters, shared by fingers among
 the group's netlist devices. The netlist writer puts them on every kit MOSFET as ad, as, pd and ps. The table sweeps
 give each swept device one finger between two others, half of each stripe beside it, and store cdd_w as ngspice's
-cdd plus capbd, because ngspice keeps the drain junction out of cdd. The sizer's loads take cdd_w, so the outputs,
-the folding nodes and the PMOS cascode sources carry the junctions.
+cdd plus capbd and cgdo, because ngspice keeps the drain junction and the gate-drain overlap out of cdd. The sizer's
+loads take cdd_w, so the outputs, the folding nodes and the PMOS cascode sources carry the junctions and overlaps.
 
 Extraction adds the wiring. The specification's allowances are the parasitic capacitance of each net in the extracted
 ``ota`` and ``cmfb`` of ``signoff run signoff/first_integrator.toml --only pex`` on commit 439dfea, summed over every
@@ -276,8 +276,8 @@ is missed, and one that refuses nothing is only reported.
      - the OTA, its bias and ibias, with allowances of 10 uA for the ICMFB, 9 uA for the drive plates and 5 uA for
        the clock, against the specification's sizing budget of 180 uA
    * - unity-gain frequency
-     - the short-circuit transconductance over 2 pi times the load, with the cascode drains' junctions and the
-       wiring allowance, at every 125 C point, against the ugf row plus 10 %
+     - the short-circuit transconductance over 2 pi times the load of the GBW prediction, at every 125 C point,
+       against the ugf row plus 10 %
    * - quartered-width UGF
      - the same with a quarter of the pair's width at the same current, at every 125 C point, against the ugf row.
        It refuses nothing, because a design is never made weaker so that a fault gets caught
@@ -339,9 +339,12 @@ gm_us, gbw_mhz, supply_ua and quartered_gbw_mhz. They predict what the predict b
 
 * gm_us is the short-circuit transconductance, one output's AC current over half the differential input, so that it
   compares with one pair device's gm.
-* gbw_mhz is that transconductance over 2 pi times the bench load, the 2 pF of the bench, the CMFB capacitors, the
-  cascode drains with their junctions and the wiring allowance, because signoff runs the predict bench on the
-  extracted cells.
+* gbw_mhz is that transconductance over 2 pi times the load on each output in phase 2, which the predict bench
+  holds. The load is the 2 pF of the bench, the CMFB capacitors, the closed switch from the output to its refresh
+  capacitor with the open switch on that capacitor's plate, the cascode drains with their junctions and overlaps,
+  and the wiring allowance, because signoff runs the predict bench on the extracted cells. Each cascode's source
+  follows the output by the cascode's gds over its source conductance, about 1 %, so the load also holds that share
+  of the folding node's and the PMOS cascode source's capacitance.
 * supply_ua is the current from vdd of the OTA with its bias and the 10 uA of ibias drawn from vdd.
 * quartered_gbw_mhz is the GBW with a quarter of the pair's width, given at 125 C only. It shows whether the ugf
   row can catch the input_width fault, and refuses nothing.
@@ -1560,11 +1563,13 @@ Each point holds ID/W, gm/ID, gds/ID, gmb/ID, cgg/W, cdd/W, the threshold, and t
 100 kHz times W L, in V\ :sup:`2` um\ :sup:`2`/Hz. All are magnitudes. The noise comes from one noise analysis at
 VDS = 0.3 V for every 80 mV of VGS, in which every device's drain current is turned into the output at 1 V/A, so
 that each device's share of the output noise is its own drain-current noise. It is interpolated onto the VGS grid
-and held along VDS, since the gate noise hardly moves with VDS in saturation. The swept devices have no drain or
-source area, so cdd/W holds no junction capacitance. The quantities of each device table are stored in a ``.npy``
-beside the ``.npz`` of its axes, and the lookup maps them into memory. The switch tables hold the on-conductance per
-um of width of a 0.15 um nfet, a 0.15 um pfet and their transmission gate against node voltage, at gate drives of
-1.62 and 1.98 V.
+and held along VDS, since the gate noise hardly moves with VDS in saturation. The quantities of each device table are
+stored in a ``.npy`` beside the ``.npz`` of its axes, and the lookup maps them into memory. The switch tables hold
+the on-conductance per um of width of a 0.15 um nfet, a 0.15 um pfet and their transmission gate against node
+voltage, at gate drives of 1.62 and 1.98 V. They also hold the capacitance per um that each switch puts on the node,
+closed with both ends on it and open with one end on it, for one finger with both stripes its own, as the ``cmfb``
+cell draws its switches. The closed switch's channel is taken as its cgg, which an AC analysis of a 10 um switch at
+tt, 27 C and 0.9 V matches within 2.1 % (``test_switch_capacitance_agrees_with_an_ac_analysis``).
 
 ``lervik_sizer.tables.lookup.Tables.curve`` gives every quantity along gm/ID at a point of the other axes, looked up
 by gm/ID, by current density or by VGS, and ``Tables.lookup`` returns the quantities at one gm/ID. Each swept curve

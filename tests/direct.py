@@ -3,7 +3,7 @@ from lervik_sizer.tables.sweep import library
 
 from conftest import simulate
 
-QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cdd", "capbd", "vth")
+QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cdd", "capbd", "cgdo", "vth")
 
 
 def operating_points(biases, corner, temperature, folder):
@@ -44,6 +44,6 @@ def operating_points(biases, corner, temperature, folder):
             raise AssertionError(f"ngspice gave no operating point for device {index}") from None
         current, width = got["id"], bias["width"]
         results.append(dict(id_w=current / width, gm_id=got["gm"] / current, gds_id=got["gds"] / current,
-                            gmb_id=got["gmbs"] / current, cgg_w=got["cgg"] / width, cdd_w=(got["cdd"] + got["capbd"]) / width,
-                            vth=got["vth"], vgs=got["vgs"]))
+                            gmb_id=got["gmbs"] / current, cgg_w=got["cgg"] / width,
+                            cdd_w=(got["cdd"] + got["capbd"] + got["cgdo"]) / width, vth=got["vth"], vgs=got["vgs"]))
     return results

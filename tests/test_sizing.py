@@ -251,7 +251,9 @@ def test_a_refused_sizing_writes_nothing_and_exits_non_zero(tmp_path, capsys):
 def test_predicted_gbw_against_gm_over_two_pi_c_worked_by_hand(sized, specification, rows, tables):
     """At tt, 27 C and 1.8 V, from the node voltages of the operating point: the pair's gm from its table, less what
     the folding node's own conductance keeps from the cascode path, over 2 pi times the bench capacitor, the CMFB
-    units, the two cascode drains with their junctions and the wiring allowance."""
+    units with the closed and the open switch of a refresh capacitor midway between the swept drives, the two
+    cascode drains with their junctions and overlaps, the folding node's and the top node's capacitance in the
+    ratio of each cascode's gds to its source conductance, and the wiring allowance."""
     condition = Condition("tt", 27.0, 1.8)
     operating = Sizer(specification, rows, tables).model(sized.sizes).operate(condition)
     sizes, nominal = sized.sizes, operating.nominal
@@ -276,7 +278,14 @@ def test_predicted_gbw_against_gm_over_two_pi_c_worked_by_hand(sized, specificat
                    + sum(sizes[group].units * mim.capacitance(sizes[group].width, sizes[group].length)
                          for group in ("cmfb_cc", "cmfb_cr"))
                    + cascode.cdd_w * sizes["nmos_cascode"].width + pmos.cdd_w * sizes["pmos_cascode"].width
+                   + operating.fold_capacitance * cascode.gds_id / (cascode.gm_id + cascode.gmb_id + cascode.gds_id)
+                   + nominal.top_capacitance * pmos.gds_id / (pmos.gm_id + pmos.gmb_id + pmos.gds_id)
                    + specification.wiring)
+    for device, group in (("nfet", "cmfb_switch_n"), ("pfet", "cmfb_switch_p")):
+        one = sizes[group]
+        for drive in (1.62, 1.98):
+            switch = tables.switch_capacitance("tt", 27.0, drive, operating.vcm, one.finger_width)
+            capacitance += one.width * (switch[f"{device}_closed"] + switch[f"{device}_open"]) / 2
     prediction = next(one for one in sized.predictions if one.condition == condition)
     assert prediction.gbw == pytest.approx(gm / TWO_PI / capacitance, rel=0.01)
     assert prediction.transconductance == pytest.approx(gm, rel=0.01)

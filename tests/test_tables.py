@@ -45,7 +45,7 @@ let gmid = {device}[gm] / current
 let gdsid = {device}[gds] / current
 let gmbid = {device}[gmbs] / current
 let cggw = {device}[cgg] / 7.05
-let cddw = ({device}[cdd] + {device}[capbd]) / 7.05
+let cddw = ({device}[cdd] + {device}[capbd] + {device}[cgdo]) / 7.05
 let vth = abs({device}[vth])
 echo idw = $&idw
 echo gmid = $&gmid
@@ -106,6 +106,43 @@ echo gp = $&gp
     assert values["gn"] == pytest.approx(table["nfet"], rel=0.02)
     assert values["gp"] == pytest.approx(table["pfet"], rel=0.02)
     assert table["transmission_gate"] == pytest.approx(table["nfet"] + table["pfet"])
+
+
+def test_switch_capacitance_agrees_with_an_ac_analysis(tmp_path):
+    """The capacitance of each switch on a node at 0.9 V by an AC source on the node, closed with both ends on it and
+    open with one end on it, against the table's sum of the operating point's parts."""
+    table = Tables(SLICE).switch_capacitance("tt", 27, 1.62, 0.9, 10.0)
+    junction = junctions.single(10.0).spice()
+    values = simulate(f"""capacitance of closed and open switches on a node at 0.9 V
+.lib {library()} tt
+.temp 27
+Xcn cn g cn 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 {junction}
+Xcp cp 0 cp b sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 {junction}
+Xon on 0 far 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 {junction}
+Xop op b far b sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 {junction}
+Vg g 0 1.62
+Vb b 0 1.62
+Vfar far 0 0.9
+Vcn cn 0 0.9 ac 1
+Vcp cp 0 0.9 ac 1
+Von on 0 0.9 ac 1
+Vop op 0 0.9 ac 1
+.control
+set num_threads=1
+ac lin 1 1Meg 1Meg
+let cn = abs(imag(i(Vcn))) / (2 * pi * 1e6) / 10
+let cp = abs(imag(i(Vcp))) / (2 * pi * 1e6) / 10
+let on = abs(imag(i(Von))) / (2 * pi * 1e6) / 10
+let op = abs(imag(i(Vop))) / (2 * pi * 1e6) / 10
+echo cn = $&cn
+echo cp = $&cp
+echo on = $&on
+echo op = $&op
+.endc
+.end
+""", tmp_path)
+    for name, kind in (("cn", "nfet_closed"), ("cp", "pfet_closed"), ("on", "nfet_open"), ("op", "pfet_open")):
+        assert values[name] == pytest.approx(table[kind], rel=0.03), name
 
 
 def test_lookup_is_monotonic_in_gm_id():

@@ -64,6 +64,12 @@ def finger(width):
     return row([neighbour, Unit("finger", "", "", 1), neighbour], width)[1]
 
 
+def single(width):
+    """One finger in a row of its own, both stripes its own: the rule of the switch sweeps, as the CMFB draws each
+    switch."""
+    return row([Unit("single", "", "", 1)], width)[0]
+
+
 def alone(one):
     """The junctions of one netlist device of a transistor group drawn alone in a row of its own, without dummies."""
     return row([Unit(one.group, "", "", one.unit_fingers)], one.finger_width)[0]

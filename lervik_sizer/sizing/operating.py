@@ -51,6 +51,8 @@ class Output:
     cascode_conductance: float
     top_capacitance: float
     top_conductance: float
+    nmos_gds: float
+    pmos_gds: float
     resistance: float = math.nan
 
 
@@ -194,15 +196,29 @@ class Model:
                 side = 1
         return gate
 
-    def switch(self, condition, node, finger, device="nfet"):
-        """On-conductance per um of a switch of one finger width at a node voltage, with its gate at vdd; between
-        the swept drives the conductance is interpolated linearly."""
+    def switch(self, condition, node, finger, device="nfet", table="switch"):
+        """On-conductance per um of a switch of one finger width at a node voltage, with its gate at vdd, or with
+        table switch_capacitance its capacitance per um; between the swept drives the figure is interpolated
+        linearly."""
         low, high = SWITCH_DRIVES
         drive = min(max(condition.vdd, low), high)
         share = (drive - low) / (high - low)
-        values = [self.tables.switch(condition.corner, condition.temperature, one, min(node, one), finger)[device]
+        lookup = getattr(self.tables, table)
+        values = [lookup(condition.corner, condition.temperature, one, min(node, one), finger)[device]
                   for one in (low, high)]
         return values[0] * (1 - share) + values[1] * share
+
+    def refresh_switches(self, condition, node):
+        """The capacitance that the CMFB's switches put on an output at a node voltage in phase 2: the closed
+        transmission gate from the output to the top plate of its refresh capacitor, and the open one from that plate
+        to vcm."""
+        key = ("refresh", condition, node, self.sizes["cmfb_switch_n"], self.sizes["cmfb_switch_p"])
+        if key not in self.memo:
+            self.memo[key] = sum(
+                one.width * self.switch(condition, node, one.finger_width, f"{device}_{state}", "switch_capacitance")
+                for device, one in (("nfet", self.sizes["cmfb_switch_n"]), ("pfet", self.sizes["cmfb_switch_p"]))
+                for state in ("closed", "open"))
+        return self.memo[key]
 
     def bias(self, condition):
         """vbn, the diode voltages vbp, vbt and vcp as source-gate voltages, vcn, the branch currents and the
@@ -271,7 +287,8 @@ class Model:
                       cascode_conductance=(nmos.gm_id + nmos.gmb_id + nmos.gds_id) * current,
                       top_capacitance=(top.cdd_w * self.sizes["top_source"].width + pmos.cgg_w * pmos_width
                                        + self.specification.top_wiring),
-                      top_conductance=(pmos.gm_id + pmos.gmb_id + pmos.gds_id) * current), nmos
+                      top_conductance=(pmos.gm_id + pmos.gmb_id + pmos.gds_id) * current,
+                      nmos_gds=nmos.gds_id * current, pmos_gds=pmos_gds), nmos
 
     def operate(self, condition):
         try:
@@ -313,7 +330,7 @@ class Model:
                 sink_conductance = fixed.gds_id * fixed_current + cmfb.gds_id * needed
             pair_side = self.at_current("input_pair", condition, tail_node - side.fold, 0.0, pair_current)
             down = side.chopper_resistance + 1.0 / (sink_conductance + pair_side.gds_id * pair_current)
-            nmos_gds = nmos.gds_id * side.top_current
+            nmos_gds = side.nmos_gds
             nmos_resistance = 1 / nmos_gds + down + (nmos.gm_id + nmos.gmb_id) * side.top_current / nmos_gds * down
             resistance = 1.0 / (1.0 / nmos_resistance + 1.0 / side.pmos_resistance)
             outputs[name] = dataclasses.replace(side, resistance=resistance)
@@ -352,9 +369,15 @@ class Model:
         return 90 - sum(math.degrees(math.atan(ugf / pole)) for pole in poles)
 
     def load(self, operating):
-        """The capacitance on each output: the bench load, the CMFB capacitors, the cascode drains and the wiring
-        allowance."""
-        return self.specification.cload + self.cmfb_load + operating.nominal.drain_capacitance + self.wiring
+        """The capacitance on each output: the bench load, the CMFB capacitors with the switches of phase 2, the
+        cascode drains, the share of the folding node and the PMOS cascode's source that the cascodes pass on, and the
+        wiring allowance."""
+        nominal = operating.nominal
+        # each cascode's source follows the output by the cascode's gds over its source conductance
+        passed = (operating.fold_capacitance * nominal.nmos_gds / nominal.cascode_conductance
+                  + nominal.top_capacitance * nominal.pmos_gds / nominal.top_conductance)
+        return (self.specification.cload + self.cmfb_load + self.refresh_switches(operating.condition, operating.vcm)
+                + nominal.drain_capacitance + passed + self.wiring)
 
 
 __all__ = ["Condition", "Model", "Operating", "OperatingError", "Output"]

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .sweep import (CORNERS, DEVICES, FINGER_SPANS, FINGERS, QUANTITIES, SWITCH_DRIVES, TEMPERATURES,
-                    table_name)
+from .sweep import (CORNERS, DEVICES, FINGER_SPANS, FINGERS, QUANTITIES, SWITCH_CAPACITANCES,
+                    SWITCH_DRIVES, TEMPERATURES, table_name)
 
 # Quantities are interpolated as logarithms except the two voltages, and across length on a log scale, so that a
 # quantity that goes as a power of L (ID/W, gds/ID, cgg/W) is interpolated exactly between two lengths.
@@ -204,7 +204,8 @@ class Tables:
             raise TableError(f"{path}: the table is garbled ({error})") from None
         is_switch = kind == "switch"
         needed = (*AXES, *QUANTITIES) if not is_switch else \
-            ("width", *(f"{part}_{drive:g}" for drive in SWITCH_DRIVES for part in ("node", "nfet", "pfet")))
+            ("width", *(f"{part}_{drive:g}" for drive in SWITCH_DRIVES
+                        for part in ("node", "nfet", "pfet", *SWITCH_CAPACITANCES)))
         if missing := [key for key in needed if key not in data]:
             raise TableError(f"{path}: the table has no {', '.join(missing)}")
         if not is_switch:
@@ -319,11 +320,21 @@ class Tables:
     def switch(self, corner, temperature, drive, node, width):
         """On-conductance per um of width, in S/um, of the nfet, the pfet and the transmission gate of one finger
         width in um at a node voltage, interpolated in log width between the swept fingers."""
+        found = self._switch(corner, temperature, drive, node, width, ("nfet", "pfet"))
+        return {**found, "transmission_gate": found["nfet"] + found["pfet"]}
+
+    def switch_capacitance(self, corner, temperature, drive, node, width):
+        """Capacitance per um of width, in F/um, that an nfet or a pfet switch of one finger width in um, with both
+        diffusions its own, puts on a node at a voltage: closed (nfet_closed, pfet_closed) with both ends on the node,
+        and open (nfet_open, pfet_open) with one end on it."""
+        return self._switch(corner, temperature, drive, node, width, SWITCH_CAPACITANCES)
+
+    def _switch(self, corner, temperature, drive, node, width, kinds):
         if corner not in CORNERS:
             raise RangeError("corner", f"{corner} is not one of {', '.join(CORNERS)}")
         if not any(abs(drive - one) < 1e-9 for one in SWITCH_DRIVES):
             raise RangeError("drive", f"{drive:g} V is not a swept gate drive ({', '.join(f'{one:g}' for one in SWITCH_DRIVES)})")
-        found = dict.fromkeys(("nfet", "pfet"), 0.0)
+        found = dict.fromkeys(kinds, 0.0)
         for hot, share in _bracket(TEMPERATURES, temperature, "temperature"):
             data = self.table("switch", corner, TEMPERATURES[hot])
             nodes, widths = data[f"node_{drive:g}"], data["width"]
@@ -335,7 +346,7 @@ class Tables:
             for kind in found:
                 at_nodes = [np.interp(node, nodes, row) for row in data[f"{kind}_{drive:g}"]]
                 found[kind] += share * float(np.interp(math.log(width), np.log(widths), at_nodes))
-        return {**found, "transmission_gate": found["nfet"] + found["pfet"]}
+        return found
 
 
 def pchip(x, y, query):

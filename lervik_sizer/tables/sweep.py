@@ -41,8 +41,12 @@ SWITCH_LENGTH = 0.15
 
 # quantities of a device table, each of shape (finger, length, vds, vsb, vgs)
 QUANTITIES = ("id_w", "gm_id", "gds_id", "gmb_id", "cgg_w", "cdd_w", "vth", "noise_area")
-# ngspice gives the drain junction apart from cdd, as capbd
-DC_PARTS = ("gm", "gds", "gmbs", "cgg", "cdd", "capbd", "vth")
+# ngspice gives the drain junction and the gate-drain overlap apart from cdd, as capbd and cgdo
+DC_PARTS = ("gm", "gds", "gmbs", "cgg", "cdd", "capbd", "cgdo", "vth")
+# The parts of a switch's capacitance on a node, closed with both ends on the node and open with one end on it. The
+# closed channel is taken as its cgg, which an AC analysis of the closed switch matches within about 2 %.
+SWITCH_STATES = {"closed": ("cgg", "cgso", "cgdo", "capbd", "capbs"), "open": ("cdd", "cgdo", "capbd")}
+SWITCH_CAPACITANCES = tuple(f"{device[:4]}_{state}" for device in DEVICES for state in SWITCH_STATES)
 
 _ENVIRONMENT = jinja2.Environment(loader=jinja2.PackageLoader("lervik_sizer", "templates"), undefined=jinja2.StrictUndefined,
                                   keep_trailing_newline=True)
@@ -123,7 +127,8 @@ class Sweep:
             output_sum=" + ".join(f"v(o{kind[0]}{name})" for kind in DEVICES for name, *_ in self.devices()),
             drives=SWITCH_DRIVES, switch_step=SWITCH_STEP, switch_widths=SWITCH_WIDTHS, switch_length=SWITCH_LENGTH,
             switch_vectors=switch_vectors(), switch_step_voltage=f"{SWITCH_STEP_VOLTAGE:g}",
-            junction=lambda width: junctions.finger(width).spice())
+            junction=lambda width: junctions.finger(width).spice(),
+            switch_junction=lambda width: junctions.single(width).spice())
 
     def digest(self):
         """A hash of the deck and of this module, which parses and scales the tables, so that a change to either
@@ -184,8 +189,12 @@ def _raw(path, names, points, plots):
 
 
 def switch_vectors():
-    """The current of every swept switch, nfets first, in the order of SWITCH_WIDTHS."""
-    return [f"i(vs{kind}{index})" for kind in ("n", "p") for index in range(len(SWITCH_WIDTHS))]
+    """The current of every swept switch, nfets first, in the order of SWITCH_WIDTHS, then each part of the
+    capacitance of the closed and the open copies in the same order."""
+    currents = [f"i(vs{kind}{index})" for kind in ("n", "p") for index in range(len(SWITCH_WIDTHS))]
+    return currents + [f"@m.x{state[0]}{device[0]}{index}.msky130_fd_pr__{device}[{part}]"
+                       for device in DEVICES for state, parts in SWITCH_STATES.items() for part in parts
+                       for index in range(len(SWITCH_WIDTHS))]
 
 
 def parse(sweep, folder):
@@ -193,7 +202,7 @@ def parse(sweep, folder):
     folder = Path(folder)
     points = [int(round(drive / SWITCH_STEP)) + 1 for drive in SWITCH_DRIVES]
     count = len(SWITCH_WIDTHS)
-    data = _columns(folder / "switch.txt", sum(points), 1 + 2 * count)
+    data = _columns(folder / "switch.txt", sum(points), 1 + len(switch_vectors()))
     widths = np.array(SWITCH_WIDTHS)
     switch, start = {"width": widths}, 0
     for drive, rows in zip(SWITCH_DRIVES, points):
@@ -201,7 +210,12 @@ def parse(sweep, folder):
         start += rows
         switch[f"node_{drive:g}"] = part[:, 0]
         switch[f"nfet_{drive:g}"] = np.abs(part[:, 1:1 + count].T) / SWITCH_STEP_VOLTAGE / widths[:, None]
-        switch[f"pfet_{drive:g}"] = np.abs(part[:, 1 + count:].T) / SWITCH_STEP_VOLTAGE / widths[:, None]
+        switch[f"pfet_{drive:g}"] = np.abs(part[:, 1 + count:1 + 2 * count].T) / SWITCH_STEP_VOLTAGE / widths[:, None]
+        column = 1 + 2 * count
+        for name, parts in zip(SWITCH_CAPACITANCES, list(SWITCH_STATES.values()) * len(DEVICES)):
+            block = np.abs(part[:, column:column + len(parts) * count]).reshape(rows, len(parts), count)
+            switch[f"{name}_{drive:g}"] = block.sum(axis=1).T / widths[:, None]
+            column += len(parts) * count
     tables = {"switch": switch}
     devices, vgs, noise_vgs = sweep.devices(), sweep.vgs, sweep.noise_vgs
     count, shape = len(devices), (len(sweep.fingers), len(sweep.lengths), len(sweep.vsb))
@@ -218,8 +232,8 @@ def parse(sweep, folder):
     vds_index = int(np.argmin(np.abs(np.array(sweep.vds) - NOISE_VDS)))
     for offset, kind in enumerate(DEVICES):
         columns = dc[:, :, offset * (1 + len(DC_PARTS)) * count:(offset + 1) * (1 + len(DC_PARTS)) * count]
-        current, gm, gds, gmb, cgg, cdd, junction, vth = (arranged(columns[:, :, part * count:(part + 1) * count])
-                                                          for part in range(1 + len(DC_PARTS)))
+        current, gm, gds, gmb, cgg, cdd, junction, overlap, vth = (
+            arranged(columns[:, :, part * count:(part + 1) * count]) for part in range(1 + len(DC_PARTS)))
         with np.errstate(divide="ignore", invalid="ignore"):
             # gate noise at the noise points, on the VGS grid of the DC sweeps by log interpolation, held along VDS
             drain_noise = arranged(noise[None, :, 1 + offset * count:1 + (offset + 1) * count])
@@ -232,7 +246,7 @@ def parse(sweep, folder):
                 "gds_id": gds / current,
                 "gmb_id": gmb / current,
                 "cgg_w": cgg / fingers,
-                "cdd_w": (cdd + junction) / fingers,
+                "cdd_w": (cdd + junction + overlap) / fingers,
                 "vth": vth,
                 "noise_area": np.broadcast_to(np.exp(fine), current.shape),
             }

@@ -35,6 +35,14 @@ Xsn{{ loop.index0 }} dn{{ loop.index0 }} gate x 0 sky130_fd_pr__nfet_01v8 w={{ w
 Vsp{{ loop.index0 }} dp{{ loop.index0 }} x {{ switch_step_voltage }}
 Xsp{{ loop.index0 }} dp{{ loop.index0 }} 0 x bulk sky130_fd_pr__pfet_01v8 w={{ width }} l={{ switch_length }} nf=1
 {%- endfor %}
+* Each switch has a closed copy with both ends on the node and an open copy with its gate off, each one finger with
+* both diffusions its own, whose capacitances are the load that a switch puts on a node.
+{%- for width in switch_widths %}
+Xcn{{ loop.index0 }} x gate x 0 sky130_fd_pr__nfet_01v8 w={{ width }} l={{ switch_length }} nf=1 {{ switch_junction(width) }}
+Xcp{{ loop.index0 }} x 0 x bulk sky130_fd_pr__pfet_01v8 w={{ width }} l={{ switch_length }} nf=1 {{ switch_junction(width) }}
+Xon{{ loop.index0 }} x 0 x 0 sky130_fd_pr__nfet_01v8 w={{ width }} l={{ switch_length }} nf=1 {{ switch_junction(width) }}
+Xop{{ loop.index0 }} x bulk x bulk sky130_fd_pr__pfet_01v8 w={{ width }} l={{ switch_length }} nf=1 {{ switch_junction(width) }}
+{%- endfor %}
 .control
 set num_threads=1
 set filetype=binary
@@ -51,7 +59,9 @@ destroy all
 {%- endfor %}
 delete all
 alter Vd dc={{ volts(vds[0]) }}
-save {{ switch_vectors | join(" ") }}
+{%- for part in switch_vectors | batch(100) %}
+save {{ part | join(" ") }}
+{%- endfor %}
 {%- for drive in drives %}
 alter Vgate dc={{ drive }}
 alter Vbulk dc={{ drive }}

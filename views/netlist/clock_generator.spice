@@ -124,12 +124,12 @@ Xphase2_end_2_n0 phase2_end_2 phase2_end_1 vss vss sky130_fd_pr__nfet_01v8 w=0.4
 Xphase2_end_2_p0 phase2_end_2 phase2_end_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 nf=1 ad=0.3528 as=0.3528 pd=2.52 ps=2.52
 Xphase2_end_3_n0 phase2_ended phase2_end_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1764 as=0.1764 pd=1.68 ps=1.68
 Xphase2_end_3_p0 phase2_ended phase2_end_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.3528 as=0.3528 pd=2.52 ps=2.52
-Xreset_complement_n0 reset_b rst vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 nf=1 ad=0.7224 as=0.7224 pd=4.28 ps=4.28
-Xreset_complement_p0 reset_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.72 l=0.18 nf=1 ad=0.7224 as=0.7224 pd=4.28 ps=4.28
-Xreset_complement_p1 reset_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.72 l=0.18 nf=1 ad=0.7224 as=0.7224 pd=4.28 ps=4.28
-Xreset_n0 reset reset_b vss vss sky130_fd_pr__nfet_01v8 w=1.405 l=0.15 nf=1 ad=0.5901 as=0.5901 pd=3.65 ps=3.65
-Xreset_p0 reset reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.405 l=0.18 nf=1 ad=0.5901 as=0.5901 pd=3.65 ps=3.65
-Xreset_p1 reset reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.405 l=0.18 nf=1 ad=0.5901 as=0.5901 pd=3.65 ps=3.65
+Xreset_complement_n0 reset_b rst vss vss sky130_fd_pr__nfet_01v8 w=1.755 l=0.15 nf=1 ad=0.7371 as=0.7371 pd=4.35 ps=4.35
+Xreset_complement_p0 reset_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.755 l=0.18 nf=1 ad=0.7371 as=0.7371 pd=4.35 ps=4.35
+Xreset_complement_p1 reset_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.755 l=0.18 nf=1 ad=0.7371 as=0.7371 pd=4.35 ps=4.35
+Xreset_n0 reset reset_b vss vss sky130_fd_pr__nfet_01v8 w=1.435 l=0.15 nf=1 ad=0.6027 as=0.6027 pd=3.71 ps=3.71
+Xreset_p0 reset reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.435 l=0.18 nf=1 ad=0.6027 as=0.6027 pd=3.71 ps=3.71
+Xreset_p1 reset reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.435 l=0.18 nf=1 ad=0.6027 as=0.6027 pd=3.71 ps=3.71
 Xenable_input_na0 enable_b fb_en enable_input_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3528 as=0.3528 pd=2.52 ps=2.52
 Xenable_input_nb0 enable_input_stack reset_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3528 as=0.3528 pd=2.52 ps=2.52
 Xenable_input_pa0 enable_b fb_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.3528 as=0.3528 pd=2.52 ps=2.52

@@ -26,9 +26,9 @@ Xicm_n_vcm_n0 icm_n_drive phi2 vcm vss sky130_fd_pr__nfet_01v8 w=34.22 l=0.15 nf
 Xicm_n_vcm_p0 icm_n_drive phi2_b vcm vdd sky130_fd_pr__pfet_01v8 w=34.22 l=0.15 nf=4 ad=7.1862 as=10.7793 pd=35.9 ps=53.85
 Xreset_p0 inp reset vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1764 as=0.1764 pd=1.68 ps=1.68
 Xreset_n0 inn reset vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1764 as=0.1764 pd=1.68 ps=1.68
-Xreset_outp_n0 outp reset vcm vss sky130_fd_pr__nfet_01v8 w=6.965 l=0.15 nf=1 ad=2.9253 as=2.9253 pd=14.77 ps=14.77
-Xreset_outp_p0 outp reset_b vcm vdd sky130_fd_pr__pfet_01v8 w=6.965 l=0.15 nf=1 ad=2.9253 as=2.9253 pd=14.77 ps=14.77
-Xreset_outn_n0 outn reset vcm vss sky130_fd_pr__nfet_01v8 w=6.965 l=0.15 nf=1 ad=2.9253 as=2.9253 pd=14.77 ps=14.77
-Xreset_outn_p0 outn reset_b vcm vdd sky130_fd_pr__pfet_01v8 w=6.965 l=0.15 nf=1 ad=2.9253 as=2.9253 pd=14.77 ps=14.77
+Xreset_outp_n0 outp reset vcm vss sky130_fd_pr__nfet_01v8 w=7.16 l=0.15 nf=1 ad=3.0072 as=3.0072 pd=15.16 ps=15.16
+Xreset_outp_p0 outp reset_b vcm vdd sky130_fd_pr__pfet_01v8 w=7.16 l=0.15 nf=1 ad=3.0072 as=3.0072 pd=15.16 ps=15.16
+Xreset_outn_n0 outn reset vcm vss sky130_fd_pr__nfet_01v8 w=7.16 l=0.15 nf=1 ad=3.0072 as=3.0072 pd=15.16 ps=15.16
+Xreset_outn_p0 outn reset_b vcm vdd sky130_fd_pr__pfet_01v8 w=7.16 l=0.15 nf=1 ad=3.0072 as=3.0072 pd=15.16 ps=15.16
 Xreset_cmfb0 cmfb reset vbn vss sky130_fd_pr__nfet_01v8 w=2.94 l=0.15 nf=1 ad=1.2348 as=1.2348 pd=6.72 ps=6.72
 .ends switches
