@@ -37,7 +37,6 @@ Xcf_p11 inp outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 Xcf_p12 inp outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 Xcf_p13 inp outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 Xcf_p14 inp outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-Xcf_p15 inp outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 Xcf_n0 inn outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 Xcf_n1 inn outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 Xcf_n2 inn outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -53,5 +52,4 @@ Xcf_n11 inn outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 Xcf_n12 inn outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 Xcf_n13 inn outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 Xcf_n14 inn outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-Xcf_n15 inn outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 .ends capacitor_array

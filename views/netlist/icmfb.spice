@@ -7,7 +7,7 @@
 .subckt icmfb inp inn vcmi vcm vicm ibias phi1 phi1_b phi2 phi2_b reset reset_b vdd vss
 Xbias_sink0 bias ibias vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=5.6 nf=1 ad=0.4872 as=0.4872 pd=3.16 ps=3.16
 Xbias_diode0 bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.68 as=1.68 pd=8.84 ps=8.84
-Xsense_tail0 sense_tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=3.76 l=2 nf=1 ad=1.5792 as=1.5792 pd=8.36 ps=8.36
+Xsense_tail0 sense_tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=3.95 l=2 nf=1 ad=1.659 as=1.659 pd=8.74 ps=8.74
 Xsense_p0 sense inp sense_tail vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 nf=1 ad=1.05 as=1.05 pd=5.84 ps=5.84
 Xsense_n0 sense inn sense_tail vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 nf=1 ad=1.05 as=1.05 pd=5.84 ps=5.84
 Xreference_p0 mirror vcmi sense_tail vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 nf=1 ad=1.05 as=1.05 pd=5.84 ps=5.84
