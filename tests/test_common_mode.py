@@ -48,16 +48,18 @@ def test_a_garbled_loop_fails(field, value):
 def test_a_common_mode_step_recovers_within_a_fifth_of_the_model(tmp_path):
     """The second simulation of the model: equal charges taken from both outputs of the ota with its cmfb in phase 2,
     in unity-gain feedback through the benches' level shift, recover with the time constant of the model at the
-    settling row's worst point within 20 %. The model's output capacitance is the bench load, the cascodes' drains
-    and the pair's gates, which the level shift puts on the outputs."""
+    settling row's worst point within 20 %. The model's output capacitance is the sizer's load without the CMFB's
+    capacitors and the wiring allowance, with the pair's gates, which the level shift puts on the outputs."""
     specification = spec.load(ROOT / "specs" / "first_integrator.toml")
     sizer = Sizer(specification, limits.load(ROOT / "signoff" / "first_integrator.limits.toml"), Tables(built_tables()))
     sizes = sizer.size().sizes
-    operating = sizer.model(sizes).operate(WORST)
+    model = sizer.model(sizes)
+    operating = model.operate(WORST)
     unit = sizer.cmfb_unit[1]
     coupling = (sizes["cmfb_cc"].units + sizes["cmfb_cr"].units) * unit
-    output = specification.cload + operating.nominal.drain_capacitance + operating.pair_cgg
-    predicted = common_mode.loop(operating, coupling, output).time_constant
+    output = model.load(operating) - model.cmfb_load - model.wiring + operating.pair_cgg
+    control = model.refresh_switches(WORST, operating.vbn + operating.cmfb_offset)
+    predicted = common_mode.loop(operating, coupling, output, control).time_constant
     values = simulate(deck("cm_step", built_netlists(*OTA_CELLS), corner=WORST.corner, temp=WORST.temperature,
                            vdd=WORST.vdd, body=CM_STEP.read_text()), tmp_path, "cm_step.sp")
     measured = values["time_constant_ns"] * 1e-9

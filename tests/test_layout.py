@@ -57,7 +57,7 @@ def test_a_row_repeats_its_pattern_for_the_units_of_its_part(units, row):
 
 
 def test_a_row_whose_devices_ask_for_different_repeats_is_refused():
-    uneven = dataclasses.replace(cells.SINK_MIRROR, rows=("ABBA", "CDDA"))
+    uneven = dataclasses.replace(cells.SINK_MIRROR, rows=("ABCD",), dummies=("sink_dummy",))
     with pytest.raises(LayoutError, match="different numbers of repeats"):
         cells.patterns(uneven, FIRST_CUT.replaced("sink_cmfb", fingers=4, units=2, width=28.2))
 

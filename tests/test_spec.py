@@ -139,8 +139,8 @@ def test_inconsistent_values():
 
 
 @pytest.mark.parametrize("key, value", [
-    ("cmfb.cc", "0.25 pF"),
-    ("cmfb.cr", "0.15 pF"),
+    ("cmfb.cc", "0.225 pF"),
+    ("cmfb.cr", "0.075 pF"),
     ("sensor.cx_nominal", "1.1 pF"),
 ])
 def test_capacitors_are_whole_units(key, value):
@@ -153,6 +153,7 @@ def test_capacitors_are_whole_units(key, value):
 def test_whole_units_allow_rounding():
     changed = document()
     changed["cmfb"]["unit"] = "0.1 pF"
+    changed["cmfb"]["cr"] = "0.1 pF"
     changed["cmfb"]["cc"] = "0.2000001 pF"
     assert spec.from_document(changed).cmfb_cc == pytest.approx(0.2e-12, rel=1e-6, abs=0)
     changed["cmfb"]["cc"] = "0.200001 pF"
@@ -179,6 +180,7 @@ DESIGN_INPUTS = {
     "cmfb.unit": "0.1 F/m",
     "cmfb.cc": "0.2 pA",
     "cmfb.cr": 0.1,
+    "cmfb.controlled_length": "2.8 mm",
     "cmfb.time_constants": "10",
     "chopper.drop": "10 mA",
     "chopper.input_pole": 10.5,

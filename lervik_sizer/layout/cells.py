@@ -131,6 +131,14 @@ def draw(array, sizes, labels=True):
                          diffusion, gate_nets)
         rows.append(row)
         y = row.box.top + BUS_SPACE
+    # A shorter row's buses run the width of the longest, so that rows of unequal length load both sides alike
+    # although every other row swaps the order of the two sides' buses.
+    start, end = min(row.box.left for row in rows), max(row.box.right for row in rows)
+    for row in rows:
+        for boxes in row.buses.values():
+            for bus in boxes:
+                if bus.left > start or bus.right < end:
+                    drawing.box("met2", start, bus.bottom, end, bus.top)
     content = drawing.cell.bbox()
 
     # tap ring, implant and well

@@ -43,7 +43,7 @@ class Loop:
         return self.capacitance / (self.transconductance * self.divider)
 
 
-def loop(operating, coupling, output, control_wiring=0.0):
-    """The loop of one side from the controlled part's operating point: coupling is Cc, with Cr in phase 2, and
-    output the capacitance on the output besides them. The control node's wiring is shared by both sides."""
-    return Loop(operating.cmfb_gm, coupling, operating.cmfb_cgg + control_wiring / 2, output)
+def loop(operating, coupling, output, control=0.0):
+    """The loop of one side from the controlled part's operating point: coupling is Cc, with Cr in phase 2, output
+    the capacitance on the output besides them, and control what else one side puts on the control node."""
+    return Loop(operating.cmfb_gm, coupling, operating.cmfb_cgg + control, output)

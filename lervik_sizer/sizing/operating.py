@@ -210,16 +210,17 @@ class Model:
                   for one in (low, high)]
         return values[0] * (1 - share) + values[1] * share
 
-    def refresh_switches(self, condition, node):
+    def refresh_switches(self, condition, node, states=("closed", "open")):
         """The capacitance that the CMFB's switches put on an output at a node voltage in phase 2: the closed
         transmission gate from the output to the top plate of its refresh capacitor, and the open one from that plate
-        to vcm."""
-        key = ("refresh", condition, node, self.sizes["cmfb_switch_n"], self.sizes["cmfb_switch_p"])
+        to vcm. The control node sees the same pair of gates on the bottom plate in phase 2, and one open gate in
+        phase 1."""
+        key = ("refresh", condition, node, states, self.sizes["cmfb_switch_n"], self.sizes["cmfb_switch_p"])
         if key not in self.memo:
             self.memo[key] = sum(
                 one.width * self.switch(condition, node, one.finger_width, f"{device}_{state}", "switch_capacitance")
                 for device, one in (("nfet", self.sizes["cmfb_switch_n"]), ("pfet", self.sizes["cmfb_switch_p"]))
-                for state in ("closed", "open"))
+                for state in states)
         return self.memo[key]
 
     def bias(self, condition):

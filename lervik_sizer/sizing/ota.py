@@ -377,7 +377,11 @@ class Sizer:
         feedback = network.feedback * network.unit
         inputs = self._inputs(model, operating, network)
         output = model.load(operating) - model.cmfb_load + feedback * inputs / (feedback + inputs)
-        return common_mode.loop(operating, cc + cr, output), common_mode.loop(operating, cc, output)
+        # a controlled part without current leaves its gate near vbn
+        node = operating.vbn + (operating.cmfb_offset if math.isfinite(operating.cmfb_offset) else 0.0)
+        condition = operating.condition
+        return (common_mode.loop(operating, cc + cr, output, model.refresh_switches(condition, node)),
+                common_mode.loop(operating, cc, output, model.refresh_switches(condition, node, ("open",))))
 
     def _pair(self, sizes):
         """The pair's current and width with the best least margin of the unity-gain target and the settling need
