@@ -1504,18 +1504,36 @@ fold_p, fold_n   153.73      151.66       1.35 %
 outp, outn       69.39       69.66        0.38 %
 ===============  ==========  ===========  ==========
 
-Two planted faults guard the layout and the rows. Each is a patch in ``tests/faults/`` that says in its first lines
-that it is a deliberate test bug, and its build, ``make netlist layout lef``, remakes the netlists, the GDS and the
-LEF from the patched sizer, so that the faulted layout is extracted.
+Three planted faults guard the layout and the rows. cascode_length and input_width are patches in ``tests/faults/``
+that say in their first lines that they are deliberate test bugs. Their build, ``make netlist layout lef``, remakes
+the netlists, the GDS and the LEF from the patched sizer, so that the faulted layout is extracted. cmfb_short is the
+script ``tests/faults/cmfb_short.py``, whose first lines say the same. It finds the lowest MiM unit of the Cc from
+outp to cmfb in the built ``cmfb`` GDS of the fault's copy, by the nets of its plates as
+``lervik_sizer/layout/capacitors.py`` measures them. It draws a via3 on the bottom plate 0.14 um right of the unit's
+capm, toward the cell's axis, and metal 4 from the middle of the top plate over it. It remakes nothing else, so LVS
+compares the shorted layout with the clean schematic. The script exits with status 1 and says why when the file is
+missing or unreadable, holds no ``cmfb`` cell or no MiM unit, or has no Cc from outp to cmfb.
 
 ================  ==============================================  ============  =======================================
-Fault             Patch                                           Caught by     Figure in the CI run
+Fault             What it plants                                  Caught by     Figure
 ================  ==============================================  ============  =======================================
 cascode_length    both cascode groups and their dummies at        spec:dc_gain  55.48 dB at ff, 125 C, 1.62 V, 14 of
                   L = 0.15 um after sizing                                      20 points under 60
 input_width       a quarter of each input pair finger and of its  spec:ugf      16.80 MHz at ss, 125 C, 1.62 V, 10 of
                   dummies after sizing, 1.76 um                                 20 points under 20
+cmfb_short        metal 4 of 4.0 by 0.4 um and one via3 from the  lvs:cmfb      "the ports outp and cmfb are shorted"
+                  top plate of the outp side's Cc to its bottom
+                  plate
 ================  ==============================================  ============  =======================================
+
+The first two figures are those of the CI run. ``signoff run signoff/first_integrator.toml --only faults`` on commit
+3aba086 gave the same two and the message of cmfb_short, and caught all three. It took 2745 s on two cores, because
+with ``--only faults`` signoff runs the whole spec check once without a fault to compare with.
+
+``tests/test_cmfb_short.py`` runs the script on a ``cmfb`` drawn from the fixed sizes of ``tests/conftest.py``. The
+plates of the outp side's Cc must then measure as one net, and the new via3 must lie outside capm on that Cc's bottom
+plate, under metal 4 that reaches its top plate. The script must refuse, and leave the file as it was, a copy without
+the ``cmfb`` cell, one without capm and one without the outp label, and it must refuse a missing file.
 
 ``tests/test_ota_layout.py`` draws the blocks and the ``ota`` from the sizes that the sizer gives on the built
 tables. It measures every gate from the written GDS and compares the fingers by device, width and length with the

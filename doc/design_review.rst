@@ -457,10 +457,16 @@ plan's order of work.
        and 1.62 V where the tighter steps give 291.6 ns.
      - test_gm_at_three_neighbouring_input_common_modes_lies_on_a_line in tests/test_benches.py, within 0.2 %.
    * - O1
-     - The chop allowance came from one extraction, and nothing held any wiring allowance against a later one.
+     - The chop allowance came from one extraction, and nothing held any wiring allowance against a later one. The
+       fault cmfb_short waited for the integrator's layout, though the ``cmfb`` was drawn in step 5.
      - medium
      - ``python3 -m lervik_sizer symmetry`` holds every wiring allowance of the specification against the extracted
        ``ota`` and ``cmfb`` of the last sign-off run, and fails where one lies more than 10 % under the larger side of
-       its nets.
+       its nets. The fault cmfb_short of ``signoff/first_integrator.toml`` draws metal 4 and a via3 across the outp
+       side's Cc in the built ``cmfb`` GDS of the fault's copy.
      - tests/test_symmetry.py, with an allowance 10.1 % and 9.9 % under the figure of written netlists for each
        allowance, the larger side in both orders, and a missing net or cmfb netlist; ``make symmetry`` in the CI run.
+       The fault cmfb_short is caught by lvs:cmfb, "the ports outp and cmfb are shorted", in ``signoff run --only
+       faults`` on commit 3aba086. Its script is tested by test_cmfb_short_joins_the_plates_of_the_outp_cc,
+       test_cmfb_short_refuses_a_gds_without_the_cc (no cmfb cell, no capm, no outp label) and
+       test_cmfb_short_refuses_a_missing_file in tests/test_cmfb_short.py.

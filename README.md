@@ -50,7 +50,7 @@ Every bench is a plain ngspice deck that includes `benches/harness.inc`, which h
 | latch | `clock_generator` under the drive load of `build/netlist/clock_loads.spice` | clock_setup and clock_hold |
 | step | the whole `first_integrator` from power-up under a comparator of the bench | settling, supply_current, icmfb_residual and icmfb_settling, and cm_error, with the post script `benches/step.py` |
 
-The chop load holds the `ota`'s chopper switches as kit devices at their sized widths and drawn junctions, with the specification's chop wiring allowance on each chop line, so the clock benches never solve the `ota`. `.ci/run` prints each step's wall time and each bench's core-seconds after the sign-off. `signoff sim signoff/first_integrator.toml BENCH` runs one bench while designing, and with `--schematic` on the netlists. Two planted faults, `cascode_length` and `input_width`, are patches in `tests/faults/` that signoff applies to a copy of the project and must see caught by the dc_gain and ugf rows.
+The chop load holds the `ota`'s chopper switches as kit devices at their sized widths and drawn junctions, with the specification's chop wiring allowance on each chop line, so the clock benches never solve the `ota`. `.ci/run` prints each step's wall time and each bench's core-seconds after the sign-off. `signoff sim signoff/first_integrator.toml BENCH` runs one bench while designing, and with `--schematic` on the netlists. Three planted faults live in `tests/faults/`. `cascode_length` and `input_width` are patches that signoff applies to a copy of the project and must see caught by the dc_gain and ugf rows. `cmfb_short` is a script that draws metal 4 and a via3 across the outp side's Cc in the copy's built `cmfb` GDS, which LVS must catch.
 
 ## Cells
 
