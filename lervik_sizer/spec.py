@@ -63,6 +63,7 @@ class Specification:
     ugf_margin: float
     gain_margin: float
     headroom_margin: float
+    phase_margin_allowance: float
     icmfb_current: float
     icmfb_damping_margin: float
     icmfb_integrator_units: int
@@ -125,6 +126,7 @@ FIELDS = {
     ("margins", "settling"): ("settling_margin", "%", 0.0, 100.0, 1),
     ("margins", "gain"): ("gain_margin", "dB", 0.0, 100.0, 1),
     ("margins", "headroom"): ("headroom_margin", "V", 0.0, 1.0, 1),
+    ("margins", "phase"): ("phase_margin_allowance", "deg", 0.0, 45.0, 1),
     ("noise", "snr"): ("snr_db", "dB", 0.0, 200.0, 1),
     ("noise", "quantization_margin"): ("quantization_margin_db", "dB", 0.0, 100.0, 1),
     ("current", "sizing_limit"): ("current_limit", "A", 1e-9, 1.0, 1),

@@ -1,11 +1,13 @@
 import dataclasses
 import math
+import types
 import re
 
 import pytest
 
 from lervik_sizer import cli, limits, mim, netlist, spec
 from lervik_sizer.sizes import Transistor
+from lervik_sizer.sizing import phase_margin
 from lervik_sizer.sizing.operating import Condition
 from lervik_sizer.sizing.constraints import TWO_PI, Constraint, judge, quartered_ugf
 from lervik_sizer.sizing.ota import Sizer, SizingError, controlled, refuse
@@ -161,17 +163,49 @@ def test_unity_gain_target_just_past_and_just_inside(specification, rows, sized,
 CASES = ROOT / "tests" / "cases" / "specifications"
 
 
-def test_a_one_picofarad_load_sizes_though_its_quartered_figure_passes_the_row(rows, tables):
-    sizing = Sizer(spec.load(CASES / "load_1pf.toml"), rows, tables).size()
-    assert constraint(sizing, "quartered-width UGF").figure > rows["ugf"].si(rows["ugf"].minimum)
+def test_a_one_picofarad_load_is_refused_with_the_load_that_its_phase_margin_needs(rows, tables):
+    """Finding C2: with 1 pF the pair at 30 uA brings the unity-gain frequency near the folding and cascode poles,
+    and the estimate at ff, -40 C, 1.62 V lies under the row with the estimate's error."""
+    with pytest.raises(SizingError) as error:
+        Sizer(spec.load(CASES / "load_1pf.toml"), rows, tables).size()
+    message = str(error.value)
+    found = re.search(r"phase margin: (\S+) degrees .* against at least (\S+) degrees.*needs at least (\S+) pF on each "
+                      r"output against (\S+) pF", message)
+    assert found, message
+    estimate, bound, needed, load = map(float, found.groups())
+    assert estimate < bound and needed > load
 
 
-@pytest.mark.xfail(strict=True, reason="the sizer does not bound the phase margin: with 1 pF the pair at 30 uA "
-                   "brings the unity-gain frequency near the folding and cascode poles, and the predicted margin is "
-                   "41 degrees at ff, -40 C, 1.62 V against the row's 55")
-def test_a_one_picofarad_load_keeps_its_predicted_phase_margin(rows, tables):
-    sizing = Sizer(spec.load(CASES / "load_1pf.toml"), rows, tables).size()
-    assert constraint(sizing, "phase margin").met
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_phase_margin_bound_just_past_and_just_inside(specification, rows, sized, evaluate, order):
+    """The bound is the row plus the specification's allowance; an allowance that lifts it 0.01 degrees past the
+    estimate refuses the sizing, one that leaves it 0.01 degrees under does not. Both allowances are tried in either
+    order."""
+    figure = constraint(sized, "phase margin").figure
+    row = rows["phase_margin"].minimum
+    cases = [(figure - row + 0.01, True), (figure - row - 0.01, False)][::order]
+    for allowance, refused in cases:
+        if refused:
+            assert "phase margin" in refused_names(lambda: evaluate(specification, rows, sized,
+                                                                   phase_margin_allowance=allowance))
+        else:
+            try:
+                evaluate(specification, rows, sized, phase_margin_allowance=allowance)
+            except SizingError as error:
+                assert "phase margin" not in {one.name for one in error.constraints if not one.met}
+
+
+def test_the_needed_load_by_hand():
+    """Two poles at 100 Mrad/s give 60 degrees where each lags 15 degrees, at 26.795 Mrad/s, so 300 uS needs
+    11.196 pF. At 2 pF the estimate is -22.6 degrees, so a target of -30 needs no more than that load, and one of 90
+    degrees is reached by no load."""
+    nominal = types.SimpleNamespace(cascode_conductance=100e-6, top_conductance=100e-6, top_capacitance=1e-12)
+    operating = types.SimpleNamespace(nominal=nominal, fold_capacitance=1e-12, transconductance=300e-6)
+    model = types.SimpleNamespace(load=lambda _: 2e-12)
+    assert phase_margin.needed_load(model, operating, 60.0) == pytest.approx(300e-6 / (1e8 * math.tan(math.radians(15))),
+                                                                              rel=1e-9)
+    assert phase_margin.needed_load(model, operating, -30.0) == 2e-12
+    assert phase_margin.needed_load(model, operating, 90.0) == math.inf
 
 
 def test_a_four_picofarad_load_is_refused_with_the_current_it_needs_and_the_limit(rows, tables):

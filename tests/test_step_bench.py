@@ -79,9 +79,6 @@ def test_reset_keeps_the_tail_current_and_the_inputs_at_vcmi(worst):
             assert abs(harness.value_at(traces["time"], traces[name], row["end"]) - settings["vcmi"]) < 0.1
 
 
-@pytest.mark.xfail(reason="at ss, -40 C and 1.62 V the OTA's bias carries 46 % of its tail current at the end of "
-                          "the first phase 2, 1.2 us after the supplies ramp up, and all of it from the second",
-                   strict=True)
 def test_the_tail_current_is_there_in_the_first_period(worst):
     """Finding 1, the review's first period: the tail current at the end of the first phase 2 in reset."""
     resets, running = tail_in_reset(worst)
@@ -98,8 +95,9 @@ def test_the_worst_point_keeps_the_output_in_range_and_settles_the_icmfb(worst):
     assert all(abs(row["output"]) <= settings["output_range"] for row in result["rows"][result["release"]:])
 
 
-@pytest.mark.xfail(reason="the bench settles in about 305 ns at ss, -40 C and 1.62 V, from the slow recovery of the "
-                          "output common mode after the CMFB's refresh, which the sizer's settling budget leaves out",
+@pytest.mark.xfail(reason="listed miss: the bench settles in 210.6 ns at ss, -40 C and 1.62 V against the sizer's "
+                          "166.9 ns, 21 % apart, because the budget still leaves out the output common mode's recovery "
+                          "after each refresh, whose kick the common-mode model does not give",
                    strict=True)
 def test_the_predicted_settling_lies_within_20_percent_of_the_bench(worst):
     """Finding 7: the sizer's settling budget at the bench's worst point against the bench."""

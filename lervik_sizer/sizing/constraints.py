@@ -25,6 +25,8 @@ class Constraint:
     unit: str
     where: str
     binding: bool = True
+    # what a missed constraint would need, where the sizer can say
+    need: str = ""
 
     @property
     def margin(self):
@@ -37,7 +39,8 @@ class Constraint:
     def message(self):
         bound = "at least" if self.sense == "min" else "at most"
         return (f"{self.name}: {show(self.figure, self.unit)} at {self.where}, against {bound} "
-                f"{show(self.limit, self.unit)}, margin {show(self.margin, self.unit)}")
+                f"{show(self.limit, self.unit)}, margin {show(self.margin, self.unit)}"
+                + (f"; {self.need}" if self.need else ""))
 
 
 def judge(name, about, values, sense, unit, binding=True):
@@ -143,13 +146,27 @@ def speed(sizer, model, operatings):
                                  model.load(operatings[c]), operatings[c].transconductance / operatings[c].pair_gm),
                    sizer.ugf_row)
                for c in hot}, "max", "Hz", binding=False),
-        judge("phase margin", "from the folding node's and the PMOS cascode source's poles, with their junctions and "
-              "wiring, against the row (printed only, see the design review)",
-              {c: (phase_margin.estimate(model, o), sizer.limits["phase_margin"].minimum) for c, o in every}, "min",
-              "deg", binding=False),
+        phase(sizer, model, operatings),
         judge("settling", "the plan's budget with Cx and the stray at the top of their ranges",
               {c: (sizer.settling(model, o), sizer.settling_limit) for c, o in every}, "max", "s"),
     ]
+
+
+def phase(sizer, model, operatings):
+    """The phase margin estimate against the row with the estimate's measured error. A miss names the load on each
+    output at which the estimate would meet it at the worst point."""
+    bound = sizer.limits["phase_margin"].minimum + sizer.specification.phase_margin_allowance
+    found = judge("phase margin", "from the folding node's and the PMOS cascode source's poles, with their junctions "
+                  "and wiring, against the row with the estimate's error over the loop bench",
+                  {c: (phase_margin.estimate(model, o), bound) for c, o in operatings.items()}, "min", "deg")
+    if found.met:
+        return found
+    worst = next(o for c, o in operatings.items() if str(c) == found.where)
+    load = phase_margin.needed_load(model, worst, bound)
+    need = ("no load reaches it, the poles lie too low" if math.isinf(load) else
+            f"it needs at least {show(load, 'F')} on each output against {show(model.load(worst), 'F')}, or poles "
+            "further out")
+    return dataclasses.replace(found, need=need)
 
 
 def gain(sizer, model, operatings):

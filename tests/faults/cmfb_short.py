@@ -44,7 +44,8 @@ def _site(capm, plate, dielectric):
 
 
 def short(path):
-    """Draws the short across the first unit of the Cc from TOP to BOTTOM and returns the boxes drawn, in nm."""
+    """Draws the short across the first unit of the Cc from TOP to BOTTOM and returns the boxes drawn and the unit's
+    capm box, in nm."""
     try:
         found = [unit for unit in capacitors.units(path, CELL) if (unit.top, unit.bottom) == (TOP, BOTTOM)]
     except MeasureError as error:

@@ -88,6 +88,9 @@ ugf = "10 %"
 settling = "10 %"
 gain = "2 dB"
 headroom = "50 mV"
+# The phase margin estimate's largest error over the loop bench, on the schematic and on the extracted cells, which
+# the sizer adds to the phase margin row (design document, phase margin).
+phase = "2 deg"
 
 [noise]
 snr = "84 dB"
