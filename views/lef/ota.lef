@@ -787,10 +787,10 @@ MACRO ota
       RECT 21.110 30.850 129.890 33.000 ;
       RECT 21.110 33.300 129.890 35.450 ;
       RECT 21.110 36.250 129.890 36.650 ;
-      RECT 59.190 36.950 91.810 39.100 ;
-      RECT 59.190 39.400 91.810 41.550 ;
-      RECT 59.190 41.850 91.810 44.000 ;
-      RECT 59.190 44.800 91.810 45.200 ;
+      RECT 21.110 36.950 129.890 39.100 ;
+      RECT 21.110 39.400 129.890 41.550 ;
+      RECT 21.110 41.850 129.890 44.000 ;
+      RECT 21.110 44.800 129.890 45.200 ;
       RECT 75.000 45.700 75.700 46.110 ;
       RECT 75.000 48.910 75.700 49.320 ;
       RECT 69.000 49.820 82.000 50.220 ;

@@ -169,10 +169,10 @@ MACRO sink_mirror
       RECT 1.310 3.910 110.090 6.060 ;
       RECT 1.310 6.360 110.090 8.510 ;
       RECT 1.310 9.310 110.090 9.710 ;
-      RECT 39.390 10.010 72.010 12.160 ;
-      RECT 39.390 12.460 72.010 14.610 ;
-      RECT 39.390 14.910 72.010 17.060 ;
-      RECT 39.390 17.860 72.010 18.260 ;
+      RECT 1.310 10.010 110.090 12.160 ;
+      RECT 1.310 12.460 110.090 14.610 ;
+      RECT 1.310 14.910 110.090 17.060 ;
+      RECT 1.310 17.860 110.090 18.260 ;
       RECT 55.200 18.760 55.900 19.170 ;
   END
 END sink_mirror
