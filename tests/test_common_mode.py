@@ -45,9 +45,6 @@ def test_a_garbled_loop_fails(field, value):
         Loop(**figures)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at ss, -40 C and 1.62 V the bench recovers with 22.9 ns against the "
-                   "model's 19.0 ns, 20.5 % slower; with the part on cmfb at 5.6 um and Cr of 0.1 pF it was 55.0 against "
-                   "48.6 ns, inside the 20 %")
 def test_a_common_mode_step_recovers_within_a_fifth_of_the_model(tmp_path):
     """The second simulation of the model: equal charges taken from both outputs of the ota with its cmfb in phase 2,
     in unity-gain feedback through the benches' level shift, recover with the time constant of the model at the
