@@ -206,7 +206,7 @@ Group               Device        W (um)  L (um)  Fingers  Units  Current (uA)  
 tail                pfet_01v8     80.94   1       6        3      57.50         11.9
 input_pair          pfet_01v8     80.4    0.5     8        4      28.75         16.0
 sink_fixed          nfet_01v8     56.4    5.6     8        4      24.37         13.2
-sink_cmfb           nfet_01v8     56.4    5.6     8        4      24.37         13.2
+sink_cmfb           nfet_01v8     28.2    2.8     4        2      24.37         13.2
 nmos_cascode        nfet_01v8     7.86    0.5     1        1      20.00         16.1
 pmos_cascode        pfet_01v8     51.6    0.5     4        2      20.00         16.0
 top_source          pfet_01v8     156.24  4       12       6      20.00         13.0
@@ -226,19 +226,19 @@ bias_pmos_triode    pfet_01v8     2.5     0.805   1        1      10.00
 bias_nmos_triode    nfet_01v8     2.5     4.425   1        1      10.00
 chopper_input       nfet_01v8     0.48    0.15    1        1
 chopper_output      nfet_01v8     3.45    0.15    1        1
-cmfb_switch_n       nfet_01v8     2.545   0.15    1        1
-cmfb_switch_p       pfet_01v8     2.545   0.15    1        1
+cmfb_switch_n       nfet_01v8     2.215   0.15    1        1
+cmfb_switch_p       pfet_01v8     2.215   0.15    1        1
 input_pair_dummy    pfet_01v8     40.2    0.5     4        4
 sink_dummy          nfet_01v8     14.1    5.6     2        2
-sink_cmfb_dummy     nfet_01v8     14.1    5.6     2        2
+sink_cmfb_dummy     nfet_01v8     14.1    2.8     2        2
 top_source_dummy    pfet_01v8     52.08   4       4        4
 tail_dummy          pfet_01v8     26.98   1       2        2
 pmos_cascode_dummy  pfet_01v8     25.8    0.5     2        2
 nmos_cascode_dummy  nfet_01v8     15.72   0.5     2        2
 bias_mirror_dummy   nfet_01v8     23.14   5.6     2        2
 bias_source_dummy   pfet_01v8     26.04   4       2        2
-cmfb_cc             cap_mim_m3_1  6.92    6.92             2
-cmfb_cr             cap_mim_m3_1  6.92    6.92             1
+cmfb_cc             cap_mim_m3_1  4.85    4.85             4
+cmfb_cr             cap_mim_m3_1  4.85    4.85             1
 ==================  ============  ======  ======  =======  =====  ============  =================
 
 Constraints
@@ -319,14 +319,14 @@ vcmi window, high end        0.150 V       <= 0.238 V       sf, -40 C, 1.62 V  0
 bench common mode, low end   0.100 V       >= -0.416 V      fs, 125 C, 1.98 V  0.516 V      no
 bench common mode, high end  0.200 V       <= 0.238 V       sf, -40 C, 1.62 V  0.038 V      no
 supply current               177.9 uA      <= 180.0 uA      fs, 125 C, 1.98 V  2.1 uA       yes
-unity-gain frequency         23.88 MHz     >= 22.00 MHz     ss, 125 C, 1.62 V  1.88 MHz     yes
-quartered-width UGF          18.63 MHz     <= 20.00 MHz     ff, 125 C, 1.98 V  1.37 MHz     no
-phase margin                 60.2 degrees  >= 55.0 degrees  ff, -40 C, 1.62 V  5.2 degrees  no
+unity-gain frequency         24.01 MHz     >= 22.00 MHz     ss, 125 C, 1.62 V  2.01 MHz     yes
+quartered-width UGF          18.75 MHz     <= 20.00 MHz     ff, 125 C, 1.98 V  1.25 MHz     no
+phase margin                 63.5 degrees  >= 57.0 degrees  ff, -40 C, 1.62 V  6.5 degrees  yes
 settling                     224.5 ns      <= 250.0 ns      ss, 125 C, 1.62 V  25.5 ns      yes
-DC gain                      70.2 dB       >= 62.0 dB       ff, 125 C, 1.62 V  8.2 dB       yes
-gain at the swing ends       67.7 dB       >= 56.0 dB       ff, 125 C, 1.62 V  11.7 dB      yes
+DC gain                      69.2 dB       >= 62.0 dB       ff, 125 C, 1.62 V  7.2 dB       yes
+gain at the swing ends       66.8 dB       >= 56.0 dB       ff, 125 C, 1.62 V  10.8 dB      yes
 CMFB fixed part              51.3 %        <= 100.0 %       sf, -40 C, 1.62 V  48.7 %       yes
-output common-mode offset    0.003 V       <= 0.020 V       sf, -40 C, 1.62 V  0.017 V      no
+output common-mode offset    0.013 V       <= 0.020 V       fs, -40 C, 1.98 V  0.007 V      no
 ===========================  ============  ===============  =================  ===========  =======
 
 The budgets allow vcmi from -0.416 V, bound at fs, 125 C and 1.98 V, to 0.238 V, bound at sf, -40 C and 1.62 V. The
@@ -353,16 +353,16 @@ gm_us, gbw_mhz, supply_ua and quartered_gbw_mhz. They predict what the predict b
 ======  =======  ===============  =======  =========  ===========  ===================
 Corner  VDD (V)  Temperature (C)  Gm (uS)  GBW (MHz)  Supply (uA)  Quartered GBW (MHz)
 ======  =======  ===============  =======  =========  ===========  ===================
-tt      1.62     125              362.4    23.99      151.3        18.13
-tt      1.98     125              370.1    24.51      153.6        18.45
-ss      1.62     125              361.0    23.88      151.1        17.96
-ss      1.98     125              368.9    24.41      153.5        18.29
-ff      1.62     125              362.9    24.03      151.5        18.26
-ff      1.98     125              371.6    24.62      153.9        18.63
-sf      1.62     125              361.2    23.90      151.0        18.06
-sf      1.98     125              369.1    24.44      153.4        18.39
-fs      1.62     125              363.7    24.08      151.6        18.20
-fs      1.98     125              371.2    24.59      153.9        18.51
+tt      1.62     125              360.8    24.12      151.3        18.23
+tt      1.98     125              368.5    24.66      153.6        18.57
+ss      1.62     125              359.4    24.01      151.1        18.06
+ss      1.98     125              367.2    24.56      153.5        18.39
+ff      1.62     125              361.2    24.16      151.5        18.36
+ff      1.98     125              370.0    24.78      153.9        18.75
+sf      1.62     125              359.6    24.04      151.0        18.17
+sf      1.98     125              367.5    24.59      153.4        18.51
+fs      1.62     125              362.0    24.20      151.6        18.29
+fs      1.98     125              369.5    24.73      153.9        18.61
 ======  =======  ===============  =======  =========  ===========  ===================
 
 Three second calculations in ``tests/test_sizing.py`` check the predictions at tt, 27 C and 1.8 V.
