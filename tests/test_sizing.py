@@ -80,6 +80,9 @@ def test_the_part_on_cmfb_scales_its_width_with_its_length_in_whole_units():
     assert short.width / short.length == pytest.approx(fixed.width / fixed.length)
     longer = controlled(fixed, 8.0)
     assert (longer.width, longer.finger_width, longer.fingers, longer.units) == (84.6, 7.05, 12, 6)
+    # at a density 15 % under the fixed part's, 33.12 um in two units of two 8.28 um fingers
+    lower = controlled(fixed, 2.8, density=24.37e-6 / 33.12)
+    assert (lower.width, lower.finger_width, lower.fingers, lower.units) == (33.12, 8.28, 4, 2)
 
 
 def test_a_missed_constraint_that_refuses_nothing_is_only_reported():

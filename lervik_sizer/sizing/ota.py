@@ -106,16 +106,18 @@ def dummy(parent, group, fingers):
                       fingers=fingers, units=fingers, dummy_for=parent.group)
 
 
-def controlled(fixed, length):
-    """The sinks' part on cmfb at length, at the fixed part's finger width, fingers per unit and current density: its
-    width scales with its length in whole units, so that W/L stays and its gate area falls with the square of the
-    length."""
+def controlled(fixed, length, density=None):
+    """The sinks' part on cmfb at length, in whole units of the fixed part's fingers per unit. Its width scales with
+    its length, so that its gate area falls with the square of the length, at the fixed part's current density or at
+    the density given, which the sizer takes where the part carries its current at the fixed part's gate voltage."""
     if length == fixed.length:
         return dataclasses.replace(fixed, group="sink_cmfb")
     per_unit = fixed.fingers // fixed.units
-    units = max(1, round(fixed.width * length / fixed.length / (fixed.finger_width * per_unit)))
-    return dataclasses.replace(fixed, group="sink_cmfb", width=round(fixed.finger_width * per_unit * units, 3),
-                               length=length, fingers=per_unit * units, units=units)
+    width = fixed.current / density if density else fixed.width * length / fixed.length
+    units = max(1, round(width / (fixed.finger_width * per_unit)))
+    finger = snap_nearest(min(max(width / (per_unit * units), WIDE[0]), WIDE[1]))
+    return dataclasses.replace(fixed, group="sink_cmfb", width=round(finger * per_unit * units, 3), length=length,
+                               fingers=per_unit * units, units=units)
 
 
 def conditions(specification, corners=CORNERS):
@@ -217,7 +219,14 @@ class Sizer:
         top_gm_id, top_length, top_vds = DESIGN["top_source"]
         sink_current = pair_current + cascode_current
         fixed = self._sink(sink_current / 2, sink_gm_id, sink_vds)
-        cmfb = controlled(fixed, specification.cmfb_controlled_length)
+        # The CMFB's refresh holds the part's gate at vbn, the fixed part's gate, so the part takes the density at
+        # which it carries its current there at tt and 27 C, and the output common mode keeps no offset.
+        length = specification.cmfb_controlled_length
+        gate = self.tables.curve(fixed.device, "tt", self.design.temperature, fixed.length, sink_vds, 0.0,
+                                 fixed.finger_width).at_density(fixed.current / fixed.width).vgs
+        density = self.tables.curve(fixed.device, "tt", self.design.temperature, length, sink_vds, 0.0,
+                                    fixed.finger_width).at_vgs(gate).id_w
+        cmfb = controlled(fixed, length, density)
         tail = self._group("tail", 2 * pair_current, tail_gm_id, tail_length, tail_vds, units=TAIL_UNITS)
         top = self._group("top_source", cascode_current, top_gm_id, top_length, top_vds, units=TOP_UNITS)
         nmos = self._group("nmos_cascode", cascode_current, DESIGN["nmos_cascode"][0], cascode_length,

@@ -6,14 +6,14 @@ MACRO sink_mirror
   CLASS BLOCK ;
   FOREIGN sink_mirror 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 111.4 BY 19.57 ;
+  SIZE 111.4 BY 20.8 ;
   SYMMETRY X Y ;
   PIN cmfb
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 62.020 0.000 62.420 19.570 ;
+        RECT 62.020 0.000 62.420 20.800 ;
     END
   END cmfb
   PIN drain_n
@@ -21,7 +21,7 @@ MACRO sink_mirror
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 68.545 0.000 68.945 19.570 ;
+        RECT 68.545 0.000 68.945 20.800 ;
     END
   END drain_n
   PIN drain_p
@@ -29,7 +29,7 @@ MACRO sink_mirror
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 42.450 0.000 42.850 19.570 ;
+        RECT 42.450 0.000 42.850 20.800 ;
     END
   END drain_p
   PIN vbn
@@ -37,7 +37,7 @@ MACRO sink_mirror
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 48.975 0.000 49.375 19.570 ;
+        RECT 48.975 0.000 49.375 20.800 ;
     END
   END vbn
   PIN vss
@@ -45,7 +45,7 @@ MACRO sink_mirror
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 55.500 0.000 55.900 19.570 ;
+        RECT 55.500 0.000 55.900 20.800 ;
     END
   END vss
   OBS
@@ -79,27 +79,27 @@ MACRO sink_mirror
       RECT 82.625 8.730 88.975 9.060 ;
       RECT 94.665 8.730 101.015 9.060 ;
       RECT 106.705 8.730 107.035 9.060 ;
-      RECT 39.515 10.140 39.685 16.930 ;
-      RECT 42.735 10.140 42.905 16.930 ;
-      RECT 45.955 10.140 46.125 16.930 ;
-      RECT 49.175 10.140 49.345 16.930 ;
-      RECT 52.395 10.140 52.565 16.930 ;
-      RECT 55.615 10.140 55.785 16.930 ;
-      RECT 58.835 10.140 59.005 16.930 ;
-      RECT 62.055 10.140 62.225 16.930 ;
-      RECT 65.275 10.140 65.445 16.930 ;
-      RECT 68.495 10.140 68.665 16.930 ;
-      RECT 71.715 10.140 71.885 16.930 ;
-      RECT 41.045 17.280 41.375 17.610 ;
-      RECT 44.265 17.280 47.815 17.610 ;
-      RECT 50.705 17.280 54.255 17.610 ;
-      RECT 57.145 17.280 60.695 17.610 ;
-      RECT 63.585 17.280 67.135 17.610 ;
-      RECT 70.025 17.280 70.355 17.610 ;
+      RECT 39.515 10.075 39.685 18.225 ;
+      RECT 42.735 10.075 42.905 18.225 ;
+      RECT 45.955 10.075 46.125 18.225 ;
+      RECT 49.175 10.075 49.345 18.225 ;
+      RECT 52.395 10.075 52.565 18.225 ;
+      RECT 55.615 10.075 55.785 18.225 ;
+      RECT 58.835 10.075 59.005 18.225 ;
+      RECT 62.055 10.075 62.225 18.225 ;
+      RECT 65.275 10.075 65.445 18.225 ;
+      RECT 68.495 10.075 68.665 18.225 ;
+      RECT 71.715 10.075 71.885 18.225 ;
+      RECT 41.045 18.510 41.375 18.840 ;
+      RECT 44.265 18.510 47.815 18.840 ;
+      RECT 50.705 18.510 54.255 18.840 ;
+      RECT 57.145 18.510 60.695 18.840 ;
+      RECT 63.585 18.510 67.135 18.840 ;
+      RECT 70.025 18.510 70.355 18.840 ;
       RECT 0.400 0.400 111.000 0.810 ;
-      RECT 0.400 0.810 0.810 18.760 ;
-      RECT 110.590 0.810 111.000 18.760 ;
-      RECT 0.400 18.760 111.000 19.170 ;
+      RECT 0.400 0.810 0.810 19.990 ;
+      RECT 110.590 0.810 111.000 19.990 ;
+      RECT 0.400 19.990 111.000 20.400 ;
     LAYER met1 ;
       RECT 7.395 1.600 7.685 8.370 ;
       RECT 13.415 1.600 13.705 8.370 ;
@@ -138,42 +138,42 @@ MACRO sink_mirror
       RECT 85.655 9.010 85.945 9.670 ;
       RECT 94.685 8.780 100.995 9.010 ;
       RECT 97.695 9.010 97.985 9.670 ;
-      RECT 42.675 10.150 42.965 16.920 ;
-      RECT 45.895 10.150 46.185 16.920 ;
-      RECT 49.115 10.150 49.405 16.920 ;
-      RECT 52.335 10.150 52.625 16.920 ;
-      RECT 55.555 10.150 55.845 16.920 ;
-      RECT 58.775 10.150 59.065 16.920 ;
-      RECT 61.995 10.150 62.285 16.920 ;
-      RECT 65.215 10.150 65.505 16.920 ;
-      RECT 68.435 10.150 68.725 16.920 ;
-      RECT 39.455 10.150 39.745 17.330 ;
-      RECT 39.455 17.330 41.355 17.560 ;
-      RECT 71.655 10.150 71.945 17.330 ;
-      RECT 70.045 17.330 71.945 17.560 ;
-      RECT 44.285 17.330 47.795 17.560 ;
-      RECT 45.895 17.560 46.185 18.220 ;
-      RECT 50.725 17.330 54.235 17.560 ;
-      RECT 52.335 17.560 52.625 18.220 ;
-      RECT 57.165 17.330 60.675 17.560 ;
-      RECT 58.775 17.560 59.065 18.220 ;
-      RECT 63.605 17.330 67.115 17.560 ;
-      RECT 65.215 17.560 65.505 18.220 ;
+      RECT 42.675 10.045 42.965 18.255 ;
+      RECT 45.895 10.045 46.185 18.255 ;
+      RECT 49.115 10.045 49.405 18.255 ;
+      RECT 52.335 10.045 52.625 18.255 ;
+      RECT 55.555 10.045 55.845 18.255 ;
+      RECT 58.775 10.045 59.065 18.255 ;
+      RECT 61.995 10.045 62.285 18.255 ;
+      RECT 65.215 10.045 65.505 18.255 ;
+      RECT 68.435 10.045 68.725 18.255 ;
+      RECT 39.455 10.045 39.745 18.560 ;
+      RECT 39.455 18.560 41.355 18.790 ;
+      RECT 71.655 10.045 71.945 18.560 ;
+      RECT 70.045 18.560 71.945 18.790 ;
+      RECT 44.285 18.560 47.795 18.790 ;
+      RECT 45.895 18.790 46.185 19.450 ;
+      RECT 50.725 18.560 54.235 18.790 ;
+      RECT 52.335 18.790 52.625 19.450 ;
+      RECT 57.165 18.560 60.675 18.790 ;
+      RECT 58.775 18.790 59.065 19.450 ;
+      RECT 63.605 18.560 67.115 18.790 ;
+      RECT 65.215 18.790 65.505 19.450 ;
       RECT 0.400 0.400 111.000 0.810 ;
-      RECT 0.400 0.810 0.810 18.760 ;
-      RECT 110.590 0.810 111.000 18.760 ;
-      RECT 0.400 18.760 111.000 19.170 ;
+      RECT 0.400 0.810 0.810 19.990 ;
+      RECT 110.590 0.810 111.000 19.990 ;
+      RECT 0.400 19.990 111.000 20.400 ;
     LAYER met2 ;
       RECT 55.200 0.400 55.900 0.810 ;
       RECT 1.310 1.460 110.090 3.610 ;
       RECT 1.310 3.910 110.090 6.060 ;
       RECT 1.310 6.360 110.090 8.510 ;
       RECT 1.310 9.310 110.090 9.710 ;
-      RECT 1.310 10.010 110.090 12.160 ;
-      RECT 1.310 12.460 110.090 14.610 ;
-      RECT 1.310 14.910 110.090 17.060 ;
-      RECT 1.310 17.860 110.090 18.260 ;
-      RECT 55.200 18.760 55.900 19.170 ;
+      RECT 1.310 10.010 110.090 12.570 ;
+      RECT 1.310 12.870 110.090 15.430 ;
+      RECT 1.310 15.730 110.090 18.290 ;
+      RECT 1.310 19.090 110.090 19.490 ;
+      RECT 55.200 19.990 55.900 20.400 ;
   END
 END sink_mirror
 
