@@ -95,10 +95,6 @@ def test_the_worst_point_keeps_the_output_in_range_and_settles_the_icmfb(worst):
     assert all(abs(row["output"]) <= settings["output_range"] for row in result["rows"][result["release"]:])
 
 
-@pytest.mark.xfail(reason="listed miss: the bench settles in 210.6 ns at ss, -40 C and 1.62 V against the sizer's "
-                          "166.9 ns, 21 % apart, because the budget still leaves out the output common mode's recovery "
-                          "after each refresh, whose kick the common-mode model does not give",
-                   strict=True)
 def test_the_predicted_settling_lies_within_20_percent_of_the_bench(worst):
     """Finding 7: the sizer's settling budget at the bench's worst point against the bench."""
     _, (_, _, _, result) = worst
