@@ -61,10 +61,10 @@ diode on ``ibias``, because a subcircuit can't join its ``ibias`` and ``vbn`` po
 Bias devices narrower than the wide finger span of the tables are drawn as single-finger instances of the narrow
 finger, 2.5 um, because the kit models narrow devices differently with nf (case S1).
 
-The ``cmfb`` cell is the switched-capacitor CMFB of the plan. On each side Cc is two and Cr one MiM unit of 0.1 pF,
-a square of 6.92 um. Its transmission gates are sized from the switch tables at their weakest point over the corners
-and both temperature ends at 1.62 V, so that Cc and Cr together settle within ten time constants in one phase through
-two gates in series.
+The ``cmfb`` cell is the switched-capacitor CMFB of the plan. On each side Cc is four and Cr one MiM unit of
+0.05 pF, a square of 4.85 um, chosen for the common-mode loop (see Common-mode loop). Its transmission gates are sized
+from the switch tables at their weakest point over the corners and both temperature ends at 1.62 V, so that Cc and Cr
+together settle within ten time constants in one phase through two gates in series.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +119,8 @@ gm/ID target, on the table of the finger width that it draws.
 The cascodes carry 20 uA. Each sink carries the pair's current and the cascode's, split evenly between its fixed
 and its CMFB part. The matched arrays share a source between neighbouring units, so every unit of the pair and of
 the sinks has an even finger count. The sinks take the shortest length of their choice whose drawable width keeps
-their gm/ID inside the choice, which is 5.6 um here (case S4).
+their gm/ID inside the choice, which is 5.6 um here (case S4). The part on cmfb takes the specification's
+controlled length, 2.8 um, at the width described under Common-mode loop.
 
 The pair's current and width are chosen together, for the specification alone. The current runs from 25 to 30 uA in
 steps of 1.25 uA, and the width is four units of two or four fingers, each finger from 7.05 to 14.1 um in steps of
@@ -206,7 +207,7 @@ Group               Device        W (um)  L (um)  Fingers  Units  Current (uA)  
 tail                pfet_01v8     80.94   1       6        3      57.50         11.9
 input_pair          pfet_01v8     80.4    0.5     8        4      28.75         16.0
 sink_fixed          nfet_01v8     56.4    5.6     8        4      24.37         13.2
-sink_cmfb           nfet_01v8     28.2    2.8     4        2      24.37         13.2
+sink_cmfb           nfet_01v8     33.12   2.8     4        2      24.37         13.2
 nmos_cascode        nfet_01v8     7.86    0.5     1        1      20.00         16.1
 pmos_cascode        pfet_01v8     51.6    0.5     4        2      20.00         16.0
 top_source          pfet_01v8     156.24  4       12       6      20.00         13.0
@@ -230,7 +231,7 @@ cmfb_switch_n       nfet_01v8     2.215   0.15    1        1
 cmfb_switch_p       pfet_01v8     2.215   0.15    1        1
 input_pair_dummy    pfet_01v8     40.2    0.5     4        4
 sink_dummy          nfet_01v8     14.1    5.6     2        2
-sink_cmfb_dummy     nfet_01v8     14.1    2.8     2        2
+sink_cmfb_dummy     nfet_01v8     16.56   2.8     2        2
 top_source_dummy    pfet_01v8     52.08   4       4        4
 tail_dummy          pfet_01v8     26.98   1       2        2
 pmos_cascode_dummy  pfet_01v8     25.8    0.5     2        2
@@ -284,8 +285,9 @@ is missed, and one that refuses nothing is only reported.
        It refuses nothing, because a design is never made weaker so that a fault gets caught
    * - phase margin
      - 90 degrees less the phase of the poles at the folding node and at the PMOS cascode's source at the unity-gain
-       frequency, each node with its junctions, gate capacitance and wiring allowance, against the phase_margin row.
-       It refuses nothing
+       frequency, each node with its junctions, gate capacitance and wiring allowance, against the phase_margin row
+       plus the specification's allowance for the estimate's error (finding C2). A refusal names the load on each
+       output at which the estimate would meet the bound at its worst point
    * - settling
      - the plan's settling budget with Cx and the stray at the top of their ranges, against the settling row
    * - DC gain
@@ -319,14 +321,14 @@ vcmi window, high end        0.150 V       <= 0.238 V       sf, -40 C, 1.62 V  0
 bench common mode, low end   0.100 V       >= -0.416 V      fs, 125 C, 1.98 V  0.516 V      no
 bench common mode, high end  0.200 V       <= 0.238 V       sf, -40 C, 1.62 V  0.038 V      no
 supply current               177.9 uA      <= 180.0 uA      fs, 125 C, 1.98 V  2.1 uA       yes
-unity-gain frequency         24.01 MHz     >= 22.00 MHz     ss, 125 C, 1.62 V  2.01 MHz     yes
-quartered-width UGF          18.75 MHz     <= 20.00 MHz     ff, 125 C, 1.98 V  1.25 MHz     no
-phase margin                 63.5 degrees  >= 57.0 degrees  ff, -40 C, 1.62 V  6.5 degrees  yes
-settling                     224.5 ns      <= 250.0 ns      ss, 125 C, 1.62 V  25.5 ns      yes
-DC gain                      69.2 dB       >= 62.0 dB       ff, 125 C, 1.62 V  7.2 dB       yes
-gain at the swing ends       66.8 dB       >= 56.0 dB       ff, 125 C, 1.62 V  10.8 dB      yes
+unity-gain frequency         24.04 MHz     >= 22.00 MHz     ss, 125 C, 1.62 V  2.04 MHz     yes
+quartered-width UGF          18.77 MHz     <= 20.00 MHz     ff, 125 C, 1.98 V  1.23 MHz     no
+phase margin                 63.2 degrees  >= 58.5 degrees  ff, -40 C, 1.62 V  4.7 degrees  yes
+settling                     224.2 ns      <= 250.0 ns      ss, 125 C, 1.62 V  25.8 ns      yes
+DC gain                      69.5 dB       >= 62.0 dB       ff, 125 C, 1.62 V  7.5 dB       yes
+gain at the swing ends       67.1 dB       >= 56.0 dB       ff, 125 C, 1.62 V  11.1 dB      yes
 CMFB fixed part              51.3 %        <= 100.0 %       sf, -40 C, 1.62 V  48.7 %       yes
-output common-mode offset    0.013 V       <= 0.020 V       fs, -40 C, 1.98 V  0.007 V      no
+output common-mode offset    0.006 V       <= 0.020 V       sf, 125 C, 1.62 V  0.014 V      no
 ===========================  ============  ===============  =================  ===========  =======
 
 The budgets allow vcmi from -0.416 V, bound at fs, 125 C and 1.98 V, to 0.238 V, bound at sf, -40 C and 1.62 V. The
@@ -353,16 +355,16 @@ gm_us, gbw_mhz, supply_ua and quartered_gbw_mhz. They predict what the predict b
 ======  =======  ===============  =======  =========  ===========  ===================
 Corner  VDD (V)  Temperature (C)  Gm (uS)  GBW (MHz)  Supply (uA)  Quartered GBW (MHz)
 ======  =======  ===============  =======  =========  ===========  ===================
-tt      1.62     125              360.8    24.12      151.3        18.23
-tt      1.98     125              368.5    24.66      153.6        18.57
-ss      1.62     125              359.4    24.01      151.1        18.06
-ss      1.98     125              367.2    24.56      153.5        18.39
-ff      1.62     125              361.2    24.16      151.5        18.36
-ff      1.98     125              370.0    24.78      153.9        18.75
-sf      1.62     125              359.6    24.04      151.0        18.17
-sf      1.98     125              367.5    24.59      153.4        18.51
-fs      1.62     125              362.0    24.20      151.6        18.29
-fs      1.98     125              369.5    24.73      153.9        18.61
+tt      1.62     125              361.2    24.15      151.3        18.26
+tt      1.98     125              369.0    24.69      153.6        18.59
+ss      1.62     125              359.9    24.04      151.1        18.08
+ss      1.98     125              367.7    24.59      153.5        18.42
+ff      1.62     125              361.7    24.20      151.5        18.38
+ff      1.98     125              370.4    24.81      153.9        18.77
+sf      1.62     125              360.0    24.07      151.0        18.19
+sf      1.98     125              368.0    24.62      153.4        18.53
+fs      1.62     125              362.5    24.23      151.6        18.31
+fs      1.98     125              370.0    24.76      153.9        18.64
 ======  =======  ===============  =======  =========  ===========  ===================
 
 Three second calculations in ``tests/test_sizing.py`` check the predictions at tt, 27 C and 1.8 V.
@@ -383,6 +385,92 @@ Three second calculations in ``tests/test_sizing.py`` check the predictions at t
      - the sized OTA in ngspice, with the CMFB gate swept to balance and the outputs at vcm, against the predicted
        supply current and transconductance
      - 3 %, with 0.02 % for the supply current and 0.2 % for the transconductance measured
+
+Common-mode loop
+~~~~~~~~~~~~~~~~
+
+The output common-mode loop decides the step's last 0.1 % at the cold points (findings M1 and M2 of the design
+review). Each refresh in phase 2 kicks the output common mode, the input common mode follows through Cf, and the
+stray on cx_sense, which only inp carries, turns the recovery into differential error.
+``lervik_sizer/sizing/common_mode.py`` models the loop of one side. The control node sees Cc, with Cr beside it in
+phase 2, in series with the gates of the part on cmfb and the CMFB's switches on that node, so that an output step
+reaches it divided by k = C_coupling / (C_coupling + C_gate). The part turns the node's movement into output current through the
+folded cascode, and the time constant is
+
+  tau = (C_output + C_coupling C_gate / (C_coupling + C_gate)) / (gm k)
+
+where gm is the part's transconductance from the tables at its operating point and C_output the sizer's load
+without the CMFB's capacitors, with Cf in series with the input. The sizing report prints the slowest point of each
+phase, 47.1 ns in phase 2 and 53.9 ns in phase 1 with the sizes above. The model gives no kick, so the settling
+budget still leaves the recovery out.
+
+``tests/test_common_mode.py`` holds the model to a second simulation, ``tests/cases/cm_step.sp``: the ``ota`` with
+its ``cmfb`` in phase 2, in unity-gain feedback through the benches' level shift, loses equal charges from both
+outputs, and the output common mode recovers to 1/e of its step. At ss, -40 C and 1.62 V on the schematic the bench
+gave 23.5 ns against the model's 19.8 ns, inside the test's 20 %. The sizes before this change gave 55.0
+against 48.6 ns.
+
+The levers were found on the step bench at the three points where the schematic missed the settling row, with the
+netlists of commit fd03d05 copied and the CMFB's capacitors and the part on cmfb edited by hand, its W/L kept, each
+with ``signoff sim signoff/first_integrator.toml step --schematic``. The figures are settle_ns.
+
+===========================================  =================  =================  =================
+Change against Cc 0.2 pF, Cr 0.1 pF, 5.6 um  ss, -40 C, 1.62 V  sf, -40 C, 1.62 V  sf, 125 C, 1.62 V
+===========================================  =================  =================  =================
+none                                         300.0              278.8              256.8
+Cc 0.4 pF                                    270.3              245.8              248.9
+Cc 0.6 pF                                    250.5              234.4              248.9
+Cc 0.4 pF, Cr 0.2 pF                         350.5              296.7              249.5
+part on cmfb at 4.0 um                       287.2              256.5              242.3
+part on cmfb at 2.8 um                       259.0              228.3              227.2
+part on cmfb at 2.0 um                       242.0              209.6              220.7
+part on cmfb at 1.4 um                       228.0              193.2              219.0
+Cr 0.05 pF                                   223.1              205.1              254.7
+Cr 0.025 pF                                  180.5              163.3              253.1
+Cr 0.05 pF, 4.0 um                           236.6              240.1              250.0
+Cr 0.05 pF, 2.8 um                           205.8              208.9              228.6
+Cr 0.05 pF, 2.0 um                           189.7              191.0              220.0
+Cr 0.025 pF, 2.8 um                          191.3              197.1              229.8
+Cr 0.025 pF, 2.0 um                          173.9              187.4              219.9
+Cc 0.4 pF, 4.0 um                            250.1              225.7              236.8
+Cc 0.4 pF, 2.8 um                            228.2              212.0              230.8
+Cc 0.3 pF, 2.0 um                            226.7              205.7              225.1
+Cc 0.3 pF, 2.8 um                            243.0              215.7              229.0
+===========================================  =================  =================  =================
+
+At the cold points the refresh's kick sets the figure. It follows Cr / (Cc + Cr): a smaller Cr helps most, a larger
+one hurts, and a larger Cc helps less because it also loads the outputs. At sf, 125 C and 1.62 V the kick does not
+set it: Cr of 0.05 and 0.025 pF and Cc of 0.4 and 0.6 pF leave it between 248.9 and 254.7 ns, while the part's
+length alone moves it from 256.8 to 220.7 ns. The hot point is therefore set by the loop's bandwidth, which the
+part's gate capacitance, falling with the square of its length, limits there.
+
+The design takes Cr of one unit of 0.05 pF, Cc of four such units, still 0.2 pF, and the part on cmfb at 2.8 um in
+two units a side. The specification holds the three as inputs of its ``[cmfb]`` table, chosen from the study above,
+so they are not yet sizing variables that the model chooses. At the fixed part's current density a 2.8 um part
+needs about 12 mV more gate voltage than vbn, the gate voltage of the fixed part's replica, so with W/L kept the
+refresh left the output common mode 13 to 51 mV off vcm and the reset held it up to 190 mV high at ss, -40 C and
+1.62 V. The sizer therefore takes the part's width at the density at which it carries its current at the fixed
+part's gate voltage at tt and 27 C, 33.12 um in fingers of 8.28 um, and the output common mode then stays within
+the cm_error row.
+
+In the ``signoff run`` on commit 22ed9fa the settling row holds at all 20 points on the schematic, worst 226.6 ns at
+sf, 125 C and 1.62 V, and cm_error lies between 1.6 and 7.4 mV. The sizer's settling budget, 166.7 ns at ss, -40 C
+and 1.62 V, lies 18.7 % under the step bench's 205.0 ns there in the last run of ``tests/test_step_bench.py``.
+The shorter part costs input noise at 100 kHz: its flicker noise on 92.7 um2 of gate, against 316 um2 before, takes
+38.2 % of the output noise at ss, 125 C and 1.62 V in that run's noise post, and input_noise rose from 30.5 to
+33.2 nV/rtHz, a stretch row missed before and after.
+
+Phase margin
+~~~~~~~~~~~~
+
+The phase margin estimate refuses a sizing under the phase_margin row plus the specification's ``margins.phase`` of
+3.5 degrees (finding C2). That allowance covers the estimate's largest error above the loop bench, 3.2 degrees at
+ss, 125 C and 1.62 V on the extracted cells of the ``signoff run`` on commit 22ed9fa. On the schematic, in
+``signoff sim signoff/first_integrator.toml loop --schematic`` on the same commit, the estimate lies 5.1 to
+10.4 degrees under the bench, because the schematic has no wiring on the folding nodes. The sizes give 63.2 degrees
+at ff, -40 C and 1.62 V against the bound of 58.5, and the loop bench 62.4 degrees on the extracted cells at fs,
+-40 C and 1.62 V. A 1 pF load, ``tests/cases/specifications/load_1pf.toml``, is refused with 45.4 degrees and the
+load that the estimate would need there, 2.004 pF on each output against 1.377 pF.
 
 Refusal and speed
 ~~~~~~~~~~~~~~~~~
@@ -1337,26 +1425,24 @@ primitive, a row of fingers on one diffusion (``mosfet_row``), and share one sch
      - n-tap on tail, n-well over the whole cell, so that the pair's body is its common source
      - 12.24 by 20.97 um
    * - sink_mirror
-     - ABBAABBA, CDDCCDDC (A and C drive drain_p, B and D drain_n, A and B on vbn, C and D on cmfb), units of two
-       7.05 um fingers at L = 5.6 um, the dummies of the first row sink_dummy and of the second sink_cmfb_dummy
+     - ABBAABBA, CDDC (A and C drive drain_p, B and D drain_n, A and B on vbn, C and D on cmfb), units of two
+       7.05 um fingers at L = 5.6 um in the first row and of two 8.28 um fingers at L = 2.8 um in the second, the
+       dummies of the first row sink_dummy and of the second sink_cmfb_dummy
      - p-tap on vss
-     - 111.4 by 19.57 um
+     - 111.4 by 20.8 um
 
 Each row of the sink array holds one part, the fixed part below and the part on cmfb above, with its two sides
 interdigitated and symmetric about the row's middle, so that the two sides of each part share a centroid. The array
 has two rows, because four rows put N-diffusion more than 15 um from a P-tap, which breaks the kit's latch-up rule
 LU.2 (case S4).
 
-The part on cmfb may be shorter than the fixed part. ``Sizer._others`` takes its length as ``cmfb_length``, the
-fixed part's length when it is not given, and ``controlled`` keeps the fixed part's fingers, units and current
-density, with each finger scaled by the length to the nearest finger width of the tables. A part of 2 um takes
-fingers of 2.5 um for the 2.52 um that the scaling gives, 20 um in all, which the model reads at nf = 1 as the
-tables sweep narrow fingers. The device choice holds sink_cmfb to 4 to 8 um, so a shorter part also needs a wider
-choice. With that part the cell is 111.4 by 15.02 um and the ``ota`` 151.0 by 225.3 um, and both passed
-``signoff run signoff/first_integrator.toml --only drc,lvs,pex,lef``. The folding nodes of the extracted ``ota``
-(``make symmetry``) then carry 129.4 and 127.2 fF, 1.70 % apart, against 153.6 and 151.5 fF, 1.40 % apart, with both
-parts at 5.6 um. The second row swaps the order of the drain buses, and in rows of unequal length the two orders no
-longer run over equal lengths.
+Each row's pattern repeats as often as its part's units ask, so that the part on cmfb, in two units a side,
+holds one CDDC. The part may be shorter than the fixed part and of another finger width, which ``controlled`` in
+``lervik_sizer/sizing/ota.py`` gives from the specification's controlled length. The shorter row's met2 buses run
+the width of the longer row, because the second row swaps the order of the drain buses and in rows of unequal length
+the two orders otherwise load the two sides unequally. Without that the folding nodes of the extracted ``ota`` lay
+134.1 and 131.3 fF apart, 2.08 %, against 148.9 and 148.1 fF, 0.50 %, with it, in the extractions of
+``signoff run signoff/first_integrator.toml --only drc,lvs,pex`` before and after the change.
 
 The sizes are those of the LEF that ``make`` writes. The netlist writer renders each unit and each dummy as a kit
 device with its W, L and nf, repeated as instances, and never with a multiplier. The layout tests draw both cells
@@ -1404,8 +1490,8 @@ A MiM unit is capm of the unit's width along x and length along y, on a met3 pla
 The writer refuses a side under 2 um, the smallest that the kit's MiM generators in Magic and KLayout draw, which is
 above the 1 um of capm.1. ``capacitors.units`` measures every unit of a GDS with the port labels of its plates,
 tracing a via3 inside capm to the top plate and one outside it between met3 and met4. From the sizer's sizes the
-cell is 17.72 by 35.63 um and passes drc, lvs (22 devices and 11 ports), pex and lef in
-``signoff run signoff/first_integrator.toml --only drc,lvs,pex,lef``.
+cell is 13.74 by 42.4 um and passes drc, lvs (22 devices and 11 ports), pex and lef in the ``signoff run`` on commit
+22ed9fa.
 
 Magic's extraction adds about 4.5 fF between the plates of each unit to the MiM device, as much as the tech file's
 met4 over met3 overlap of 84 aF/um2 gives under capm (4.0 fF) with its edge. The kit's model already holds that
@@ -1476,7 +1562,7 @@ holds inp, gate_p, fold_p, csource_p, outn and top_n, and the right half their m
    * - sink_mirror
      - the matched cell above
      - p-tap on vss
-     - 111.4 by 19.6
+     - 111.4 by 20.8
    * - bias_nmos
      - the reference diode and its three mirrors (BADC) with a dummy at each end, the vbn replica, and the NMOS
        cascode replica with its triode device and the vbn cascode
@@ -1499,8 +1585,8 @@ The ports are labelled on their trunks at the top edge. The blocks inside the ``
 the ports name nets. The writer refuses a port that reaches no column, and a net of one half whose column lies in
 the other.
 
-The cell is 151.0 by 229.9 um, 34711 um2, and passes drc, lvs (with sizes and ports), pex and lef in
-``signoff run signoff/first_integrator.toml --only drc,lvs,pex,lef``. In the ``signoff run`` of the CI run on commit
+The cell is 151.0 by 231.1 um, 34897 um2, and passes drc, lvs (with sizes and ports), pex and lef in the
+``signoff run`` on commit 22ed9fa. In the ``signoff run`` of the CI run on commit
 f17c2c4, with the sinks' earlier pattern of both parts in each row, it was 231.3 um tall and passed them, as did
 ``source_mirror`` (3110.3 um2). ``make layout-png`` made the picture from the built GDS with the kit's layer
 properties, by ``python3 -m lervik_sizer.layout.render``.

@@ -8,10 +8,9 @@ first device tables. Findings R1 to R4 come from the review of the revised plan,
 short ngspice runs on the kit's models. Cases S1 to S6 were found by the tables and the sizer. Findings C1, J1, P1,
 P2 and P4 come from the third review of the plan, made after the OTA was drawn, and L1 and P3 from the review of its
 changes. Findings W1 and I1 were found by the sizing of the integrator's switches and capacitors, and G1 to G3 by the
-step bench on the whole integrator. Findings P5, B6, O1 and the fourth review's T1 come from the fourth review of the
-plan; its T1 is a finding of its own, not case T1 of the tables. A row whose test does not exist yet
-says so and names the step of the plan that adds it. Step numbers are those of the
-plan's order of work.
+step bench on the whole integrator. Findings M1, M2, C2, P5, B6, O1 and the fourth review's T1 come from the fourth
+review of the plan; its T1 is a finding of its own, not case T1 of the tables. A row whose test does not exist yet
+says so and names the step of the plan that adds it. Step numbers are those of the plan's order of work.
 
 .. list-table::
    :header-rows: 1
@@ -470,3 +469,31 @@ plan's order of work.
        faults`` on commit 3aba086. Its script is tested by test_cmfb_short_joins_the_plates_of_the_outp_cc,
        test_cmfb_short_refuses_a_gds_without_the_cc (no cmfb cell, no capm, no outp label) and
        test_cmfb_short_refuses_a_missing_file in tests/test_cmfb_short.py.
+   * - M1
+     - The output common-mode loop, not the differential settling, set the step's last 0.1 % at the cold points:
+       299.8, 287.1 and 259.2 ns on the schematic at ss, -40 C, sf, -40 C and sf, 125 C, all at 1.62 V.
+     - serious
+     - Cr is one unit of 0.05 pF and Cc four, and the sinks' part on cmfb is 2.8 um long at the density at which it
+       carries its current at vbn. ``lervik_sizer/sizing/common_mode.py`` models the loop's time constant, and the
+       design document gives the bench study that chose the three. The sizer does not choose them yet, because the
+       model gives no kick, and signoff/pending says so.
+     - The settling row on the schematic at 20 points, worst 226.6 ns, in the ``signoff run`` on commit 22ed9fa;
+       test_a_common_mode_step_recovers_within_a_fifth_of_the_model in tests/test_common_mode.py, 23.5 against
+       19.8 ns; test_the_predicted_settling_lies_within_20_percent_of_the_bench in tests/test_step_bench.py. The
+       step bench on the extracted cells at the three points is not run yet.
+   * - M2
+     - The controlled share of the sinks is no lever, because the part's gm and its gate capacitance grow together.
+     - serious
+     - The part's length is the lever. At equal W/L a shorter part has a quarter of the gate area at half the
+       length, and at sf, 125 C and 1.62 V, where the refresh's kick does not set the figure, the length moved the
+       settling from 256.8 to 220.7 ns while Cr and Cc left it between 248.9 and 254.7 ns.
+     - The bench study in the design document (section Common-mode loop) and the row above.
+   * - C2
+     - The sizer bounded nothing with its phase margin estimate, and a 1 pF load sized with 41 degrees predicted.
+     - serious
+     - The estimate refuses a sizing under the row plus the specification's 3.5 degrees, which covers its largest
+       error above the loop bench on the extracted cells, 3.2 degrees. A refusal names the load that the estimate
+       would need at its worst point.
+     - test_the_phase_margin_bound_just_past_and_just_inside, test_the_needed_load_by_hand and
+       test_a_one_picofarad_load_is_refused_with_the_load_that_its_phase_margin_needs in tests/test_sizing.py; the
+       loop bench on the extracted cells at 20 points, worst 62.4 degrees, in the ``signoff run`` on commit 22ed9fa.

@@ -88,9 +88,9 @@ ugf = "10 %"
 settling = "10 %"
 gain = "2 dB"
 headroom = "50 mV"
-# The phase margin estimate's largest error over the loop bench, on the schematic and on the extracted cells, which
-# the sizer adds to the phase margin row (design document, phase margin).
-phase = "2 deg"
+# The phase margin estimate's largest error above the loop bench, 3.2 degrees at ss, 125 C, 1.62 V on the extracted
+# cells of the signoff run on commit 22ed9fa; on the schematic the estimate lies 5.1 to 10.4 degrees under the bench.
+phase = "3.5 deg"
 
 [noise]
 snr = "84 dB"
