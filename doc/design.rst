@@ -1010,27 +1010,23 @@ Results
 
 ``signoff run`` holds the schematic of ``first_integrator`` to the rows as ROW/schematic items until the integrator is
 drawn, and the step bench then runs every cell on its schematic, the ``ota`` and ``cmfb`` too. The figures below are
-from the ``signoff run`` of the CI run on commit f17c2c4 at all 20 points, with the step deck's truncation-error
-tolerance of the Bench harness section.
+from the ``signoff run`` on commit 22ed9fa at all 20 points, with the step deck's truncation-error tolerance of the
+Bench harness section.
 
 ================  ==========  =====================  ========  =========
 Row               Worst       Point                  Margin    Limit
 ================  ==========  =====================  ========  =========
-settling          300.0 ns    ss, -40 C, 1.62 V      -50.0     <= 250
-supply_current    170.5 uA    ff, 125 C, 1.98 V      29.5      <= 200
-icmfb_residual    14.6 mV     ss, 125 C, 1.98 V      5.4       <= 20
+settling          226.6 ns    sf, 125 C, 1.62 V      23.4      <= 250
+supply_current    170.4 uA    ff, 125 C, 1.98 V      29.6      <= 200
+icmfb_residual    15.3 mV     ss, 125 C, 1.98 V      4.7       <= 20
 icmfb_settling    6 periods   tt, 125 C, 1.62 V      14        <= 20
-cm_error          5.9 mV      sf, -40 C, 1.98 V      14.1      <= 20, stretch
+cm_error          7.4 mV      sf, -40 C, 1.98 V      12.6      <= 20, stretch
 ================  ==========  =====================  ========  =========
 
-Settling misses at three points: 300.0 ns at ss, -40 C and 1.62 V, 278.7 ns at sf, -40 C and 1.62 V and 256.8 ns at
-sf, 125 C and 1.62 V. The other 17 lie between 125.8 and 242.5 ns. The miss comes from the output common mode, not
-from the OTA's differential settling (finding G3 of the design review). The CMFB's refresh in phase 2 kicks the output
-common mode, and the OTA's common-mode loop restores it with a time constant near 100 ns, because Cc of 0.2 pF per side
-drives about 4 pF of CMFB sink gates. The input common mode follows through Cf, and the stray on cx_sense, which only
-inp carries, turns its drift into 0.3 to 0.5 mV of differential error late in phase 2. At 1.62 V and -40 C the CMFB's
-mid-rail gates barely conduct, and the refresh reaches the two outputs unevenly. ``signoff/pending`` lists the
-settling row with these figures.
+Settling holds at every point, from 153.1 to 226.6 ns. Before the common-mode loop's repair (see Common-mode loop)
+it missed at three points, 300.0 ns at ss, -40 C and 1.62 V, 278.7 ns at sf, -40 C and 1.62 V and 256.8 ns at sf,
+125 C and 1.62 V, in the CI run on commit f17c2c4. The miss came from the output common mode, not from the OTA's
+differential settling (finding G3 of the design review).
 
 The ICMFB's residual is its largest distance at the ends of phase 2 from period 10 on, where at 125 C it is still
 falling by about 2 mV per period. Its settling is 5 to 6 periods after the release of rst. The supply current in
@@ -1297,41 +1293,40 @@ Results on the extracted cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table gives the worst figure of each row over its points, from ``signoff run signoff/first_integrator.toml`` on
-commit 714b52a on four cores, on the ``ota`` and ``cmfb`` extracted with wire resistance and capacitance, after the
-switches of the OTA and the CMFB were sized at their drawn fingers (review row W1). The schematic column is the worst
-figure of ``signoff sim signoff/first_integrator.toml BENCH --schematic`` of each bench on commit bf68966, before that
-change, and was not run again. The margins are those of the extracted figures.
+commit 22ed9fa on six cores, on the ``ota`` and ``cmfb`` extracted with wire resistance and capacitance. The column
+before is the CI run on commit f17c2c4, before the common-mode loop's repair and the output load's missing terms.
+The margins are those of the extracted figures.
 
-===================  ===================  ===================  ===============  ===================  ==============
-Row                  Extracted            Schematic            Limit            Extracted point      Margin
-===================  ===================  ===================  ===============  ===================  ==============
-dc_gain              70.17 dB             70.32 dB             at least 60      ff, 125 C, 1.62 V    10.17 dB
-ugf                  22.03 MHz            23.93 MHz            at least 20      ss, 125 C, 1.62 V    2.03 MHz
-phase_margin         58.9 deg             65.5 deg             at least 55      fs, -40 C, 1.62 V    3.9 deg
-cm_phase_margin      84.3 deg             82.2 deg             at least 45      fs, -40 C, 1.62 V    39.3 deg
-swing                1.514 Vpp            1.536 Vpp            at least 1.2     ss, 125 C, 1.62 V    0.314 Vpp
-swing_gain           64.29 dB             64.75 dB             at least 54      fs, 125 C, 1.62 V    10.29 dB
-ota_current          153.6 uA             153.9 uA             at most 200      fs, 125 C, 1.98 V    46.4 uA
-gm_prediction        1.77 %               1.61 %               at most 25       sf, -40 C, 1.62 V    23.2 %
-gbw_prediction       2.79 %               4.35 %               at most 25       sf, -40 C, 1.62 V    22.2 %
-current_prediction   0.56 %               0.37 %               at most 25       sf, -40 C, 1.62 V    24.4 %
-input_noise          30.46 nV/rtHz        30.39 nV/rtHz        at most 25       ss, 125 C, 1.62 V    missed (stretch)
-offset               5.78 mV              5.15 mV              -6 to 6          3 sigma at tt        0.22 mV (stretch)
-psrr                 88.4 dB              87.3 dB              at least 60      tt, sample 2         28.4 dB (stretch)
-===================  ===================  ===================  ===============  ===================  ==============
+==================  =============  =============  ============  =================  =================
+Row                 Extracted      Before         Limit         Extracted point    Margin
+==================  =============  =============  ============  =================  =================
+dc_gain             69.48 dB       70.17 dB       at least 60   ff, 125 C, 1.62 V  9.48 dB
+ugf                 22.68 MHz      22.04 MHz      at least 20   ss, 125 C, 1.62 V  2.68 MHz
+phase_margin        62.4 deg       58.9 deg       at least 55   fs, -40 C, 1.62 V  7.4 deg
+cm_phase_margin     83.1 deg       84.3 deg       at least 45   fs, -40 C, 1.62 V  38.1 deg
+swing               1.497 Vpp      1.514 Vpp      at least 1.2  ss, 125 C, 1.62 V  0.297 Vpp
+swing_gain          63.58 dB       64.29 dB       at least 54   fs, 125 C, 1.62 V  9.58 dB
+ota_current         153.6 uA       153.6 uA       at most 200   fs, 125 C, 1.98 V  46.4 uA
+gm_prediction       1.81 %         1.76 %         at most 25    sf, -40 C, 1.62 V  23.2 %
+gbw_prediction      1.57 %         2.76 %         at most 25    sf, -40 C, 1.62 V  23.4 %
+current_prediction  0.55 %         0.55 %         at most 25    sf, -40 C, 1.62 V  24.4 %
+input_noise         33.19 nV/rtHz  30.51 nV/rtHz  at most 25    ss, 125 C, 1.62 V  missed (stretch)
+offset              4.78 mV        5.76 mV        -6 to 6       3 sigma at tt      1.22 mV (stretch)
+psrr                86.2 dB        88.4 dB        at least 60   tt, sample 18      26.2 dB (stretch)
+==================  =============  =============  ============  =================  =================
 
-Every binding row holds on the extracted cells. The GBW prediction, which holds the junctions and the wiring
-allowance, errs by 2.8 % on the extracted cells. Extraction still costs about 6.6 degrees of phase margin and 2 MHz
-of unity-gain frequency against the schematic of bf68966. The junctions are in both netlists, so the cost is the
-wiring, above all the 145 fF on each folding node, which lowers the folding pole. The sizer's phase margin estimate
-gives 60.2 degrees at ff, -40 C and 1.62 V against 58.9 extracted at fs, -40 C and 1.62 V.
+Every binding row holds on the extracted cells. The GBW prediction errs by 1.6 % on the extracted cells, against
+2.8 % before the load took the CMFB's refresh switches, the drains' overlap and the share that the cascodes pass on.
+The phase margin rose by 3.5 degrees, because the CMFB loads the outputs with 0.25 pF of Cc and Cr against 0.3 pF,
+and the folding nodes carry the smaller drains of the part on cmfb. The sizer's estimate gives 63.2 degrees at ff,
+-40 C and 1.62 V against 62.4 extracted at fs, -40 C and 1.62 V.
 
-In the same run the input_width fault reaches 16.79 MHz at ss, 125 C and 1.62 V and is caught by the ugf row, and
-cascode_length reaches 55.48 dB at ff, 125 C and 1.62 V and is caught by the dc_gain row.
+In the same run the input_width fault reaches 17.22 MHz at ss, 125 C and 1.62 V and is caught by the ugf row,
+cascode_length reaches 54.53 dB at ff, 125 C and 1.62 V and is caught by the dc_gain row, and cmfb_short is caught by
+lvs:cmfb.
 
-The input noise row misses at each of the ten 125 C points on both netlists, and stays in ``signoff/pending`` as a
-comment line with its figure. The offset row holds at 3 sigma of the 30 samples on both netlists since the pair grew
-from 56.4 to 80.4 um.
+The input noise row misses at each of the ten 125 C points, and stays in ``signoff/pending`` as a comment line with
+its figure. The offset row holds at 3 sigma of the 30 samples.
 
 The common-mode loop crosses 0 dB near 3 MHz in phase 2 and near 2 MHz in phase 1, because the gates of the sinks'
 CMFB part put an estimated 5 pF on the cmfb node against 0.6 pF of Cc and Cr (case S6). The noise floor above
