@@ -456,6 +456,19 @@ the cm_error row.
 In the ``signoff run`` on commit 22ed9fa the settling row holds at all 20 points on the schematic, worst 226.6 ns at
 sf, 125 C and 1.62 V, and cm_error lies between 1.6 and 7.4 mV. The sizer's settling budget, 166.7 ns at ss, -40 C
 and 1.62 V, lies 18.7 % under the step bench's 205.0 ns there in the last run of ``tests/test_step_bench.py``.
+Once, outside CI, the step bench ran with the extracted ``ota`` and ``cmfb`` of that run in place of their schematics
+(``signoff sim signoff/first_integrator.toml step --schematic`` in a copy of the project with those two netlists
+copied over the built ones) at the three points where the schematic missed before and the two slowest after.
+
+==================  ==================  ==================  ==================
+Point               Schematic (ns)      Extracted (ns)      cm_error (mV)
+==================  ==================  ==================  ==================
+ss, -40 C, 1.62 V   205.3               219.4               12.0
+sf, -40 C, 1.62 V   213.8               209.1               0.9
+sf, 125 C, 1.62 V   226.6               226.4               6.1
+ss, 125 C, 1.62 V   218.0               219.9               2.7
+==================  ==================  ==================  ==================
+
 The shorter part costs input noise at 100 kHz: its flicker noise on 92.7 um2 of gate, against 316 um2 before, takes
 38.2 % of the output noise at ss, 125 C and 1.62 V in that run's noise post, and input_noise rose from 30.5 to
 33.2 nV/rtHz, a stretch row missed before and after.

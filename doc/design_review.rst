@@ -479,8 +479,9 @@ says so and names the step of the plan that adds it. Step numbers are those of t
        model gives no kick, and signoff/pending says so.
      - The settling row on the schematic at 20 points, worst 226.6 ns, in the ``signoff run`` on commit 22ed9fa;
        test_a_common_mode_step_recovers_within_a_fifth_of_the_model in tests/test_common_mode.py, 23.5 against
-       19.8 ns; test_the_predicted_settling_lies_within_20_percent_of_the_bench in tests/test_step_bench.py. The
-       step bench on the extracted cells at the three points is not run yet.
+       19.8 ns; test_the_predicted_settling_lies_within_20_percent_of_the_bench in tests/test_step_bench.py; the
+       step bench on the extracted cells of that run at the three points and at ss, 125 C, 1.62 V, 209.1 to
+       226.4 ns, in the design document.
    * - M2
      - The controlled share of the sinks is no lever, because the part's gm and its gate capacitance grow together.
      - serious
