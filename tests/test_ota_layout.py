@@ -75,15 +75,20 @@ def test_source_mirror_draws_its_netlist_net_by_net(sized, tmp_path):
     assert drawn_fingers(path, "source_mirror") == schematic_fingers(sized, "source_mirror")
 
 
+def gate_rows(path, cell):
+    """The gates of a cell's GDS in rows, each row from left to right."""
+    rows = collections.defaultdict(list)
+    for gate in gates(path, cell):
+        rows[gate.y].append(gate)
+    return [sorted(row, key=lambda gate: gate.x) for row in rows.values()]
+
+
 def test_source_mirror_rows_end_in_dummies(sized, tmp_path):
     path = tmp_path / "source_mirror.gds"
     blocks.draw(blocks.SOURCE_MIRROR, sized).write(path)
-    rows = collections.defaultdict(list)
-    for gate in gates(path, "source_mirror"):
-        rows[gate.y].append(gate)
+    rows = gate_rows(path, "source_mirror")
     assert len(rows) == 3
-    for row in rows.values():
-        row.sort(key=lambda gate: gate.x)
+    for row in rows:
         assert row[0].net == row[-1].net == "vdd"
         assert all(gate.net != "vdd" for gate in row[1:-1])
 
@@ -190,12 +195,9 @@ def test_a_short_controlled_part_draws_its_netlist_net_by_net(short_sink):
 
 def test_a_short_controlled_part_lies_in_a_row_of_its_own(short_sink):
     sizes, path = short_sink
-    rows = collections.defaultdict(list)
-    for gate in gates(path, "sink_mirror"):
-        rows[gate.y].append(gate)
+    rows = gate_rows(path, "sink_mirror")
     assert len(rows) == 2
-    for row in rows.values():
-        row.sort(key=lambda gate: gate.x)
+    for row in rows:
         assert row[0].net == row[-1].net == "vss"
         assert len({(gate.width, gate.length) for gate in row}) == 1
         assert len({gate.net for gate in row[1:-1]}) == 1

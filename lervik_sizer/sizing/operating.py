@@ -198,14 +198,14 @@ class Model:
                 side = 1
         return gate
 
-    def switch(self, condition, node, finger, device="nfet", table="switch"):
+    def switch(self, condition, node, finger, device="nfet", lookup=None):
         """On-conductance per um of a switch of one finger width at a node voltage, with its gate at vdd, or with
-        table switch_capacitance its capacitance per um; between the swept drives the figure is interpolated
-        linearly."""
+        lookup the tables' switch_capacitance its capacitance per um; between the swept drives the figure is
+        interpolated linearly."""
         low, high = SWITCH_DRIVES
         drive = min(max(condition.vdd, low), high)
         share = (drive - low) / (high - low)
-        lookup = getattr(self.tables, table)
+        lookup = lookup or self.tables.switch
         values = [lookup(condition.corner, condition.temperature, one, min(node, one), finger)[device]
                   for one in (low, high)]
         return values[0] * (1 - share) + values[1] * share
@@ -218,7 +218,8 @@ class Model:
         key = ("refresh", condition, node, states, self.sizes["cmfb_switch_n"], self.sizes["cmfb_switch_p"])
         if key not in self.memo:
             self.memo[key] = sum(
-                one.width * self.switch(condition, node, one.finger_width, f"{device}_{state}", "switch_capacitance")
+                one.width * self.switch(condition, node, one.finger_width, f"{device}_{state}",
+                                         self.tables.switch_capacitance)
                 for device, one in (("nfet", self.sizes["cmfb_switch_n"]), ("pfet", self.sizes["cmfb_switch_p"]))
                 for state in states)
         return self.memo[key]

@@ -359,20 +359,19 @@ class Sizer:
                                   NARROW)
         return width * curve.at_gm_id(curve.low).cdd_w
 
-    def _inputs(self, model, operating, network):
-        """The capacitance on the input that carries Cx, with Cx and the stray at the top of their ranges."""
-        specification = self.specification
-        return (specification.cx_range[1] + specification.stray[1]
-                + (network.reference + network.dac + network.icmfb) * network.unit + specification.input_parasitic
-                + operating.pair_cgg + self._switch_junctions(model.sizes, operating.condition))
-
-    def settling(self, model, operating, transconductance=None, network=None):
-        """The settling time of the plan's budget with Cx and the stray at the top of their ranges, and the switches'
+    def _feedback(self, model, operating, network):
+        """Cf and the input that carries Cx, with Cx and the stray at the top of their ranges and the switches'
         junctions on the input and its sense plates."""
         specification = self.specification
-        network = network or self.network_of(model.sizes)
-        feedback = network.feedback * network.unit
-        inputs = self._inputs(model, operating, network)
+        inputs = (specification.cx_range[1] + specification.stray[1]
+                  + (network.reference + network.dac + network.icmfb) * network.unit + specification.input_parasitic
+                  + operating.pair_cgg + self._switch_junctions(model.sizes, operating.condition))
+        return network.feedback * network.unit, inputs
+
+    def settling(self, model, operating, transconductance=None, network=None):
+        """The settling time of the plan's budget with Cx and the stray at the top of their ranges."""
+        specification = self.specification
+        feedback, inputs = self._feedback(model, operating, network or self.network_of(model.sizes))
         factor = feedback / (feedback + inputs)
         load = model.load(operating) + feedback * inputs / (feedback + inputs)
         constant = load / (factor * (transconductance or operating.transconductance))
@@ -383,8 +382,7 @@ class Sizer:
         The outputs carry the bench load, the drains and wiring, and Cf in series with the input."""
         sizes = model.sizes
         cc, cr = (sizes[group].units * self.cmfb_unit[1] for group in ("cmfb_cc", "cmfb_cr"))
-        feedback = network.feedback * network.unit
-        inputs = self._inputs(model, operating, network)
+        feedback, inputs = self._feedback(model, operating, network)
         output = model.load(operating) - model.cmfb_load + feedback * inputs / (feedback + inputs)
         # a controlled part without current leaves its gate near vbn
         node = operating.vbn + (operating.cmfb_offset if math.isfinite(operating.cmfb_offset) else 0.0)
