@@ -7,10 +7,11 @@ review of the plan, which read the plan and the specification without simulating
 first device tables. Findings R1 to R4 come from the review of the revised plan, which worked cases by hand and with
 short ngspice runs on the kit's models. Cases S1 to S6 were found by the tables and the sizer. Findings C1, J1, P1,
 P2 and P4 come from the third review of the plan, made after the OTA was drawn, and L1 and P3 from the review of its
-changes. Findings W1 and I1 were found by the sizing of the integrator's switches and capacitors, and G1 to G3 by the
-step bench on the whole integrator. Findings M1, M2, C2, P5, B6, O1 and the fourth review's T1 come from the fourth
-review of the plan; its T1 is a finding of its own, not case T1 of the tables. A row whose test does not exist yet
-says so and names the step of the plan that adds it. Step numbers are those of the plan's order of work.
+changes. Findings W1 and I1 were found by the sizing of the integrator's switches and capacitors, G1 to G3 by the
+step bench on the whole integrator, and G4 by starts of the integrator without rst. Findings M1, M2, C2, P5, B6, O1
+and the fourth review's T1 come from the fourth review of the plan; its T1 is a finding of its own, not case T1 of
+the tables. A row whose test does not exist yet says so and names the step of the plan that adds it. Step numbers
+are those of the plan's order of work.
 
 .. list-table::
    :header-rows: 1
@@ -429,6 +430,11 @@ says so and names the step of the plan that adds it. Step numbers are those of t
        that change alone does not meet the row either.
      - The settling row of the step bench, and test_the_bench_runs_with_no_stray_and_settles_sooner in
        tests/test_step_bench.py.
+   * - G4
+     - Without rst, the output common mode lay 122 mV off vcm ten periods on at ss, -40 C, 1.62 V.
+     - medium
+     - rst must be high for two periods of clk from power-up.
+     - No step of the plan tests it.
    * - P5
      - The clocks bench loaded chop and chop_b with the extracted ``ota``, about 1800 equations at every time step,
        and each transient of its latch search took an operating point of it. The bench took 3552 of the spec step's
