@@ -968,13 +968,13 @@ Reset
 While rst is high, the inputs sit at vcmi, each output at vcm, the CMFB's gate at vbn and the ICMFB is preset. rst must
 be high from power-up for at least two periods of clk. Without it the CMFB's capacitors start empty, and the output
 common mode comes up far from vcm and takes many periods to reach it, failing the integrator's rows in that time. The
-plan shorted outp to outn instead. On the first runs of the step bench the output common mode then stayed between 1.5
-and 1.8 V through reset and took about 20 periods to come down, because the CMFB's capacitors start empty after
-power-up and its refresh moves them by a third of their error per period. With the outputs at vcm and the gate at vbn,
-each Cc holds its working charge when rst falls (finding G1 of the design review). In the run of the results below, the
-output common mode lies within 1 mV of vcm at the end of the second period of reset at 18 of the 20 points, and within
-12.8 mV at fs and 64 mV at ss, -40 C and 1.62 V, where the gates to vcm conduct least. After the release it moves by at
-most 21 mV and falls from there by about a third per period.
+plan shorted outp to outn in reset instead of holding each at vcm. On the first runs of the step bench the output common
+mode then stayed between 1.5 and 1.8 V through reset and took about 20 periods to come down, because the CMFB's refresh
+moves its capacitors by a third of their error per period. With the outputs at vcm and the gate at vbn, each Cc holds
+its working charge when rst falls (finding G1 of the design review). In the run of the results below, the output common
+mode lies within 1 mV of vcm at the end of the second period of reset at 18 of the 20 points, and within 12.8 mV at fs
+and 64 mV at ss, -40 C and 1.62 V, where the gates to vcm conduct least. After the release it moves by at most 21 mV and
+falls from there by about a third per period.
 
 Step bench
 ~~~~~~~~~~
